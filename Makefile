@@ -1,0 +1,40 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/lovsa.toml
+CORNER ?= tt
+LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
+
+.PHONY: all setup test loop bringup signoff wires2x clean
+
+all: setup
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: setup
+	$(PY) -m pytest -q tests
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PY) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock_transient_$(CORNER).png
+
+# loop with the listed blocks behavioural, for example BEH=ring,pump
+BEH ?= none
+bringup: setup
+	benches/bringup.sh build/bringup/$(subst $(comma),-,$(BEH)) $(BEH)
+
+comma := ,
+
+signoff: setup
+	signoff run $(CONFIG)
+
+wires2x: setup
+	signoff run $(CONFIG) -D wires=2x
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+.param wscale=1

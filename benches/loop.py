@@ -1,0 +1,250 @@
+"""Closed-loop bench: presets the ring for 8 GHz at the corner, steps the phase, and measures the locked loop."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lovsa import deck, measure  # noqa: E402
+
+F_REF = 250e6
+N_DIV = 32
+F_TARGET = N_DIV * F_REF
+TRIM = 32
+KVCO_NOMINAL = 0.45e9
+SAMPLING_EDGE = "rise"
+STEP_PS = 20.0
+SETTLED_CYCLES = 25
+LOCK_BOUND_PS = 2.0
+OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
+FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|cannot).*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_ngspice(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    waves = folder / "waves.txt"
+    if waves.exists():
+        waves.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in FAILED.findall(log) if "osdi" not in line.lower()]
+    if result.returncode != 0 or bad or not waves.exists():
+        raise BenchError(f"ngspice run {name} failed (exit {result.returncode}): {'; '.join(bad[:3]) or 'no waveform written'}")
+    time, columns = measure.read_wrdata(waves, deck.SAVED)
+    waves.rename(folder / f"{name}.txt")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return time, columns, cpu
+
+
+def ring_edges(time, columns):
+    ring = columns["v(n1)"]
+    middle = (np.max(ring[time > time[-1] / 2]) + np.min(ring[time > time[-1] / 2])) / 2
+    return measure.crossings(time, ring, middle, "rise")
+
+
+def frequency_between(edges, start, stop):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise BenchError(f"the ring made {inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+class Loop:
+    def __init__(self, folder, header, netlist, vdd, kinds, beh_params):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.kinds, self.beh_params = kinds, beh_params
+        self.cpu = {}
+        self.trim = TRIM
+
+    def deck(self, **settings):
+        settings.setdefault("trim", self.trim)
+        return deck.loop_deck(self.header, self.netlist, self.kinds, vdd=self.vdd, beh_params=self.beh_params, **settings)
+
+    def run(self, name, **settings):
+        time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name)
+        self.cpu[name] = cpu
+        return time, columns
+
+    def band_sweep(self, codes, vtune, dwell=2e-9, start=1e-9):
+        """Ring frequency at each band code, stepped inside one transient with vtune held."""
+        steps = [(start + i * dwell, code) for i, code in enumerate(codes)]
+        sources = []
+        for k in range(6):
+            points = []
+            for i, (t, code) in enumerate(steps):
+                level = self.vdd if code >> k & 1 else 0
+                begin = 0 if i == 0 else t
+                points += [f"{begin:.4e} {level}", f"{t + dwell - 10e-12:.4e} {level}"]
+            sources.append(f"Vb{k} b{k} 0 PWL({' '.join(points)})")
+        stop = start + len(codes) * dwell
+        time, columns = self.run("band_sweep", band=0, band_source=sources, vtune=vtune, ref_delay=stop,
+                                 stop=stop, pump_enable=False, tune_source=f"Vtune vtune 0 {vtune}")
+        edges = ring_edges(time, columns)
+        return np.array([frequency_between(edges, t + dwell / 3, t + dwell) for t, _ in steps])
+
+    def tune_sweep(self, band, levels, dwell=2e-9, start=1e-9):
+        points = []
+        for i, level in enumerate(levels):
+            t = start + i * dwell
+            points += [f"{0 if i == 0 else t:.4e} {level}", f"{t + dwell - 20e-12:.4e} {level}"]
+        stop = start + len(levels) * dwell
+        time, columns = self.run("tune_sweep", band=band, vtune=levels[0], ref_delay=stop, stop=stop,
+                                 pump_enable=False, tune_source=f"Vtune vtune 0 PWL({' '.join(points)})")
+        edges = ring_edges(time, columns)
+        return np.array([frequency_between(edges, start + i * dwell + dwell / 3, start + (i + 1) * dwell)
+                         for i in range(len(levels))])
+
+    def preset(self):
+        """Band and vtune that put the ring at 8 GHz with every block loading it."""
+        codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+        mid = 0.325
+        band_freq = self.band_sweep(codes, mid)
+        if np.any(np.diff(band_freq) <= 0):
+            raise BenchError(f"ring frequency is not monotonic in the band code: {np.round(band_freq / 1e9, 3)} GHz")
+        if not band_freq[0] <= F_TARGET <= band_freq[-1]:
+            raise BenchError(f"8 GHz lies outside the bands ({band_freq[0] / 1e9:.2f} to {band_freq[-1] / 1e9:.2f} GHz)")
+        period = np.interp(1 / F_TARGET, (1 / band_freq)[::-1], np.array(codes, dtype=float)[::-1])
+        band = int(round(period))
+        levels = np.array([0.15, 0.22, 0.29, 0.36, 0.43, 0.50])
+        for attempt in range(3):
+            tune_freq = self.tune_sweep(band, levels)
+            if np.any(np.diff(tune_freq) <= 0):
+                raise BenchError(f"ring frequency is not monotonic in vtune at band {band}")
+            if tune_freq[0] > F_TARGET:
+                band -= 1
+            elif tune_freq[-1] < F_TARGET:
+                band += 1
+            else:
+                vtune = float(np.interp(F_TARGET, tune_freq, levels))
+                kvco = float(np.interp(vtune, (levels[1:] + levels[:-1]) / 2, np.diff(tune_freq) / np.diff(levels)))
+                return band, vtune, kvco, band_freq, tune_freq
+        raise BenchError("no band reaches 8 GHz inside the tune range")
+
+    def detector_sweep(self, band, vtune, cycles=13):
+        """Open loop with the reference period stretched by 1/16 ring period, so the samples walk over the ring cycle."""
+        stretch = 1 / F_TARGET / (cycles - 1)
+        time, columns = self.run("detector_sweep", band=band, vtune=vtune, ref_delay=2e-9, stop=2e-9 + cycles * 4e-9,
+                                 pump_enable=False, period=4e-9 + stretch)
+        return time, columns
+
+    def closed(self, band, vtune, ref_delay, stop):
+        return self.run("closed_loop", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop)
+
+
+def sample_points(time, columns, reference_fall, vdd):
+    """Held vs against vref half a nanosecond into the hold phase that follows each reference edge."""
+    samples = measure.crossings(time, columns["v(samp)"], vdd / 2, "fall")
+    after = np.searchsorted(samples, reference_fall)
+    if np.any(after >= samples.size):
+        raise BenchError("a reference edge has no sampling edge after it")
+    hold = samples[after] + 0.5e-9
+    return np.interp(hold, time, columns["v(vs)"]) - np.interp(hold, time, columns["v(vref)"])
+
+
+def lock_offset(errors, held, polarity):
+    """Ring-edge offset at which the held voltage crosses vref on the slope that the loop stabilises."""
+    order = np.argsort(errors)
+    errors, held = errors[order], held[order]
+    for i in range(len(errors) - 1):
+        a, b = held[i], held[i + 1]
+        if a == b or (a > 0) == (b > 0) or errors[i + 1] - errors[i] > 20e-12:
+            continue
+        rising = b > a
+        if rising == (polarity > 0):
+            slope = (b - a) / (errors[i + 1] - errors[i])
+            return errors[i] - a / slope, slope
+    raise BenchError("the held voltage never crosses vref on the stable slope")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--beh", default="", help="blocks to run as behavioural stand-ins, comma separated")
+    parser.add_argument("--stop-ns", type=float, default=240.0)
+    parser.add_argument("--polarity", type=int, default=1)
+    args = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(OSDI.format(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    beh = {name for name in args.beh.split(",") if name}
+    unknown = beh - set(deck.BLOCKS)
+    if unknown:
+        raise SystemExit(f"unknown blocks: {', '.join(sorted(unknown))}")
+    kinds = {block: "beh" if block in beh else "tx" for block in deck.BLOCKS}
+    loop = Loop(folder, header, netlist, vdd, kinds, {"bias": {"vsample": vdd / 2}})
+
+    band, vtune, kvco, band_freq, tune_freq = loop.preset()
+    print(f"preset_band = {band}")
+    print(f"preset_vtune_v = {vtune:.4f}")
+    print(f"kvco_preset_ghz_per_v = {kvco / 1e9:.4f}")
+
+    # trim as the calibration would set it, K_VCO times pump current held at its nominal product
+    loop.trim = int(min(63, max(1, round(TRIM * KVCO_NOMINAL / kvco))))
+    print(f"preset_trim = {loop.trim}")
+
+    time, columns = loop.detector_sweep(band, vtune)
+    falls = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
+    edges = ring_edges(time, columns)
+    falls = falls[falls < time[-1] - 1e-9]
+    reference, errors = measure.phase_errors(falls, edges)
+    held = sample_points(time, columns, reference, vdd)
+    offset, slope = lock_offset(errors, held, args.polarity)
+    print(f"kpd_v_per_ps = {slope * 1e-12:.5f}")
+    print(f"kpd_v_per_rad = {slope / (2 * math.pi * F_TARGET):.4f}")
+
+    # the first sampling edge lands STEP_PS late of the lock point
+    free = edges[(edges > 3e-9) & (edges < 6e-9)]
+    first_fall = free[0] - offset - STEP_PS * 1e-12
+    ref_delay = first_fall - 15e-12
+    stop = args.stop_ns * 1e-9
+    time, columns = loop.closed(band, vtune, ref_delay, stop)
+    print(f"cpu_closed_loop_s = {loop.cpu['closed_loop']:.1f}")
+    print(f"cpu_total_s = {sum(loop.cpu.values()):.1f}")
+
+    falls = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
+    edges = ring_edges(time, columns)
+    reference, errors = measure.phase_errors(falls, edges)
+    lock_phase, lock_error = measure.settled_error(errors, SETTLED_CYCLES)
+    settle = measure.settling_time(reference, errors, lock_phase, LOCK_BOUND_PS * 1e-12)
+    print(f"initial_error_ps = {(errors[0] - lock_phase) * 1e12:.2f}")
+    print(f"phase_offset_ps = {lock_phase * 1e12:.2f}")
+    print(f"settle_ns = {settle * 1e9:.1f}")
+    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+
+    window = reference[-SETTLED_CYCLES - 1:]
+    divider = measure.crossings(time, columns["v(s3)"], vdd / 2, "rise")
+    count, _ = measure.count_error(window, divider, N_DIV // 16)
+    print(f"count_error = {count}")
+    settled_edges = edges[(edges >= window[0]) & (edges < window[-1])]
+    print(f"ref_spur_dbc = {measure.spur_dbc(settled_edges, N_DIV):.2f}")
+    print(f"f_locked_ghz = {(settled_edges.size - 1) / (settled_edges[-1] - settled_edges[0]) / 1e9:.5f}")
+    power = measure.power_mw(time, columns["i(vsupply)"], vdd, window[0], window[-1])
+    print(f"power_mw = {power:.3f}")
+
+    table = np.column_stack([reference, (errors - lock_phase), np.interp(reference, time, columns["v(vtune)"])])
+    np.savetxt(folder / "lock.csv", table, delimiter=",", header="time_s,phase_error_s,vtune_v", comments="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

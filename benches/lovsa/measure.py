@@ -1,0 +1,137 @@
+"""Waveform measurements of the closed loop: edge times, phase error, count, spur and power."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasurementError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path} has a line that is not numbers: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): data[:, i] for i, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)} (has {', '.join(header)})")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: columns[name.lower()] for name in names}
+
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level upwards (edge 'rise') or downwards ('fall'), linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("a waveform needs two or more points and one time for each value")
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(reference_edges, ring_edges):
+    """For each reference edge, the signed time from it to the nearest ring edge (positive: ring edge later)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if reference_edges.size == 0 or ring_edges.size < 2:
+        raise MeasurementError("phase error needs reference edges and two or more ring edges")
+    inside = (reference_edges >= ring_edges[0]) & (reference_edges <= ring_edges[-1])
+    reference_edges = reference_edges[inside]
+    if reference_edges.size == 0:
+        raise MeasurementError("no reference edge falls inside the ring's edges")
+    after = np.clip(np.searchsorted(ring_edges, reference_edges), 1, ring_edges.size - 1)
+    later = ring_edges[after] - reference_edges
+    earlier = ring_edges[after - 1] - reference_edges
+    return reference_edges, np.where(np.abs(earlier) < np.abs(later), earlier, later)
+
+
+def settled_error(errors, settled):
+    """Static offset (mean) and largest deviation from it over the last `settled` errors."""
+    errors = np.asarray(errors, dtype=float)
+    if settled < 2 or errors.size < settled:
+        raise MeasurementError(f"{errors.size} phase errors, fewer than the {settled} of the settled part")
+    tail = errors[-settled:]
+    offset = float(np.mean(tail))
+    return offset, float(np.max(np.abs(tail - offset)))
+
+
+def settling_time(times, errors, offset, bound):
+    """Time of the first reference edge after which every error stays within bound of the offset."""
+    times = np.asarray(times, dtype=float)
+    outside = np.nonzero(np.abs(np.asarray(errors, dtype=float) - offset) > bound)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] + 1 >= times.size:
+        raise MeasurementError("the phase error is still outside its bound at the last reference edge")
+    return float(times[outside[-1] + 1])
+
+
+def count_error(reference_edges, divider_edges, expected):
+    """Largest difference between the divider edges in one reference cycle and the expected count."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.size < 2:
+        raise MeasurementError("a count needs two or more reference edges")
+    counts = np.diff(np.searchsorted(np.asarray(divider_edges, dtype=float), reference_edges))
+    worst = counts[np.argmax(np.abs(counts - expected))]
+    return int(abs(worst - expected)), counts
+
+
+def spur_dbc(edges, per_reference):
+    """Largest sideband at a harmonic of the reference, from the periodic part of the edges' timing error.
+
+    A sinusoidal timing error of peak a on a carrier f0 is phase modulation of peak 2*pi*f0*a, whose
+    sidebands lie 20*log10(pi*f0*a) below the carrier."""
+    edges = np.asarray(edges, dtype=float)
+    cycles = edges.size // per_reference
+    if per_reference < 2 or cycles < 2:
+        raise MeasurementError("the spur needs two or more reference cycles of edges")
+    edges = edges[: cycles * per_reference]
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    error = edges - (intercept + slope * index)
+    pattern = error.reshape(cycles, per_reference).mean(axis=0)
+    harmonics = np.fft.rfft(pattern) * 2 / per_reference
+    if per_reference % 2 == 0:
+        harmonics[-1] /= 2
+    harmonics = harmonics[1:]
+    peak = float(np.max(np.abs(harmonics)))
+    if peak == 0:
+        return -math.inf
+    return 20 * math.log10(math.pi * peak / slope)
+
+
+def power_mw(time, current, vdd, start, stop):
+    """Mean power drawn from a supply between start and stop; current flows out of the source's positive node."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if stop <= start or np.count_nonzero(window) < 2:
+        raise MeasurementError("the power window holds fewer than two points")
+    mean = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return float(-mean * vdd * 1e3)
