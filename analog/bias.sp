@@ -9,7 +9,7 @@ Noffp pg en vdd vdd pmos_lvt l=20n nfin=2 $ holds the mirror gates at vdd when d
 * beta multiplier core
 Ncore1 ng ng vss vss nmos_lvt l=40n nfin=4 $ near weak inversion at 5 uA, long for matching
 Ncore2 pg ng ns vss nmos_lvt l=40n nfin=16 $ four times ncore1, sets the delta vgs across rcore
-Ncore3 pg pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror diode, leaves 0.3 V for the core at ss
+Ncore3 pg pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror diode, 0.6 uA a fin keeps its vsg low for headroom
 Ncore4 ng pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror copy into ncore1
 Rcore ns vss {11.1k*rscale}
 
@@ -29,49 +29,40 @@ Nrefp vref vref vdd vdd pmos_lvt l=20n nfin=4 $ replica of the isolation inverte
 Cref vref vss {50f*cscale}
 
 * force gating
-Nforcebn force_b force vss vss nmos_lvt l=20n nfin=2 $ drives only the offset switch gate
-Nforcebp force_b force vdd vdd pmos_lvt l=20n nfin=2 $ drives only the offset switch gate
+Nforcebn force_b force vss vss nmos_lvt l=20n nfin=16 $ common source of the bit gates, sinks their pull-down
+Nforcebp force_b force vdd vdd pmos_lvt l=20n nfin=4 $ holds the bit gates off while force is low
 Noffset top force_b vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, same as an lsb leg switch
 Rtop top vforce {2122*rscale}
 Rbottom vforce vss {1512*rscale}
 
-* bit gates, each nand is low only with force high and its bit set
+* bit gates, low only with force high and the bit set
 Ng0a g0 f0 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng0b g0 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
-Ng0c g0 f0 x0 vss nmos_lvt l=20n nfin=2 $ static, small load
-Ng0d x0 force vss vss nmos_lvt l=20n nfin=2 $ static, small load
+Ng0c g0 f0 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
 Ng1a g1 f1 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng1b g1 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
-Ng1c g1 f1 x1 vss nmos_lvt l=20n nfin=2 $ static, small load
-Ng1d x1 force vss vss nmos_lvt l=20n nfin=2 $ static, small load
+Ng1c g1 f1 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
 Ng2a g2 f2 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng2b g2 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
-Ng2c g2 f2 x2 vss nmos_lvt l=20n nfin=2 $ static, small load
-Ng2d x2 force vss vss nmos_lvt l=20n nfin=2 $ static, small load
+Ng2c g2 f2 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
 Ng3a g3 f3 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng3b g3 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
-Ng3c g3 f3 x3 vss nmos_lvt l=20n nfin=2 $ static, small load
-Ng3d x3 force vss vss nmos_lvt l=20n nfin=2 $ static, small load
+Ng3c g3 f3 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
 Ng4a g4 f4 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng4b g4 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
-Ng4c g4 f4 x4 vss nmos_lvt l=20n nfin=2 $ static, small load
-Ng4d x4 force vss vss nmos_lvt l=20n nfin=2 $ static, small load
+Ng4c g4 f4 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
 Ng5a g5 f5 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng5b g5 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
-Ng5c g5 f5 x5 vss nmos_lvt l=20n nfin=2 $ static, small load
-Ng5d x5 force vss vss nmos_lvt l=20n nfin=2 $ static, small load
+Ng5c g5 f5 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
 Ng6a g6 f6 vdd vdd pmos_lvt l=20n nfin=4 $ drives a 400 fin leg switch within 1 ns
 Ng6b g6 force vdd vdd pmos_lvt l=20n nfin=4 $ drives a 400 fin leg switch within 1 ns
-Ng6c g6 f6 x6 vss nmos_lvt l=20n nfin=4 $ drives a 400 fin leg switch within 1 ns
-Ng6d x6 force vss vss nmos_lvt l=20n nfin=4 $ drives a 400 fin leg switch within 1 ns
+Ng6c g6 f6 force_b vss nmos_lvt l=20n nfin=4 $ pulls down through force_b, so no stack node floats
 Ng7a g7 f7 vdd vdd pmos_lvt l=20n nfin=6 $ drives a 750 fin leg switch within 1 ns
 Ng7b g7 force vdd vdd pmos_lvt l=20n nfin=6 $ drives a 750 fin leg switch within 1 ns
-Ng7c g7 f7 x7 vss nmos_lvt l=20n nfin=6 $ drives a 750 fin leg switch within 1 ns
-Ng7d x7 force vss vss nmos_lvt l=20n nfin=6 $ drives a 750 fin leg switch within 1 ns
+Ng7c g7 f7 force_b vss nmos_lvt l=20n nfin=6 $ pulls down through force_b, so no stack node floats
 Ng8a g8 f8 vdd vdd pmos_lvt l=20n nfin=10 $ drives a 1500 fin leg switch within 1 ns
 Ng8b g8 force vdd vdd pmos_lvt l=20n nfin=10 $ drives a 1500 fin leg switch within 1 ns
-Ng8c g8 f8 x8 vss nmos_lvt l=20n nfin=10 $ drives a 1500 fin leg switch within 1 ns
-Ng8d x8 force vss vss nmos_lvt l=20n nfin=10 $ drives a 1500 fin leg switch within 1 ns
+Ng8c g8 f8 force_b vss nmos_lvt l=20n nfin=10 $ pulls down through force_b, so no stack node floats
 
 * leg switches, scaled so that each leg's on-resistance error stays a small share of its bit weight
 Nl0n l0 g0 vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, taken out of the leg resistor
@@ -131,15 +122,6 @@ Cw_g5 g5 vss {cwire*wscale}
 Cw_g6 g6 vss {cwire*wscale}
 Cw_g7 g7 vss {cwire*wscale}
 Cw_g8 g8 vss {cwire*wscale}
-Cw_x0 x0 vss {cwire*wscale}
-Cw_x1 x1 vss {cwire*wscale}
-Cw_x2 x2 vss {cwire*wscale}
-Cw_x3 x3 vss {cwire*wscale}
-Cw_x4 x4 vss {cwire*wscale}
-Cw_x5 x5 vss {cwire*wscale}
-Cw_x6 x6 vss {cwire*wscale}
-Cw_x7 x7 vss {cwire*wscale}
-Cw_x8 x8 vss {cwire*wscale}
 Cw_l0 l0 vss {cwire*wscale}
 Cw_l1 l1 vss {cwire*wscale}
 Cw_l2 l2 vss {cwire*wscale}

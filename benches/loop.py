@@ -93,7 +93,7 @@ class Loop:
             sources.append(f"Vb{k} b{k} 0 PWL({' '.join(points)})")
         stop = start + len(codes) * dwell
         time, columns = self.run("band_sweep", band=0, band_source=sources, vtune=vtune, ref_delay=stop,
-                                 stop=stop, pump_enable=False, tune_source=f"Vtune vtune 0 {vtune}")
+                                 stop=stop, pump_enable=False, tune_source=f"Vtune vtune 0 {vtune}", reduced=True)
         edges = ring_edges(time, columns)
         return np.array([frequency_between(edges, t + dwell / 3, t + dwell) for t, _ in steps])
 
@@ -104,7 +104,7 @@ class Loop:
             points += [f"{0 if i == 0 else t:.4e} {level}", f"{t + dwell - 20e-12:.4e} {level}"]
         stop = start + len(levels) * dwell
         time, columns = self.run("tune_sweep", band=band, vtune=levels[0], ref_delay=stop, stop=stop,
-                                 pump_enable=False, tune_source=f"Vtune vtune 0 PWL({' '.join(points)})")
+                                 pump_enable=False, tune_source=f"Vtune vtune 0 PWL({' '.join(points)})", reduced=True)
         edges = ring_edges(time, columns)
         return np.array([frequency_between(edges, start + i * dwell + dwell / 3, start + (i + 1) * dwell)
                          for i in range(len(levels))])

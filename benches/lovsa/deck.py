@@ -30,7 +30,8 @@ def bits(value, width, prefix, vdd):
 
 
 def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
-              pump_enable=True, tune_source=None, band_source=None, beh_params=None, step="1p", period=4e-9):
+              pump_enable=True, tune_source=None, band_source=None, beh_params=None, step="1p", period=4e-9,
+              reduced=False):
     """Text of one deck. kinds maps each block to 'tx' or 'beh'; tune_source, if given, drives vtune from an ideal source."""
     beh_params = beh_params or {}
     lines = ["* lovsa loop", f".include {header}"]
@@ -50,9 +51,15 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
     lines += ["Vforce force 0 0", f"Vpump_en pump_en 0 {vdd if pump_enable else 0}", f"Ven en 0 {vdd}"]
     lines += ["", "* blocks"]
     for block in BLOCKS:
+        if reduced and block in ("refbuf", "pump"):
+            continue
         kind = kinds[block]
         cell = block if kind == "tx" else f"beh_{block} " + " ".join(f"{k}={v}" for k, v in beh_params.get(block, {}).items())
         lines.append(INSTANCES[block].format(cell=cell).rstrip())
+    if reduced:
+        # frequency sweeps only: the sampler tracks and the pump is left out
+        lines += [f"Vsamp samp 0 {vdd}", "Vsamp_b samp_b 0 0", "Vpulse pulse 0 0", "Rrefclk refclk 0 1meg",
+                  "Ribias_load ibias 0 100k", "Rref ref 0 1meg"]
     lines += ["", "* loads and wires", "Cclk_p clk_p 0 20f", "Cclk_n clk_n 0 20f"]
     lines += [f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in NETS]
     if tune_source:
