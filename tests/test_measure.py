@@ -53,14 +53,21 @@ def test_phase_error_needs_overlapping_edges():
 
 
 @pytest.mark.parametrize("errors, worst", [
-    ([9, 9, 1.0, 0.0, -3.0, 0.0, 2.0], 3.0),
-    ([9, 9, 2.0, 0.0, -3.0, 0.0, 1.0], 3.0),
-    ([9, 9, -1.0, 0.0, 3.0, 0.0, -2.0], 3.0),
+    ([9, 9, 1.0, 0.0, -3.0, 0.0, 2.0, 0.0, 0.0, 0.0], 3.0),
+    ([9, 9, 2.0, 0.0, -3.0, 0.0, 1.0, 0.0, 0.0, 0.0], 3.0),
+    ([9, 9, -1.0, 0.0, 3.0, 0.0, -2.0, 0.0, 0.0, 0.0], 3.0),
 ])
 def test_settled_error_takes_the_worst_in_either_order(errors, worst):
-    offset, error = measure.settled_error(np.array(errors) + 10.0, 5)
+    offset, error = measure.settled_error(np.array(errors) + 10.0, 8, final=3)
     assert offset == pytest.approx(10.0)
     assert error == pytest.approx(worst)
+
+
+def test_settled_error_sees_the_whole_of_a_drift():
+    drift = np.linspace(-2.0, 0.0, 25)
+    offset, error = measure.settled_error(drift, 25, final=1)
+    assert offset == pytest.approx(0.0)
+    assert error == pytest.approx(2.0)
 
 
 def test_settled_error_needs_enough_cycles():

@@ -71,13 +71,15 @@ def phase_errors(reference_edges, ring_edges):
     return reference_edges, np.where(np.abs(earlier) < np.abs(later), earlier, later)
 
 
-def settled_error(errors, settled):
-    """Static offset (mean) and largest deviation from it over the last `settled` errors."""
+def settled_error(errors, settled, final=4):
+    """Lock point, taken as the mean of the last `final` errors, and the largest deviation from it over the
+    last `settled` errors. Taking the lock point at the end of the run, not the mean of the settled part,
+    keeps a slow drift from hiding half of itself."""
     errors = np.asarray(errors, dtype=float)
-    if settled < 2 or errors.size < settled:
+    if final < 1 or settled < final or errors.size < settled:
         raise MeasurementError(f"{errors.size} phase errors, fewer than the {settled} of the settled part")
     tail = errors[-settled:]
-    offset = float(np.mean(tail))
+    offset = float(np.mean(tail[-final:]))
     return offset, float(np.max(np.abs(tail - offset)))
 
 
