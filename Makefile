@@ -19,8 +19,10 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(PY) -m pytest -q tests
 
+# signoff sim exits 1 while a row of the loop bench is still pending, so its verdict is printed and the
+# plot is made from whatever transient the bench left; a bench that ran no loop leaves no lock.csv
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) || echo "signoff sim: some row of the loop bench is not met or not measured"
 	$(PY) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock_transient_$(CORNER).png
 
 # loop with the listed blocks behavioural, for example BEH=ring,pump

@@ -70,9 +70,9 @@ First review
      - Serious
      - The sampler's isolation inverter, the prescaler's input and the output buffer's first stage
        are each a 4 fF coupling capacitor into a self-biased inverter.
-     - Output buffer testbench: 50.8% at 8 GHz (tt), and 47.5 to 53.8% over ten mismatch seeds at
-       tt, ss and ff with an ideal input. The ``out_duty`` row over seeds with the ring waits for the
-       oscillator bench.
+     - Output buffer testbench: 50.8%, 49.5% and 51.5% at 8 GHz at tt, ss and ff. A one-off run of
+       the buffer alone over ten mismatch seeds, outside the project's benches, stayed within 47.5 to
+       53.8%. The ``out_duty`` row over seeds with the ring waits for the oscillator bench.
    * - R8
      - The lock-count row first needed a 1.1 µs transistor run, and the 400 ns run was estimated at
        9 to 21 minutes a corner.

@@ -20,7 +20,27 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 ## Results
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Settled phase error, closed loop at 8 GHz (ps) | 1.04 | 1.57 | 0.34 | at most 2 | schematic | `signoff run`, loop bench |
+| Prescaler edges against N/16 a reference cycle (counts) | 0 | 0 | 0 | 0 | schematic | `signoff run`, loop bench |
+| Reference spur (dBc) | −55.7 | −57.7 | −58.7 | at most −32 | schematic | `signoff run`, loop bench |
+| Power at 8 GHz, locked (mW) | 0.52 | 0.44 | 0.62 | at most 20 at tt | schematic | `signoff run`, loop bench |
+| Settled within 2 ps after a 20 ps step (ns) | 99 | 127 | 27 | | schematic | `signoff run`, loop bench |
+| Detector gain at 8 GHz (V/rad) | 0.48 | 0.27 | 0.83 | | schematic | `signoff run`, loop bench |
+| K_VCO at the 8 GHz preset (GHz/V) | 0.51 | 0.23 | 1.03 | | schematic | `signoff run`, loop bench |
+| CPU of the closed transistor run (min) | 22.5 | 22.2 | 23.6 | | `signoff run`, loop bench |
+| Ring, code 0 to 63 at vtune 0.325 V (GHz) | 4.81 to 10.72 | 4.18 to 8.55 | 4.92 to 12.25 | 6.0 to 8.0 covered | schematic | `benches/ring_tb.sp` |
+| Ring, supply pushing at 7 GHz (MHz/mV) | 7.8 | 8.7 | 3.6 | stretch | schematic | `benches/ring_tb.sp` |
+
+The loop bench figures come from `signoff run signoff/lovsa.toml` as `.ci/run` runs it, and the
+typical column agrees with `make loop`. The block figures come from each block's testbench at the
+corner. The oscillator, model, logic and flow rows of the specification are not built yet.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The lock transient above is the closed transistor loop at tt from `make loop`: the phase error of each
+reference cycle against its value at the end of the run, and `vtune` at each reference edge.
 
 Figures tagged *schematic* come from ngspice on the hand-written transistor netlists with estimated
 wire loads and no layout. No figure comes from the model yet, because the model does not exist yet.
