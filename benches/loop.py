@@ -52,16 +52,7 @@ def run_ngspice(text, folder, name):
 
 
 def ring_edges(time, columns):
-    ring = columns["v(n1)"]
-    middle = (np.max(ring[time > time[-1] / 2]) + np.min(ring[time > time[-1] / 2])) / 2
-    return measure.crossings(time, ring, middle, "rise")
-
-
-def frequency_between(edges, start, stop):
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 4:
-        raise BenchError(f"the ring made {inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    return measure.mid_edges(time, columns["v(n1)"], "rise")
 
 
 class Loop:
@@ -95,7 +86,7 @@ class Loop:
         time, columns = self.run("band_sweep", band=0, band_source=sources, vtune=vtune, ref_delay=stop,
                                  stop=stop, pump_enable=False, tune_source=f"Vtune vtune 0 {vtune}", reduced=True)
         edges = ring_edges(time, columns)
-        return np.array([frequency_between(edges, t + dwell / 3, t + dwell) for t, _ in steps])
+        return np.array([measure.frequency(edges, t + dwell / 3, t + dwell) for t, _ in steps])
 
     def tune_sweep(self, band, levels, dwell=2e-9, start=1e-9):
         points = []
@@ -106,7 +97,7 @@ class Loop:
         time, columns = self.run("tune_sweep", band=band, vtune=levels[0], ref_delay=stop, stop=stop,
                                  pump_enable=False, tune_source=f"Vtune vtune 0 PWL({' '.join(points)})", reduced=True)
         edges = ring_edges(time, columns)
-        return np.array([frequency_between(edges, start + i * dwell + dwell / 3, start + (i + 1) * dwell)
+        return np.array([measure.frequency(edges, start + i * dwell + dwell / 3, start + (i + 1) * dwell)
                          for i in range(len(levels))])
 
     def preset(self):
@@ -146,29 +137,14 @@ class Loop:
         return self.run("closed_loop", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop)
 
 
-def sample_points(time, columns, reference_fall, vdd):
+def sample_points(time, columns, reference, vdd):
     """Held vs against vref half a nanosecond into the hold phase that follows each reference edge."""
     samples = measure.crossings(time, columns["v(samp)"], vdd / 2, "fall")
-    after = np.searchsorted(samples, reference_fall)
+    after = np.searchsorted(samples, reference)
     if np.any(after >= samples.size):
         raise BenchError("a reference edge has no sampling edge after it")
     hold = samples[after] + 0.5e-9
     return np.interp(hold, time, columns["v(vs)"]) - np.interp(hold, time, columns["v(vref)"])
-
-
-def lock_offset(errors, held, polarity):
-    """Ring-edge offset at which the held voltage crosses vref on the slope that the loop stabilises."""
-    order = np.argsort(errors)
-    errors, held = errors[order], held[order]
-    for i in range(len(errors) - 1):
-        a, b = held[i], held[i + 1]
-        if a == b or (a > 0) == (b > 0) or errors[i + 1] - errors[i] > 20e-12:
-            continue
-        rising = b > a
-        if rising == (polarity > 0):
-            slope = (b - a) / (errors[i + 1] - errors[i])
-            return errors[i] - a / slope, slope
-    raise BenchError("the held voltage never crosses vref on the stable slope")
 
 
 def main():
@@ -186,7 +162,7 @@ def main():
     beh = {name for name in args.beh.split(",") if name}
     unknown = beh - set(deck.BLOCKS)
     if unknown:
-        raise SystemExit(f"unknown blocks: {', '.join(sorted(unknown))}")
+        raise BenchError(f"unknown blocks: {', '.join(sorted(unknown))}")
     kinds = {block: "beh" if block in beh else "tx" for block in deck.BLOCKS}
     loop = Loop(folder, header, netlist, vdd, kinds, {"bias": {"vsample": vdd / 2}})
 
@@ -200,27 +176,27 @@ def main():
     print(f"preset_trim = {loop.trim}")
 
     time, columns = loop.detector_sweep(band, vtune)
-    falls = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
+    sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
+    sampling = sampling[sampling < time[-1] - 1e-9]
     edges = ring_edges(time, columns)
-    falls = falls[falls < time[-1] - 1e-9]
-    reference, errors = measure.phase_errors(falls, edges)
+    reference, errors = measure.phase_errors(sampling, edges)
     held = sample_points(time, columns, reference, vdd)
-    offset, slope = lock_offset(errors, held, args.polarity)
+    offset, slope = measure.stable_crossing(errors, held, args.polarity, gap=20e-12)
     print(f"kpd_v_per_ps = {slope * 1e-12:.5f}")
     print(f"kpd_v_per_rad = {slope / (2 * math.pi * F_TARGET):.4f}")
 
     # the first sampling edge lands STEP_PS late of the lock point
     free = edges[(edges > 3e-9) & (edges < 6e-9)]
-    first_fall = free[0] - offset - STEP_PS * 1e-12
-    ref_delay = first_fall - 15e-12
+    first_sample = free[0] - offset - STEP_PS * 1e-12
+    ref_delay = first_sample - 15e-12
     stop = args.stop_ns * 1e-9
     time, columns = loop.closed(band, vtune, ref_delay, stop)
     print(f"cpu_closed_loop_s = {loop.cpu['closed_loop']:.1f}")
     print(f"cpu_total_s = {sum(loop.cpu.values()):.1f}")
 
-    falls = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
+    sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
     edges = ring_edges(time, columns)
-    reference, errors = measure.phase_errors(falls, edges)
+    reference, errors = measure.phase_errors(sampling, edges)
     lock_phase, lock_error = measure.settled_error(errors, SETTLED_CYCLES)
     settle = measure.settling_time(reference, errors, lock_phase, LOCK_BOUND_PS * 1e-12)
     print(f"initial_error_ps = {(errors[0] - lock_phase) * 1e12:.2f}")

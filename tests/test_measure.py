@@ -178,3 +178,51 @@ def test_read_wrdata_rejects_bad_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_mid_edges_use_the_settled_levels():
+    time = np.arange(0, 4e-9, 1e-12)
+    value = 0.26 + 0.3 * np.sin(2 * np.pi * F_RING * time)
+    value[time < 1e-9] += 0.2
+    edges = measure.mid_edges(time, value, "rise")
+    late = edges[edges > 2e-9]
+    assert np.max(np.abs(late - np.round(late / T_RING) * T_RING)) < 0.05e-12
+
+
+def test_frequency_of_known_edges():
+    edges = np.arange(100) / 7.5e9
+    assert measure.frequency(edges, 2e-9, 10e-9) == pytest.approx(7.5e9, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.frequency(edges, 2e-9, 2.3e-9)
+
+
+def detector_sweep(points, delay=3e-12):
+    errors = np.linspace(-T_RING / 2, T_RING / 2, points, endpoint=False)
+    return errors, 0.3 * np.sin(2 * np.pi * (errors - delay) / T_RING)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stable_crossing_on_the_rising_slope(reverse):
+    errors, held = detector_sweep(40)
+    if reverse:
+        errors, held = errors[::-1], held[::-1]
+    offset, slope = measure.stable_crossing(errors, held, 1, gap=20e-12)
+    assert offset == pytest.approx(3e-12, abs=0.1e-12)
+    assert slope == pytest.approx(0.3 * 2 * np.pi / T_RING, rel=0.02)
+
+
+def test_stable_crossing_on_the_falling_slope():
+    errors, held = detector_sweep(40)
+    offset, slope = measure.stable_crossing(errors, held, -1, gap=20e-12)
+    assert abs(abs(offset - 3e-12) - T_RING / 2) < 0.1e-12
+    assert slope < 0
+
+
+def test_stable_crossing_needs_a_crossing():
+    errors = np.linspace(0, 50e-12, 10)
+    with pytest.raises(MeasurementError):
+        measure.stable_crossing(errors, np.full(10, 0.1), 1, gap=20e-12)
+    with pytest.raises(MeasurementError):
+        measure.stable_crossing(errors, np.linspace(-0.1, 0.1, 10), 1, gap=1e-12)
+    with pytest.raises(MeasurementError):
+        measure.stable_crossing(errors, np.linspace(-0.1, 0.1, 10), 0, gap=20e-12)

@@ -55,6 +55,47 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def mid_edges(time, value, edge):
+    """Crossings of the level halfway between the extremes of the waveform's second half."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    late = value[time > (time[0] + time[-1]) / 2]
+    if late.size < 2:
+        raise MeasurementError("the waveform has no second half to take its levels from")
+    return crossings(time, value, (np.max(late) + np.min(late)) / 2, edge)
+
+
+def frequency(edges, start, stop, least=4):
+    """Mean frequency of the edges between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise MeasurementError(f"{inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def stable_crossing(errors, held, polarity, gap):
+    """Phase error at which the held detector voltage crosses zero with the slope that the loop stabilises.
+
+    With polarity +1 the pump raises the frequency for a positive held voltage, which pulls a late ring
+    edge (positive error) back, so the stable crossing is the one where the held voltage rises with the
+    error. Neighbouring samples further apart than gap are not joined."""
+    errors = np.asarray(errors, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if errors.shape != held.shape or errors.size < 2 or polarity not in (1, -1):
+        raise MeasurementError("a detector sweep needs two or more samples and a polarity of +1 or -1")
+    order = np.argsort(errors)
+    errors, held = errors[order], held[order]
+    for i in range(errors.size - 1):
+        a, b = held[i], held[i + 1]
+        if (a > 0) == (b > 0) or errors[i + 1] - errors[i] > gap:
+            continue
+        if (b > a) == (polarity > 0):
+            slope = (b - a) / (errors[i + 1] - errors[i])
+            return errors[i] - a / slope, slope
+    raise MeasurementError("the held voltage never crosses zero on the stable slope")
+
+
 def phase_errors(reference_edges, ring_edges):
     """For each reference edge, the signed time from it to the nearest ring edge (positive: ring edge later)."""
     reference_edges = np.asarray(reference_edges, dtype=float)
