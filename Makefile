@@ -5,7 +5,7 @@ CONFIG := signoff/lovsa.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup test loop bringup signoff wires2x clean
+.PHONY: all setup test loop blocks bringup signoff wires2x clean
 
 all: setup
 
@@ -24,6 +24,10 @@ test: setup
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER) || echo "signoff sim: some row of the loop bench is not met or not measured"
 	$(PY) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock_transient_$(CORNER).png
+
+# every block testbench at one corner
+blocks:
+	benches/blocks.sh $(CORNER)
 
 # loop with the listed blocks behavioural, for example BEH=ring,pump
 BEH ?= none

@@ -8,17 +8,7 @@ blocks=$2
 shift 2
 [ "$blocks" = none ] && blocks=""
 
-cat > "$folder/header.spice" <<HEADER
-* tt
-.include ${PDK_ROOT:-/opt/pdk}/asap7/models/ngspice/7nm_TT.pm
-.option seed=1
-.temp 25
-.param vdd=0.7
-.param rscale=1.0
-.param cscale=1.0
-.param cwire=1.5e-16
-.include "$root/analog/wires/1x.sp"
-HEADER
+"$root/benches/corner.sh" tt > "$folder/header.spice"
 : > "$folder/cells.spice"
 for cell in refbuf sspd pump lpf ring prescaler bias outbuf; do
   echo ".include \"$root/analog/$cell.sp\"" >> "$folder/cells.spice"

@@ -63,8 +63,9 @@ Run the tests:
     make test
 
 `make signoff` runs `signoff run signoff/lovsa.toml` whole, as CI does in `.ci/run`, and
-`make wires2x` runs it with every wire load doubled. `make bringup BEH=ring,pump` runs the loop with
-the listed blocks as behavioural stand-ins.
+`make wires2x` runs it with every wire load doubled. `make blocks CORNER=ss` runs every block
+testbench at one corner, and `make bringup BEH=ring,pump` runs the loop with the listed blocks as
+behavioural stand-ins.
 
 ## Layout
 
