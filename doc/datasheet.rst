@@ -169,7 +169,8 @@ The closed-loop transistor run takes 22 to 24 minutes of CPU a corner, under the
 which the specification allows a split run, so no split run is used. The whole loop bench, with its
 band, tune and detector sweeps, takes 29 to 31.5 minutes a corner (figures ``cpu_closed_loop_s`` and
 ``cpu_total_s`` above). The three corners run side by side, so the sign-off run takes about 33 minutes
-on a machine with three free cores.
+on a machine with three free cores. CPU time follows the machine's load: a later sign-off run on a
+quieter machine took 1522, 1530 and 1594 s for the whole bench at tt, ss and ff.
 
 Block figures
 -------------
