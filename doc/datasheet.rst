@@ -232,6 +232,16 @@ and loaded by its next stage or a stated equivalent.
      - 49.5
      - 51.5
      - ``benches/outbuf_tb.sp``
+   * - Filter, C1 force switch at 0.10 / 0.55 V (Ω)
+     - 89 / 141
+     - 127 / 208
+     - 66 / 99
+     - ``benches/lpf_tb.sp``
+   * - Filter, C1 leakage with force low at 0.3 V (nA)
+     - 6.5
+     - 122
+     - 0.3
+     - ``benches/lpf_tb.sp``
    * - Bias, vref (V)
      - 0.337
      - 0.326

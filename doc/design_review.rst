@@ -93,8 +93,10 @@ First review
      - 700 Ω into 14.6 pF leaves 1.9 mV of a 0.35 V step after 16 cycles at the slow corner.
      - Minor
      - The force path presents at most 620 Ω at the slow corner, switches included.
-     - The filter's C1 switch measures 128 to 208 Ω over 0.10 to 0.55 V at ss (operating points of
-       ``analog/lpf.sp``). The settling case of the whole force path waits for the filter's bench.
+     - The filter's C1 switch measures 128 to 208 Ω over 0.10 to 0.55 V at ss (``benches/lpf_tb.sp``,
+       which reads it in parallel with the filter resistor, about 2% low), and the bias testbench backs
+       out about 391 Ω for the DAC at ss, about 600 Ω together. The settling case of the whole force
+       path in one bench is not yet covered.
 
 Second review
 -------------
