@@ -11,11 +11,11 @@ Ncore1 ng ng vss vss nmos_lvt l=40n nfin=4 $ near weak inversion at 5 uA, long f
 Ncore2 pg ng ns vss nmos_lvt l=40n nfin=16 $ four times ncore1, sets the delta vgs across rcore
 Ncore3 pg pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror diode, 0.6 uA a fin keeps its vsg low for headroom
 Ncore4 ng pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror copy into ncore1
-Rcore ns vss {11.1k*rscale}
+Rcore ns vss {11.1k*rscale} $ sets about 5 uA in the core with the 4:1 pair
 
 * start-up
 Nstp stx en_b vdd vdd pmos_lvt l=20n nfin=1 $ pull-up switch, off when disabled
-Rst stx st {1meg*rscale}
+Rst stx st {1meg*rscale} $ 0.7 uA start-up pull-up, which nsense overrides once the core runs
 Nsense st ng vss vss nmos_lvt l=40n nfin=4 $ copy of ncore1, 5 uA beats the 0.7 uA pull-up
 Nkick pg st ng vss nmos_lvt l=20n nfin=2 $ injects current while the core is dead
 
@@ -26,14 +26,14 @@ Niring iring ng vss vss nmos_lvt l=40n nfin=16 $ 20 uA, four copies of ncore1
 * sampling point replica
 Nrefn vref vref vss vss nmos_lvt l=20n nfin=4 $ replica of the isolation inverter
 Nrefp vref vref vdd vdd pmos_lvt l=20n nfin=4 $ replica of the isolation inverter
-Cref vref vss {50f*cscale}
+Cref vref vss {50f*cscale} $ holds vref against the pump's gate kick
 
 * force gating
 Nforcebn force_b force vss vss nmos_lvt l=20n nfin=16 $ common source of the bit gates, sinks their pull-down
 Nforcebp force_b force vdd vdd pmos_lvt l=20n nfin=4 $ holds the bit gates off while force is low
 Noffset top force_b vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, same as an lsb leg switch
-Rtop top vforce {2122*rscale}
-Rbottom vforce vss {1512*rscale}
+Rtop top vforce {2122*rscale} $ with rbottom, maps the ladder's 0 to vdd onto 0.10 to 0.55 V
+Rbottom vforce vss {1512*rscale} $ with rtop, maps the ladder's 0 to vdd onto 0.10 to 0.55 V
 
 * bit gates, low only with force high and the bit set
 Ng0a g0 f0 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
@@ -85,24 +85,24 @@ Nl8n l8 g8 vss vss nmos_lvt l=20n nfin=640 $ 8 ohm, weight 256
 Nl8p l8 g8 vdd vdd pmos_lvt l=20n nfin=868 $ 8 ohm, matched to the nmos side
 
 * r-2r ladder, r = 500 ohm
-Rterm a0 vss {1000*rscale}
-Rl0 l0 a0 {868*rscale}
-Rs0 a0 a1 {500*rscale}
-Rl1 l1 a1 {868*rscale}
-Rs1 a1 a2 {500*rscale}
-Rl2 l2 a2 {868*rscale}
-Rs2 a2 a3 {500*rscale}
-Rl3 l3 a3 {868*rscale}
-Rs3 a3 a4 {500*rscale}
-Rl4 l4 a4 {868*rscale}
-Rs4 a4 a5 {500*rscale}
-Rl5 l5 a5 {934*rscale}
-Rs5 a5 a6 {500*rscale}
-Rl6 l6 a6 {967*rscale}
-Rs6 a6 a7 {500*rscale}
-Rl7 l7 a7 {984*rscale}
-Rs7 a7 vforce {500*rscale}
-Rl8 l8 vforce {992*rscale}
+Rterm a0 vss {1000*rscale} $ 2r termination at the lsb end
+Rl0 l0 a0 {868*rscale} $ 2r less its switch's on-resistance
+Rs0 a0 a1 {500*rscale} $ r of the ladder, low for a fast force path
+Rl1 l1 a1 {868*rscale} $ 2r less its switch's on-resistance
+Rs1 a1 a2 {500*rscale} $ r of the ladder, low for a fast force path
+Rl2 l2 a2 {868*rscale} $ 2r less its switch's on-resistance
+Rs2 a2 a3 {500*rscale} $ r of the ladder, low for a fast force path
+Rl3 l3 a3 {868*rscale} $ 2r less its switch's on-resistance
+Rs3 a3 a4 {500*rscale} $ r of the ladder, low for a fast force path
+Rl4 l4 a4 {868*rscale} $ 2r less its switch's on-resistance
+Rs4 a4 a5 {500*rscale} $ r of the ladder, low for a fast force path
+Rl5 l5 a5 {934*rscale} $ 2r less its switch's on-resistance
+Rs5 a5 a6 {500*rscale} $ r of the ladder, low for a fast force path
+Rl6 l6 a6 {967*rscale} $ 2r less its switch's on-resistance
+Rs6 a6 a7 {500*rscale} $ r of the ladder, low for a fast force path
+Rl7 l7 a7 {984*rscale} $ 2r less its switch's on-resistance
+Rs7 a7 vforce {500*rscale} $ r of the ladder, low for a fast force path
+Rl8 l8 vforce {992*rscale} $ 2r less its switch's on-resistance
 
 * wire loads
 Cw_en_b en_b vss {cwire*wscale}

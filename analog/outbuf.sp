@@ -1,8 +1,8 @@
 .subckt outbuf in clk_p clk_n vdd vss
 
 * level-matched input
-Cc in a {4f*cscale}
-Rf a b {200k*rscale}
+Cc in a {4f*cscale} $ ring node load agreed with the ring
+Rf a b {200k*rscale} $ self bias, high-pass corner far below 4.5 GHz
 Na_n b a vss vss nmos_lvt l=20n nfin=3 $ ring node load assumed by the ring
 Na_p b a vdd vdd pmos_lvt l=20n nfin=3 $ ring node load assumed by the ring
 

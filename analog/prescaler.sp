@@ -1,8 +1,8 @@
 .subckt prescaler in s0 s1 s2 s3 vdd vss
 
 * level-matched input
-Ccouple in gate {4f*cscale}
-Rbias clock gate {200k*rscale}
+Ccouple in gate {4f*cscale} $ ring node load agreed with the ring
+Rbias clock gate {200k*rscale} $ self bias, high-pass corner far below 4.5 GHz
 Nninput clock gate vss vss nmos_lvt l=20n nfin=3 $ ring-side load agreed with the ring
 Npinput clock gate vdd vdd pmos_lvt l=20n nfin=3 $ ring-side load agreed with the ring
 Cw_gate gate vss {cwire*wscale}

@@ -3,11 +3,11 @@
 * header mirror
 Nbias iring iring vdd vdd pmos_lvt l=40n nfin=4 $ 5 uA a fin from the 20 uA sink
 Nhead vring iring vdd vdd pmos_lvt l=40n nfin=72 $ about 300 uA, leaves vring near 0.56 V
-Cdec vring vss {50f*cscale}
+Cdec vring vss {50f*cscale} $ holds the starved rail over a cycle
 
 * n1 alone couples to the rail, so a supply or bias ramp pushes the ring off
 * its balanced operating point and it starts without initial conditions.
-Ckick n1 vring {0.2f*cscale}
+Ckick n1 vring {0.2f*cscale} $ breaks the balanced equilibrium so the ring starts
 
 * ring
 Nn1 n2 n1 vss vss nmos_lvt l=40n nfin=30 $ 10.7 GHz at code 63, double length for flicker

@@ -1,8 +1,8 @@
 .subckt sspd ring_in samp samp_b vs vdd vss
 
 * isolation inverter, ac coupled and self biased at the ring midpoint
-Cc ring_in x {4f*cscale}
-Rf x y {200k*rscale}
+Cc ring_in x {4f*cscale} $ ring node load agreed with the ring
+Rf x y {200k*rscale} $ self bias, high-pass corner far below 4.5 GHz
 Nin y x vss vss nmos_lvt l=20n nfin=4 $ matches the bias block replica
 Nip y x vdd vdd pmos_lvt l=20n nfin=4 $ matches the bias block replica
 
