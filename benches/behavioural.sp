@@ -59,9 +59,10 @@ Cin ring_in vss 1f
 .model beh_switch sw(vt=0.35 vh=0.01 ron=1k roff=1e13)
 .ends
 
-.subckt beh_pump vs vref pulse pump_en t0 t1 t2 t3 t4 t5 ibias out vdd vss gm=13e-6 vlin=0.15 polarity=1
+.subckt beh_pump vs vref pulse pump_en t0 t1 t2 t3 t4 t5 t6 t7 ibias out vdd vss gm=13e-6 vlin=0.15 polarity=1
 Bout vss out I = polarity*gm*vlin*tanh((v(vs) - v(vref))/vlin)*(v(pulse)>0.35)*(v(pump_en)>0.35)
-+ *((v(t0)>0.35) + 2*(v(t1)>0.35) + 4*(v(t2)>0.35) + 8*(v(t3)>0.35) + 16*(v(t4)>0.35) + 32*(v(t5)>0.35))/32
++ *((v(t0)>0.35) + 2*(v(t1)>0.35) + 4*(v(t2)>0.35) + 8*(v(t3)>0.35) + 16*(v(t4)>0.35) + 32*(v(t5)>0.35)
++ + 64*(v(t6)>0.35) + 128*(v(t7)>0.35))/128
 Ribias ibias vss 50k
 .ends
 
