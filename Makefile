@@ -5,9 +5,11 @@ CONFIG := signoff/lovsa.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup test loop blocks bringup signoff wires2x clean
+.PHONY: all setup test loop blocks bringup signoff wires2x clean rtl model
 
-all: setup
+all: setup rtl model
+
+include $(wildcard rtl/rtl.mk model/model.mk)
 
 setup: $(VENV)/.installed
 
