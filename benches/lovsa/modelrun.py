@@ -1,0 +1,310 @@
+"""Cases of the real-number model: case files, runs of the model binary, and the figures taken from its logs."""
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+BINARY = ROOT / "build" / "model" / "lovsa_model"
+T_REF = 4e-9
+LOG_COLUMNS = ("time_ns phase_error_ps freq_hz vtune_v vc1_v band trim fcode force pump_en lock state "
+               "trim_valid held_v").split()
+
+# register map
+CTRL, NDIV, BAND, TRIM, STATUS, COUNT = range(6)
+ENABLE, RELOCK, MANUAL = 1, 2, 4
+STATE_LOCKED = 6
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    """Timed commands of one model run, written as the runner's case file."""
+
+    name: str
+    lines: list = field(default_factory=list)
+
+    def at(self, time_ns, command, *args):
+        if self.lines and time_ns < self.lines[-1][0]:
+            raise ModelError(f"case {self.name}: command at {time_ns} ns comes before {self.lines[-1][0]} ns")
+        self.lines.append((float(time_ns), command, args))
+        return self
+
+    def write(self, address, value, time_ns):
+        return self.at(time_ns, "write", address, value)
+
+    def knob(self, name, value, time_ns=0.0):
+        return self.at(time_ns, "set", name, value)
+
+    def text(self):
+        if not self.lines or self.lines[-1][1] != "end":
+            raise ModelError(f"case {self.name} has no end")
+        return "".join(f"{time:.3f} {command} {' '.join(str(arg) for arg in args)}".rstrip() + "\n"
+                       for time, command, args in self.lines)
+
+
+@dataclass
+class Run:
+    name: str
+    columns: dict
+    events: list
+    assertion_failures: int
+    cpu_s: float
+
+    def __getitem__(self, key):
+        return self.columns[key]
+
+
+def read_log(path):
+    """Columns of a model log, every value a finite number and the header exactly the runner's."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read model log {path}: {error}") from error
+    if not lines:
+        raise ModelError(f"model log {path} is empty")
+    header = [name.strip() for name in lines[0].split(",")]
+    if header != list(LOG_COLUMNS):
+        raise ModelError(f"model log {path} has columns {header}, not {list(LOG_COLUMNS)}")
+    try:
+        data = np.array([[float(value) for value in line.split(",")] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise ModelError(f"model log {path} has a line that is not numbers: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(LOG_COLUMNS):
+        raise ModelError(f"model log {path} holds fewer than two whole rows")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"model log {path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"model log {path}: time does not increase")
+    return {name: data[:, i] for i, name in enumerate(LOG_COLUMNS)}
+
+
+FAILURES = re.compile(r"^assertion_failures\s*=\s*(\d+)\s*$", re.M)
+
+
+def run(case, params, folder, binary=BINARY):
+    """Runs one case and returns its log; a missing binary, a non-zero exit or a missing count fails."""
+    folder = Path(folder).resolve()
+    binary = Path(binary).resolve()
+    params = Path(params).resolve()
+    if not binary.is_file():
+        raise ModelError(f"model binary {binary} is missing (make model builds it)")
+    case_path = folder / f"{case.name}.case"
+    log_path = folder / f"{case.name}.csv"
+    events_path = folder / f"{case.name}.events"
+    case_path.write_text(case.text())
+    for stale in (log_path, events_path):
+        if stale.exists():
+            stale.unlink()
+    command = [str(binary), f"+params={params}", f"+case={case_path}", f"+log={log_path}",
+               f"+events={events_path}"]
+    import resource
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / f"{case.name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
+        raise ModelError(f"model case {case.name} failed (exit {result.returncode}): {' / '.join(tail)}")
+    counts = FAILURES.findall(result.stdout)
+    if len(counts) != 1:
+        raise ModelError(f"model case {case.name} printed no assertion count")
+    events = events_path.read_text().splitlines() if events_path.exists() else []
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Run(case.name, read_log(log_path), events, int(counts[0]), cpu)
+
+
+def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16):
+    """Time from start_ns to the first reference edge after which the phase error stays within bound_ps of its
+    final value up to stop_ns. The loop counts as settled only if lock is high over the last `final` edges and
+    those edges themselves lie within the bound; otherwise None is returned."""
+    time = run["time_ns"]
+    inside = (time >= start_ns) & (time <= stop_ns)
+    if np.count_nonzero(inside) < 2 * final:
+        raise ModelError(f"case {run.name}: fewer than {2 * final} reference edges between {start_ns} and {stop_ns} ns")
+    times, errors, lock = time[inside], run["phase_error_ps"][inside], run["lock"][inside]
+    tail = errors[-final:]
+    level = float(np.mean(tail))
+    if np.any(lock[-final:] < 0.5) or np.max(np.abs(tail - level)) > bound_ps:
+        return None
+    outside = np.nonzero(np.abs(errors - level) > bound_ps)[0]
+    first = times[0] if outside.size == 0 else times[outside[-1] + 1]
+    return (first - start_ns) * 1e-3
+
+
+def settled_state(run, stop_ns, final=16):
+    """Band, trim, mean vtune and frequency over the last `final` edges before stop_ns."""
+    index = np.nonzero(run["time_ns"] <= stop_ns)[0][-final:]
+    if index.size < final:
+        raise ModelError(f"case {run.name}: fewer than {final} edges before {stop_ns} ns")
+    band, trim = run["band"][index], run["trim"][index]
+    if np.ptp(band) or np.ptp(trim):
+        raise ModelError(f"case {run.name}: band or trim still moving before {stop_ns} ns")
+    return {"band": int(band[-1]), "trim": int(trim[-1]), "vtune": float(np.mean(run["vtune_v"][index])),
+            "freq": float(np.mean(run["freq_hz"][index]))}
+
+
+def peak_to_peak(run, start_ns, stop_ns):
+    """Peak-to-peak phase error between start_ns and stop_ns, and whether lock stayed high all that time."""
+    time = run["time_ns"]
+    window = (time >= start_ns) & (time <= stop_ns)
+    if np.count_nonzero(window) < 16:
+        raise ModelError(f"case {run.name}: fewer than 16 edges between {start_ns} and {stop_ns} ns")
+    return float(np.ptp(run["phase_error_ps"][window])), bool(np.all(run["lock"][window] > 0.5))
+
+
+def worst_time(figures, limit_us):
+    """Largest of the case times, an unsettled case counting as the window it was given."""
+    if not figures:
+        raise ModelError("no case times to take the worst of")
+    values = [limit_us if value is None else value for value in figures.values()]
+    return max(values)
+
+
+def worst_in_window(values, low, high):
+    """The value furthest outside [low, high] by ratio, or, where all lie inside, the one nearest an edge."""
+    if not values:
+        raise ModelError("no values to take the worst of")
+    centre = np.sqrt(low * high)
+    return max(values, key=lambda value: abs(np.log(value / centre)))
+
+
+# events file and register reads
+STATES = ("idle", "start", "search", "trim", "handover", "settle", "locked", "unreachable")
+EVENT_KINDS = ("read", "state", "assertion")
+STATUS_FIELDS = {"lock": 0, "lol": 1, "ref_lost": 2, "unreachable": 3, "bad_n": 4, "trim_valid": 5}
+READ_TEXT = re.compile(r"^([0-7]) 0x([0-9a-fA-F]{4})$")
+
+
+@dataclass(frozen=True)
+class Event:
+    time_ns: float
+    kind: str
+    text: str
+
+
+def parse_events(lines, source="events file"):
+    """Events of a run as (time, kind, text); an unknown kind, a bad time or a time that runs back fails."""
+    events = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        words = line.split(None, 2)
+        if len(words) != 3:
+            raise ModelError(f"{source} line {number} is not 'time kind text': {line!r}")
+        try:
+            time = float(words[0])
+        except ValueError as error:
+            raise ModelError(f"{source} line {number} has no time: {line!r}") from error
+        if not np.isfinite(time) or (events and time < events[-1].time_ns):
+            raise ModelError(f"{source} line {number} has a bad or backward time: {line!r}")
+        if words[1] not in EVENT_KINDS:
+            raise ModelError(f"{source} line {number} has the unknown kind {words[1]!r}")
+        events.append(Event(time, words[1], words[2].strip()))
+    return events
+
+
+def state_changes(events):
+    changes = []
+    for event in events:
+        if event.kind == "state":
+            if event.text not in STATES:
+                raise ModelError(f"state event at {event.time_ns} ns names no state: {event.text!r}")
+            changes.append((event.time_ns, event.text))
+    return changes
+
+
+def register_reads(events, address):
+    """Values read at one register address, in time order."""
+    values = []
+    for event in events:
+        if event.kind != "read":
+            continue
+        match = READ_TEXT.match(event.text)
+        if not match:
+            raise ModelError(f"read event at {event.time_ns} ns is not 'ADDR 0xDATA': {event.text!r}")
+        if int(match[1]) == address:
+            values.append((event.time_ns, int(match[2], 16)))
+    return values
+
+
+def status_fields(value):
+    if not 0 <= value < 1 << 9:
+        raise ModelError(f"STATUS value 0x{value:04x} has bits set above the state field")
+    fields = {name: (value >> bit) & 1 for name, bit in STATUS_FIELDS.items()}
+    fields["state"] = STATES[(value >> 6) & 7]
+    return fields
+
+
+def signed_count(value):
+    """COUNT register as the signed ring-count error."""
+    if not 0 <= value < 1 << 8:
+        raise ModelError(f"COUNT value 0x{value:04x} has bits set above bit 7")
+    return value - 256 if value >= 128 else value
+
+
+def segments(values):
+    """Runs of equal values as (first index, index after the last, value)."""
+    values = np.asarray(values)
+    if values.size == 0:
+        return []
+    breaks = np.nonzero(np.diff(values))[0] + 1
+    starts = np.concatenate([[0], breaks])
+    stops = np.concatenate([breaks, [values.size]])
+    return [(int(a), int(b), values[a].item()) for a, b in zip(starts, stops)]
+
+
+def trim_code(parameter_set, band, f_ref_hz, fcode_low=85, fcode_high=426, product=13300):
+    """Pump code that the logic's trim gets on a band of the parameter set's ring table, from exact counts."""
+    low = parameter_set.ring_frequency(band, parameter_set.dac_voltage(fcode_low))
+    high = parameter_set.ring_frequency(band, parameter_set.dac_voltage(fcode_high))
+    cycles = (high - low) * 256.0 / f_ref_hz
+    if not cycles > 0:
+        raise ModelError(f"band {band}: the ring does not rise between force codes {fcode_low} and {fcode_high}")
+    return int(np.floor(product * (fcode_high - fcode_low) / (256.0 * cycles) + 0.5))
+
+
+def stretch(values, value, start=0):
+    """Rows [first, stop) of the first run of a value at or after row start, or None."""
+    values = np.asarray(values)
+    rows = np.nonzero(values[start:] == value)[0]
+    if rows.size == 0:
+        return None
+    first = start + int(rows[0])
+    others = np.nonzero(values[first:] != value)[0]
+    return first, first + int(others[0]) if others.size else values.size
+
+
+def first_edge(times, values, after_ns, rising=True):
+    """Time of the first row after after_ns at which a 0/1 column rises, or falls; None if it never does."""
+    values = np.asarray(values)
+    new, old = (1, 0) if rising else (0, 1)
+    rows = np.nonzero((values[1:] == new) & (values[:-1] == old) & (np.asarray(times)[1:] > after_ns))[0]
+    return float(times[rows[0] + 1]) if rows.size else None
+
+
+def window_close(reads):
+    """Time of the first read whose value differs from the one before it, or None."""
+    for (time, value), (_, before) in zip(reads[1:], reads):
+        if value != before:
+            return time
+    return None
+
+
+def clean_reads(reads, close_ns, window_ns, changes_ns, guard_ns):
+    """Reads of the back-to-back windows, which end at close_ns + k * window_ns, that hold none of the
+    change times (widened by guard_ns); reads before close_ns are left out."""
+    kept = []
+    for time, value in reads:
+        if time < close_ns:
+            continue
+        end = close_ns + np.floor((time - close_ns) / window_ns) * window_ns
+        if not any(end - window_ns - guard_ns <= change <= end + guard_ns for change in changes_ns):
+            kept.append((time, value))
+    return kept

@@ -1,0 +1,227 @@
+import numpy as np
+import pytest
+
+from lovsa import modelrun
+from lovsa.modelrun import Case, ModelError
+
+
+def log_text(rows):
+    lines = [",".join(modelrun.LOG_COLUMNS)]
+    lines += [",".join(str(value) for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def fake_run(errors, lock=None, step_ns=4.0):
+    errors = np.asarray(errors, dtype=float)
+    columns = {name: np.zeros(errors.size) for name in modelrun.LOG_COLUMNS}
+    columns["time_ns"] = np.arange(errors.size) * step_ns
+    columns["phase_error_ps"] = errors
+    columns["lock"] = np.ones(errors.size) if lock is None else np.asarray(lock, dtype=float)
+    return modelrun.Run("fake", columns, [], 0, 0.0)
+
+
+def test_case_text_and_order():
+    case = Case("c").write(modelrun.NDIV, 32, 0).at(10, "ref", "stop", "high").at(20, "end")
+    assert case.text() == "0.000 write 1 32\n10.000 ref stop high\n20.000 end\n"
+    with pytest.raises(ModelError):
+        Case("d").at(5, "reset").at(4, "end")
+    with pytest.raises(ModelError):
+        Case("e").at(5, "reset").text()
+
+
+def test_read_log_round_trip(tmp_path):
+    path = tmp_path / "log.csv"
+    rows = [[4.0 * i] + [float(i)] * (len(modelrun.LOG_COLUMNS) - 1) for i in range(3)]
+    path.write_text(log_text(rows))
+    columns = modelrun.read_log(path)
+    assert list(columns["phase_error_ps"]) == [0.0, 1.0, 2.0]
+
+
+@pytest.mark.parametrize("mangle", [
+    lambda text: text.replace("phase_error_ps", "phase_ps"),
+    lambda text: text.replace("1.0,", "one,", 1),
+    lambda text: text.replace("2.0", "nan", 1),
+    lambda text: text.splitlines()[0] + "\n",
+    lambda text: "",
+])
+def test_read_log_rejects_garbled_input(tmp_path, mangle):
+    path = tmp_path / "log.csv"
+    rows = [[4.0 * i] + [float(i)] * (len(modelrun.LOG_COLUMNS) - 1) for i in range(3)]
+    path.write_text(mangle(log_text(rows)))
+    with pytest.raises(ModelError):
+        modelrun.read_log(path)
+
+
+def test_read_log_of_a_missing_file(tmp_path):
+    with pytest.raises(ModelError):
+        modelrun.read_log(tmp_path / "none.csv")
+
+
+def test_settle_time_of_a_decay():
+    # 20 ps decaying by half each 4 ns edge around a lock point of 7 ps: within 2 ps from 16 ns on
+    errors = 7.0 + 20.0 * 0.5 ** np.arange(60)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.016)
+    assert modelrun.settle_time(fake_run(errors), 8.0, 236.0) == pytest.approx(0.008)
+
+
+def test_settle_time_sign_of_the_error_does_not_matter():
+    errors = -7.0 - 20.0 * 0.5 ** np.arange(60)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.016)
+
+
+def test_settle_time_needs_lock_and_a_still_tail():
+    errors = 7.0 + 20.0 * 0.5 ** np.arange(60)
+    lock = np.ones(60)
+    lock[-3] = 0
+    assert modelrun.settle_time(fake_run(errors, lock), 0.0, 236.0) is None
+    drifting = np.linspace(0.0, 30.0, 60)
+    assert modelrun.settle_time(fake_run(drifting), 0.0, 236.0) is None
+    with pytest.raises(ModelError):
+        modelrun.settle_time(fake_run(errors), 200.0, 236.0)
+
+
+def test_peak_to_peak_and_lock():
+    errors = 3.0 * np.sin(np.arange(40) / 3.0)
+    assert modelrun.peak_to_peak(fake_run(errors), 0.0, 156.0) == (pytest.approx(np.ptp(errors)), True)
+    lock = np.ones(40)
+    lock[10] = 0
+    assert modelrun.peak_to_peak(fake_run(errors, lock), 0.0, 156.0)[1] is False
+    with pytest.raises(ModelError):
+        modelrun.peak_to_peak(fake_run(errors), 0.0, 20.0)
+
+
+@pytest.mark.parametrize("values", [[14.0, 20.0, 24.0], [24.0, 20.0, 14.0]])
+def test_worst_in_window_either_order(values):
+    assert modelrun.worst_in_window(values, 15.0, 25.0) == 14.0
+
+
+@pytest.mark.parametrize("values", [[30.0, 20.0, 14.0], [14.0, 20.0, 30.0]])
+def test_worst_in_window_takes_the_furthest_outside(values):
+    assert modelrun.worst_in_window(values, 15.0, 25.0) == 30.0
+
+
+def test_worst_time_counts_an_unsettled_case_as_its_window():
+    assert modelrun.worst_time({"a": 3.2, "b": None, "c": 5.0}, 9.5) == 9.5
+    assert modelrun.worst_time({"a": 5.0, "b": 3.2}, 9.5) == 5.0
+    with pytest.raises(ModelError):
+        modelrun.worst_time({}, 9.5)
+
+
+def test_run_without_a_binary_fails(tmp_path):
+    case = Case("c").at(0, "end")
+    with pytest.raises(ModelError):
+        modelrun.run(case, tmp_path / "p.txt", tmp_path, binary=tmp_path / "missing")
+
+
+EVENTS = ["0.000000 state idle", "50.030000 state start", "6512.000001 read 1 0x0020",
+          "6520.000001 read 4 0x01b1", "7000.500000 assertion lock high while ref_lost", ""]
+
+
+def test_parse_events_and_states():
+    events = modelrun.parse_events(EVENTS)
+    assert [event.kind for event in events] == ["state", "state", "read", "read", "assertion"]
+    assert events[4].text == "lock high while ref_lost"
+    assert modelrun.state_changes(events) == [(0.0, "idle"), (50.03, "start")]
+
+
+@pytest.mark.parametrize("line", ["10.0 state", "ten state idle", "nan state idle", "10.0 note idle",
+                                  "1.0 state start"])
+def test_parse_events_rejects_garbled_lines(line):
+    with pytest.raises(ModelError):
+        modelrun.parse_events(EVENTS[:2] + [line])
+
+
+def test_state_changes_reject_an_unknown_state():
+    with pytest.raises(ModelError):
+        modelrun.state_changes(modelrun.parse_events(["5.0 state lost"]))
+
+
+def test_register_reads_by_address():
+    events = modelrun.parse_events(EVENTS)
+    assert modelrun.register_reads(events, modelrun.NDIV) == [(6512.000001, 32)]
+    assert modelrun.register_reads(events, modelrun.STATUS) == [(6520.000001, 0x1b1)]
+    assert modelrun.register_reads(events, modelrun.COUNT) == []
+    with pytest.raises(ModelError):
+        modelrun.register_reads(modelrun.parse_events(["1.0 read 4 0x1b"]), modelrun.STATUS)
+
+
+def test_status_fields():
+    locked = modelrun.status_fields(0x1b1)
+    assert locked == {"lock": 1, "lol": 0, "ref_lost": 0, "unreachable": 0, "bad_n": 1, "trim_valid": 1,
+                      "state": "locked"}
+    relocking = modelrun.status_fields(0x122)
+    assert (relocking["lock"], relocking["lol"], relocking["state"]) == (0, 1, "handover")
+    assert modelrun.status_fields(0x1c8)["unreachable"] == 1 and modelrun.status_fields(0x1c8)["state"] == "unreachable"
+    with pytest.raises(ModelError):
+        modelrun.status_fields(0x200)
+
+
+def test_signed_count():
+    assert [modelrun.signed_count(value) for value in (0x01, 0xff, 0x7f, 0x81, 0xf6)] == [1, -1, 127, -127, -10]
+    with pytest.raises(ModelError):
+        modelrun.signed_count(0x100)
+
+
+def test_segments():
+    assert modelrun.segments([1, 1, 2, 2, 2, 1]) == [(0, 2, 1), (2, 5, 2), (5, 6, 1)]
+    assert modelrun.segments([3.0]) == [(0, 1, 3.0)]
+    assert modelrun.segments([]) == []
+
+
+class LinearRing:
+    """Ring whose fine slope grows with the band, behind a DAC of 0.10 to 0.55 V."""
+
+    def __init__(self, slope_hz_per_v):
+        self.slope = slope_hz_per_v
+
+    def ring_frequency(self, band, vtune):
+        return 6e9 + 50e6 * band + self.slope * (1 + band / 100) * vtune
+
+    def dac_voltage(self, code):
+        return 0.10 + 0.45 * code / 511
+
+
+def test_trim_code_known_answer():
+    # 138.4 cycles between the two forced codes at 250 MHz give the nominal code 128
+    volts = 0.45 * (426 - 85) / 511
+    slope = 138.4 * 250e6 / 256 / volts
+    assert modelrun.trim_code(LinearRing(slope), 0, 250e6) == 128
+    assert modelrun.trim_code(LinearRing(2 * slope), 0, 250e6) == 64
+    assert modelrun.trim_code(LinearRing(slope), 0, 125e6) == 64
+    assert modelrun.trim_code(LinearRing(slope), 100, 250e6) == 64
+
+
+def test_trim_code_of_a_falling_ring_fails():
+    with pytest.raises(ModelError):
+        modelrun.trim_code(LinearRing(-1e8), 0, 250e6)
+
+
+def test_stretch():
+    states = [0, 0, 2, 2, 2, 3, 2]
+    assert modelrun.stretch(states, 2) == (2, 5)
+    assert modelrun.stretch(states, 2, 5) == (6, 7)
+    assert modelrun.stretch(states, 0) == (0, 2)
+    assert modelrun.stretch(states, 7) is None
+
+
+def test_first_edge_either_way():
+    times = [0.0, 4.0, 8.0, 12.0, 16.0]
+    lock = [0, 1, 1, 0, 1]
+    assert modelrun.first_edge(times, lock, -1.0) == 4.0
+    assert modelrun.first_edge(times, lock, 4.0) == 16.0
+    assert modelrun.first_edge(times, lock, -1.0, rising=False) == 12.0
+    assert modelrun.first_edge(times, lock, 12.0, rising=False) is None
+
+
+def test_window_close():
+    assert modelrun.window_close([(1.0, 0), (5.0, 0), (9.0, 9), (13.0, 9), (17.0, 1)]) == 9.0
+    assert modelrun.window_close([(1.0, 4), (5.0, 4)]) is None
+    assert modelrun.window_close([]) is None
+
+
+def test_clean_reads_drop_windows_that_hold_a_change():
+    reads = [(900.0, 9), (3513.0, 0), (4537.0, 1), (5561.0, 3), (6585.0, 1)]
+    kept = modelrun.clean_reads(reads, 1050.0, 1024.0, [3000.0, 5048.0], 4.0)
+    assert kept == [(4537.0, 1), (6585.0, 1)]
+    # a change just after a window's end still spoils it through the guard
+    assert modelrun.clean_reads([(4537.0, 1)], 1050.0, 1024.0, [4124.0], 4.0) == []
