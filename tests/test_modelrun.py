@@ -100,6 +100,11 @@ def test_worst_in_window_takes_the_furthest_outside(values):
     assert modelrun.worst_in_window(values, 15.0, 25.0) == 30.0
 
 
+@pytest.mark.parametrize("values", [[0.0, 20.0, 30.0], [30.0, 20.0, 0.0]])
+def test_worst_in_window_takes_no_bandwidth_as_the_worst(values):
+    assert modelrun.worst_in_window(values, 15.0, 25.0) == 0.0
+
+
 def test_worst_time_counts_an_unsettled_case_as_its_window():
     assert modelrun.worst_time({"a": 3.2, "b": None, "c": 5.0}, 9.5) == 9.5
     assert modelrun.worst_time({"a": 5.0, "b": 3.2}, 9.5) == 5.0

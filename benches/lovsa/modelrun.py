@@ -172,7 +172,7 @@ def worst_in_window(values, low, high):
     if not values:
         raise ModelError("no values to take the worst of")
     centre = np.sqrt(low * high)
-    return max(values, key=lambda value: abs(np.log(value / centre)))
+    return max(values, key=lambda value: abs(np.log(value / centre)) if value > 0 else np.inf)
 
 
 # events file and register reads

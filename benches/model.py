@@ -1,0 +1,203 @@
+"""Model bench: measures the blocks at the corner, fits the real-number model and runs it with the real logic."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lovsa import blocks, loopgain, modelrun, params  # noqa: E402
+from lovsa.modelrun import CTRL, ENABLE, NDIV, Case, ModelError  # noqa: E402
+
+CHANNELS = range(24, 33)
+BOW = 0.04
+# the runner holds reset for the first two reference periods, so the host writes after it
+ENABLE_NS = 24.0
+COLD_NS = 16000.0
+STEP_NS = 9000.0
+DROPOUT_NS = 2000.0
+DROPOUT_GAP_NS = 11000.0
+WINDOW_NS = 256 * modelrun.T_REF * 1e9
+COLD_LIMIT_US = COLD_NS * 1e-3
+RELOCK_LIMIT_US = (STEP_NS - 500.0) * 1e-3
+BW_LOW_MHZ, BW_HIGH_MHZ = 15.0, 25.0
+
+
+def cold_case(name, n, stop_ns, bow=0.0):
+    case = Case(name)
+    if bow:
+        case.knob("fine_bow", bow)
+    return case.write(NDIV, n, ENABLE_NS - 4.0).write(CTRL, ENABLE, ENABLE_NS)
+
+
+class Bench:
+    def __init__(self, folder, parameter_file, parameter_set):
+        self.folder, self.parameter_file, self.parameter_set = folder, parameter_file, parameter_set
+        self.cpu = 0.0
+        self.failures = 0
+        self.bandwidths = {}
+        self.peakings = {}
+
+    def run(self, case):
+        result = modelrun.run(case, self.parameter_file, self.folder)
+        self.cpu += result.cpu_s
+        self.failures += result.assertion_failures
+        return result
+
+    def loop_after(self, result, label, n, stop_ns):
+        """Bandwidth and peaking of the loop at the state a case reached. A state outside the measured tune range
+        has no loop gain that the tables give, so it counts as no bandwidth and is printed as such."""
+        state = modelrun.settled_state(result, stop_ns)
+        try:
+            loop = loopgain.closed_loop(self.parameter_set, state["band"], state["vtune"], state["trim"], n)
+        except loopgain.LoopError as error:
+            print(f"note: {label}: no loop gain at band {state['band']}, vtune {state['vtune']:.3f} V ({error})")
+            print(f"bw_{label}_outside_tables = 1")
+            self.bandwidths[label] = 0.0
+            return state
+        self.bandwidths[label] = loop.bandwidth_hz / 1e6
+        self.peakings[label] = loop.peaking_db
+        return state
+
+    def cold_starts(self):
+        times = {}
+        for n in CHANNELS:
+            case = cold_case(f"cold_n{n}", n, COLD_NS).at(COLD_NS, "end")
+            result = self.run(case)
+            times[f"cold_start_n{n}_us"] = modelrun.settle_time(result, ENABLE_NS, COLD_NS)
+            if times[f"cold_start_n{n}_us"] is not None:
+                state = self.loop_after(result, f"cold_n{n}", n, COLD_NS)
+                print(f"trim_cold_n{n} = {state['trim']}")
+                print(f"band_cold_n{n} = {state['band']}")
+        for n in (24, 32):
+            for sign, label in ((1, "p"), (-1, "m")):
+                case = cold_case(f"cold_bow{label}_n{n}", n, COLD_NS, sign * BOW).at(COLD_NS, "end")
+                times[f"cold_start_bow{label}_n{n}_us"] = modelrun.settle_time(self.run(case), ENABLE_NS, COLD_NS)
+        return times
+
+    def walk(self):
+        """Cold start at N = 24, then one-step N changes up to 32 and back down to 24."""
+        times = {}
+        sequence = list(range(25, 33)) + list(range(31, 23, -1))
+        case = cold_case("walk", 24, COLD_NS)
+        for index, n in enumerate(sequence):
+            case.write(NDIV, n, COLD_NS + index * STEP_NS)
+        stop = COLD_NS + len(sequence) * STEP_NS
+        result = self.run(case.at(stop, "end"))
+        previous = 24
+        for index, n in enumerate(sequence):
+            start = COLD_NS + index * STEP_NS
+            direction = "up" if n > previous else "down"
+            label = f"relock_{direction}_n{n}_us"
+            times[label] = modelrun.settle_time(result, start, start + STEP_NS)
+            if times[label] is not None:
+                self.loop_after(result, f"relock_{direction}_n{n}", n, start + STEP_NS)
+            previous = n
+        return times
+
+    def bowed_relocks(self):
+        times = {}
+        for low in (24, 31):
+            for sign, label in ((1, "p"), (-1, "m")):
+                case = cold_case(f"relock_bow{label}_n{low}", low, COLD_NS, sign * BOW)
+                case.write(NDIV, low + 1, COLD_NS).write(NDIV, low, COLD_NS + STEP_NS)
+                result = self.run(case.at(COLD_NS + 2 * STEP_NS, "end"))
+                times[f"relock_bow{label}_up_n{low + 1}_us"] = modelrun.settle_time(result, COLD_NS, COLD_NS + STEP_NS)
+                times[f"relock_bow{label}_down_n{low}_us"] = modelrun.settle_time(
+                    result, COLD_NS + STEP_NS, COLD_NS + 2 * STEP_NS)
+        return times
+
+    def dropouts(self):
+        """2 us dropouts after lock, each starting a quarter of a count window later than the one before,
+        so that their ends fall at four points of the lock detector's window; the levels alternate."""
+        times = {}
+        for n in (24, 32):
+            case = cold_case(f"dropout_n{n}", n, COLD_NS)
+            returns = []
+            for index in range(4):
+                stop = COLD_NS + index * DROPOUT_GAP_NS + index * WINDOW_NS / 4
+                case.at(stop, "ref", "stop", "low" if index % 2 == 0 else "high")
+                case.at(stop + DROPOUT_NS, "ref", "start")
+                returns.append(stop + DROPOUT_NS)
+            result = self.run(case.at(returns[-1] + STEP_NS, "end"))
+            for index, back in enumerate(returns):
+                times[f"relock_dropout_n{n}_{index}_us"] = modelrun.settle_time(result, back, back + STEP_NS - 500.0)
+        return times
+
+    def supply_sine(self):
+        figures = {}
+        for n in (24, 32):
+            case = cold_case(f"supply_n{n}", n, COLD_NS).at(COLD_NS, "vdd_sine", 1e-3, 1e6)
+            result = self.run(case.at(COLD_NS + 5000.0, "end"))
+            spread, held = modelrun.peak_to_peak(result, COLD_NS + 1000.0, COLD_NS + 5000.0)
+            figures[f"supply_pp_n{n}_ps"] = spread
+            print(f"supply_lock_held_n{n} = {int(held)}")
+        return figures
+
+
+def show(figures, unsettled_as):
+    for name, value in figures.items():
+        print(f"{name} = {unsettled_as if value is None else value:.4f}")
+        if value is None:
+            print(f"{name[:-3]}_unsettled = 1")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    parameter_set, block_cpu = blocks.measure_all(folder, header, netlist, vdd, corner, temp)
+    parameter_file = folder / "model_params.txt"
+    params.write(parameter_file, parameter_set)
+    parameter_set = params.read(parameter_file)
+    print(f"cpu_blocks_s = {block_cpu:.1f}")
+
+    report(Bench(folder, parameter_file, parameter_set))
+
+
+def report(bench):
+    """Runs every case of the bench and prints its figures, the worst case of each row last."""
+    cold = bench.cold_starts()
+    show(cold, COLD_LIMIT_US)
+    print(f"cold_start_us = {modelrun.worst_time(cold, COLD_LIMIT_US):.4f}")
+
+    relock = bench.walk()
+    relock.update(bench.bowed_relocks())
+    show(relock, RELOCK_LIMIT_US)
+    print(f"relock_step_us = {modelrun.worst_time(relock, RELOCK_LIMIT_US):.4f}")
+
+    dropout = bench.dropouts()
+    show(dropout, RELOCK_LIMIT_US)
+    print(f"relock_dropout_us = {modelrun.worst_time(dropout, RELOCK_LIMIT_US):.4f}")
+
+    for label, value in bench.bandwidths.items():
+        print(f"bw_{label}_mhz = {value:.3f}")
+        if label in bench.peakings:
+            print(f"peaking_{label}_db = {bench.peakings[label]:.3f}")
+    if not bench.bandwidths or not bench.peakings:
+        raise ModelError("no case settled inside the tables, so no bandwidth was computed")
+    print(f"bw_min_mhz = {min(bench.bandwidths.values()):.3f}")
+    print(f"bw_max_mhz = {max(bench.bandwidths.values()):.3f}")
+    print(f"bw_mhz = {modelrun.worst_in_window(list(bench.bandwidths.values()), BW_LOW_MHZ, BW_HIGH_MHZ):.3f}")
+    print(f"peaking_db = {max(bench.peakings.values()):.3f}")
+
+    supply = bench.supply_sine()
+    for name, value in supply.items():
+        print(f"{name} = {value:.3f}")
+    print(f"supply_pp_ps = {max(supply.values()):.3f}")
+
+    print(f"model_assertion_failures = {bench.failures}")
+    print(f"cpu_model_s = {bench.cpu:.1f}")
+    if bench.failures:
+        raise ModelError(f"{bench.failures} assertion failures of the logic in the model runs")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, blocks.BlockError, params.ParamsError, loopgain.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
