@@ -38,7 +38,7 @@ Cref vref 0 {50f*cscale}
 * pump as the real load, tail on during the sweep
 ibias vdd ibias 5u
 vpulse pulse 0 PULSE({vdd} {vdd} 0 20p 20p 1.78n 4n)
-xpump vs vref pulse vdd 0 0 0 0 0 vdd ibias out vdd 0 pump
+xpump vs vref pulse vdd 0 0 0 0 0 0 0 vdd ibias out vdd 0 pump
 vout out 0 0.325
 
 Cw_ring ring_in 0 {cwire*wscale}
