@@ -12,17 +12,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lovsa import deck, measure  # noqa: E402
+from lovsa import blocks, cosim, deck, measure, modelrun, params  # noqa: E402
 
 F_REF = 250e6
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
-TRIM = 32
+TRIM = 128
 KVCO_NOMINAL = 0.45e9
 SAMPLING_EDGE = "rise"
 STEP_PS = 20.0
 SETTLED_CYCLES = 25
 LOCK_BOUND_PS = 2.0
+MODEL_END_NS = 16000.0
+# the regular reference starts after the logic's programming burst, and the ring runs free until then
+DETECTOR_START = cosim.BURST_END + 0.8e-9
+FREE_WINDOW = (DETECTOR_START + 0.5e-9, DETECTOR_START + 3.5e-9)
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
 FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|cannot).*$")
 
@@ -31,7 +35,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_ngspice(text, folder, name):
+def run_ngspice(text, folder, name, saved=deck.SAVED):
     path = folder / f"{name}.sp"
     path.write_text(text)
     waves = folder / "waves.txt"
@@ -45,7 +49,7 @@ def run_ngspice(text, folder, name):
     bad = [line for line in FAILED.findall(log) if "osdi" not in line.lower()]
     if result.returncode != 0 or bad or not waves.exists():
         raise BenchError(f"ngspice run {name} failed (exit {result.returncode}): {'; '.join(bad[:3]) or 'no waveform written'}")
-    time, columns = measure.read_wrdata(waves, deck.SAVED)
+    time, columns = measure.read_wrdata(waves, saved)
     waves.rename(folder / f"{name}.txt")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return time, columns, cpu
@@ -67,7 +71,8 @@ class Loop:
         return deck.loop_deck(self.header, self.netlist, self.kinds, vdd=self.vdd, beh_params=self.beh_params, **settings)
 
     def run(self, name, **settings):
-        time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name)
+        saved = deck.SAVED_LOGIC if settings.get("logic") else deck.SAVED
+        time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
         self.cpu[name] = cpu
         return time, columns
 
@@ -100,17 +105,19 @@ class Loop:
         return np.array([measure.frequency(edges, start + i * dwell + dwell / 3, start + (i + 1) * dwell)
                          for i in range(len(levels))])
 
-    def preset(self):
-        """Band and vtune that put the ring at 8 GHz with every block loading it."""
-        codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-        mid = 0.325
-        band_freq = self.band_sweep(codes, mid)
-        if np.any(np.diff(band_freq) <= 0):
-            raise BenchError(f"ring frequency is not monotonic in the band code: {np.round(band_freq / 1e9, 3)} GHz")
-        if not band_freq[0] <= F_TARGET <= band_freq[-1]:
-            raise BenchError(f"8 GHz lies outside the bands ({band_freq[0] / 1e9:.2f} to {band_freq[-1] / 1e9:.2f} GHz)")
-        period = np.interp(1 / F_TARGET, (1 / band_freq)[::-1], np.array(codes, dtype=float)[::-1])
-        band = int(round(period))
+    def preset(self, band=None):
+        """Band and vtune that put the ring at 8 GHz with every block loading it. Given a band, only the tune
+        voltage is found, and the band moves only where 8 GHz lies outside its tune range."""
+        band_freq = None
+        if band is None:
+            codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+            band_freq = self.band_sweep(codes, 0.325)
+            if np.any(np.diff(band_freq) <= 0):
+                raise BenchError(f"ring frequency is not monotonic in the band code: {np.round(band_freq / 1e9, 3)} GHz")
+            if not band_freq[0] <= F_TARGET <= band_freq[-1]:
+                raise BenchError(f"8 GHz lies outside the bands ({band_freq[0] / 1e9:.2f} to {band_freq[-1] / 1e9:.2f} GHz)")
+            period = np.interp(1 / F_TARGET, (1 / band_freq)[::-1], np.array(codes, dtype=float)[::-1])
+            band = int(round(period))
         levels = np.array([0.15, 0.22, 0.29, 0.36, 0.43, 0.50])
         for attempt in range(3):
             tune_freq = self.tune_sweep(band, levels)
@@ -127,14 +134,16 @@ class Loop:
         raise BenchError("no band reaches 8 GHz inside the tune range")
 
     def detector_sweep(self, band, vtune, cycles=13):
-        """Open loop with the reference period stretched by 1/16 ring period, so the samples walk over the ring cycle."""
+        """Open loop with the reference period stretched by 1/16 ring period, so the samples walk over the ring cycle.
+        The logic is programmed as in the closed run, with its pump enable left low."""
         stretch = 1 / F_TARGET / (cycles - 1)
-        time, columns = self.run("detector_sweep", band=band, vtune=vtune, ref_delay=2e-9, stop=2e-9 + cycles * 4e-9,
-                                 pump_enable=False, period=4e-9 + stretch)
+        time, columns = self.run("detector_sweep", band=band, vtune=vtune, ref_delay=DETECTOR_START,
+                                 stop=DETECTOR_START + cycles * 4e-9, pump_enable=False, period=4e-9 + stretch,
+                                 logic=True)
         return time, columns
 
     def closed(self, band, vtune, ref_delay, stop):
-        return self.run("closed_loop", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop)
+        return self.run("closed_loop", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True)
 
 
 def sample_points(time, columns, reference, vdd):
@@ -145,6 +154,32 @@ def sample_points(time, columns, reference, vdd):
         raise BenchError("a reference edge has no sampling edge after it")
     hold = samples[after] + 0.5e-9
     return np.interp(hold, time, columns["v(vs)"]) - np.interp(hold, time, columns["v(vref)"])
+
+
+def model_cold_start(folder, header, netlist, vdd):
+    """Blocks measured at the corner, and the model's cold start at N = 32 with the real logic. Returns the band
+    it locked in, or None where it did not lock."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    # a cold start at 8 GHz samples the ring only at 8 GHz once the loop is closed, so one detector sweep serves
+    parameter_set, block_cpu = blocks.measure_all(folder, header, netlist, vdd, corner, temp, detector_hz=(F_TARGET,))
+    parameter_file = folder / "model_params.txt"
+    params.write(parameter_file, parameter_set)
+    print(f"cpu_blocks_s = {block_cpu:.1f}")
+    case = modelrun.Case("cold_n32").write(modelrun.NDIV, N_DIV, 20.0).write(modelrun.CTRL, modelrun.ENABLE, 24.0)
+    result = modelrun.run(case.at(MODEL_END_NS, "end"), parameter_file, folder)
+    if result.assertion_failures:
+        raise BenchError(f"{result.assertion_failures} assertion failures of the logic in the model's cold start")
+    settled = modelrun.settle_time(result, 24.0, MODEL_END_NS)
+    print(f"model_cold_start_locked = {int(settled is not None)}")
+    if settled is None:
+        return None
+    state = modelrun.settled_state(result, MODEL_END_NS)
+    print(f"model_cold_start_us = {settled:.3f}")
+    print(f"model_band = {state['band']}")
+    print(f"model_trim = {state['trim']}")
+    print(f"model_vtune_v = {state['vtune']:.4f}")
+    return state["band"]
 
 
 def main():
@@ -166,18 +201,25 @@ def main():
     kinds = {block: "beh" if block in beh else "tx" for block in deck.BLOCKS}
     loop = Loop(folder, header, netlist, vdd, kinds, {"bias": {"vsample": vdd / 2}})
 
-    band, vtune, kvco, band_freq, tune_freq = loop.preset()
+    model_band = None
+    if not beh:
+        model_band = model_cold_start(folder, header, netlist, vdd)
+
+    # the model's band, and the tune voltage the whole deck needs for 8 GHz in it, because the model's ring
+    # table interpolates between tune points 70 mV apart while a 240 ns run needs vtune to a millivolt
+    band, vtune, kvco, band_freq, tune_freq = loop.preset(model_band)
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_preset_ghz_per_v = {kvco / 1e9:.4f}")
 
-    # trim as the calibration would set it, K_VCO times pump current held at its nominal product
-    loop.trim = int(min(63, max(1, round(TRIM * KVCO_NOMINAL / kvco))))
+    # the fine path is not yet linear, so the trim follows the local K_VCO with K_VCO times pump current at its
+    # nominal product, rather than the model's trim from the secant
+    loop.trim = int(min(255, max(1, round(TRIM * KVCO_NOMINAL / kvco))))
     print(f"preset_trim = {loop.trim}")
 
     time, columns = loop.detector_sweep(band, vtune)
     sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
-    sampling = sampling[sampling < time[-1] - 1e-9]
+    sampling = sampling[(sampling > DETECTOR_START - 0.1e-9) & (sampling < time[-1] - 1e-9)]
     edges = ring_edges(time, columns)
     reference, errors = measure.phase_errors(sampling, edges)
     held = sample_points(time, columns, reference, vdd)
@@ -186,15 +228,17 @@ def main():
     print(f"kpd_v_per_rad = {slope / (2 * math.pi * F_TARGET):.4f}")
 
     # the first sampling edge lands STEP_PS late of the lock point
-    free = edges[(edges > 3e-9) & (edges < 6e-9)]
+    free = edges[(edges > FREE_WINDOW[0]) & (edges < FREE_WINDOW[1])]
     first_sample = free[0] - offset - STEP_PS * 1e-12
     ref_delay = first_sample - 15e-12
     stop = args.stop_ns * 1e-9
     time, columns = loop.closed(band, vtune, ref_delay, stop)
-    print(f"cpu_closed_loop_s = {loop.cpu['closed_loop']:.1f}")
+    for name, seconds in loop.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(loop.cpu.values()):.1f}")
 
     sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
+    sampling = sampling[sampling > ref_delay - 0.1e-9]
     edges = ring_edges(time, columns)
     reference, errors = measure.phase_errors(sampling, edges)
     lock_phase, lock_error = measure.settled_error(errors, SETTLED_CYCLES)
@@ -208,6 +252,11 @@ def main():
     divider = measure.crossings(time, columns["v(s3)"], vdd / 2, "rise")
     count, _ = measure.count_error(window, divider, N_DIV // 16)
     print(f"count_error = {count}")
+    clocks = measure.crossings(time, columns["v(refclk)"], vdd / 2, "rise")
+    clocks = clocks[(clocks >= window[0]) & (clocks < window[-1] - 0.5e-9)]
+    logic_counts = cosim.decode_counts(time, columns, clocks, vdd)
+    print(f"logic_count_error = {int(np.max(np.abs(logic_counts - N_DIV)))}")
+    print(f"logic_count_cycles = {logic_counts.size}")
     settled_edges = edges[(edges >= window[0]) & (edges < window[-1])]
     print(f"ref_spur_dbc = {measure.spur_dbc(settled_edges, N_DIV):.2f}")
     print(f"f_locked_ghz = {(settled_edges.size - 1) / (settled_edges[-1] - settled_edges[0]) / 1e9:.5f}")
@@ -221,6 +270,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError) as error:
+    except (BenchError, measure.MeasurementError, modelrun.ModelError, blocks.BlockError, params.ParamsError,
+            cosim.CosimError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

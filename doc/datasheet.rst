@@ -58,9 +58,9 @@ Analog macro ports
    * - ``band[5:0]``
      - in
      - Ring band. A higher code gives a higher frequency.
-   * - ``trim[5:0]``
+   * - ``trim[7:0]``
      - in
-     - Pump current, proportional to the code (32 nominal, 13 µS).
+     - Pump current, proportional to the code (128 nominal, 13 µS at tt).
    * - ``fcode[8:0]``, ``force``
      - in
      - Force DAC code (0.10 to 0.55 V at tt) and the force enable that ties both filter nodes to it.
@@ -217,7 +217,7 @@ and loaded by its next stage or a stated equivalent.
      - 0.26
      - 0.72
      - ``benches/sspd_tb.sp``
-   * - Pump, g_m at code 32 (µS)
+   * - Pump, g_m at code 128 (µS)
      - 12.95
      - 10.72
      - 16.25

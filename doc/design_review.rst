@@ -22,7 +22,8 @@ First review
      - A 5-bit NDIV holds 0 to 31, so a write of 32 (8.0 GHz) becomes 0.
      - Serious
      - NDIV is 6 bits, and writes outside 24 to 32 are refused with ``bad_n``.
-     - Not yet covered. The logic bench will write and read back 23, 24, 32 and 33.
+     - Logic bench, case r1_ndiv_range: 23 and 33 refused with ``bad_n`` and the lock kept, 24 and
+       32 accepted, each read back.
    * - R2
      - Near N = 24, 28 and 32 the reference samples only a few prescaler phases, so a
        prescaler-edge count can be 1.95 counts wrong in trim and 0.9 band steps wrong in band search.
@@ -30,8 +31,9 @@ First review
      - Count ring cycles. The prescaler brings out its four stage outputs (``s0`` to ``s3``), and
        the logic captures them with the Gray count every reference cycle.
      - Stage outputs built and checked in the prescaler testbench (exact division by 16 from 3 to
-       20 GHz at tt, ss and ff). The counting logic and its cases at N = 24, 28 and 32 are not yet
-       covered (logic bench, model bench).
+       20 GHz at tt, ss and ff). The logic counts ring cycles from the Gray counts and stage bits.
+       Model bench cold starts at all nine channels and the logic bench's cold starts at N = 24 and
+       32. The stage bits' own ripple is still open (R21).
    * - R3
      - A zero prescaler count accepts up to 15.6 MHz of residual, which a weak pump takes over
        1100 cycles to acquire.
@@ -40,21 +42,23 @@ First review
        with a linear range of ±150 mV.
      - Pump output current against V_s − V_ref over ±200 mV in the pump testbench: 12.95 µS at
        tt, linear to within 1% over ±150 mV, 10.7 and 16.3 µS at ss and ff (12.9 and 13.0 µS times
-       ``rscale``). The handover assertion and the worst-residual cases are not yet covered (logic
-       bench, model bench).
+       ``rscale``). The bound assertion that no handover happens unless both conditions hold runs in
+       every model case, and the logic bench's handover_residual case starts from a first count a
+       few ring cycles off, which the prescaler count alone would accept.
    * - R4
      - Bandwidth grows as gain to the power 1.3, so the 15 to 25 MHz window allows −20% to +15% of
        gain, which a fixed trim and the f² growth of K_VCO exceed.
      - Serious
      - Local K_VCO measurement in trim, (N_trim/N)² rescaling at relock, 64 trim steps, nominal
        crossover at 12.4 MHz.
-     - Not yet covered (model bench, bandwidth and peaking rows). The loop bench already sets the
-       pump code from the K_VCO it measures at the preset point.
+     - Model bench, bandwidth and peaking at all nine channels after cold start and after a relock
+       from each neighbour. The trim is now 8 bits and measures K_VCO between two fixed points (R12,
+       R13).
    * - R5
      - An N write or relock request during cold start locks with an unmeasured trim.
      - Serious
      - Either request restarts the cold start until ``trim_valid`` is set.
-     - Not yet covered (logic bench).
+     - Logic bench, cases r5_n_in_search, r5_n_in_trim and r5_relock_in_trim.
    * - R6
      - With ideal bank capacitors the fine span in band steps follows ``cscale``, and one wire load a
        bit makes the 31 to 32 step large.
@@ -120,38 +124,142 @@ rules for the logic that they lead to are kept in the control logic description.
      - Serious
      - The watchdog flag clears ``lock``, sets ``ref_lost`` and gates the pump asynchronously, and
        all three are released synchronously to the returned reference.
-     - Not yet covered (logic bench, permanent stop at both reference levels).
+     - Logic bench, cases s1_stop_high and s1_stop_low: ``lock`` low within three periods of the
+       first missing edge, and the bound assertions on ``pump_en`` while ``ref_lost`` is high.
    * - S2
      - Near a commensurate ring frequency, a capture just after a stage rollover reads stage 0
        while the delayed Gray count has not advanced, and its neighbours repeat the error, so the
        count is off by 16 ring cycles.
      - Serious
      - Gray counts are kept on both f/16 edges and the settled one is chosen by the stage bits.
-     - Not yet covered (logic bench with real stage and counter delays and a swept capture phase).
+     - Logic bench, cases s2_walk and s2_walk_jitter, with the measured stage delays and the capture
+       phase swept over a ring cycle. The Gray scheme holds, but the stage bits' ripple still reads
+       3 and 5 where 1 is expected (R21), so both cases miss and stand on the pending list.
    * - S3
      - With a force DAC over 0.15 to 0.50 V, trim points of a target half a step from mid-range
        clamp, so K_VCO reads 28% low and the bandwidth reaches about 29 MHz.
      - Serious
      - The force DAC covers 0.10 to 0.55 V, and K_VCO is computed from the codes actually applied.
-     - DAC range in the bias testbench. The trim cases half a step either side of mid-range are not
-       yet covered (logic bench).
+     - DAC range in the bias testbench and the model bench's DAC table, and the logic bench's cases
+       s3_above and s3_below.
    * - S4
      - A slow supply droop of 70 mV after lock moves the ring by 140 MHz at 2 MHz/mV, beyond the
        fine span, and nothing restarts the loop.
      - Serious
      - Loss of lock starts a relock at once, and ``lock`` stays low until it completes.
-     - Not yet covered (logic bench, supply-drift case). The measured K_push of 3.6 to 8.7 MHz/mV
-       makes this case worse than the plan assumed.
+     - Logic bench, case s4_supply_droop, on a typed-in set with K_push at 2 MHz/mV: loss of lock
+       declared, ``lock`` low until the relock completes, locked at the end. At the measured K_push
+       (7.8 to 9.6 MHz/mV) the handover cannot follow the drift and the loop ends unreachable, which
+       waits for the ring rail (R14).
    * - S5
      - The 20 ps step is 1 rad at 8 GHz, far past the pump's linear range, so the response is mostly
        slewing and a model with 40% too little small-signal gain still agrees within 20%.
      - Serious
      - A second step of about 3 ps after settling, and the agreement computed from that response.
-     - Not yet covered (loop bench second step, model).
+     - Not yet covered. The loop bench's second transistor run, started in lock with a 3 ps step,
+       is not built, so ``model_agreement`` stands on the pending list.
    * - S6
      - Relock rescales the trim for N but not for the new tuning voltage, while K_VCO varies along
        the tune range (measured 0.17 to 0.75 GHz/V at code 40, tt).
      - Serious
-     - Relock also rescales by a stored curve of K_VCO against force code, and bandwidth is judged
-       on all nine channels after cold start and after relock.
-     - Not yet covered (logic bench, model bench).
+     - The fine path is linearised (R13), and bandwidth is judged on all nine channels after cold
+       start and after relock.
+     - Relock rescales by (N_trim/N)² only, and the fine path is to be linearised instead of a
+       stored curve (R13). The model bench judges bandwidth and peaking at all nine channels after
+       cold start and after relock, and runs cold start and relock on a fine path bowed to ±4%.
+
+Review after the first closure
+------------------------------
+
+These findings came from the first transistor loop's measured figures and from a review of the
+revised plan. R21 and R22 were found when the logic first ran around the model on the measured
+blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - K_PD measured 0.27, 0.48 and 0.83 V/rad at ss, tt and ff, because the sampler's isolation
+       inverter slews at its own rate, so bandwidth lands near 10 and 30 MHz at the extremes.
+     - Serious
+     - The sampled edge is the ring's own, with ``vref`` from a replica of that stage, so K_PD
+       stays within ±4% over corners and channels.
+     - Open, a repair of the sampler and bias. The model bench measures K_PD at 6, 7 and 8 GHz at
+       every corner and judges bandwidth at all nine channels, and the bandwidth row stands on the
+       pending list.
+   * - R12
+     - The 6-bit trim ran out at ss (code 62 at 8 GHz, 110 needed at 6 GHz).
+     - Serious
+     - An 8-bit trim, code 128 equal to the old code 32, and codes of 33 or more.
+     - Pump testbench at codes 64, 128, 192 and 255 at tt, ss and ff (largest step 1.60% at codes
+       64 and up). Model bench trim codes at all nine channels. A trim code outside 33 to 255 raises
+       ``unreachable``.
+   * - R13
+     - Trim points 0.16 V apart around the operating point quantise K_VCO to ±5% to ±9% at ss.
+     - Serious
+     - Two fixed trim points, 0.175 and 0.475 V, and a fine path linear to ±4% of that secant.
+     - The trim points are built (parameters of the RTL). The linear fine path is open, a repair of
+       the ring. Its linearity row waits for the oscillator bench.
+   * - R14
+     - K_push of 7.8, 8.7 and 3.6 MHz/mV, four times the budget.
+     - Serious
+     - A ring rail whose current does not follow the supply, and loss of lock that relocks by
+       itself (S4).
+     - Loss of lock with relock is built (S4). The rail is open, a repair of the ring and bias. The
+       model bench measures K_push at every corner (9.6 MHz/mV at tt) and runs the supply sine.
+   * - R15
+     - A 3 ps step appended to the settling run would push it past 30 minutes.
+     - Minor
+     - The small step is a second run started in lock, and each run's CPU is printed.
+     - The loop bench prints the CPU of each run. The second run is not built yet.
+   * - R16
+     - Capture dither in lock starts relocks by itself under the two-windows rule.
+     - Serious
+     - Loss of lock is judged on the summed error and on single windows beyond ±2.
+     - Logic bench, case r16_dither: captures placed on a stage edge with random jitter hold lock
+       for more than 100 windows, and a real slip of one cycle a window declares loss of lock.
+   * - R17
+     - Two handover counts are not enough on a fine path bowed to the linearity limit.
+     - Serious
+     - The correction takes the local secant, and the linearity target is ±4%.
+     - Replaced by the bracketed handover of R22. Model bench cold starts and relocks on a fine
+       path bowed by ±4% at both ends of the range.
+   * - R18
+     - The force DAC follows the supply, which moves the trim points and the loop gain by ±5%.
+     - Serious
+     - The DAC is referred to a voltage that follows neither supply nor temperature.
+     - Open, a repair of the bias block. The model bench measures the DAC table at every corner.
+   * - R19
+     - A cascoded header leaves about 0.39 V for the ring at ss, too little for 8 GHz.
+     - Serious
+     - A regulated rail with a pass device that still regulates at a 0.14 V drop, or a resized ring.
+     - Open, with R14.
+   * - R20
+     - A dropout during cold start relocks with an unmeasured trim.
+     - Serious
+     - A returned reference before ``trim_valid`` restarts the cold start.
+     - Logic bench, cases r20_dropout_search and r20_dropout_trim.
+   * - R21
+     - The prescaler's stage bits ripple, so a capture just after a carry reads 2, 4 or 8 ring cycles
+       low. Near a whole number of ring cycles per reference cycle the capture stays in the ripple
+       for many cycles, and COUNT reads 3 or 5 where 1 is right.
+     - Serious
+     - The decode corrects isolated stale captures. Runs need stage bits that do not ripple
+       against each other, a change of the prescaler.
+     - Open. Logic bench, cases s2_walk, s2_walk_jitter and nominal_n24, which miss and stand on the
+       pending list.
+   * - R22
+     - On the measured, strongly concave fine path, the secant correction to the nearer trim point
+       jumps to the bottom of the range, and the cold start at tt ends unreachable after four counts.
+     - Serious
+     - The handover brackets the target and uses regula falsi with the Illinois rule, for at most
+       eight counts.
+     - Model bench cold starts at all nine channels (3 to 5 counts at tt), and the RTL's smoke test
+       with a concave stand-in ring. The cold start then takes 7.6 to 9.9 µs at tt, so the cold
+       start row waits for the linear fine path (R13).

@@ -2,13 +2,15 @@
 
 from pathlib import Path
 
+from . import cosim
+
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ("refbuf", "sspd", "pump", "lpf", "ring", "prescaler", "bias", "outbuf")
 
 INSTANCES = {
     "refbuf": "Xrefbuf ref samp samp_b pulse refclk vdd 0 {cell}",
     "sspd": "Xsspd n1 samp samp_b vs vdd 0 {cell}",
-    "pump": "Xpump vs vref pulse pump_en t0 t1 t2 t3 t4 t5 ibias vtune vdd 0 {cell}",
+    "pump": "Xpump vs vref pulse pump_en t0 t1 t2 t3 t4 t5 t6 t7 ibias vtune vdd 0 {cell}",
     "lpf": "Xlpf vtune vc1 force vforce vdd 0 {cell}",
     "ring": "Xring vtune b0 b1 b2 b3 b4 b5 iring n1 n2 n3 vring vdd 0 {cell}",
     "prescaler": "Xprescaler n2 s0 s1 s2 s3 vdd 0 {cell}",
@@ -21,6 +23,7 @@ NETS = ("ref samp samp_b pulse refclk n1 n2 n3 vring vs vref ibias iring vtune v
         "s0 s1 s2 s3 clk_p clk_n").split()
 
 SAVED = ("v(ref) v(samp) v(n1) v(n2) v(s3) v(vtune) v(vs) v(vref) v(clk_p) v(clk_n) i(vsupply)").split()
+SAVED_LOGIC = SAVED + ["v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({node})" for node in cosim.COUNT_NODES]
 
 
 def bits(value, width, prefix, vdd):
@@ -31,24 +34,39 @@ def bits(value, width, prefix, vdd):
 
 def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
               pump_enable=True, tune_source=None, band_source=None, beh_params=None, step="1p", period=4e-9,
-              reduced=False):
-    """Text of one deck. kinds maps each block to 'tx' or 'beh'; tune_source, if given, drives vtune from an ideal source."""
+              reduced=False, logic=False):
+    """Text of one deck. kinds maps each block to 'tx' or 'beh'; tune_source, if given, drives vtune from an ideal source.
+    With logic, lovsa_ctrl drives the codes and enables through d_cosim in manual mode, programmed by a burst of
+    reference edges ahead of the regular reference, and pump_enable becomes its CTRL enable bit."""
     beh_params = beh_params or {}
+    if logic and (reduced or band_source or ref_delay < cosim.BURST_END + 0.5e-9):
+        raise ValueError("the logic needs the whole deck and a regular reference after its programming burst")
+    saved = SAVED_LOGIC if logic else SAVED
     lines = ["* lovsa loop", f".include {header}"]
     if any(kind == "tx" for kind in kinds.values()):
         lines.append(f".include {netlist}")
     if any(kind == "beh" for kind in kinds.values()):
         lines.append(f".include {ROOT / 'benches' / 'behavioural.sp'}")
-    lines += ["", "* supply and reference", f"Vsupply vdd 0 PWL(0 0 200p {vdd})",
-              f"Vrefsrc refsrc 0 PULSE(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
-              "Rrefsrc refsrc ref 50"]
-    lines += ["", "* codes and enables"]
-    if band_source:
-        lines += band_source
+    regular = f"PULSE(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
+    lines += ["", "* supply and reference", f"Vsupply vdd 0 PWL(0 0 200p {vdd})"]
+    if logic:
+        lines += [cosim.burst_source("refsrc", "refregular", vdd), f"Vrefsrc refregular 0 {regular}"]
     else:
-        lines += bits(band, 6, "b", vdd)
-    lines += bits(trim, 6, "t", vdd) + bits(0, 9, "f", vdd)
-    lines += ["Vforce force 0 0", f"Vpump_en pump_en 0 {vdd if pump_enable else 0}", f"Ven en 0 {vdd}"]
+        lines += [f"Vrefsrc refsrc 0 {regular}"]
+    lines += ["Rrefsrc refsrc ref 50"]
+    if logic:
+        lines += ["", "* control logic in manual mode, and its host"]
+        lines += cosim.logic_lines(vdd)
+        lines += cosim.host_sources(cosim.host_writes(band, trim, pump_enable), vdd)
+    else:
+        lines += ["", "* codes and enables"]
+        if band_source:
+            lines += band_source
+        else:
+            lines += bits(band, 6, "b", vdd)
+        lines += bits(trim, 8, "t", vdd) + bits(0, 9, "f", vdd)
+        lines += ["Vforce force 0 0", f"Vpump_en pump_en 0 {vdd if pump_enable else 0}"]
+    lines += [f"Ven en 0 {vdd}"]
     lines += ["", "* blocks"]
     for block in BLOCKS:
         if reduced and block in ("refbuf", "pump"):
@@ -69,9 +87,12 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
     lines += ["", ".option method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=10",
-              "save " + " ".join(SAVED),
+              # the d_cosim bridges would cut trtol to 1 for the whole deck, which collapses the time step on the
+              # ring's edges, so the default of the transistor-only decks is kept
+              *(["set xtrtol=7"] if logic else []),
+              "save " + " ".join(saved),
               f"tran {step} {stop:.6e} 0 {step} uic",
-              "wrdata waves.txt " + " ".join(SAVED),
+              "wrdata waves.txt " + " ".join(saved),
               "rusage totaltime",
               ".endc", ".end", ""]
     return "\n".join(lines)

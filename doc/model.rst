@@ -1,0 +1,131 @@
+Loop model
+==========
+
+The model in ``model/`` is real-number SystemVerilog, one block a module, and runs the real
+``lovsa_ctrl`` in Verilator (``make model`` builds ``build/model/lovsa_model``). It exists for the
+rows that a transistor run cannot reach in CI: cold start, relock, bandwidth and peaking at every
+channel, and the supply sine. Every parameter comes from a file that the model bench writes at the
+corner from block simulations made in the same run, and the model's own figures come from its own
+runs, never from the transistor runs of the same bench. A parameter file that is missing, garbled
+or out of range stops the model with an error that names the item.
+
+Equations
+---------
+
+The ring's phase φ, in cycles, integrates its frequency, and an integer φ is a rising edge of ring
+node ``n1``:
+
+    dφ/dt = f(band, v_tune) + K_push·(v_dd − v_dd,corner)
+
+f is the measured table of band code and tune voltage, with 1/f interpolated linearly in the code and
+f linearly in the tune voltage. For the bowed fine path of the cold-start and relock cases, f is
+replaced by the secant through the table's values at 0.175 and 0.475 V plus a parabola whose local
+slope differs from the secant by ±b at the ends of that interval (b = 0.04 for the ±4% linearity
+limit).
+
+The prescaler's stage value counts up once per ring cycle. Bit k of the new value reaches the logic
+t_stage,k after the ring edge that causes it, so the logic sees the same ripple as on transistors.
+
+At the sampling instant, t_sample after a reference rising edge, the held voltage is
+
+    v_held = H(u, f),    u = ring edge time − reference edge time, in ring periods, wrapped into [−0.5, 0.5)
+
+where H is the measured held voltage against phase over a whole ring cycle at 6, 7 and 8 GHz,
+interpolated linearly in u and in f. The whole cycle is kept, so acquisition, the crossing of the
+wrong slope and a cycle slip follow from the same table. No new sample is taken while the reference
+is stopped.
+
+The pump drives
+
+    i = I(trim, v_held)   while pulse and pump_en are high
+
+into ``vtune``, where I is the measured current against v_held at codes 64, 128 and 255,
+interpolated linearly in code, and held at its end values beyond ±0.2 V, which is the pump's current
+limit. The pulse rises t_pulse,on after a reference rising edge and falls t_pulse,off after the
+following falling edge, so a reference stopped high keeps the pump window open, as on transistors.
+
+The filter is R in series with C1 from ``vtune`` to ground, and C2 from ``vtune`` to ground. The
+force path ties both nodes to the DAC's output through r_force:
+
+    C2·dv_tune/dt = i + (v_c1 − v_tune)/R + force·(v_force − v_tune)/r_force
+    C1·dv_c1/dt   = (v_tune − v_c1)/R + force·(v_force − v_c1)/r_force
+
+Each step of the model integrates this linear system exactly (matrix exponential) with the pump's
+charge of the step. The step is 5 ps. Halving it changed no state transition and no settling time at
+the 4 ns resolution of the log, and moved the phase error after release by at most 0.05 ps.
+
+The force DAC gives v_force from the measured table of code against voltage. The reference has a
+250 MHz rising edge every period, stops at either level and restarts on command, and can take a
+phase step. The supply is the corner's v_dd with steps, ramps and a sine from the case.
+
+Assertions
+----------
+
+``model/lovsa_ctrl_assertions.sv`` is bound to ``lovsa_ctrl`` and counts every failure of these
+properties into the runner's events file:
+
+- no handover unless the prescaler count is exactly 16·N and the ring count within ±2 of 256·N;
+- ``lock`` rises only after a handover since the last restart of the sequence;
+- ``pump_en`` and ``tune_force`` are never high together;
+- a relock that keeps the trim starts only while ``trim_valid`` is high;
+- ``lock`` is low within three reference periods of the first missing reference edge;
+- ``pump_en`` and ``lock`` are low while ``ref_lost`` is high.
+
+A deliberately wrong stand-in controller, built outside the project, tripped each of the first five.
+
+Parameters
+----------
+
+The model bench (``benches/model.py``) measures each parameter from the corner's transistor blocks
+through the sign-off header and netlist, with the code in ``benches/lovsa/blocks.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Parameter
+     - Block simulation
+   * - Ring table
+     - Ring with the sampler on ``n1``, the prescaler on ``n2`` and the output buffer on ``n3``,
+       band codes 0 to 63 in steps of 8 at tune voltages 0.15 to 0.50 V in steps of 0.07 V, stepped
+       inside one transient a tune voltage.
+   * - K_push
+     - The same deck at the band and tune voltage nearest 7 GHz, supply stepped by ±10 mV.
+   * - Held voltage
+     - The whole loop deck with the pump disabled and ``vtune`` held, the reference period
+       stretched so that the samples walk over a ring cycle, at 6, 7 and 8 GHz. The held voltage is
+       the mean of ``vs`` − ``vref`` over the pump window.
+   * - Reference timing
+     - Reference buffer driven through 50 Ω with 30 ps edges and loaded as in the loop.
+   * - Stage delays
+     - Prescaler on the ring near 8 GHz, each stage's toggle after the ring edge that causes it.
+   * - Pump table
+     - Pump at codes 64, 128 and 255, DC sweep of ``vs`` − ``vref`` over ±0.2 V with the output at
+       0.325 V and ``vref`` from a replica.
+   * - R, C1, C2
+     - Filter with a current step into ``vtune``, force off.
+   * - r_force
+     - Filter and bias block, both nodes forced from a far voltage, time constant against C1 + C2.
+   * - DAC table
+     - Bias block at eleven codes from 0 to 511 with force high and the filter on ``vforce``.
+
+Bandwidth and peaking come from the closed-loop phase transfer of the model's own equations,
+linearised at the state that the model's run reached (``benches/lovsa/loopgain.py``):
+
+    L(s) = K_PD · g_m · (τ/T) · Z(s) · 2π·K_VCO / s · e^(−s·t_d),    T(s) = L / (1 + L)
+
+with K_PD the slope of H at its stable zero crossing divided by 2π, g_m the slope of I at zero input
+at the trim code, τ/T the pump window's share of the period, K_VCO the slope of f at the tune voltage
+reached, Z the filter's impedance and t_d the delay from the sampling instant to the middle of the
+pump window. Bandwidth is the −3 dB frequency of |T|, and peaking its largest value in dB.
+
+Runner
+------
+
+``build/model/lovsa_model +params=FILE +case=FILE +log=FILE +events=FILE`` plays a case file of timed
+commands (register writes and reads, reset, reference stop and start, supply steps, ramps and sines,
+and model settings such as the bowed fine path, a fixed ring frequency, whole-cycle slips, stage
+jitter and an extra delay of ``refclk`` into the logic). It writes one log row per reference rising
+edge with the phase error of the nearest ``n1`` rising edge in ps, the ring frequency, both filter
+voltages, every logic output and the state, and it prints ``assertion_failures = N`` last. The host
+writes after the first two reference periods, which the runner holds in reset.

@@ -12,7 +12,7 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
                            |      \--pulse------------------^                 ^          |
                            |                                       force --------+          v
                            +--refclk--> CTRL (SV) --band[5:0]---------------------------> RING --> OUTBUF --> clk_p/clk_n
-                                         ^   |  \--trim[5:0], fcode, force, pump_en        |
+                                         ^   |  \--trim[7:0], fcode, force, pump_en        |
                                          |   +--lock, status, register port                |
                                          +------- stage[3:0] (f/2 .. f/16) <-- PRESCALER <-+
                            BIAS --> vref, ibias, iring, vforce (to SSPD, PUMP, RING, LPF)
