@@ -638,6 +638,9 @@ CASE_GROUPS = (cold_starts, ndiv_range, restarts, dropouts, reference_stops, cou
 
 
 def main(names):
+    # with --strict a failed case also fails the exit status, for runs of a few named groups as an own test
+    strict = "--strict" in names
+    names = [name for name in names if name != "--strict"]
     groups = [group for group in CASE_GROUPS if not names or group.__name__ in names]
     if len(groups) != len(set(names)) and names:
         print(f"logic: no case group among {names}", file=sys.stderr)
@@ -657,7 +660,7 @@ def main(names):
     failed = sum(1 for check in bench.results if check.misses)
     print(f"failures = {failed}")
     print(f"  model CPU {bench.cpu:.1f} s over {len(bench.results)} cases", file=sys.stderr)
-    return 0
+    return 1 if strict and failed else 0
 
 
 if __name__ == "__main__":

@@ -3,11 +3,14 @@ LOVSA datasheet
 
 LOVSA is an integer-N sub-sampling PLL for ASAP7 that makes a 6.0 to 8.0 GHz differential clock from
 a 250 MHz reference. A three-stage inverter ring is sampled directly by the reference, and a
-counter-based helper sets its band and loop gain and hands over to the sampling loop. This page gives
-the analog macro as it stands: every analog block is on transistors and locks at the three corners,
-while the control logic, the model and the noise budget are not built yet. Every figure is tagged
-*schematic* (ngspice on the hand-written netlists with estimated wire loads, no layout) and names the
-run that made it.
+counter-based helper sets its band and loop gain and hands over to the sampling loop. Every analog
+block is on transistors, and the loop locks on transistors at the three corners with the control logic
+``lovsa_ctrl`` in the deck through d_cosim. The logic calibrates the real-number model of the loop from
+a cold start at every channel and corner but one (N = 27 at ff), though not yet within the
+specification's times, because the fine path is not yet linear. The noise budget and the routed logic are not built yet. Every figure
+is tagged *schematic* (ngspice on the hand-written netlists with estimated wire loads, no layout) or
+*model* (the real-number model fitted to block simulations at the corner), and names the run that
+made it.
 
 Operating conditions
 --------------------
@@ -80,11 +83,18 @@ Analog macro ports
 Closed loop on transistors
 --------------------------
 
-The loop bench finds the band, ``vtune`` and pump code for 8 GHz (N = 32) at the corner, starts the
-whole transistor deck with a phase error of about 20 ps and runs it for 240 ns at 1 ps steps. The lock
-error is the largest deviation of the phase error (ring edge against reference edge) from its value at
-the end of the run over the last 25 reference cycles. The spur is the largest sideband at a harmonic of
-the reference, from the periodic part of the ring's edge times in the same cycles.
+The loop bench measures the blocks at the corner and runs the model's cold start at N = 32 with the
+real logic. It takes the band that the model locked in, finds the tune voltage for 8 GHz with the
+whole transistor deck in that band, and sets the pump code from the local K_VCO there, because the
+model's trim comes from the secant of a fine path that is not yet linear (both codes are printed).
+``lovsa_ctrl`` then runs in the deck through d_cosim in manual mode. A burst of six short reference
+pulses ahead of the regular reference programs its registers (manual mode, band, trim and last the
+enable), and the pulses are shorter than the reference buffer's guard delay, so no pump window opens
+in them. The deck starts with a phase error of about 20 ps and runs for 240 ns at 1 ps steps. The lock
+error is the largest deviation of the phase error (ring edge against reference edge) from its value
+at the end of the run over the last 25 reference cycles. The spur is the largest sideband at a
+harmonic of the reference, from the periodic part of the ring's edge times in the same cycles. The
+logic's count is its own ring count per reference cycle, read from its outputs, against N.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +105,15 @@ the reference, from the periodic part of the ring's edge times in the same cycle
      - ss
      - ff
      - Limit
-   * - Preset band, vtune (V) and pump code
-     - 46, 0.337, 28
-     - 58, 0.405, 62
-     - 41, 0.213, 14
+   * - Model's cold start: band, trim, vtune (V)
+     - 46, 111, 0.344
+     - 58, 96, 0.419
+     - 41, 124, 0.214
+     -
+   * - Deck's preset: band, vtune (V), pump code
+     - 46, 0.337, 113
+     - 58, 0.405, 249
+     - 41, 0.213, 56
      -
    * - K_VCO at the preset (GHz/V)
      - 0.509
@@ -106,34 +121,39 @@ the reference, from the periodic part of the ring's edge times in the same cycle
      - 1.028
      -
    * - Detector gain from the open-loop sweep (V/rad)
-     - 0.484
-     - 0.274
-     - 0.830
+     - 0.510
+     - 0.292
+     - 0.597
      -
    * - Initial phase error (ps)
-     - 19.96
-     - 18.98
-     - 19.77
+     - 19.95
+     - 19.14
+     - 19.42
      -
    * - Settled within 2 ps after (ns)
-     - 99
+     - 103
      - 127
-     - 27
+     - 31
      -
    * - Lock error (ps)
-     - 1.035
-     - 1.569
-     - 0.337
+     - 1.060
+     - 1.593
+     - 0.346
      - at most 2
    * - Count error (counts)
      - 0
      - 0
      - 0
      - 0
+   * - The logic's count against N (counts)
+     - 0
+     - 0
+     - 0
+     -
    * - Reference spur (dBc)
-     - −55.7
-     - −57.7
-     - −58.7
+     - −55.75
+     - −57.52
+     - −58.62
      - at most −32
    * - Locked frequency (GHz)
      - 7.99991
@@ -145,32 +165,211 @@ the reference, from the periodic part of the ring's edge times in the same cycle
      - 0.437
      - 0.616
      - at most 20 at tt
-   * - CPU, closed run / whole bench (s)
-     - 1351 / 1776
-     - 1331 / 1738
-     - 1416 / 1887
+   * - CPU: blocks, tune sweep, detector sweep, closed run (s)
+     - 235, 65, 454, 1702
+     - 215, 55, 445, 1635
+     - 253, 59, 492, 1716
      -
 
 Every column comes from the sign-off run ``signoff run signoff/lovsa.toml`` as ``.ci/run`` runs it.
-``make loop`` gave the same typical figures, the CPU times aside. The loop is a noiseless transient, so the lock error
-is a settling figure and not random jitter. The pump code is set as the calibration will set it, from
-the K_VCO measured at the preset point, so K_VCO times pump current stays at its nominal product. The
-detector gain is not trimmed, and its spread from 0.27 to 0.83 V/rad over the corners is the largest
-term of the loop gain. It comes from the sampler's isolation inverter slewing into its load, and it
-slows the slow corner's settling.
+The loop is a noiseless transient, so the lock error is a settling figure and not random jitter. At
+ss the model's trim (96, from the secant) is well under the code the local slope needs (249), which
+is the concave fine path again. The detector gain is not trimmed and spreads over the corners.
 
 Power at 8 GHz is about 0.5 mW, far under the 20 mW row. The ring testbench gives 0.21 mW for the
 ring and the output buffer testbench 0.25 mW for the buffer, which together make most of it.
 
+Calibration on the model
+------------------------
+
+The model bench measures every block at the corner, writes the model's parameter file and runs the
+real-number model with the real ``lovsa_ctrl``. Cold start runs at all nine channels and on a fine
+path bowed by ±4% at N = 24 and 32. Relock runs one-step N changes from 24 up to 32 and back, and on
+the bowed path at both ends of the range. The dropout cases stop the reference for 2 µs at four
+points of the lock detector's window, at N = 24 and 32. Bandwidth and peaking are taken from the
+closed-loop phase transfer at the state every cold start and every relock reached. Each time is
+counted to the first reference edge after which the phase error stays within 2 ps of its final
+value, and a case that had not settled by the end of its window counts as that window (16 µs for a
+cold start, 8.5 µs for a relock).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Cold start, worst of nine channels (µs)
+     - 10.02
+     - 12.23
+     - 16.0 (N = 27 not settled)
+     - at most 7
+   * - Cold start, fine path bowed by ±4% (µs)
+     - 5.27 to 5.41
+     - 5.43 to 6.45
+     - 5.32 to 6.51 at N = 24, 15.8 and not settled at N = 32
+     - at most 7
+   * - Relock, fine path bowed by ±4% (µs)
+     - 2.10 to 3.39
+     - 2.10 to 3.23
+     - 2.08 to 8.81
+     - at most 4
+   * - Relock after a one-step N change, worst (µs)
+     - 8.5 (N = 30 not settled)
+     - 8.5 (N = 26 not settled)
+     - 8.81
+     - at most 4
+   * - Relock after a 2 µs dropout, worst (µs)
+     - 6.79
+     - 8.5 (not settled)
+     - 8.5 (not settled)
+     - at most 4
+   * - Bandwidth over the channels after cold start and relock (MHz)
+     - 1.95 to 41.6
+     - 2.03 to 21.5
+     - 6.51 to 125.5
+     - 15 to 25
+   * - Peaking, worst (dB)
+     - 4.21
+     - 2.81
+     - 2.12
+     - at most 1.5
+   * - Jitter for a 1 mV, 1 MHz supply sine, peak to peak (ps)
+     - 167 (lock lost)
+     - 168 (lock lost)
+     - 2.92
+     - stretch, at most 5
+   * - Trim code after cold start, N = 24 / 32
+     - 181 / 111
+     - 163 / 96
+     - 213 / 124
+     - 33 to 255
+   * - Assertion failures of the logic in every case
+     - 0
+     - 0
+     - 0
+     -
+
+Every column comes from ``signoff run signoff/lovsa.toml`` as ``.ci/run`` runs it. The model meets
+none of its binding rows yet, and the causes are in the blocks, not in the calibration. The fine
+path is strongly concave, with a slope near 1.4 GHz/V at 0.15 V falling almost to zero above
+0.43 V, so the handover needs 3 to 5 counts where a linear path needs one, and the local K_VCO where
+the loop lands differs from the trim's secant by up to twenty times. On the fine path bowed to the
+±4% linearity limit the same logic cold-starts in 5.3 to 6.5 µs and relocks in 2.1 to 3.4 µs at tt
+and ss. K_PD spreads from 0.29 to
+1.05 V/rad over the corners and channels, and K_push is 6.6 to 12.1 MHz/mV, which makes a 1 mV supply
+sine at 1 MHz slip cycles at tt and ss. These are the repairs listed on the pending list (fine path,
+sampler, ring rail, force reference).
+
+Block figures measured by the model bench
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure (schematic, model bench)
+     - tt
+     - ss
+     - ff
+   * - Ring, code 0 to 63 at 0.325 V (GHz)
+     - 4.79 to 10.64
+     - 4.22 to 8.64
+     - 4.92 to 12.25
+   * - K_VCO at 8 GHz (GHz/V)
+     - 0.555
+     - 0.259
+     - 1.123
+   * - K_PD at 6 / 7 / 8 GHz (V/rad)
+     - 0.660 / 0.602 / 0.516
+     - 0.405 / 0.353 / 0.291
+     - 1.047 / 0.916 / 0.830
+   * - K_push near 7 GHz (MHz/mV)
+     - 9.57
+     - 12.05
+     - 6.55
+   * - Pump g_m at code 128 (µS)
+     - 12.95
+     - 10.70
+     - 16.31
+   * - Filter R (kΩ), C1 (pF), C2 (fF)
+     - 10.00, 12.21, 120
+     - 11.99, 14.83, 144
+     - 8.00, 9.76, 96
+   * - Force path into C1 (Ω)
+     - 470
+     - 592
+     - 357
+   * - Force DAC, code 0 / 511 (V)
+     - 0.100 / 0.550
+     - 0.094 / 0.522
+     - 0.106 / 0.578
+   * - Prescaler stage delays s0 to s3 after the ring edge (ps)
+     - 49, 70, 91, 109
+     - 62, 89, 117, 139
+     - 41, 56, 72, 86
+   * - Sampling instant, pump window start and end, refclk (ps)
+     - 30, 222, 28, 18
+     - 38, 272, 36, 23
+     - 25, 195, 23, 15
+
+These come from the block simulations of ``benches/lovsa/blocks.py`` run outside sign-off at each
+corner with the sign-off header, the same code that the model bench runs.
+
+Control logic
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Logic bench, failed cases of 24
+     - 3
+     - ``signoff run``, logic bench
+   * - Reset test, outputs unknown after reset
+     - 0
+     - ``signoff run``, logic bench (Icarus)
+   * - Cells after generic synthesis
+     - 5688
+     - ``make rtl`` (Yosys)
+
+The three failed cases (s2_walk, s2_walk_jitter and nominal_n24) come from the prescaler's stage bits
+read mid-ripple, which the logic cannot correct when the capture stays in the ripple for many cycles.
+The register map, the sequence and the clock domains are in the control logic reference.
+
 Simulation cost
 ---------------
 
-The closed-loop transistor run takes 22 to 24 minutes of CPU a corner, under the 30 minutes above
-which the specification allows a split run, so no split run is used. The whole loop bench, with its
-band, tune and detector sweeps, takes 29 to 31.5 minutes a corner (figures ``cpu_closed_loop_s`` and
-``cpu_total_s`` above). The three corners run side by side, so the sign-off run takes about 33 minutes
-on a machine with three free cores. CPU time follows the machine's load: a later sign-off run on a
-quieter machine took 1522, 1530 and 1594 s for the whole bench at tt, ss and ff.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Bench, CPU a corner (min)
+     - tt
+     - ss
+     - ff
+   * - Loop (blocks, model, sweeps, closed transistor run)
+     - 41
+     - 39
+     - 42
+   * - Model (blocks and every model case)
+     - 8.5
+     - 8.3
+     - 9.1
+   * - Logic (24 cases and the reset test, no corner)
+     - 1.3
+     -
+     -
+
+The closed transistor run takes 27 to 29 minutes of CPU a corner, under the 30 minutes above which
+the specification allows a split run, so no split run is used. The sign-off run took 42 minutes for
+its benches on eight cores, every bench and corner side by side, and the faults run after them. CPU
+time follows the machine's load.
 
 Block figures
 -------------
