@@ -46,7 +46,7 @@ loop and the logic work, while the model rows miss because of the blocks: the fi
 concave, so the handover needs several counts and the loop gain where it lands varies many times
 over, and K_PD and K_push spread far more than the plan allows. On a fine path bowed to the ±4%
 linearity limit the same logic cold-starts in 5.3 to 6.5 µs and relocks in 2.1 to 3.4 µs at tt and
-ss. The datasheet (`doc/datasheet.rst`) gives the figures behind each row, and `signoff/pending` the
+ss. The datasheet gives the figures behind each row, and the pending list (`signoff/pending`) the
 rows still open with their causes.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
