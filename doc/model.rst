@@ -51,8 +51,9 @@ force path ties both nodes to the DAC's output through r_force:
     C1·dv_c1/dt   = (v_tune − v_c1)/R + force·(v_force − v_c1)/r_force
 
 Each step of the model integrates this linear system exactly (matrix exponential) with the pump's
-charge of the step. The step is 5 ps. Halving it changed no state transition and no settling time at
-the 4 ns resolution of the log, and moved the phase error after release by at most 0.05 ps.
+charge of the step. The step is 5 ps. In cold starts at N = 32 and 24 on the typed-in nominal
+parameter set, run by hand outside the benches, halving it changed no state transition and no settling
+time at the 4 ns resolution of the log, and moved the phase error after release by at most 0.05 ps.
 
 The force DAC gives v_force from the measured table of code against voltage. The reference has a
 250 MHz rising edge every period, stops at either level and restarts on command, and can take a
