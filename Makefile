@@ -5,7 +5,7 @@ CONFIG := signoff/lovsa.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup test loop blocks bringup signoff wires2x clean rtl model
+.PHONY: all setup test loop step-plot blocks bringup signoff wires2x clean rtl model
 
 all: setup rtl model
 
@@ -26,6 +26,11 @@ test: setup
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER) || echo "signoff sim: some row of the loop bench is not met or not measured"
 	$(PY) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock_transient_$(CORNER).png
+
+# the small-step responses of the loop bench's last runs, one panel a corner that has one
+STEP_RUNS = $(wildcard build/signoff/lovsa.sim.loop/spec/loop/tt build/signoff/lovsa.sim.loop/spec/loop/ss build/signoff/lovsa.sim.loop/spec/loop/ff)
+step-plot: setup
+	$(PY) benches/plot_step.py doc/plots/step_response.png $(STEP_RUNS)
 
 # every block testbench at one corner
 blocks:

@@ -1,7 +1,7 @@
-"""Closed-loop bench: presets the ring for 8 GHz at the corner, steps the phase, and measures the locked loop."""
+"""Closed-loop bench: presets the ring for 8 GHz at the corner, steps the phase, and measures the locked loop.
+A second run, started in lock, takes a small phase step, and the model takes the same step."""
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -20,13 +20,20 @@ F_TARGET = N_DIV * F_REF
 TRIM = 128
 KVCO_NOMINAL = 0.45e9
 SAMPLING_EDGE = "rise"
+T_REF = 1 / F_REF
 STEP_PS = 20.0
 SETTLED_CYCLES = 25
 LOCK_BOUND_PS = 2.0
 MODEL_END_NS = 16000.0
 # the regular reference starts after the logic's programming burst, and the ring runs free until then
-DETECTOR_START = cosim.BURST_END + 0.8e-9
-FREE_WINDOW = (DETECTOR_START + 0.5e-9, DETECTOR_START + 3.5e-9)
+FREE_START = cosim.BURST_END + 0.8e-9
+FREE_WINDOW = (FREE_START + 0.5e-9, FREE_START + 3.5e-9)
+# small step: inside the pump's linear range of about 6 ps, with three edges ahead of it for the baseline
+SMALL_STEP_PS = 3.0
+STEP_BEFORE = 3
+STEP_AFTER = 15
+# the model settles from the preset in well under 3 us, and its reference rises at 2 + 4k ns
+MODEL_STEP_NS = 3000.0
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
 FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|cannot).*$")
 
@@ -133,27 +140,24 @@ class Loop:
                 return band, vtune, kvco, band_freq, tune_freq
         raise BenchError("no band reaches 8 GHz inside the tune range")
 
-    def detector_sweep(self, band, vtune, cycles=13):
-        """Open loop with the reference period stretched by 1/16 ring period, so the samples walk over the ring cycle.
-        The logic is programmed as in the closed run, with its pump enable left low."""
-        stretch = 1 / F_TARGET / (cycles - 1)
-        time, columns = self.run("detector_sweep", band=band, vtune=vtune, ref_delay=DETECTOR_START,
-                                 stop=DETECTOR_START + cycles * 4e-9, pump_enable=False, period=4e-9 + stretch,
-                                 logic=True)
-        return time, columns
+    def free_edges(self, name, band, vtune):
+        """Ring edges of the deck before its regular reference starts, from a run of the same deck that stops
+        first, so that a later run can place its first reference edge against them."""
+        time, columns = self.run(name, band=band, vtune=vtune, ref_delay=FREE_WINDOW[1] + 1e-9,
+                                 stop=FREE_WINDOW[1], logic=True)
+        edges = ring_edges(time, columns)
+        edges = edges[(edges > FREE_WINDOW[0]) & (edges < FREE_WINDOW[1])]
+        if edges.size < 2:
+            raise BenchError(f"run {name}: the ring gave {edges.size} edges before the reference started")
+        return edges
 
     def closed(self, band, vtune, ref_delay, stop):
         return self.run("closed_loop", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True)
 
-
-def sample_points(time, columns, reference, vdd):
-    """Held vs against vref half a nanosecond into the hold phase that follows each reference edge."""
-    samples = measure.crossings(time, columns["v(samp)"], vdd / 2, "fall")
-    after = np.searchsorted(samples, reference)
-    if np.any(after >= samples.size):
-        raise BenchError("a reference edge has no sampling edge after it")
-    hold = samples[after] + 0.5e-9
-    return np.interp(hold, time, columns["v(vs)"]) - np.interp(hold, time, columns["v(vref)"])
+    def small_step(self, band, vtune, ref_delay):
+        stop = ref_delay + (STEP_BEFORE + STEP_AFTER - 1) * T_REF + 1e-9
+        return self.run("step_run", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True,
+                        phase_step=(STEP_BEFORE, SMALL_STEP_PS * 1e-12))
 
 
 def model_cold_start(folder, header, netlist, vdd):
@@ -182,11 +186,66 @@ def model_cold_start(folder, header, netlist, vdd):
     return state["band"]
 
 
+def model_small_step(folder, band, trim, vtune):
+    """The model in manual mode at the deck's band and trim, settled into its own lock, then the small step.
+    Returns its lock point and its response, and the CPU of the run."""
+    case = (modelrun.Case("small_step")
+            .write(modelrun.CTRL, modelrun.MANUAL, 20.0).write(modelrun.BAND, band, 24.0)
+            .write(modelrun.TRIM, trim, 28.0).knob("vtune_init_v", f"{vtune:.4f}", 32.0)
+            .write(modelrun.CTRL, modelrun.MANUAL | modelrun.ENABLE, 36.0)
+            .knob("phase_step_ps", SMALL_STEP_PS, MODEL_STEP_NS)
+            .at(MODEL_STEP_NS + (STEP_AFTER + 2) * T_REF * 1e9, "end"))
+    result = modelrun.run(case, folder / "model_params.txt", folder)
+    if result.assertion_failures:
+        raise BenchError(f"{result.assertion_failures} assertion failures of the logic in the model's step")
+    late = result["time_ns"] > MODEL_STEP_NS - STEP_BEFORE * T_REF * 1e9
+    if np.any(result["band"][late] != band) or np.any(result["trim"][late] != trim) or np.any(result["pump_en"][late] < 0.5):
+        raise BenchError(f"the model did not hold band {band}, trim {trim} and its pump in manual mode")
+    times, errors = result["time_ns"] * 1e-9, result["phase_error_ps"] * 1e-12
+    response, spread = measure.step_response(times, errors, MODEL_STEP_NS * 1e-9, SMALL_STEP_PS * 1e-12,
+                                             STEP_BEFORE, STEP_AFTER)
+    before = np.nonzero(times < MODEL_STEP_NS * 1e-9)[0][-STEP_BEFORE:]
+    return float(np.mean(errors[before])), response, spread, result.cpu_s
+
+
+def step_comparison(loop, band, time, columns, reference, errors, lock_phase, edge_delay, model_response,
+                    model_spread):
+    """The second run, started at the equilibrium that the first run's slow tail approaches, with the
+    filter at the first run's mean tune voltage and the first reference edge at the equilibrium's phase,
+    then the small step, compared with the model's response to it."""
+    tail = slice(-SETTLED_CYCLES - 1, None)
+    equilibrium, _ = measure.equilibrium(errors[tail], np.interp(reference[tail], time, columns["v(vc1)"]))
+    last = time >= reference[-1] - T_REF
+    locked_tune = float(np.trapezoid(columns["v(vtune)"][last], time[last]) / np.ptp(time[last]))
+    print(f"equilibrium_phase_ps = {equilibrium * 1e12:.2f}")
+    print(f"equilibrium_offset_ps = {(equilibrium - lock_phase) * 1e12:.2f}")
+    print(f"step_vtune_v = {locked_tune:.4f}")
+
+    free = loop.free_edges("free_run_step", band, locked_tune)
+    ref_delay = free[0] - equilibrium - edge_delay
+    time, columns = loop.small_step(band, locked_tune, ref_delay)
+    sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
+    sampling = sampling[sampling > ref_delay - 0.1e-9]
+    reference, errors = measure.phase_errors(sampling, ring_edges(time, columns))
+    response, spread = measure.step_response(reference, errors, ref_delay + STEP_BEFORE * T_REF,
+                                             SMALL_STEP_PS * 1e-12, STEP_BEFORE, STEP_AFTER)
+    step_error, worst = measure.response_difference(response, model_response)
+    print(f"step_start_error_ps = {(errors[0] - equilibrium) * 1e12:.3f}")
+    print(f"step_baseline_ps = {spread * 1e12:.3f}")
+    print(f"step_model_baseline_ps = {model_spread * 1e12:.4f}")
+    print(f"step_undershoot_pct = {-100 * np.min(response):.1f}")
+    print(f"step_model_undershoot_pct = {-100 * np.min(model_response):.1f}")
+    print(f"step_error_edge = {worst}")
+    print(f"step_error_pct = {step_error:.1f}")
+    table = np.column_stack([np.arange(STEP_AFTER), response, model_response])
+    np.savetxt(loop.folder / "step.csv", table, delimiter=",", fmt=["%d", "%.5f", "%.5f"],
+               header="edge,transistors,model", comments="")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--beh", default="", help="blocks to run as behavioural stand-ins, comma separated")
     parser.add_argument("--stop-ns", type=float, default=240.0)
-    parser.add_argument("--polarity", type=int, default=1)
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -201,13 +260,11 @@ def main():
     kinds = {block: "beh" if block in beh else "tx" for block in deck.BLOCKS}
     loop = Loop(folder, header, netlist, vdd, kinds, {"bias": {"vsample": vdd / 2}})
 
-    model_band = None
-    if not beh:
-        model_band = model_cold_start(folder, header, netlist, vdd)
-
     # the model's band, and the tune voltage the whole deck needs for 8 GHz in it, because the model's ring
-    # table interpolates between tune points 70 mV apart while a 240 ns run needs vtune to a millivolt
-    band, vtune, kvco, band_freq, tune_freq = loop.preset(model_band)
+    # table interpolates between tune points 70 mV apart while a 240 ns run needs vtune to a millivolt.
+    # Behavioural stand-ins find their own band
+    model_band = model_cold_start(folder, header, netlist, vdd)
+    band, vtune, kvco, band_freq, tune_freq = loop.preset(None if beh else model_band)
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_preset_ghz_per_v = {kvco / 1e9:.4f}")
@@ -217,28 +274,18 @@ def main():
     loop.trim = int(min(255, max(1, round(TRIM * KVCO_NOMINAL / kvco))))
     print(f"preset_trim = {loop.trim}")
 
-    time, columns = loop.detector_sweep(band, vtune)
-    sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
-    sampling = sampling[(sampling > DETECTOR_START - 0.1e-9) & (sampling < time[-1] - 1e-9)]
-    edges = ring_edges(time, columns)
-    reference, errors = measure.phase_errors(sampling, edges)
-    held = sample_points(time, columns, reference, vdd)
-    offset, slope = measure.stable_crossing(errors, held, args.polarity, gap=20e-12)
-    print(f"kpd_v_per_ps = {slope * 1e-12:.5f}")
-    print(f"kpd_v_per_rad = {slope / (2 * math.pi * F_TARGET):.4f}")
-
-    # the first sampling edge lands STEP_PS late of the lock point
-    free = edges[(edges > FREE_WINDOW[0]) & (edges < FREE_WINDOW[1])]
-    first_sample = free[0] - offset - STEP_PS * 1e-12
+    # the model's lock point at the same codes places the first reference edge STEP_PS late of it
+    model_lock, model_response, model_spread, model_cpu = model_small_step(folder, band, loop.trim, vtune)
+    print(f"model_lock_phase_ps = {model_lock * 1e12:.2f}")
+    free = loop.free_edges("free_run", band, vtune)
+    first_sample = free[0] - model_lock - STEP_PS * 1e-12
     ref_delay = first_sample - 15e-12
     stop = args.stop_ns * 1e-9
     time, columns = loop.closed(band, vtune, ref_delay, stop)
-    for name, seconds in loop.cpu.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(loop.cpu.values()):.1f}")
 
     sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
     sampling = sampling[sampling > ref_delay - 0.1e-9]
+    edge_delay = sampling[0] - ref_delay
     edges = ring_edges(time, columns)
     reference, errors = measure.phase_errors(sampling, edges)
     lock_phase, lock_error = measure.settled_error(errors, SETTLED_CYCLES)
@@ -262,9 +309,17 @@ def main():
     print(f"f_locked_ghz = {(settled_edges.size - 1) / (settled_edges[-1] - settled_edges[0]) / 1e9:.5f}")
     power = measure.power_mw(time, columns["i(vsupply)"], vdd, window[0], window[-1])
     print(f"power_mw = {power:.3f}")
-
     table = np.column_stack([reference, (errors - lock_phase), np.interp(reference, time, columns["v(vtune)"])])
     np.savetxt(folder / "lock.csv", table, delimiter=",", header="time_s,phase_error_s,vtune_v", comments="")
+
+    step_comparison(loop, band, time, columns, reference, errors, lock_phase, edge_delay,
+                    model_response, model_spread)
+
+    for name, seconds in loop.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_model_step_s = {model_cpu:.1f}")
+    print(f"cpu_total_s = {sum(loop.cpu.values()):.1f}")
+
 
 
 if __name__ == "__main__":

@@ -5,9 +5,11 @@ LOVSA is an integer-N sub-sampling PLL for ASAP7 that makes a 6.0 to 8.0 GHz dif
 a 250 MHz reference. A three-stage inverter ring is sampled directly by the reference, and a
 counter-based helper sets its band and loop gain and hands over to the sampling loop. Every analog
 block is on transistors, and the loop locks on transistors at the three corners with the control logic
-``lovsa_ctrl`` in the deck through d_cosim. The logic calibrates the real-number model of the loop from
-a cold start at every channel and corner but one (N = 27 at ff), though not yet within the
-specification's times, because the fine path is not yet linear. The noise budget and the routed logic are not built yet. Every figure
+``lovsa_ctrl`` in the deck through d_cosim. The model and the transistors agree within 8.2% on the
+response to a 3 ps phase step at every corner. The logic calibrates the real-number model of the loop
+from a cold start at every channel and corner but one (N = 27 at ff), though not yet within the
+specification's times, because the fine path is not yet linear. The noise budget and the routed
+logic are not built yet. Every figure
 is tagged *schematic* (ngspice on the hand-written netlists with estimated wire loads, no layout) or
 *model* (the real-number model fitted to block simulations at the corner), and names the run that
 made it.
@@ -90,11 +92,17 @@ model's trim comes from the secant of a fine path that is not yet linear (both c
 ``lovsa_ctrl`` then runs in the deck through d_cosim in manual mode. A burst of six short reference
 pulses ahead of the regular reference programs its registers (manual mode, band, trim and last the
 enable), and the pulses are shorter than the reference buffer's guard delay, so no pump window opens
-in them. The deck starts with a phase error of about 20 ps and runs for 240 ns at 1 ps steps. The lock
+in them. A short run of the same deck gives the ring's free-running edges before the regular
+reference starts, and the first reference edge is placed 20 ps early of the lock point that the
+model reaches at the same band and codes. The deck then runs for 240 ns at 1 ps steps. The lock
 error is the largest deviation of the phase error (ring edge against reference edge) from its value
 at the end of the run over the last 25 reference cycles. The spur is the largest sideband at a
 harmonic of the reference, from the periodic part of the ring's edge times in the same cycles. The
 logic's count is its own ring count per reference cycle, read from its outputs, against N.
+
+The run ends on the slow tail of the type-II response, whose time constant is R·C1. A straight line
+through C1's change per reference cycle against the phase error over the last 25 cycles gives the
+equilibrium that the tail approaches, and its distance from the end of the run is printed.
 
 .. list-table::
    :header-rows: 1
@@ -120,15 +128,15 @@ logic's count is its own ring count per reference cycle, read from its outputs, 
      - 0.231
      - 1.028
      -
-   * - Detector gain from the open-loop sweep (V/rad)
-     - 0.510
-     - 0.292
-     - 0.597
+   * - Lock point: model, end of the run, fitted equilibrium (ps)
+     - 10.89, 10.53, 11.37
+     - 13.27, 13.06, 15.31
+     - 11.60, 11.49, 11.63
      -
    * - Initial phase error (ps)
-     - 19.95
-     - 19.14
-     - 19.42
+     - 20.40
+     - 20.19
+     - 20.19
      -
    * - Settled within 2 ps after (ns)
      - 103
@@ -136,10 +144,15 @@ logic's count is its own ring count per reference cycle, read from its outputs, 
      - 31
      -
    * - Lock error (ps)
-     - 1.060
-     - 1.593
-     - 0.346
+     - 1.071
+     - 1.631
+     - 0.358
      - at most 2
+   * - End of the run from the equilibrium (ps)
+     - 0.84
+     - 2.25
+     - 0.14
+     -
    * - Count error (counts)
      - 0
      - 0
@@ -151,12 +164,12 @@ logic's count is its own ring count per reference cycle, read from its outputs, 
      - 0
      -
    * - Reference spur (dBc)
-     - −55.75
-     - −57.52
-     - −58.62
+     - −55.69
+     - −57.42
+     - −58.48
      - at most −32
    * - Locked frequency (GHz)
-     - 7.99991
+     - 7.99990
      - 7.99986
      - 7.99997
      -
@@ -165,19 +178,89 @@ logic's count is its own ring count per reference cycle, read from its outputs, 
      - 0.437
      - 0.616
      - at most 20 at tt
-   * - CPU: blocks, tune sweep, detector sweep, closed run (s)
-     - 235, 65, 454, 1702
-     - 215, 55, 445, 1635
-     - 253, 59, 492, 1716
+   * - CPU: blocks, tune sweep, free run, closed run (s)
+     - 234, 68, 91, 2051
+     - 228, 61, 94, 1956
+     - 236, 66, 96, 2077
      -
 
-Every column comes from the sign-off run ``signoff run signoff/lovsa.toml`` as ``.ci/run`` runs it.
-The loop is a noiseless transient, so the lock error is a settling figure and not random jitter. At
-ss the model's trim (96, from the secant) is well under the code the local slope needs (249), which
-is the concave fine path again. The detector gain is not trimmed and spreads over the corners.
+Every column comes from ``signoff sim signoff/lovsa.toml loop --corner tt,ss,ff``, the loop bench as
+the sign-off run runs it, with the three corners side by side. The loop is a noiseless transient, so
+the lock error is a settling figure and not random jitter. At ss the model's trim (96, from the
+secant) is well under the code the local slope needs (249), which is the concave fine path again.
+The tail is longest at ss, where the run ends 2.25 ps from its equilibrium, because the deck's preset
+tune voltage lies 7 mV above the one that the loaded loop settles to, and C1 must move by that much
+at the R·C1 rate. The detector gain is not trimmed and spreads over the corners (see the block
+figures).
+
+.. image:: plots/lock_transient_tt.png
+
+The lock transient above is the tt run of the same command: the phase error of each reference cycle
+against its value at the end of the run, and ``vtune`` at each reference edge, drawn by
+``benches/plot_lock.py``.
 
 Power at 8 GHz is about 0.5 mW, far under the 20 mW row. The ring testbench gives 0.21 mW for the
 ring and the output buffer testbench 0.25 mW for the buffer, which together make most of it.
+
+Model against transistors
+-------------------------
+
+The loop bench's second transistor run starts in lock, at the equilibrium fitted to the first run's
+tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After three
+reference edges every later edge comes 3 ps late, a step inside the pump's linear range of about
+6 ps, and the run continues for 15 edges. The model runs in manual mode at the same band and pump
+code, settles into its own lock for 3 µs and takes the same step. Each response is the phase error
+about its mean over the three edges before the step, divided by the step, so that it starts at 1 and
+returns to 0 with the undershoot that the filter's zero gives. The step error is the largest
+difference of the two responses over the 15 edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Response one edge after the step, transistors / model
+     - 0.687 / 0.662
+     - 0.905 / 0.829
+     - 0.492 / 0.457
+     -
+   * - Response four edges after the step, transistors / model
+     - 0.114 / 0.104
+     - 0.450 / 0.374
+     - −0.040 / −0.047
+     -
+   * - Undershoot, transistors / model (% of the step)
+     - 7.8 / 7.0
+     - none / 5.2
+     - 8.4 / 7.0
+     -
+   * - Spread of the phase error over the three edges before the step, transistors (ps)
+     - 0.129
+     - 0.375
+     - 0.174
+     -
+   * - Step error, largest over 15 edges (% of the step)
+     - 2.5 (edge 1)
+     - 8.2 (edge 9)
+     - 3.9 (edge 2)
+     - at most 20
+   * - CPU: second free run, step run (s)
+     - 62, 542
+     - 75, 527
+     - 67, 555
+     -
+
+The figures come from the same runs as the table above. At ss the transistors return more slowly
+than the model and show no undershoot within the 15 edges, and the spread before the step is the
+largest, because the equilibrium there is extrapolated furthest from the end of the first run.
+
+.. image:: plots/step_response.png
+
+The plot is drawn by ``benches/plot_step.py`` (``make step-plot``) from the same three runs.
 
 Calibration on the model
 ------------------------
@@ -252,7 +335,8 @@ cold start, 8.5 µs for a relock).
      - 0
      -
 
-Every column comes from ``signoff run signoff/lovsa.toml`` as ``.ci/run`` runs it. The model meets
+Every column comes from ``signoff run signoff/lovsa.toml`` as ``.ci/run`` ran it on a clean clone of
+commit 7e68f5e, whose model and logic are unchanged since. The model meets
 none of its binding rows yet, and the causes are in the blocks, not in the calibration. The fine
 path is strongly concave, with a slope near 1.4 GHz/V at 0.15 V falling almost to zero above
 0.43 V, so the handover needs 3 to 5 counts where a linear path needs one, and the local K_VCO where
@@ -353,10 +437,10 @@ Simulation cost
      - tt
      - ss
      - ff
-   * - Loop (blocks, model, sweeps, closed transistor run)
-     - 41
-     - 39
-     - 42
+   * - Loop (blocks, model, sweeps, free runs, closed run, step run)
+     - 51
+     - 49
+     - 52
    * - Model (blocks and every model case)
      - 8.5
      - 8.3
@@ -366,10 +450,15 @@ Simulation cost
      -
      -
 
-The closed transistor run takes 27 to 29 minutes of CPU a corner, under the 30 minutes above which
-the specification allows a split run, so no split run is used. The sign-off run took 42 minutes for
-its benches on eight cores, every bench and corner side by side, and the faults run after them. CPU
-time follows the machine's load.
+The loop row comes from ``signoff sim signoff/lovsa.toml loop --corner tt,ss,ff`` and the other two
+from the sign-off run of ``.ci/run`` on a clean clone of commit 7e68f5e, whose benches took 42
+minutes on eight cores, every bench and corner side by side, before the faults ran. CPU time follows
+the machine's load. The closed transistor run took 27 to 29 minutes of CPU a corner in that sign-off
+run, and in this version 25 minutes at tt in one run and 33 to 35 minutes in the next, both with the
+three corners side by side. That straddles the 30 minutes above which the specification allows a
+settling run on a behavioural ring and prescaler with ten cycles on transistors in its place, and
+that split run is not built. The step run adds 9 minutes a corner and the two short free runs 2.5,
+while the open-loop detector sweep of the previous version (7.5 minutes) is gone.
 
 Block figures
 -------------

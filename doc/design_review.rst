@@ -156,8 +156,10 @@ rules for the logic that they lead to are kept in the control logic description.
        slewing and a model with 40% too little small-signal gain still agrees within 20%.
      - Serious
      - A second step of about 3 ps after settling, and the agreement computed from that response.
-     - Not yet covered. The loop bench's second transistor run, started in lock with a 3 ps step,
-       is not built, so ``model_agreement`` stands on the pending list.
+     - Loop bench, second transistor run: started in lock at the fitted equilibrium of the first
+       run, a 3 ps step, compared with the model's response to the same step at the same band and
+       code. The largest difference is 2.5%, 8.2% and 3.9% of the step at tt, ss and ff
+       (``model_agreement``, at most 20%).
    * - S6
      - Relock rescales the trim for N but not for the new tuning voltage, while K_VCO varies along
        the tune range (measured 0.17 to 0.75 GHz/V at code 40, tt).
@@ -217,7 +219,9 @@ blocks.
      - A 3 ps step appended to the settling run would push it past 30 minutes.
      - Minor
      - The small step is a second run started in lock, and each run's CPU is printed.
-     - The loop bench prints the CPU of each run. The second run is not built yet.
+     - The loop bench prints the CPU of each run: the step run takes 527 to 555 s a corner and the
+       closed run 1956 to 2077 s in the same runs. The closed run's CPU straddles 30 minutes over
+       runs, and the split run is not built (pending list).
    * - R16
      - Capture dither in lock starts relocks by itself under the two-windows rule.
      - Serious

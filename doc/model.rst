@@ -120,6 +120,10 @@ at the trim code, τ/T the pump window's share of the period, K_VCO the slope of
 reached, Z the filter's impedance and t_d the delay from the sampling instant to the middle of the
 pump window. Bandwidth is the −3 dB frequency of |T|, and peaking its largest value in dB.
 
+The loop bench checks the model against the transistor loop on the response to a 3 ps reference
+phase step from lock, at the band and pump code of the transistor run. The largest difference was
+2.5%, 8.2% and 3.9% of the step at tt, ss and ff (datasheet, model against transistors).
+
 Runner
 ------
 

@@ -196,33 +196,116 @@ def test_frequency_of_known_edges():
         measure.frequency(edges, 2e-9, 2.3e-9)
 
 
-def detector_sweep(points, delay=3e-12):
-    errors = np.linspace(-T_RING / 2, T_RING / 2, points, endpoint=False)
-    return errors, 0.3 * np.sin(2 * np.pi * (errors - delay) / T_RING)
+def stepped_errors(step, lock=10e-12, pole=0.6, before=3, after=15):
+    """Errors of a first-order loop that removes 1 - pole of the remaining error each reference cycle."""
+    times = 2e-9 + T_REF * np.arange(before + after)
+    remaining = np.concatenate([np.zeros(before), pole ** np.arange(after)])
+    return times, lock - step * remaining, times[before]
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_stable_crossing_on_the_rising_slope(reverse):
-    errors, held = detector_sweep(40)
-    if reverse:
-        errors, held = errors[::-1], held[::-1]
-    offset, slope = measure.stable_crossing(errors, held, 1, gap=20e-12)
-    assert offset == pytest.approx(3e-12, abs=0.1e-12)
-    assert slope == pytest.approx(0.3 * 2 * np.pi / T_RING, rel=0.02)
+def test_step_response_of_a_first_order_loop():
+    times, errors, step_time = stepped_errors(3e-12)
+    response, spread = measure.step_response(times, errors, step_time, 3e-12)
+    assert response == pytest.approx(0.6 ** np.arange(15), abs=1e-9)
+    assert spread == pytest.approx(0.0, abs=1e-18)
 
 
-def test_stable_crossing_on_the_falling_slope():
-    errors, held = detector_sweep(40)
-    offset, slope = measure.stable_crossing(errors, held, -1, gap=20e-12)
-    assert abs(abs(offset - 3e-12) - T_RING / 2) < 0.1e-12
-    assert slope < 0
+def test_step_response_sees_a_sign_and_a_size_error():
+    times, errors, step_time = stepped_errors(-3e-12)
+    assert measure.step_response(times, errors, step_time, 3e-12)[0][0] == pytest.approx(-1.0)
+    times, errors, step_time = stepped_errors(6e-12)
+    assert measure.step_response(times, errors, step_time, 3e-12)[0][0] == pytest.approx(2.0)
 
 
-def test_stable_crossing_needs_a_crossing():
-    errors = np.linspace(0, 50e-12, 10)
+def test_step_response_baseline_and_its_spread():
+    times, errors, step_time = stepped_errors(3e-12)
+    errors[:3] += np.array([0.1e-12, -0.2e-12, 0.1e-12])
+    response, spread = measure.step_response(times, errors, step_time, 3e-12)
+    assert spread == pytest.approx(0.3e-12)
+    assert response[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"step": 0.0}, {"step": math.nan}, {"before": 0}, {"after": 1},
+    {"step_time": 2e-9}, {"after": 16},
+])
+def test_step_response_refuses_what_it_cannot_judge(arguments):
+    times, errors, step_time = stepped_errors(3e-12)
+    settings = {"step_time": step_time, "step": 3e-12, **arguments}
     with pytest.raises(MeasurementError):
-        measure.stable_crossing(errors, np.full(10, 0.1), 1, gap=20e-12)
+        measure.step_response(times, errors, **settings)
+
+
+def test_step_response_refuses_garbled_errors():
+    times, errors, step_time = stepped_errors(3e-12)
+    errors[5] = math.nan
     with pytest.raises(MeasurementError):
-        measure.stable_crossing(errors, np.linspace(-0.1, 0.1, 10), 1, gap=1e-12)
+        measure.step_response(times, errors, step_time, 3e-12)
     with pytest.raises(MeasurementError):
-        measure.stable_crossing(errors, np.linspace(-0.1, 0.1, 10), 0, gap=20e-12)
+        measure.step_response(times[:-1], errors, step_time, 3e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_response_difference_picks_the_worst_edge_in_either_order(swap):
+    first = np.array([1.0, 0.6, 0.36, 0.2])
+    second = np.array([1.0, 0.5, 0.40, 0.2])
+    if swap:
+        first, second = second, first
+    percent, edge = measure.response_difference(first, second)
+    assert percent == pytest.approx(10.0)
+    assert edge == 1
+
+
+def test_response_difference_of_a_halved_loop_gain():
+    fast = 0.6 ** np.arange(15)
+    slow = 0.8 ** np.arange(15)
+    percent, edge = measure.response_difference(fast, slow)
+    assert percent == pytest.approx(100 * np.max(np.abs(fast - slow)))
+    assert 25 < percent < 35
+
+
+@pytest.mark.parametrize("second", [np.ones(3), np.array([1.0, math.nan, 0.2, 0.1]), np.ones((2, 2))])
+def test_response_difference_refuses_unequal_or_garbled_responses(second):
+    with pytest.raises(MeasurementError):
+        measure.response_difference(np.array([1.0, 0.5, 0.25, 0.1]), second)
+
+
+def tail(equilibrium=11.3e-12, slope=40e-6 / 1e-12, cycles=25):
+    """Errors closing on the equilibrium by a fifth each cycle, and the node moving in proportion to them."""
+    errors = equilibrium - 2e-12 * 0.8 ** np.arange(cycles)
+    return errors, 0.33 + np.concatenate([[0.0], np.cumsum(slope * (errors[:-1] - equilibrium))])
+
+
+def test_equilibrium_of_a_known_tail():
+    errors, node = tail()
+    equilibrium, slope = measure.equilibrium(errors, node)
+    assert equilibrium == pytest.approx(11.3e-12, abs=1e-16)
+    assert slope == pytest.approx(40e6, rel=1e-9)
+
+
+def test_equilibrium_from_a_tail_that_comes_down():
+    errors, node = tail()
+    errors = 2 * 11.3e-12 - errors
+    node = 0.33 + np.concatenate([[0.0], np.cumsum(40e6 * (errors[:-1] - 11.3e-12))])
+    assert measure.equilibrium(errors, node)[0] == pytest.approx(11.3e-12, abs=1e-16)
+
+
+def test_equilibrium_refuses_the_wrong_sign():
+    errors, node = tail()
+    with pytest.raises(MeasurementError):
+        measure.equilibrium(errors, 0.66 - node)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "flat", "unequal"])
+def test_equilibrium_refuses_garbled_input(change):
+    errors, node = tail()
+    if change == "nan":
+        node[4] = math.nan
+    elif change == "short":
+        errors, node = errors[:3], node[:3]
+    elif change == "flat":
+        errors = np.full(errors.size, 11e-12)
+    else:
+        node = node[:-1]
+    with pytest.raises(MeasurementError):
+        measure.equilibrium(errors, node)

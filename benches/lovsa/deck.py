@@ -23,7 +23,7 @@ NETS = ("ref samp samp_b pulse refclk n1 n2 n3 vring vs vref ibias iring vtune v
         "s0 s1 s2 s3 clk_p clk_n").split()
 
 SAVED = ("v(ref) v(samp) v(n1) v(n2) v(s3) v(vtune) v(vs) v(vref) v(clk_p) v(clk_n) i(vsupply)").split()
-SAVED_LOGIC = SAVED + ["v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({node})" for node in cosim.COUNT_NODES]
+SAVED_LOGIC = SAVED + ["v(vc1)", "v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({node})" for node in cosim.COUNT_NODES]
 
 
 def bits(value, width, prefix, vdd):
@@ -32,9 +32,26 @@ def bits(value, width, prefix, vdd):
     return [f"V{prefix}{k} {prefix}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(width)]
 
 
+def reference_source(vdd, ref_delay, period, stop, phase_step=None):
+    """The regular reference with 30 ps edges. phase_step, given as (edge, shift), moves that rising edge
+    and every edge after it late by shift, so the source becomes a list of points."""
+    if phase_step is None:
+        return f"PULSE(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
+    first, shift = phase_step
+    count = int((stop - ref_delay) // period) + 1
+    if not 0 < first < count or abs(shift) >= period / 4:
+        raise ValueError(f"a phase step of {shift * 1e12:.1f} ps at edge {first} of {count} does not fit")
+    points = ["0 0"]
+    for edge in range(count):
+        start = ref_delay + edge * period + (shift if edge >= first else 0.0)
+        points += [f"{start:.6e} 0", f"{start + 30e-12:.6e} {vdd}", f"{start + period / 2:.6e} {vdd}",
+                   f"{start + period / 2 + 30e-12:.6e} 0"]
+    return f"PWL({' '.join(points)})"
+
+
 def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
               pump_enable=True, tune_source=None, band_source=None, beh_params=None, step="1p", period=4e-9,
-              reduced=False, logic=False):
+              reduced=False, logic=False, phase_step=None):
     """Text of one deck. kinds maps each block to 'tx' or 'beh'; tune_source, if given, drives vtune from an ideal source.
     With logic, lovsa_ctrl drives the codes and enables through d_cosim in manual mode, programmed by a burst of
     reference edges ahead of the regular reference, and pump_enable becomes its CTRL enable bit."""
@@ -47,7 +64,7 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
         lines.append(f".include {netlist}")
     if any(kind == "beh" for kind in kinds.values()):
         lines.append(f".include {ROOT / 'benches' / 'behavioural.sp'}")
-    regular = f"PULSE(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
+    regular = reference_source(vdd, ref_delay, period, stop, phase_step)
     lines += ["", "* supply and reference", f"Vsupply vdd 0 PWL(0 0 200p {vdd})"]
     if logic:
         lines += [cosim.burst_source("refsrc", "refregular", vdd), f"Vrefsrc refregular 0 {regular}"]

@@ -74,28 +74,6 @@ def frequency(edges, start, stop, least=4):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def stable_crossing(errors, held, polarity, gap):
-    """Phase error at which the held detector voltage crosses zero with the slope that the loop stabilises.
-
-    With polarity +1 the pump raises the frequency for a positive held voltage, which pulls a late ring
-    edge (positive error) back, so the stable crossing is the one where the held voltage rises with the
-    error. Neighbouring samples further apart than gap are not joined."""
-    errors = np.asarray(errors, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if errors.shape != held.shape or errors.size < 2 or polarity not in (1, -1):
-        raise MeasurementError("a detector sweep needs two or more samples and a polarity of +1 or -1")
-    order = np.argsort(errors)
-    errors, held = errors[order], held[order]
-    for i in range(errors.size - 1):
-        a, b = held[i], held[i + 1]
-        if (a > 0) == (b > 0) or errors[i + 1] - errors[i] > gap:
-            continue
-        if (b > a) == (polarity > 0):
-            slope = (b - a) / (errors[i + 1] - errors[i])
-            return errors[i] - a / slope, slope
-    raise MeasurementError("the held voltage never crosses zero on the stable slope")
-
-
 def phase_errors(reference_edges, ring_edges):
     """For each reference edge, the signed time from it to the nearest ring edge (positive: ring edge later)."""
     reference_edges = np.asarray(reference_edges, dtype=float)
@@ -124,6 +102,25 @@ def settled_error(errors, settled, final=4):
     return offset, float(np.max(np.abs(tail - offset)))
 
 
+def equilibrium(errors, integrator):
+    """Phase error at which the filter's integrating node would stop moving, from a straight-line fit of its
+    change from each reference edge to the next against the error at the first. On the slow tail of a
+    type-II loop the pump's mean current, and with it that change, is proportional to the distance from
+    the equilibrium. A late ring edge (positive error) must raise the node, so the fit's slope must be positive."""
+    errors = np.asarray(errors, dtype=float)
+    integrator = np.asarray(integrator, dtype=float)
+    if errors.shape != integrator.shape or errors.ndim != 1 or errors.size < 4:
+        raise MeasurementError("an equilibrium needs four or more edges, each with an error and a node voltage")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(integrator))):
+        raise MeasurementError("an error or a node voltage is not finite")
+    if np.ptp(errors[:-1]) == 0:
+        raise MeasurementError("the errors do not move, so no equilibrium can be fitted")
+    slope, intercept = np.polyfit(errors[:-1], np.diff(integrator), 1)
+    if slope <= 0:
+        raise MeasurementError(f"the integrating node falls as the ring edge comes later ({slope * 1e-6:.3g} uV/ps)")
+    return float(-intercept / slope), float(slope)
+
+
 def settling_time(times, errors, offset, bound):
     """Time of the first reference edge after which every error stays within bound of the offset."""
     times = np.asarray(times, dtype=float)
@@ -133,6 +130,38 @@ def settling_time(times, errors, offset, bound):
     if outside[-1] + 1 >= times.size:
         raise MeasurementError("the phase error is still outside its bound at the last reference edge")
     return float(times[outside[-1] + 1])
+
+
+def step_response(times, errors, step_time, step, before=3, after=15):
+    """Phase error after a reference phase step, as a share of the step, taken about its mean over the
+    `before` edges ahead of the step. A reference moved late by step lowers the error (ring edge less
+    reference edge) by step at once, so the response starts at 1 and the loop pulls it back to 0. Returns
+    the response at the first `after` edges from step_time on, and the spread of the errors ahead of it."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("a step response needs one finite error for each reference edge")
+    if not math.isfinite(step) or step == 0 or before < 1 or after < 2:
+        raise MeasurementError(f"a step of {step} with {before} edges before and {after} after cannot be judged")
+    index = int(np.searchsorted(times, step_time))
+    if index < before or index + after > times.size:
+        raise MeasurementError(f"the step at {step_time * 1e9:.2f} ns has {index} edges before it and "
+                               f"{times.size - index} from it, fewer than {before} and {after}")
+    ahead = errors[index - before:index]
+    return (np.mean(ahead) - errors[index:index + after]) / step, float(np.ptp(ahead))
+
+
+def response_difference(first, second):
+    """Largest difference of two step responses in percent of the step, and the edge at which it lies."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or first.size < 2:
+        raise MeasurementError(f"responses of {first.shape} and {second.shape} edges cannot be compared")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError("a step response holds a value that is not finite")
+    difference = np.abs(first - second)
+    worst = int(np.argmax(difference))
+    return float(difference[worst] * 100), worst
 
 
 def count_error(reference_edges, divider_edges, expected):

@@ -22,12 +22,13 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 | Figure | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 1.06 | 1.59 | 0.35 | at most 2 | schematic | `signoff run`, loop bench |
-| Prescaler edges against N/16 a reference cycle (counts) | 0 | 0 | 0 | 0 | schematic | `signoff run`, loop bench |
-| The logic's ring count per reference cycle against N (counts) | 0 | 0 | 0 | | schematic | `signoff run`, loop bench |
-| Reference spur (dBc) | −55.8 | −57.5 | −58.6 | at most −32 | schematic | `signoff run`, loop bench |
-| Power at 8 GHz, locked (mW) | 0.52 | 0.44 | 0.62 | at most 20 at tt | schematic | `signoff run`, loop bench |
-| Settled within 2 ps after a 20 ps step (ns) | 103 | 127 | 31 | | schematic | `signoff run`, loop bench |
+| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 1.07 | 1.63 | 0.36 | at most 2 | schematic | `signoff sim`, loop bench |
+| Prescaler edges against N/16 a reference cycle (counts) | 0 | 0 | 0 | 0 | schematic | `signoff sim`, loop bench |
+| The logic's ring count per reference cycle against N (counts) | 0 | 0 | 0 | | schematic | `signoff sim`, loop bench |
+| Reference spur (dBc) | −55.7 | −57.4 | −58.5 | at most −32 | schematic | `signoff sim`, loop bench |
+| Power at 8 GHz, locked (mW) | 0.52 | 0.44 | 0.62 | at most 20 at tt | schematic | `signoff sim`, loop bench |
+| Settled within 2 ps after a 20 ps step (ns) | 103 | 127 | 31 | | schematic | `signoff sim`, loop bench |
+| Model against transistors on a 3 ps step, largest difference (% of the step) | 2.5 | 8.2 | 3.9 | at most 20 | model and schematic | `signoff sim`, loop bench |
 | Cold start, worst of nine channels (µs) | 10.0 | 12.2 | 16.0, N = 27 not settled | at most 7 | model | `signoff run`, model bench |
 | Relock after a one-step N change, worst (µs) | 8.5, not settled | 8.5, not settled | 8.8 | at most 4 | model | `signoff run`, model bench |
 | Relock after a 2 µs dropout, worst (µs) | 6.8 | 8.5, not settled | 8.5, not settled | at most 4 | model | `signoff run`, model bench |
@@ -38,10 +39,12 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | Outputs unknown after reset | 0 | | | 0 | Icarus | `signoff run`, logic bench |
 | Ring, code 0 to 63 at vtune 0.325 V (GHz) | 4.79 to 10.64 | 4.22 to 8.64 | 4.92 to 12.25 | 6.0 to 8.0 covered | schematic | model bench's block runs |
 | Ring, supply pushing near 7 GHz (MHz/mV) | 9.6 | 12.1 | 6.6 | stretch | schematic | model bench's block runs |
-| CPU of the loop bench / model bench / logic bench (min) | 41 / 8.5 / 1.3 | 39 / 8.3 | 42 / 9.1 | | | `signoff run` |
+| CPU of the loop bench / model bench / logic bench (min) | 51 / 8.5 / 1.3 | 49 / 8.3 | 52 / 9.1 | | | `signoff sim` / `signoff run` |
 
-Every column comes from `signoff run signoff/lovsa.toml` as `.ci/run` runs it, except the ring rows,
-which come from the model bench's block simulations run at each corner with the sign-off header. The
+The loop bench's rows come from `signoff sim signoff/lovsa.toml loop --corner tt,ss,ff`, the same
+bench that the sign-off run runs. The model and logic rows come from `signoff run signoff/lovsa.toml`
+as `.ci/run` ran it on a clean clone of commit 7e68f5e, whose model and logic are unchanged here, and the ring
+rows from the model bench's block simulations run at each corner with the sign-off header. The
 loop and the logic work, while the model rows miss because of the blocks: the fine path is strongly
 concave, so the handover needs several counts and the loop gain where it lands varies many times
 over, and K_PD and K_push spread far more than the plan allows. On a fine path bowed to the ±4%
@@ -80,8 +83,8 @@ Run the tests:
 
 `make signoff` runs `signoff run signoff/lovsa.toml` whole, as CI does in `.ci/run`, and
 `make wires2x` runs it with every wire load doubled. `make blocks CORNER=ss` runs every block
-testbench at one corner, and `make bringup BEH=ring,pump` runs the loop with the listed blocks as
-behavioural stand-ins.
+testbench at one corner, `make step-plot` draws the small-step responses of the last loop bench
+runs, and `make bringup BEH=ring,pump` runs the loop with the listed blocks as behavioural stand-ins.
 
 ## Layout
 
