@@ -274,7 +274,7 @@ def main():
     loop.trim = int(min(255, max(1, round(TRIM * KVCO_NOMINAL / kvco))))
     print(f"preset_trim = {loop.trim}")
 
-    # the model's lock point at the same codes places the first reference edge STEP_PS late of it
+    # the model's lock point at the same codes places the first reference edge STEP_PS early of it
     model_lock, model_response, model_spread, model_cpu = model_small_step(folder, band, loop.trim, vtune)
     print(f"model_lock_phase_ps = {model_lock * 1e12:.2f}")
     free = loop.free_edges("free_run", band, vtune)
@@ -319,7 +319,6 @@ def main():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_model_step_s = {model_cpu:.1f}")
     print(f"cpu_total_s = {sum(loop.cpu.values()):.1f}")
-
 
 
 if __name__ == "__main__":
