@@ -255,8 +255,8 @@ difference of the two responses over the 15 edges.
      -
 
 The figures come from the same runs as the table above. At ss the transistors return more slowly
-than the model and show no undershoot within the 15 edges, and the spread before the step is the
-largest, because the equilibrium there is extrapolated furthest from the end of the first run.
+than the model and show no undershoot within the 15 edges. The spread before the step is also the
+largest there, where the equilibrium was extrapolated furthest from the end of the first run.
 
 .. image:: plots/step_response.png
 

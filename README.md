@@ -54,9 +54,10 @@ rows still open with their causes.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transient above is the closed transistor loop at tt from `signoff sim signoff/lovsa.toml loop
---corner tt` (what `make loop` runs): the phase error of each reference cycle against its value at the
-end of the run, and `vtune` at each reference edge.
+The lock transient above is the closed transistor loop at tt, from the tt run of `signoff sim
+signoff/lovsa.toml loop --corner tt,ss,ff` (`make loop` runs the same bench at tt alone): the phase
+error of each reference cycle against its value at the end of the run, and `vtune` at each reference
+edge.
 
 Figures tagged *schematic* come from ngspice on the hand-written transistor netlists with estimated
 wire loads and no layout. Figures tagged *model* come from the real-number model, whose parameters the
