@@ -456,10 +456,11 @@ minutes on eight cores, every bench and corner side by side, before the faults r
 the machine's load. The closed transistor run took 27 to 29 minutes of CPU a corner in that sign-off
 run, and in this version 25 minutes at tt in one loop bench run, 33 to 35 minutes in the next (both
 with the three corners side by side) and 24 to 26 minutes in the sign-off run of ``.ci/run`` on a
-clean clone of commit 3f16b40, whose step errors were the same 2.5%, 8.2% and 3.9%. That straddles the 30 minutes above which the specification allows a
-settling run on a behavioural ring and prescaler with ten cycles on transistors in its place, and
-that split run is not built. The step run adds 9 minutes a corner and the two short free runs 2.5,
-while the open-loop detector sweep of the previous version (7.5 minutes) is gone.
+clean clone of commit 3f16b40, whose step errors were the same 2.5%, 8.2% and 3.9%. That straddles
+the 30 minutes above which the specification allows a settling run on a behavioural ring and
+prescaler with ten cycles on transistors in its place, and that split run is not built. The step run
+adds 9 minutes a corner and the two short free runs 2.5, while the open-loop detector sweep of the
+previous version (7.5 minutes) is gone.
 
 Block figures
 -------------
