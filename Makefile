@@ -5,7 +5,7 @@ CONFIG := signoff/lovsa.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup test loop step-plot blocks bringup signoff wires2x clean rtl model
+.PHONY: all setup test loop step-plot blocks bringup signoff wires2x wires2x-report crossings clean rtl model
 
 all: setup rtl model
 
@@ -36,6 +36,11 @@ step-plot: setup
 blocks:
 	benches/blocks.sh $(CORNER)
 
+# every block testbench at tt, ss, ff and the four crossings, JOBS runs at a time
+JOBS ?= 1
+crossings:
+	benches/crossings.sh $(JOBS)
+
 # loop with the listed blocks behavioural, for example BEH=ring,pump
 BEH ?= none
 bringup: setup
@@ -46,8 +51,22 @@ comma := ,
 signoff: setup
 	signoff run $(CONFIG)
 
+WIRES_1X := signoff run $(CONFIG)
+WIRES_2X := signoff run $(CONFIG) -D wires=2x
+
+# every run empties build/signoff/lovsa, so each run's values are copied aside before the next one; a run
+# that ends in SIGNOFF FAIL still leaves them, and a run that leaves none stops make at the copy
 wires2x: setup
-	signoff run $(CONFIG) -D wires=2x
+	$(WIRES_1X) || true
+	mkdir -p build/wires/1x && cp build/signoff/lovsa/spec/values.csv build/wires/1x/values.csv
+	$(WIRES_2X) || true
+	mkdir -p build/wires/2x && cp build/signoff/lovsa/spec/values.csv build/wires/2x/values.csv
+	$(MAKE) wires2x-report
+
+wires2x-report: setup
+	$(PY) benches/wires2x_report.py --config $(CONFIG) \
+		--normal build/wires/1x/values.csv --normal-command "$(WIRES_1X)" \
+		--doubled build/wires/2x/values.csv --doubled-command "$(WIRES_2X)" --out doc/wires2x.rst
 
 clean:
 	rm -rf build
