@@ -1,0 +1,325 @@
+"""Oscillator bench: the ring with the sampler, prescaler and output buffer on it, measured on transistors.
+Bands at three tune voltages, the fine path at 7 GHz, supply pushing, and the output duty at 8 GHz over
+mismatch seeds."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lovsa import blocks, deck, osc  # noqa: E402
+from lovsa.blocks import BlockError, Blocks, pwl, steps  # noqa: E402
+from lovsa.measure import MeasurementError, mid_edges  # noqa: E402
+
+CODES = range(64)
+BAND_VTUNE = (0.15, 0.325, 0.50)
+MID_VTUNE = 0.325
+SWEEP_VTUNE = (0.15, 0.175, 0.25, 0.325, 0.40, 0.475, 0.50)
+TRIM_LOW_V, TRIM_HIGH_V = 0.175, 0.475
+KVCO_HZ = 7e9
+DUTY_HZ = 8e9
+BIG_STEP = 31
+
+# band sweep timing, chosen against a run with 0.8 ns and 0.3 ns of settling and five-period windows, from
+# which the table moved by at most 0.9 MHz (1.3% of a step) at tt and ss
+SWEEP_START_S = 1e-9
+BAND_SETTLE_S = 0.35e-9
+TUNE_SETTLE_S = 0.1e-9
+BAND_PERIODS = 2.5
+EDGE_GUARD_S = 30e-12
+TUNE_PERIODS = 8
+
+# the output buffer's self-biased input settles its duty to 0.02% within 2 ns of power-up
+DUTY_SETTLE_S = 2e-9
+DUTY_CYCLES = 10
+SIGMA_V = 0.015
+SEEDS = range(1, 11)
+# offsets in the bias core and the ring's header mirror move the ring by tens of percent, so each seed is
+# retuned to 8 GHz
+DUTY_TOLERANCE = 0.015
+DUTY_TRIES = 4
+# shares of the sigma that the ring's drawn offsets, about 400 of them, must fall between
+DRAWN_SIGMA = (0.8, 1.2)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ceiling(code):
+    return blocks.CEILING_S[0] + (blocks.CEILING_S[1] - blocks.CEILING_S[0]) * code / 63
+
+
+def band_sweep(bench):
+    band_levels, tune_levels, windows = [], [], []
+    t = SWEEP_START_S
+    for code in CODES:
+        band_levels.append((t, code))
+        for j, vtune in enumerate(BAND_VTUNE):
+            settle = BAND_SETTLE_S if j == 0 else TUNE_SETTLE_S
+            tune_levels.append((t, vtune))
+            stop = t + settle + BAND_PERIODS * ceiling(code) + EDGE_GUARD_S
+            windows.append((t + settle, stop - EDGE_GUARD_S))
+            t = stop
+    tune = "Vtune vtune 0 " + pwl(steps(tune_levels, 20e-12))
+    text = bench.loop_text(["v(n1)"], band=0, band_source=bench.band_sources(band_levels), vtune=BAND_VTUNE[0],
+                           ref_delay=t, stop=t, pump_enable=False, tune_source=tune, reduced=True)
+    (time, columns), = bench.run("bands", text, {"waves.txt": ["v(n1)"]})
+    edges = mid_edges(time, columns["v(n1)"], "rise")
+    return osc.band_table(edges, windows, CODES, BAND_VTUNE, least=2)
+
+
+def tune_sweep(bench, band, lowest_hz):
+    levels, windows = [], []
+    t = SWEEP_START_S
+    for j, vtune in enumerate(SWEEP_VTUNE):
+        settle = BAND_SETTLE_S if j == 0 else TUNE_SETTLE_S
+        levels.append((t, vtune))
+        stop = t + settle + TUNE_PERIODS / lowest_hz + EDGE_GUARD_S
+        windows.append((t + settle, stop - EDGE_GUARD_S))
+        t = stop
+    tune = "Vtune vtune 0 " + pwl(steps(levels, 20e-12))
+    text = bench.loop_text(["v(n1)"], band=band, vtune=SWEEP_VTUNE[0], ref_delay=t, stop=t, pump_enable=False,
+                           tune_source=tune, reduced=True)
+    (time, columns), = bench.run("tune", text, {"waves.txt": ["v(n1)"]})
+    edges = mid_edges(time, columns["v(n1)"], "rise")
+    return np.array([osc.edge_frequency(edges, start, stop) for start, stop in windows])
+
+
+def duty_run(bench, name, band, vtune, devices=()):
+    """Ring frequency, output duty and the offsets drawn for devices at one band and tune voltage. The
+    frequency is None when the ring shows too few edges to measure, and the duty when the output makes
+    too few cycles."""
+    stop = DUTY_SETTLE_S + DUTY_CYCLES / DUTY_HZ + EDGE_GUARD_S
+    saved = ["v(n1)", "v(clk_p)", "v(clk_n)"]
+    text = bench.loop_text(saved, band=band, vtune=vtune, ref_delay=stop, stop=stop, pump_enable=False,
+                           tune_source=f"Vtune vtune 0 {vtune:.6f}", reduced=True)
+    if devices:
+        instance = deck.INSTANCES["ring"].split()[0].lower()
+        probes = [f"print @n.{instance}.{device}[delvtrand]" for device in devices]
+        text = blocks.replace_once(text, "rusage totaltime", "\n".join(probes + ["rusage totaltime"]))
+    (time, columns), = bench.run(name, text, {"waves.txt": saved})
+    offsets = None
+    if devices:
+        log = (bench.folder / name / f"{name}.log").read_text()
+        offsets = osc.draws(log, [f"{instance}.{device}" for device in devices])
+    try:
+        frequency = osc.edge_frequency(mid_edges(time, columns["v(n1)"], "rise"), DUTY_SETTLE_S, stop)
+    except MeasurementError:
+        return None, None, offsets
+    try:
+        value = osc.duty(time, columns["v(clk_p)"], columns["v(clk_n)"], DUTY_SETTLE_S)
+    except MeasurementError:
+        value = None
+    return frequency, value, offsets
+
+
+def seed_duty(bench, seed, table, point, devices):
+    """Duty of one mismatch seed at 8 GHz. Each further run moves to the band and tune voltage that the table,
+    scaled by the frequency this seed ran at, gives for 8 GHz, or to the top of the range where the scaled
+    table reaches no band. Returns the frequency, duty, band, tune voltage and offsets of the last run, the
+    frequency of the first run (at the point that gives 8 GHz without mismatch), and why no duty was
+    measured: 'too_slow' where the ring shows too few edges even at the top of the range, 'top' where the
+    top of the range stays below 8 GHz, 'not_tuned' where no band is found within the tolerance, and
+    'output_stuck' where the ring is at 8 GHz and the output makes too few cycles."""
+    band, vtune = point
+    top = (CODES[-1], BAND_VTUNE[-1])
+    drawn, ran = [], []
+    reason = "not_tuned"
+    for attempt in range(1, DUTY_TRIES + 1):
+        frequency, value, offsets = duty_run(bench, f"duty_seed{seed}_{attempt}", band, vtune, devices)
+        drawn.append(offsets)
+        ran.append(frequency)
+        at_top = (band, vtune) == top
+        if frequency is None:
+            if at_top:
+                reason = "too_slow"
+                break
+            band, vtune = top
+            continue
+        if abs(frequency / DUTY_HZ - 1) <= DUTY_TOLERANCE:
+            reason = "output_stuck" if value is None else None
+            break
+        if at_top and frequency < DUTY_HZ:
+            reason = "top"
+            break
+        scale = frequency / osc.table_frequency(table, BAND_VTUNE, band, vtune)
+        try:
+            following = osc.tune_for(table * scale, BAND_VTUNE, DUTY_HZ)
+        except MeasurementError:
+            following = top
+        if following == (band, vtune):
+            break
+        band, vtune = following
+    for other in drawn[1:]:
+        if not np.array_equal(other, drawn[0]):
+            raise BenchError(f"seed {seed} drew other offsets when it ran again")
+    return frequency, None if reason else value, band, vtune, drawn[0], ran[0], reason
+
+
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code"] + [f"f_{vtune:.3f}v_ghz" for vtune in BAND_VTUNE])
+        for code, row in zip(CODES, table):
+            writer.writerow([code] + [f"{value / 1e9:.6f}" for value in row])
+
+
+def report_bands(table):
+    low, high = (float(value) for value in table[[0, -1], [0, -1]])
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
+    column = BAND_VTUNE.index(MID_VTUNE)
+    print(f"f_mid_code0_ghz = {table[0, column] / 1e9:.4f}")
+    print(f"f_mid_code63_ghz = {table[-1, column] / 1e9:.4f}")
+    inside = osc.touching(table)
+    print(f"band_first_in_range = {CODES[int(inside[0])]}")
+    print(f"band_last_in_range = {CODES[int(inside[-1])]}")
+    print(f"bands_out_of_order = {int(np.count_nonzero(np.diff(table[:, column]) <= 0))}")
+
+    pairs, shares = osc.overlaps(table, BAND_VTUNE, MID_VTUNE)
+    worst = int(np.argmin(shares))
+    print(f"overlap_pct = {100 * shares[worst]:.2f}")
+    print(f"overlap_band = {CODES[int(pairs[worst])]}")
+    print(f"overlap_max_pct = {100 * np.max(shares):.2f}")
+
+    bands, spans = osc.spans(table, BAND_VTUNE, MID_VTUNE)
+    worst = osc.furthest(spans, (osc.SPAN_LOW + osc.SPAN_HIGH) / 2)
+    print(f"fine_span_steps = {spans[worst]:.4f}")
+    print(f"fine_span_band = {CODES[int(bands[worst])]}")
+    print(f"fine_span_min_steps = {np.min(spans):.4f}")
+    print(f"fine_span_max_steps = {np.max(spans):.4f}")
+    print(f"step_{BIG_STEP}_{BIG_STEP + 1}_ratio = {osc.step_ratio(table, BAND_VTUNE, MID_VTUNE, BIG_STEP):.4f}")
+
+
+def report_duty(bench, folder, header, netlist, table, point):
+    frequency, value, _ = duty_run(bench, "duty_nominal", *point)
+    if frequency is None or value is None:
+        print(f"note: the ring or its output does not run at band {point[0]} and {point[1]:.3f} V, so no duty is "
+              "measured", file=sys.stderr)
+        print("duty_nominal_not_running = 1")
+        return
+    print(f"duty_band = {point[0]}")
+    print(f"duty_vtune_v = {point[1]:.4f}")
+    print(f"duty_nominal_pct = {value:.3f}")
+    print(f"duty_nominal_ghz = {frequency / 1e9:.4f}")
+
+    cells = osc.expand_includes(netlist)
+    mismatched, count = osc.with_mismatch(cells, SIGMA_V)
+    if count == 0:
+        raise BenchError("the netlist holds no transistor to draw an offset for")
+    (folder / "cells_mismatch.spice").write_text(mismatched)
+    devices = osc.subckt_devices(cells, "ring")
+    duties, drawn, missing = {}, {}, []
+    with open(folder / "duty.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed", "band", "vtune_v", "f_ghz", "duty_pct"] + [f"dvt_{device}_mv" for device in devices])
+        for seed in SEEDS:
+            (folder / f"header_seed{seed}.spice").write_text(osc.seeded_header(header.read_text(), seed))
+            seeded = Blocks(folder, str(folder / f"header_seed{seed}.spice"), str(folder / "cells_mismatch.spice"),
+                            bench.vdd)
+            seeded.cpu = bench.cpu
+            frequency, value, band, vtune, offsets, first, reason = seed_duty(seeded, seed, table, point, devices)
+            drawn[seed] = offsets
+            if first is None:
+                print(f"seed_{seed}_too_slow_at_nominal_point = 1")
+            else:
+                print(f"seed_{seed}_f_nominal_point_ghz = {first / 1e9:.4f}")
+            writer.writerow([seed, band, f"{vtune:.4f}", "" if frequency is None else f"{frequency / 1e9:.4f}",
+                             "" if value is None else f"{value:.3f}"] + [f"{offset * 1e3:.3f}" for offset in offsets])
+            if reason:
+                missing.append(seed)
+                if frequency is None:
+                    print(f"duty_seed_{seed}_{reason} = 1")
+                else:
+                    print(f"duty_seed_{seed}_{reason}_ghz = {frequency / 1e9:.4f}")
+                continue
+            duties[seed] = value
+            print(f"duty_seed_{seed}_pct = {value:.3f}")
+            print(f"duty_seed_{seed}_ghz = {frequency / 1e9:.4f}")
+
+    # every device draws its own offset, every seed its own set, at the sigma asked for
+    for seed, offsets in drawn.items():
+        if np.unique(offsets).size != offsets.size:
+            raise BenchError(f"seed {seed} drew the same offset for two devices of the ring")
+    sets = np.array(list(drawn.values()))
+    if np.unique(sets, axis=0).shape[0] != len(drawn):
+        raise BenchError("two seeds drew the same offsets")
+    spread = float(np.std(sets))
+    print(f"mismatch_drawn_sigma_mv = {spread * 1e3:.2f}")
+    if not DRAWN_SIGMA[0] * SIGMA_V <= spread <= DRAWN_SIGMA[1] * SIGMA_V:
+        raise BenchError(f"the ring's offsets spread by {spread * 1e3:.2f} mV, not {SIGMA_V * 1e3:g} mV")
+
+    print(f"mismatch_sigma_mv = {SIGMA_V * 1e3:g}")
+    print(f"mismatch_seed_first = {SEEDS[0]}")
+    print(f"mismatch_seed_count = {len(SEEDS)}")
+    values = np.array(list(duties.values()))
+    if values.size:
+        print(f"duty_reached_min_pct = {np.min(values):.3f}")
+        print(f"duty_reached_max_pct = {np.max(values):.3f}")
+    if missing:
+        print(f"note: seeds {missing} were not brought to {DUTY_HZ / 1e9:.1f} GHz, so no duty over all seeds "
+              "is given", file=sys.stderr)
+        print(f"duty_seeds_missing = {len(missing)}")
+        return
+    print(f"duty_pct = {values[osc.furthest(values, 50.0)]:.3f}")
+    print(f"duty_min_pct = {np.min(values):.3f}")
+    print(f"duty_max_pct = {np.max(values):.3f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = Blocks(folder, str(header), str(netlist), vdd)
+
+    # bands
+    table = band_sweep(bench)
+    write_table(folder / "bands.csv", table)
+    report_bands(table)
+
+    # fine path at 7 GHz
+    column = BAND_VTUNE.index(MID_VTUNE)
+    band = int(np.argmin(np.abs(table[:, column] - KVCO_HZ)))
+    frequencies = tune_sweep(bench, band, table[band, 0])
+    secant, slopes, linearity = osc.linearity(SWEEP_VTUNE, frequencies, TRIM_LOW_V, TRIM_HIGH_V)
+    print(f"kvco_band = {band}")
+    for vtune, frequency in zip(SWEEP_VTUNE, frequencies):
+        print(f"kvco_f_{round(vtune * 1000)}mv_ghz = {frequency / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {secant / 1e9:.4f}")
+    print(f"kvco_local_low_ghz_per_v = {slopes[0] / 1e9:.4f}")
+    print(f"kvco_local_high_ghz_per_v = {slopes[-1] / 1e9:.4f}")
+    print(f"kvco_linearity_pct = {linearity:.2f}")
+
+    # supply pushing at 7 GHz
+    if frequencies[0] <= KVCO_HZ <= frequencies[-1] and np.all(np.diff(frequencies) > 0):
+        vtune = float(np.interp(KVCO_HZ, frequencies, SWEEP_VTUNE))
+    else:
+        vtune = MID_VTUNE
+    kpush = bench.supply_pushing(band, vtune)
+    print(f"kpush_vtune_v = {vtune:.4f}")
+    print(f"kpush_mhz_per_mv = {kpush / 1e9:.4f}")
+
+    # duty at 8 GHz, without mismatch and over the seeds
+    try:
+        point = osc.tune_for(table, BAND_VTUNE, DUTY_HZ)
+    except MeasurementError as error:
+        print(f"note: no duty measured: {error}", file=sys.stderr)
+    else:
+        report_duty(bench, folder, header, netlist, table, point)
+
+    for name, seconds in bench.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(bench.cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, BlockError, MeasurementError) as error:
+        print(f"oscillator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
