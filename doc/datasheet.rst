@@ -4,13 +4,14 @@ LOVSA datasheet
 LOVSA is an integer-N sub-sampling PLL for ASAP7 that makes a 6.0 to 8.0 GHz differential clock from
 a 250 MHz reference. A three-stage inverter ring is sampled directly by the reference, and a
 counter-based helper sets its band and loop gain and hands over to the sampling loop. Every analog
-block is on transistors, and the loop locks on transistors at the three corners with the control logic
-``lovsa_ctrl`` in the deck through d_cosim. The model and the transistors agree within 8.2% on the
-response to a 3 ps phase step at every corner. The logic calibrates the real-number model of the loop
-from a cold start at every channel and corner but one (N = 27 at ff), though not yet within the
-specification's times, because the fine path is not yet linear. The noise budget and the routed
-logic are not built yet. Every figure
-is tagged *schematic* (ngspice on the hand-written netlists with estimated wire loads, no layout) or
+block is on transistors, and the loop locks on transistors at the three corners with the control
+logic ``lovsa_ctrl`` in the deck through d_cosim. The model and the transistors agree within 8.2% on
+the response to a 3 ps phase step at every corner. The logic calibrates the real-number model of the
+loop from a cold start at every channel and corner but one (N = 27 at ff), though not yet within the
+specification's times, because the fine path is not yet linear. The ring covers 6.0 to 8.0 GHz with
+bands that overlap by 44.8% of a step or more at every corner, but its duty over mismatch seeds and
+its supply pushing miss. The noise budget and the routed logic are not built yet. Every figure is
+tagged *schematic* (ngspice on the hand-written netlists with estimated wire loads, no layout) or
 *model* (the real-number model fitted to block simulations at the corner), and names the run that
 made it.
 
@@ -81,6 +82,107 @@ Analog macro ports
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V supply and ground.
+
+Oscillator
+----------
+
+The oscillator bench runs the ring with the sampler, prescaler and output buffer on its nodes, as in
+the loop, with the pump and the reference buffer left out and the sampler tracking. One transient
+steps through all 64 bands at 0.15, 0.325 and 0.50 V of ``vtune``. A band step is the difference
+of adjacent bands at 0.325 V. The overlap of bands k and k+1 is f(k, 0.50 V) less f(k+1, 0.15 V) in
+steps, and the fine span of a band is f(k, 0.50 V) less f(k, 0.15 V) in the mean of its two
+neighbouring steps. Both are judged on every band that reaches into 6.0 to 8.0 GHz, and the span
+printed is the one furthest from the middle of its 1.25 to 2.0 window. A second transient sweeps
+``vtune`` over seven points in the band nearest 7 GHz. K_VCO is the secant between the trim points
+(0.175 and 0.475 V), and the linearity is the largest deviation of the local slope from that secant.
+K_push is the frequency change for supply steps of 10 mV each way at 7 GHz, with the bias block in
+the deck. The duty of ``clk_p`` against ``clk_n`` is measured at 8 GHz without mismatch and over ten
+seeds (1 to 10) with a threshold offset of 15 mV sigma on every transistor of the deck, each seed
+retuned to 8 GHz where it can be.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure (schematic)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Lowest frequency, code 0 at 0.15 V (GHz)
+     - 4.73
+     - 4.17
+     - 4.86
+     - 6.0 or less
+   * - Highest frequency, code 63 at 0.50 V (GHz)
+     - 10.69
+     - 8.69
+     - 12.29
+     - 8.0 or more
+   * - Bands reaching into 6.0 to 8.0 GHz
+     - 23 to 47
+     - 37 to 59
+     - 19 to 41
+     -
+   * - Smallest band overlap (% of a step)
+     - 60.2
+     - 59.3
+     - 44.8
+     - 25 or more
+   * - Fine span, least and most (band steps)
+     - 1.60, 1.69
+     - 1.60, 1.73
+     - 1.46, 1.49
+     - 1.25 to 2.0
+   * - Step from code 31 to 32 against its neighbours
+     - 1.001
+     - 0.996
+     - 1.003
+     -
+   * - K_VCO near 7 GHz, secant (GHz/V)
+     - 0.417
+     - 0.450
+     - 0.390
+     -
+   * - Fine path linearity against the secant (%)
+     - 94.8
+     - 91.1
+     - 119.5
+     - ±4 (plan)
+   * - K_push at 7 GHz (MHz/mV)
+     - 9.56
+     - 12.06
+     - 6.55
+     - 2 or less (plan)
+   * - Duty at 8 GHz without mismatch (%)
+     - 49.4
+     - 48.9
+     - 49.5
+     -
+   * - Seeds brought to 8 GHz, of ten
+     - 6
+     - 6
+     - 7
+     -
+   * - Duty over those seeds (%)
+     - 48.1 to 51.9
+     - 47.3 to 52.2
+     - 47.9 to 51.5
+     - 45 to 55, every seed
+
+These figures come from ``signoff sim signoff/lovsa.toml osc --corner tt,ss,ff`` on the code of
+commit 0f3975e, one run a corner. The band rows hold with margin at every corner, and the slow
+corner's top band keeps 8.6% above 8 GHz. The duty row is not met, because it needs every seed, and
+3 or 4 of the ten seeds reach 8 GHz in no band. The offsets of the bias core's small devices collapse
+its current (0.57 µA against 4.7 µA for seed 6 at tt), and the ring's rail, mirrored from it, falls
+with it. The fine path is strongly concave (0.80 GHz/V at 0.175 V and 0.02 GHz/V at 0.475 V at tt),
+and K_push is five times the plan's 2 MHz/mV, because the ring's header is barely saturated. The
+model takes its K_push from its own pushing run of the whole deck, 9.6 MHz/mV at tt.
+
+.. image:: plots/tuning_curves.png
+   :width: 100%
+
+The tuning curves are drawn by ``benches/plot_tuning.py`` from the bands table of each run.
 
 Closed loop on transistors
 --------------------------
@@ -445,22 +547,27 @@ Simulation cost
      - 8.5
      - 8.3
      - 9.1
+   * - Oscillator (bands, fine path, pushing, duty over ten seeds)
+     - 5.2
+     - 4.8
+     - 5.6
    * - Logic (24 cases and the reset test, no corner)
      - 1.3
      -
      -
 
-The loop row comes from ``signoff sim signoff/lovsa.toml loop --corner tt,ss,ff`` and the other two
-from the sign-off run of ``.ci/run`` on a clean clone of commit 7e68f5e, whose benches took 42
-minutes on eight cores, every bench and corner side by side, before the faults ran. CPU time follows
-the machine's load. The closed transistor run took 27 to 29 minutes of CPU a corner in that sign-off
-run, and in this version 25 minutes at tt in one loop bench run, 33 to 35 minutes in the next (both
-with the three corners side by side) and 24 to 26 minutes in the sign-off run of ``.ci/run`` on a
-clean clone of commit 3f16b40, whose step errors were the same 2.5%, 8.2% and 3.9%. That straddles
-the 30 minutes above which the specification allows a settling run on a behavioural ring and
-prescaler with ten cycles on transistors in its place, and that split run is not built. The step run
-adds 9 minutes a corner and the two short free runs 2.5, while the open-loop detector sweep of the
-previous version (7.5 minutes) is gone.
+The loop row comes from ``signoff sim signoff/lovsa.toml loop --corner tt,ss,ff``, the oscillator
+row from the runs of the oscillator table, and the other two from the sign-off run of ``.ci/run`` on
+a clean clone of commit 7e68f5e, whose benches took 42 minutes on eight cores, every bench and
+corner side by side, before the faults ran. CPU time follows the machine's load. The closed
+transistor run took 27 to 29 minutes of CPU a corner in that sign-off run, and in this version 25
+minutes at tt in one loop bench run, 33 to 35 minutes in the next (both with the three corners side
+by side) and 24 to 26 minutes in the sign-off run of ``.ci/run`` on a clean clone of commit 3f16b40,
+whose step errors were the same 2.5%, 8.2% and 3.9%. That straddles the 30 minutes above which the
+specification allows a settling run on a behavioural ring and prescaler with ten cycles on
+transistors in its place, and that split run is not built. The step run adds 9 minutes a corner and
+the two short free runs 2.5, while the open-loop detector sweep of the previous version (7.5
+minutes) is gone.
 
 Block figures
 -------------
@@ -543,5 +650,6 @@ and loaded by its next stage or a stated equivalent.
      - 0.106 / 0.578
      - ``benches/bias_tb.sp``
 
-K_push misses its 2 MHz/mV target at every corner, because the ring's
-header is barely saturated at its 0.14 V drop.
+K_push misses its 2 MHz/mV target at every corner, because the ring's header is barely saturated at
+its 0.14 V drop. The ring testbench feeds the header from an ideal 20 µA sink, so its K_push leaves out the bias
+block, which the oscillator bench includes.

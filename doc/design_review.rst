@@ -66,8 +66,10 @@ First review
      - Bank and varactor are the same FinFET gate-capacitance device (nmos_slvt, l = 40 nm). Bit k
        is 2^k unit cells of 6 fins, with its gate net carrying the wire loads of all its cells.
      - Ring testbench at tt, ss and ff: span 1.48 to 1.73 steps (tt), 1.56 to 1.82 (ss) and 1.32 to
-       1.49 (ff) at ten codes, and the 31 to 32 step (80.7 MHz at tt) on the smooth curve. The
-       ``fine_span`` and ``band_overlap`` rows wait for the oscillator bench.
+       1.49 (ff) at ten codes. Oscillator bench over every band in 6 to 8 GHz: span 1.60 to 1.69,
+       1.60 to 1.73 and 1.46 to 1.49 steps, smallest overlap 60, 59 and 45% of a step, and the 31 to
+       32 step 1.001, 0.996 and 1.003 of its neighbours at tt, ss and ff (``fine_span`` and
+       ``band_overlap`` met).
    * - R7
      - A starved ring swings about 0.3 V around its rail's middle, so a plain inverter slices it off
        centre and the output duty falls to 44.7%.
@@ -76,7 +78,9 @@ First review
        are each a 4 fF coupling capacitor into a self-biased inverter.
      - Output buffer testbench: 50.8%, 49.5% and 51.5% at 8 GHz at tt, ss and ff. A one-off run of
        the buffer alone over ten mismatch seeds, outside the project's benches, stayed within 47.5 to
-       53.8%. The ``out_duty`` row over seeds with the ring waits for the oscillator bench.
+       53.8%. The oscillator bench's ``out_duty`` row gives 47.3 to 52.2% over the seeds that reach
+       8 GHz, but 3 or 4 of ten seeds reach it in no band, because offsets collapse the bias core's
+       current, so the row misses and stands on the pending list.
    * - R8
      - The lock-count row first needed a 1.1 µs transistor run, and the 400 ns run was estimated at
        9 to 21 minutes a corner.
@@ -192,9 +196,11 @@ blocks.
      - Serious
      - The sampled edge is the ring's own, with ``vref`` from a replica of that stage, so K_PD
        stays within ±4% over corners and channels.
-     - Open, a repair of the sampler and bias. The model bench measures K_PD at 6, 7 and 8 GHz at
-       every corner and judges bandwidth at all nine channels, and the bandwidth row stands on the
-       pending list.
+     - Open after two attempts, each sampling ``n1`` directly with ``vref`` from an inverter on the
+       ring's rail: 0.42 to 0.69 V/rad over corners and channels against 0.27 to 0.83, still far
+       outside ±4%, because the ring's own edge changes shape with the corner (sampler failure note
+       on the detector gain spread). The model bench measures K_PD at 6, 7 and 8 GHz at every corner
+       and judges bandwidth at all nine channels, and the bandwidth row stands on the pending list.
    * - R12
      - The 6-bit trim ran out at ss (code 62 at 8 GHz, 110 needed at 6 GHz).
      - Serious
@@ -206,15 +212,21 @@ blocks.
      - Trim points 0.16 V apart around the operating point quantise K_VCO to ±5% to ±9% at ss.
      - Serious
      - Two fixed trim points, 0.175 and 0.475 V, and a fine path linear to ±4% of that secant.
-     - The trim points are built (parameters of the RTL). The linear fine path is open, a repair of
-       the ring. Its linearity row waits for the oscillator bench.
+     - The trim points are built (parameters of the RTL). The oscillator bench prints the fine
+       path's linearity against the secant at 7 GHz: 94.8, 91.1 and 119.5% at tt, ss and ff. Open
+       after seven attempts with shifted varactor groups, the best 3.3 to 4.2% at tt, 4.7 to 5.7% at
+       ss and 6.5 to 6.8% at ff, whose span and overlap would miss at ff (ring failure note on the
+       fine path).
    * - R14
      - K_push of 7.8, 8.7 and 3.6 MHz/mV, four times the budget.
      - Serious
      - A ring rail whose current does not follow the supply, and loss of lock that relocks by
        itself (S4).
-     - Loss of lock with relock is built (S4). The rail is open, a repair of the ring and bias. The
-       model bench measures K_push at every corner (9.6 MHz/mV at tt) and runs the supply sine.
+     - Loss of lock with relock is built (S4). The oscillator bench's ``kpush`` row measures 9.6,
+       12.1 and 6.6 MHz/mV at tt, ss and ff, and the model bench runs the supply sine. A regulated
+       rail meets 0.08, 0.82 and 0.04 MHz/mV on the ring testbench, but is not in the design,
+       because its fixed 0.56 V flattens the fast corner's fine path and its reference settles
+       too slowly for the benches' decks (ring failure note on supply pushing).
    * - R15
      - A 3 ps step appended to the settling run would push it past 30 minutes.
      - Minor
@@ -238,12 +250,18 @@ blocks.
      - The force DAC follows the supply, which moves the trim points and the loop gain by ±5%.
      - Serious
      - The DAC is referred to a voltage that follows neither supply nor temperature.
-     - Open, a repair of the bias block. The model bench measures the DAC table at every corner.
+     - Open. The model bench measures the DAC table at every corner. A candidate bias block with a
+       0.35 V threshold-gap reference and a regulated 0.55 V DAC rail holds every code within 1%
+       at tt, ss, ff and the two crossings on its testbench, but is not in the design, for the
+       reference's start-up time, its 7.2% shift for one device's 15 mV offset and a 300 pF rail
+       capacitor (bias failure note on the force DAC).
    * - R19
      - A cascoded header leaves about 0.39 V for the ring at ss, too little for 8 GHz.
      - Serious
      - A regulated rail with a pass device that still regulates at a 0.14 V drop, or a resized ring.
-     - Open, with R14.
+     - Open, with R14. The oscillator bench's ``band_high`` row covers the top at ss (8.69 GHz on
+       the header's rail), and the candidate regulated rail holds regulation at a 0.096 V drop at ss
+       with the supply 10 mV low.
    * - R20
      - A dropout during cold start relocks with an unmeasured trim.
      - Serious

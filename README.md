@@ -37,17 +37,22 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 167, lock lost | 168, lock lost | 2.9 | stretch, at most 5 | model | `signoff run`, model bench |
 | Logic bench, failed cases of 24 | 3 | | | 0 | model | `signoff run`, logic bench |
 | Outputs unknown after reset | 0 | | | 0 | Icarus | `signoff run`, logic bench |
-| Ring, code 0 to 63 at vtune 0.325 V (GHz) | 4.79 to 10.64 | 4.22 to 8.64 | 4.92 to 12.25 | 6.0 to 8.0 covered | schematic | model bench's block runs |
-| Ring, supply pushing near 7 GHz (MHz/mV) | 9.6 | 12.1 | 6.6 | stretch | schematic | model bench's block runs |
-| CPU of the loop bench / model bench / logic bench (min) | 51 / 8.5 / 1.3 | 49 / 8.3 | 52 / 9.1 | | | `signoff sim` / `signoff run` |
+| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.73 to 10.69 | 4.17 to 8.69 | 4.86 to 12.29 | at most 6.0 to at least 8.0 | schematic | `signoff sim`, oscillator bench |
+| Smallest band overlap in 6 to 8 GHz (% of a step) | 60.2 | 59.3 | 44.8 | at least 25 | schematic | `signoff sim`, oscillator bench |
+| Fine span in 6 to 8 GHz (band steps) | 1.60 to 1.69 | 1.60 to 1.73 | 1.46 to 1.49 | 1.25 to 2.0 | schematic | `signoff sim`, oscillator bench |
+| Duty at 8 GHz over ten mismatch seeds (%) | 4 seeds not at 8 GHz | 4 seeds not at 8 GHz | 3 seeds not at 8 GHz | 45 to 55 | schematic | `signoff sim`, oscillator bench |
+| K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.42 | 0.45 | 0.39 | stretch | schematic | `signoff sim`, oscillator bench |
+| Supply pushing near 7 GHz (MHz/mV) | 9.6 | 12.1 | 6.6 | stretch | schematic | `signoff sim`, oscillator bench |
+| CPU of the loop / model / oscillator / logic bench (min) | 51 / 8.5 / 5.2 / 1.3 | 49 / 8.3 / 4.8 | 52 / 9.1 / 5.6 | | | `signoff sim` / `signoff run` |
 
 The loop bench's rows come from `signoff sim signoff/lovsa.toml loop --corner tt,ss,ff`, the same
 bench that the sign-off run runs. The model and logic rows come from `signoff run signoff/lovsa.toml`
-as `.ci/run` ran it on a clean clone of commit 7e68f5e, whose model and logic are unchanged here, and the ring
-rows from the model bench's block simulations run at each corner with the sign-off header. The
+as `.ci/run` ran it on a clean clone of commit 7e68f5e, whose model and logic are unchanged here, and the
+oscillator rows from `signoff sim signoff/lovsa.toml osc --corner tt,ss,ff` on commit 0f3975e. The
 loop and the logic work, while the model rows miss because of the blocks: the fine path is strongly
 concave, so the handover needs several counts and the loop gain where it lands varies many times
-over, and K_PD and K_push spread far more than the plan allows. On a fine path bowed to the ±4%
+over, and K_PD and K_push spread far more than the plan allows. The duty row misses because 15 mV
+offsets collapse the bias core's current in some seeds, and the ring then reaches 8 GHz in no band. On a fine path bowed to the ±4%
 linearity limit the same logic cold-starts in 5.3 to 6.5 µs and relocks in 2.1 to 3.4 µs at tt and
 ss. The datasheet gives the figures behind each row, and the pending list (`signoff/pending`) the
 rows still open with their causes.
@@ -82,10 +87,14 @@ Run the tests:
 
     make test
 
-`make signoff` runs `signoff run signoff/lovsa.toml` whole, as CI does in `.ci/run`, and
-`make wires2x` runs it with every wire load doubled. `make blocks CORNER=ss` runs every block
-testbench at one corner, `make step-plot` draws the small-step responses of the last loop bench
-runs, and `make bringup BEH=ring,pump` runs the loop with the listed blocks as behavioural stand-ins.
+`make signoff` runs `signoff run signoff/lovsa.toml` whole, as CI does in `.ci/run`, and `make
+blocks CORNER=ss` runs every block testbench at one corner. `make step-plot` draws the small-step
+responses of the last loop bench runs, and `make bringup BEH=ring,pump` runs the loop with the listed
+blocks as behavioural stand-ins. `make crossings JOBS=4` runs every block testbench at tt, ss, ff and
+the four crossings of the specification's ranges and writes their table to
+`build/crossings/crossings.rst`, from which `doc/crossings.rst` takes it. `make wires2x` runs the
+whole sign-off with single and with doubled wire loads and writes `doc/wires2x.rst` from the two
+runs' figures.
 
 ## Layout
 
@@ -94,7 +103,7 @@ runs, and `make bringup BEH=ring,pump` runs the loop with the listed blocks as b
 | `analog/` | One hand-written SPICE subcircuit per block, and the wire-load scale files |
 | `rtl/` | The control logic `lovsa_ctrl` in SystemVerilog, its d_cosim wrapper and its make rules |
 | `model/` | The real-number SystemVerilog model of the loop and the assertions bound to the logic |
-| `benches/` | Block testbenches, the behavioural stand-ins, the loop, model and logic benches, the reset test and their measurement code |
+| `benches/` | Block testbenches, the behavioural stand-ins, the loop, model, oscillator and logic benches, the reset test, the crossing runs, the doubled-load report and their measurement code |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, port note, design review, logic and model references, failure notes and plots |
 | `tests/` | Tests of the measurement code, typed-in parameter sets (`cases/`), planted faults (`faults/`) and the logic's smoke test |
