@@ -179,6 +179,12 @@ with it. The fine path is strongly concave (0.80 GHz/V at 0.175 V and 0.02 GHz/V
 and K_push is five times the plan's 2 MHz/mV, because the ring's header is barely saturated. The
 model takes its K_push from its own pushing run of the whole deck, 9.6 MHz/mV at tt.
 
+With every wire load doubled (``signoff run signoff/lovsa.toml -D wires=2x`` on a clean clone of
+commit 5470eb3), the band rows still hold at every corner. The top band at ss falls 1.9% to 8.52
+GHz, the smallest overlap rises to 49.6% at ff, and the span furthest from the window's middle is
+1.74, 1.74 and 1.51 steps at tt, ss and ff. The doubled wire loads report gives every row at both
+loads.
+
 .. image:: plots/tuning_curves.png
    :width: 100%
 

@@ -266,3 +266,21 @@ def test_configuration_reads_the_included_limits():
     assert rows["bandwidth"] == Row("bandwidth", "MHz", ("tt", "ss", "ff"), 15.0, 25.0)
     assert rows["power"].corners == ("tt",)
     assert rows["jitter_stretch"] == Row("jitter_stretch", "ps", ("ss",), maximum=3.0, stretch=True)
+
+
+def test_causes_written_under_the_lost_rows(tmp_path):
+    out = tmp_path / "wires2x.rst"
+    causes = ["--cause", "ref_spur=the loop bench stopped at ff", "--cause", "bandwidth=gain rises with the load"]
+    assert report.main(arguments(out) + causes) == 0
+    written = out.read_text().split("Causes\n------\n")[1]
+    assert [line for line in written.splitlines() if line] == [
+        "- ``bandwidth``: gain rises with the load",
+        "- ``ref_spur``: the loop bench stopped at ff",
+    ]
+
+
+@pytest.mark.parametrize("cause", ["power=a row that holds at both loads", "ref_spur", "=no row", "ref_spur= "])
+def test_cause_of_a_row_not_lost_or_garbled_fails(tmp_path, cause):
+    out = tmp_path / "wires2x.rst"
+    assert report.main(arguments(out) + ["--cause", cause]) == 1
+    assert not out.exists()

@@ -52,7 +52,10 @@ oscillator rows from `signoff sim signoff/lovsa.toml osc --corner tt,ss,ff` on c
 loop and the logic work, while the model rows miss because of the blocks: the fine path is strongly
 concave, so the handover needs several counts and the loop gain where it lands varies many times
 over, and K_PD and K_push spread far more than the plan allows. The duty row misses because 15 mV
-offsets collapse the bias core's current in some seeds, and the ring then reaches 8 GHz in no band. On a fine path bowed to the ±4%
+offsets collapse the bias core's current in some seeds, and the ring then reaches 8 GHz in no band.
+With every wire load doubled the oscillator rows still hold (the top band at ss falls 1.9% to 8.52
+GHz), but the loop bench gives no figure: its closed run aborts at 9 ns at tt and ss, and at ff the
+fine path goes flat at the top of the tune range (doubled wire loads report). On a fine path bowed to the ±4%
 linearity limit the same logic cold-starts in 5.3 to 6.5 µs and relocks in 2.1 to 3.4 µs at tt and
 ss. The datasheet gives the figures behind each row, and the pending list (`signoff/pending`) the
 rows still open with their causes.
