@@ -6,6 +6,9 @@ specification. Each finding below gives the failing case, its severity, the fix 
 the test or run that covers it. Where the part that will cover a finding does not exist yet, the entry
 says so and names that part, and the finding stays on the pending list.
 
+Oscillator bench figures in these tables come from ``signoff sim signoff/lovsa.toml osc --corner
+tt,ss,ff`` on commit 0f3975e, and the sign-off run of ``.ci/run`` on commit 5470eb3 gave the same.
+
 First review
 ------------
 

@@ -4,7 +4,8 @@ Fine path not linear
 The fine path is one nmos_slvt varactor of 22 fins on each ring node, gate on the node and channel
 on ``vtune``. Its capacitance falls off as ``vtune`` rises towards the rail less a threshold, so the
 tuning curve is concave: the oscillator bench measures a local K_VCO of 0.80 GHz/V at 0.175 V and
-0.02 GHz/V at 0.475 V at tt near 7 GHz, against a secant of 0.42 GHz/V between the trim points. The
+0.02 GHz/V at 0.475 V at tt near 7 GHz, against a secant of 0.42 GHz/V between the trim points
+(``signoff sim signoff/lovsa.toml osc --corner tt`` on commit 0f3975e). The
 target is a local K_VCO within 4% of that secant wherever handover can land, with the span still
 1.25 to 2.0 band steps.
 

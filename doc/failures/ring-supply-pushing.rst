@@ -9,7 +9,8 @@ frequency of a starved ring follows the header current, and at that drop the hea
 saturated, so its current rises by about 2.8% for 20 mV of supply. The ring testbench measures
 K_push of 7.8, 8.7 and 3.6 MHz/mV at tt, ss and ff (code 36, vtune 0.325 V, supply stepped by 10 mV
 each way, header fed from an ideal 20 uA sink), and the oscillator bench, with the bias block in the
-deck, 9.6, 12.1 and 6.6 MHz/mV near 7 GHz, against a target of 2 MHz/mV.
+deck, 9.6, 12.1 and 6.6 MHz/mV near 7 GHz (its tt, ss and ff runs on commit 0f3975e), against a
+target of 2 MHz/mV.
 
 Neither a longer header (80 nm and 160 nm) nor a lower current density (down to 0.3 uA a fin)
 brought it below 5.5 MHz/mV, since the ASAP7 cards give the header almost the same output
