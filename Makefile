@@ -5,7 +5,7 @@ CONFIG := signoff/lovsa.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup test loop step-plot noise-plot blocks bringup signoff wires2x wires2x-report crossings clean rtl model
+.PHONY: all setup test loop step-plot tuning-plot noise-plot blocks bringup signoff wires2x wires2x-report crossings clean rtl model
 
 all: setup rtl model
 
@@ -35,6 +35,11 @@ loop: setup cosim model
 STEP_RUNS = $(wildcard build/signoff/lovsa.sim.loop/spec/loop/tt build/signoff/lovsa.sim.loop/spec/loop/ss build/signoff/lovsa.sim.loop/spec/loop/ff)
 step-plot: setup
 	$(PY) benches/plot_step.py doc/plots/step_response.png $(STEP_RUNS)
+
+# tuning curves and the fine path at 6, 7 and 8 GHz, one panel a corner that has an oscillator bench run
+TUNING_RUNS = $(wildcard build/signoff/lovsa.sim.osc/spec/osc/tt build/signoff/lovsa.sim.osc/spec/osc/ss build/signoff/lovsa.sim.osc/spec/osc/ff)
+tuning-plot: setup
+	$(PY) benches/plot_tuning.py doc/plots/tuning_curves.png $(TUNING_RUNS)
 
 # phase noise by source at the slow corner, from the budget of the last model bench run there
 NOISE_RUN := build/signoff/lovsa.sim.model/spec/model/ss

@@ -1,39 +1,113 @@
-.subckt bias en vref ibias iring f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd vss
+* gap unit, one sram and one slvt device on a shared source
+.subckt bias_gap_unit dhigh dlow ghigh glow cs vss
+Nhigh dhigh ghigh cs vss nmos_sram l=20n nfin=4 $ 0.5 uA a fin, weak inversion where the threshold gap holds over temperature
+Nlow dlow glow cs vss nmos_slvt l=20n nfin=4 $ same fins and current as the sram device, so only the thresholds differ
+.ends
 
-* enable
-Nenbn en_b en vss vss nmos_lvt l=20n nfin=2 $ static inverter, drives two gates
-Nenbp en_b en vdd vdd pmos_lvt l=20n nfin=2 $ static inverter, drives two gates
-Noffn ng en_b vss vss nmos_lvt l=20n nfin=2 $ holds the core gates at vss when disabled
-Noffp pg en vdd vdd pmos_lvt l=20n nfin=2 $ holds the mirror gates at vdd when disabled
+* mirror unit of the gap amplifier's load
+.subckt bias_mirror_unit diode out sdiode sout
+Ndiode diode diode sdiode sdiode pmos_lvt l=40n nfin=8 $ 1 uA a fin, degenerated so its offset counts little against the pair
+Nout out diode sout sout pmos_lvt l=40n nfin=8 $ same as the diode side
+.ends
 
-* beta multiplier core
-Ncore1 ng ng vss vss nmos_lvt l=40n nfin=4 $ near weak inversion at 5 uA, long for matching
-Ncore2 pg ng ns vss nmos_lvt l=40n nfin=16 $ four times ncore1, sets the delta vgs across rcore
-Ncore3 pg pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror diode, 0.6 uA a fin keeps its vsg low for headroom
-Ncore4 ng pg vdd vdd pmos_lvt l=40n nfin=8 $ mirror copy into ncore1
-Rcore ns vss {11.1k*rscale} $ sets about 5 uA in the core with the 4:1 pair
+* source unit, one gate shared by the reference branch and the ibias copy
+.subckt bias_source_unit gate sref sbias ref bias
+Nref ref gate sref sref pmos_lvt l=40n nfin=5 $ 1 uA a fin and the mirror's degeneration, so its gate sits at the mirror's diode
+Nbias bias gate sbias sbias pmos_lvt l=40n nfin=5 $ same device as nref, so ibias copies the divider current
+.ends
 
-* start-up
-Nstp stx en_b vdd vdd pmos_lvt l=20n nfin=1 $ pull-up switch, off when disabled
-Rst stx st {1meg*rscale} $ 0.7 uA start-up pull-up, which nsense overrides once the core runs
-Nsense st ng vss vss nmos_lvt l=40n nfin=4 $ copy of ncore1, 5 uA beats the 0.7 uA pull-up
-Nkick pg st ng vss nmos_lvt l=20n nfin=2 $ injects current while the core is dead
+* error amplifier unit, one input pair and its mirror load
+.subckt bias_amp_unit fb ref cs diode out vdd vss
+Nfb diode fb cs vss nmos_slvt l=40n nfin=32 $ about 1 uA a fin, slvt keeps the tail node above 0.1 V, double length for gain
+Nref out ref cs vss nmos_slvt l=40n nfin=32 $ same as nfb
+Ndiode diode diode vdd vdd pmos_lvt l=40n nfin=48 $ under 1 uA a fin, moderate inversion for a low offset against the pair
+Nout out diode vdd vdd pmos_lvt l=40n nfin=48 $ same as ndiode, so the pass gate follows vdd
+.ends
 
-* outputs
-Nibias ibias pg vdd vdd pmos_lvt l=40n nfin=8 $ 5 uA, same device as ncore3
-Niring iring ng vss vss nmos_lvt l=40n nfin=16 $ 20 uA, four copies of ncore1
+.subckt bias en vstab vring vref ibias f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd vss
+
+* threshold gap amplifier, 16 units so that device offsets average
+Xgap1 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap2 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap3 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap4 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap5 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap6 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap7 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap8 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap9 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap10 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap11 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap12 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap13 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap14 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap15 gdiode go1 gout gtap gcs vss bias_gap_unit
+Xgap16 gdiode go1 gout gtap gcs vss bias_gap_unit
+Nextra gdiode gout gcs vss nmos_sram l=20n nfin=16 $ 1.25 times the slvt fins with the units, a ptat term that cancels the gap's rise with temperature
+Rgtail gcs vss {1.7k*rscale} $ about 64 uA at a 0.11 V tail node
+
+* gap amplifier load
+Xgm1 gdiode go1 gsd gso bias_mirror_unit
+Xgm2 gdiode go1 gsd gso bias_mirror_unit
+Xgm3 gdiode go1 gsd gso bias_mirror_unit
+Xgm4 gdiode go1 gsd gso bias_mirror_unit
+Rgsd vdd gsd {1.875k*rscale} $ 60 mV of degeneration at 32 uA
+Rgso vdd gso {1.875k*rscale} $ same as rgsd
+
+* output stage and ibias copy, both vout over the divider
+Xgs go1 gsref gsbias gout ibc bias_source_unit
+Rgsref vdd gsref {12k*rscale} $ 60 mV at 5 uA, as the mirror
+Rgsbias vdd gsbias {12k*rscale} $ same as rgsref
+Ribias ibc ibias {56k*rscale} $ drops 0.28 V at the nominal current, so the copy's drain sits near the output's
+Cgout gout vss {1p*cscale} $ dominant pole of the gap loop, small enough to settle within 0.3 us of the supply
+
+* divider, 0.5 V out, vstab at 0.7 of it and the slvt gate one threshold gap below the output
+Rg1 gout gref {30.2k*rscale} $ 100k in all sets 5 uA of ibias at 0.5 V
+Rg2 gref gtap {10.7k*rscale} $ sets vstab at 1.71 times the gap
+Rg3 gtap vss {59.1k*rscale} $ rest of the 100k
+Rvstab gref vstab {20k*rscale} $ with cvstab, the low-pass between the divider and the regulators' inputs
+Cvstab vstab vss {0.8p*cscale} $ 16 ns with rvstab, a 10 MHz low-pass on the regulators' reference, since more slows the power-up past 0.5 us at ss
+
+* start-up, pulls the output stage on while the output is low
+Rsu vdd su {100k*rscale} $ 7 uA, overridden by nsense once the output rises, low enough for a clean operating point
+Nsense su gout vss vss nmos_lvt l=20n nfin=2 $ holds su near vss from a 0.3 V output at every corner
+Nkick go1 su vss vss nmos_lvt l=20n nfin=1 $ small, only needs to start the output stage
+
+* ring rail regulator, 4 units a side
+Xra1 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
+Xra2 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
+Xra3 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
+Xra4 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
+Rrtail rcs vss {580*rscale} $ about 240 uA at a 0.14 V tail node
+Nrpass vring rgate vdd vdd pmos_slvt l=20n nfin=384 $ 1.5 mA at a 0.10 V drop at ss, near saturation
+Crgate rgate vdd {60f*cscale} $ holds the pass gate to vdd above the loop's crossover
+Rrtop vring rfb {192k*rscale} $ 0.54 V rail from 0.35 V
+Rrbottom rfb vss {350k*rscale} $ 1 uA in the divider
+Crtop vring rfb {7.37p*cscale} $ same time constant as rrbottom with crbottom, so the divider is flat
+Crbottom rfb vss {4p*cscale} $ filters the divider's noise above 110 kHz
+Crail vring rrail {3p*cscale} $ rail capacitor
+Rrail rrail vss {80*rscale} $ zero that keeps the loop's phase margin
 
 * sampling point replica
-Nrefn vref vref vss vss nmos_lvt l=20n nfin=4 $ replica of the isolation inverter
-Nrefp vref vref vdd vdd pmos_lvt l=20n nfin=4 $ replica of the isolation inverter
-Cref vref vss {50f*cscale} $ holds vref against the pump's gate kick
+Nvrefn vref vref vss vss nmos_lvt l=20n nfin=4 $ replica of the sampler's isolation inverter
+Nvrefp vref vref vdd vdd pmos_lvt l=20n nfin=4 $ replica of the sampler's isolation inverter, which sits on vdd
+Cvref vref vss {50f*cscale} $ holds vref against the pump's gate kick
+
+* dac rail regulator, 1.57 vstab
+Xda1 dfb vstab dcs ddiode dgate vdd vss bias_amp_unit
+Xda2 dfb vstab dcs ddiode dgate vdd vss bias_amp_unit
+Rdtail dcs vss {1.16k*rscale} $ about 120 uA at a 0.14 V tail node
+Ndpass vdac dgate vdd vdd pmos_slvt l=20n nfin=512 $ up to 1 mA with the bleeder at a 0.115 V drop at ss, near saturation
+Rdtop vdac dfb {39.8k*rscale} $ 0.55 V rail from 0.35 V, a little under 11/7 against the light-load rise
+Rdbottom dfb vss {70k*rscale} $ 5 uA in the divider
+Rbleed vdac vss {1.1k*rscale} $ 500 uA floor, so the pass device's gm moves less with the code and the rail holds at light load
+Cdac vdac ddac {100p*cscale} $ holds the rail through a code step
+Rdac ddac vss {10*rscale} $ zero that keeps the loop's phase margin
 
 * force gating
 Nforcebn force_b force vss vss nmos_lvt l=20n nfin=16 $ common source of the bit gates, sinks their pull-down
 Nforcebp force_b force vdd vdd pmos_lvt l=20n nfin=4 $ holds the bit gates off while force is low
-Noffset top force_b vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, same as an lsb leg switch
-Rtop top vforce {2122*rscale} $ with rbottom, maps the ladder's 0 to vdd onto 0.10 to 0.55 V
-Rbottom vforce vss {1512*rscale} $ with rtop, maps the ladder's 0 to vdd onto 0.10 to 0.55 V
+Noffset loff force_b vdac vdd pmos_lvt l=20n nfin=204 $ 1.8 times 113.56 fins, the same 3% share of its leg
 
 * bit gates, low only with force high and the bit set
 Ng0a g0 f0 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
@@ -54,65 +128,74 @@ Ng4c g4 f4 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no
 Ng5a g5 f5 vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng5b g5 force vdd vdd pmos_lvt l=20n nfin=2 $ static, small load
 Ng5c g5 f5 force_b vss nmos_lvt l=20n nfin=2 $ pulls down through force_b, so no stack node floats
-Ng6a g6 f6 vdd vdd pmos_lvt l=20n nfin=4 $ drives a 400 fin leg switch within 1 ns
-Ng6b g6 force vdd vdd pmos_lvt l=20n nfin=4 $ drives a 400 fin leg switch within 1 ns
+Ng6a g6 f6 vdd vdd pmos_lvt l=20n nfin=4 $ drives a 160 fin leg switch within 1 ns
+Ng6b g6 force vdd vdd pmos_lvt l=20n nfin=4 $ drives a 160 fin leg switch within 1 ns
 Ng6c g6 f6 force_b vss nmos_lvt l=20n nfin=4 $ pulls down through force_b, so no stack node floats
-Ng7a g7 f7 vdd vdd pmos_lvt l=20n nfin=6 $ drives a 750 fin leg switch within 1 ns
-Ng7b g7 force vdd vdd pmos_lvt l=20n nfin=6 $ drives a 750 fin leg switch within 1 ns
+Ng7a g7 f7 vdd vdd pmos_lvt l=20n nfin=6 $ drives a 330 fin leg switch within 1 ns
+Ng7b g7 force vdd vdd pmos_lvt l=20n nfin=6 $ drives a 330 fin leg switch within 1 ns
 Ng7c g7 f7 force_b vss nmos_lvt l=20n nfin=6 $ pulls down through force_b, so no stack node floats
-Ng8a g8 f8 vdd vdd pmos_lvt l=20n nfin=10 $ drives a 1500 fin leg switch within 1 ns
-Ng8b g8 force vdd vdd pmos_lvt l=20n nfin=10 $ drives a 1500 fin leg switch within 1 ns
+Ng8a g8 f8 vdd vdd pmos_lvt l=20n nfin=10 $ drives a 650 fin leg switch within 1 ns
+Ng8b g8 force vdd vdd pmos_lvt l=20n nfin=10 $ drives a 650 fin leg switch within 1 ns
 Ng8c g8 f8 force_b vss nmos_lvt l=20n nfin=10 $ pulls down through force_b, so no stack node floats
 
-* leg switches, scaled so that each leg's on-resistance error stays a small share of its bit weight
-Nl0n l0 g0 vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, taken out of the leg resistor
-Nl0p l0 g0 vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, matched to the nmos side
-Nl1n l1 g1 vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, taken out of the leg resistor
-Nl1p l1 g1 vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, matched to the nmos side
-Nl2n l2 g2 vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, taken out of the leg resistor
-Nl2p l2 g2 vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, matched to the nmos side
-Nl3n l3 g3 vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, taken out of the leg resistor
-Nl3p l3 g3 vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, matched to the nmos side
-Nl4n l4 g4 vss vss nmos_lvt l=20n nfin=40 $ 132 ohm, taken out of the leg resistor
-Nl4p l4 g4 vdd vdd pmos_lvt l=20n nfin=54 $ 132 ohm, matched to the nmos side
-Nl5n l5 g5 vss vss nmos_lvt l=20n nfin=80 $ 66 ohm, weight 32
-Nl5p l5 g5 vdd vdd pmos_lvt l=20n nfin=108 $ 66 ohm, matched to the nmos side
-Nl6n l6 g6 vss vss nmos_lvt l=20n nfin=160 $ 33 ohm, weight 64
-Nl6p l6 g6 vdd vdd pmos_lvt l=20n nfin=217 $ 33 ohm, matched to the nmos side
-Nl7n l7 g7 vss vss nmos_lvt l=20n nfin=320 $ 16 ohm, weight 128
-Nl7p l7 g7 vdd vdd pmos_lvt l=20n nfin=434 $ 16 ohm, matched to the nmos side
-Nl8n l8 g8 vss vss nmos_lvt l=20n nfin=640 $ 8 ohm, weight 256
-Nl8p l8 g8 vdd vdd pmos_lvt l=20n nfin=868 $ 8 ohm, matched to the nmos side
+* leg switches, binary in fins like the legs, so every switch is the same 3% share of its leg and its spread cancels in the ratio
+Nl0n l0 g0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin, weight 1
+Nl0p l0 g0 vdac vdd pmos_lvt l=20n nfin=2 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl1n l1 g1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, weight 2
+Nl1p l1 g1 vdac vdd pmos_lvt l=20n nfin=4 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl2n l2 g2 vss vss nmos_lvt l=20n nfin=4 $ 4 fins, weight 4
+Nl2p l2 g2 vdac vdd pmos_lvt l=20n nfin=7 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl3n l3 g3 vss vss nmos_lvt l=20n nfin=8 $ 8 fins, weight 8
+Nl3p l3 g3 vdac vdd pmos_lvt l=20n nfin=14 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl4n l4 g4 vss vss nmos_lvt l=20n nfin=16 $ 16 fins, weight 16
+Nl4p l4 g4 vdac vdd pmos_lvt l=20n nfin=29 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl5n l5 g5 vss vss nmos_lvt l=20n nfin=32 $ 32 fins, weight 32
+Nl5p l5 g5 vdac vdd pmos_lvt l=20n nfin=58 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl6n l6 g6 vss vss nmos_lvt l=20n nfin=64 $ 64 fins, weight 64
+Nl6p l6 g6 vdac vdd pmos_lvt l=20n nfin=115 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl7n l7 g7 vss vss nmos_lvt l=20n nfin=128 $ 128 fins, weight 128
+Nl7p l7 g7 vdac vdd pmos_lvt l=20n nfin=230 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
+Nl8n l8 g8 vss vss nmos_lvt l=20n nfin=256 $ 256 fins, weight 256
+Nl8p l8 g8 vdac vdd pmos_lvt l=20n nfin=461 $ 1.8 times the nmos fins, the same on-resistance at a 0.55 V source
 
-* r-2r ladder, r = 500 ohm
-Rterm a0 vss {1000*rscale} $ 2r termination at the lsb end
-Rl0 l0 a0 {868*rscale} $ 2r less its switch's on-resistance
-Rs0 a0 a1 {500*rscale} $ r of the ladder, low for a fast force path
-Rl1 l1 a1 {868*rscale} $ 2r less its switch's on-resistance
-Rs1 a1 a2 {500*rscale} $ r of the ladder, low for a fast force path
-Rl2 l2 a2 {868*rscale} $ 2r less its switch's on-resistance
-Rs2 a2 a3 {500*rscale} $ r of the ladder, low for a fast force path
-Rl3 l3 a3 {868*rscale} $ 2r less its switch's on-resistance
-Rs3 a3 a4 {500*rscale} $ r of the ladder, low for a fast force path
-Rl4 l4 a4 {868*rscale} $ 2r less its switch's on-resistance
-Rs4 a4 a5 {500*rscale} $ r of the ladder, low for a fast force path
-Rl5 l5 a5 {934*rscale} $ 2r less its switch's on-resistance
-Rs5 a5 a6 {500*rscale} $ r of the ladder, low for a fast force path
-Rl6 l6 a6 {967*rscale} $ 2r less its switch's on-resistance
-Rs6 a6 a7 {500*rscale} $ r of the ladder, low for a fast force path
-Rl7 l7 a7 {984*rscale} $ 2r less its switch's on-resistance
-Rs7 a7 vforce {500*rscale} $ r of the ladder, low for a fast force path
-Rl8 l8 vforce {992*rscale} $ 2r less its switch's on-resistance
+* binary legs, 300 ohm in all, the offset leg sets code 0 at 0.10 V
+Roff loff vforce {1602*rscale} $ weight 113.56, less its switch
+Rleg0 l0 vforce {181.9k*rscale} $ weight 1, less its switch
+Rleg1 l1 vforce {90.97k*rscale} $ weight 2, less its switch
+Rleg2 l2 vforce {45.49k*rscale} $ weight 4, less its switch
+Rleg3 l3 vforce {22.74k*rscale} $ weight 8, less its switch
+Rleg4 l4 vforce {11.37k*rscale} $ weight 16, less its switch
+Rleg5 l5 vforce {5685*rscale} $ weight 32, less its switch
+Rleg6 l6 vforce {2843*rscale} $ weight 64, less its switch
+Rleg7 l7 vforce {1421*rscale} $ weight 128, less its switch
+Rleg8 l8 vforce {710.7*rscale} $ weight 256, less its switch
 
 * wire loads
-Cw_en_b en_b vss {cwire*wscale}
-Cw_ng ng vss {cwire*wscale}
-Cw_pg pg vss {cwire*wscale}
-Cw_ns ns vss {cwire*wscale}
-Cw_stx stx vss {cwire*wscale}
-Cw_st st vss {cwire*wscale}
+Cw_gdiode gdiode vss {cwire*wscale}
+Cw_go1 go1 vss {cwire*wscale}
+Cw_gout gout vss {cwire*wscale}
+Cw_gtap gtap vss {cwire*wscale}
+Cw_gref gref vss {cwire*wscale}
+Cw_gcs gcs vss {cwire*wscale}
+Cw_gsd gsd vss {cwire*wscale}
+Cw_gso gso vss {cwire*wscale}
+Cw_gsref gsref vss {cwire*wscale}
+Cw_gsbias gsbias vss {cwire*wscale}
+Cw_ibc ibc vss {cwire*wscale}
+Cw_su su vss {cwire*wscale}
+Cw_rfb rfb vss {cwire*wscale}
+Cw_rcs rcs vss {cwire*wscale}
+Cw_rdiode rdiode vss {cwire*wscale}
+Cw_rgate rgate vss {cwire*wscale}
+Cw_rrail rrail vss {cwire*wscale}
+Cw_dfb dfb vss {cwire*wscale}
+Cw_dcs dcs vss {cwire*wscale}
+Cw_ddiode ddiode vss {cwire*wscale}
+Cw_dgate dgate vss {cwire*wscale}
+Cw_vdac vdac vss {cwire*wscale}
+Cw_ddac ddac vss {cwire*wscale}
 Cw_force_b force_b vss {cwire*wscale}
-Cw_top top vss {cwire*wscale}
+Cw_loff loff vss {cwire*wscale}
 Cw_g0 g0 vss {cwire*wscale}
 Cw_g1 g1 vss {cwire*wscale}
 Cw_g2 g2 vss {cwire*wscale}
@@ -131,12 +214,4 @@ Cw_l5 l5 vss {cwire*wscale}
 Cw_l6 l6 vss {cwire*wscale}
 Cw_l7 l7 vss {cwire*wscale}
 Cw_l8 l8 vss {cwire*wscale}
-Cw_a0 a0 vss {cwire*wscale}
-Cw_a1 a1 vss {cwire*wscale}
-Cw_a2 a2 vss {cwire*wscale}
-Cw_a3 a3 vss {cwire*wscale}
-Cw_a4 a4 vss {cwire*wscale}
-Cw_a5 a5 vss {cwire*wscale}
-Cw_a6 a6 vss {cwire*wscale}
-Cw_a7 a7 vss {cwire*wscale}
 .ends

@@ -1,6 +1,6 @@
 * behavioural stand-ins for the analog blocks, same ports as the transistor cells
 
-.subckt beh_ring vtune b0 b1 b2 b3 b4 b5 iring n1 n2 n3 vring vdd vss
+.subckt beh_ring vtune b0 b1 b2 b3 b4 b5 vstab n1 n2 n3 vring vdd vss
 + fband=7.9e9 kband=0.1e9 band0=32 kvco=0.45e9 vmid=0.3 vamp=0.3 phase0=0
 * ring phase in cycles integrates the frequency
 Bfreq vss ph I = fband + kband*((v(b0)>0.35) + 2*(v(b1)>0.35) + 4*(v(b2)>0.35) + 8*(v(b3)>0.35)
@@ -13,9 +13,7 @@ Bn3 m3 vss V = vmid + vamp*tanh(3*sin(2*pi*(v(ph) - 1/3)))/tanh(3)
 R1 m1 n1 500
 R2 m2 n2 500
 R3 m3 n3 500
-Vring vring_src vss 0.6
-Rring vring_src vring 1k
-Riring vdd iring 15k
+Rring vring vss 1k
 .ic v(ph)={phase0}
 .ends
 
@@ -75,10 +73,12 @@ S2 vforce vtune force vss beh_switch
 .model beh_switch sw(vt=0.35 vh=0.01 ron=200 roff=1e13)
 .ends
 
-.subckt beh_bias en vref ibias iring f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd vss vsample=0.35
+.subckt beh_bias en vstab vring vref ibias f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd vss vsample=0.27
+Vstab vstab vss 0.35
+Vring vring_source vss 0.54
+Rring vring_source vring 1
 Vref vref vss {vsample}
 Iibias vdd ibias 5u
-Iiring iring vss 20u
 Bforce vforce vss V = 0.10 + 0.45/511*((v(f0)>0.35) + 2*(v(f1)>0.35) + 4*(v(f2)>0.35) + 8*(v(f3)>0.35)
 + + 16*(v(f4)>0.35) + 32*(v(f5)>0.35) + 64*(v(f6)>0.35) + 128*(v(f7)>0.35) + 256*(v(f8)>0.35))
 .ends

@@ -37,20 +37,28 @@ CRITERIA = (
      f"{LIMITS}, row band_high"),
     ("ring", "kpush", "K_push at code 36 and 0.325 V", "MHz/mV", ("magnitude at most", 2.0),
      f"{PLAN}, Blocks (ring, K_push at most 2 MHz/mV)"),
-    ("ring", "f7", "Code 36 at 0.325 V", "GHz", None, ""),
+    ("ring", "linearity", "Fine path against its trim secant, worst of the bands nearest 6, 7 and 8 GHz", "%",
+     ("at most", 4.0), f"{PLAN}, Frequency plan and tuning (local slope within about ±4% of the secant)"),
+    ("ring", "f7", "Code 40 at 0.325 V", "GHz", None, ""),
     ("prescaler", "lowest", "Lowest input divided by 16", "GHz", ("at most", ("ring", "f_low")),
      f"{PLAN}, Blocks (prescaler, divides over the ring's whole range)"),
     ("prescaler", "highest", "Highest input divided by 16", "GHz", ("at least", ("ring", "f_high")),
      f"{PLAN}, Blocks (prescaler, divides over the ring's whole range)"),
-    ("bias", "start", "ibias at 90% of 5 µA from the supply ramp's start", "µs", ("at most", 1.2),
-     f"{PLAN}, Calibration and lock (start-up in 50 reference cycles after the bench's 1 µs supply ramp)"),
+    ("bias", "vstab", "vstab", "V", ("near tt", 0.01),
+     f"{PLAN}, Blocks (bias, vstab follows neither the supply nor the temperature, read here as within 1% of tt)"),
+    ("bias", "power_up", "Every output within 1% of its settled value, from the end of the supply ramp", "µs",
+     ("at most", 0.5), f"{PLAN}, Calibration and lock (the bias settles within 0.5 µs of the supply)"),
+    ("bias", "start", "ibias at 90% of its settled value", "µs", None, ""),
+    ("bias", "vring", "vring", "V", None, ""),
+    ("bias", "push", "vring change for 10 mV of supply", "mV", None, ""),
     ("bias", "ibias", "ibias", "µA", None, ""),
-    ("bias", "iring", "iring", "µA", None, ""),
     ("bias", "vref", "vref", "V", None, ""),
     ("bias", "dac_low", "Force DAC at code 0", "V", None, ""),
     ("bias", "dac_high", "Force DAC at code 511", "V", None, ""),
     ("bias", "dac_error", "Force DAC, largest error from 0.10 + code·0.45/511 V", "mV", ("at most", 0.88),
      f"{PLAN}, Blocks (bias, 9-bit DAC over 0.10 to 0.55 V, held here to one LSB)"),
+    ("bias", "dac_share", "Force DAC, largest error in % of 0.10 + code·0.45/511 V", "%", ("at most", 1.0),
+     f"{PLAN}, Blocks (bias, every code within 1% over the corners)"),
     ("bias", "settle", "Force from code 57 to 454, within 1 mV", "ns", ("at most", 64),
      f"{PLAN}, Budgets (force settles to 1 mV within 16 cycles)"),
     ("outbuf", "duty_8g", "Duty at 8 GHz", "%", ("between", 45, 55),
@@ -117,8 +125,8 @@ def number(text):
 
 
 # figures read from each log
-# The bias bench prints ibias_ua and iring_ua first as measured, in A, and then rescaled to µA in a print
-# that is lost whenever the start-up measure on its line fails, so the measured value is read and scaled here.
+# The bias bench prints ibias_ua first as measured, in A, and then rescaled to µA in a print that is lost
+# whenever the start-up measure on its line fails, so the measured value is read and scaled here.
 
 def worst_from_middle(values, middle):
     return max(values, key=lambda value: abs(value - middle))
@@ -145,16 +153,21 @@ READERS = {
     ("ring", "f_low"): lambda log, run: log.value("freq_c0_v150", ("period",)),
     ("ring", "f_high"): lambda log, run: log.value("freq_c63_v500", ("period",)),
     ("ring", "kpush"): lambda log, run: log.value("kpush_mhz_per_mv", ("period",)),
+    ("ring", "linearity"): lambda log, run: max(log.value(f"linearity_pct_{g}g", ("period",)) for g in (6, 7, 8)),
     ("ring", "f7"): lambda log, run: log.value("f7_ghz", ("period",)),
     ("prescaler", "lowest"): lambda log, run: prescaler_edge(log, "lowest_pass"),
     ("prescaler", "highest"): lambda log, run: prescaler_edge(log, "highest_pass"),
+    ("bias", "vstab"): lambda log, run: log.value("vstab_v", first=True),
+    ("bias", "power_up"): lambda log, run: log.value("settle_us", ("vstab_v", "vring_v", "ibias_final", "vforce_final")),
     ("bias", "start"): lambda log, run: log.value("start_us", ("t_ibias_90",)),
+    ("bias", "vring"): lambda log, run: log.value("vring_v", first=True),
+    ("bias", "push"): lambda log, run: log.value("vring_push_mv_per_10mv", ("vring_up", "vring_down")),
     ("bias", "ibias"): lambda log, run: log.value("ibias_ua", first=True) * 1e6,
-    ("bias", "iring"): lambda log, run: log.value("iring_ua", first=True) * 1e6,
     ("bias", "vref"): lambda log, run: log.value("vref"),
     ("bias", "dac_low"): lambda log, run: log.value("vforce_min", ("vcode",)),
     ("bias", "dac_high"): lambda log, run: log.value("vforce_max", ("vcode",)),
     ("bias", "dac_error"): lambda log, run: log.value("error_max_mv", ("vcode",)),
+    ("bias", "dac_share"): lambda log, run: log.value("error_max_pct", ("vcode",)),
     ("bias", "settle"): lambda log, run: log.value("settle_ns", ("t_settle", "vforce_454")),
     ("outbuf", "duty_8g"): lambda log, run: duty(log, "f8"),
     ("outbuf", "duty_other"): lambda log, run: worst_from_middle([duty(log, "f4"), duty(log, "f13")], 50.0),
@@ -163,7 +176,8 @@ READERS = {
 FORMATS = {
     "pulse_share": "{:.4f}", "kpd": "{:.3f}", "gm_rscale": "{:.2f}", "linearity": "{:.3f}", "ron": "{:.0f}",
     "leak": "{:.3g}", "f_low": "{:.2f}", "f_high": "{:.2f}", "kpush": "{:.2f}", "f7": "{:.2f}",
-    "lowest": "{:.0f}", "highest": "{:.0f}", "start": "{:.3f}", "ibias": "{:.2f}", "iring": "{:.1f}",
+    "lowest": "{:.0f}", "highest": "{:.0f}", "start": "{:.3f}", "ibias": "{:.2f}", "vstab": "{:.4f}",
+    "power_up": "{:.3f}", "vring": "{:.4f}", "push": "{:.2f}", "dac_share": "{:.2f}", "linearity": "{:.1f}",
     "vref": "{:.3f}", "dac_low": "{:.4f}", "dac_high": "{:.4f}", "dac_error": "{:.3f}", "settle": "{:.1f}",
     "duty_8g": "{:.1f}", "duty_other": "{:.1f}",
 }

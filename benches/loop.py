@@ -46,7 +46,7 @@ STEP_AFTER = 15
 # the model settles from the preset in well under 3 us, and its reference rises at 2 + 4k ns
 MODEL_STEP_NS = 3000.0
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
-FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|cannot).*$")
+FAILED = measure.RUN_FAILED
 
 
 class BenchError(RuntimeError):
@@ -314,7 +314,7 @@ def main():
     if unknown:
         raise BenchError(f"unknown blocks: {', '.join(sorted(unknown))}")
     kinds = {block: "beh" if block in beh else "tx" for block in deck.BLOCKS}
-    loop = Loop(folder, header, netlist, vdd, kinds, {"bias": {"vsample": vdd / 2}})
+    loop = Loop(folder, header, netlist, vdd, kinds, {})
 
     # the model's band, and the tune voltage the whole deck needs for 8 GHz in it, because the model's ring
     # table interpolates between tune points 70 mV apart while the closed run needs vtune to a millivolt.

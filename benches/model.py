@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lovsa import blocks, loopgain, loopnoise, modelrun, params, ringnoise  # noqa: E402
+from lovsa.measure import MeasurementError  # noqa: E402
 from lovsa.modelrun import CTRL, ENABLE, NDIV, Case, ModelError  # noqa: E402
 from noise import phase_noise, record  # noqa: E402
 
@@ -172,11 +173,17 @@ def noise_budget(bench, header, netlist, vdd, temp):
             continue
         carrier = n * REFERENCE_HZ
         place = bench.folder / f"noise_n{n}"
-        ring, ring_figures = ringnoise.ring_source(place / "ring", header, netlist, vdd, temp, band, vtune,
-                                                   NOISE_OFFSETS_HZ)
-        others, other_figures = loopnoise.loop_sources(place / "loop", header, netlist, vdd, temp, terms, trim, vtune,
-                                                       carrier, bench.parameter_set.kpush_hz_per_v,
-                                                       NOISE_OFFSETS_HZ, reference_hz=REFERENCE_HZ)
+        try:
+            ring, ring_figures = ringnoise.ring_source(place / "ring", header, netlist, vdd, temp, band, vtune,
+                                                       NOISE_OFFSETS_HZ)
+            others, other_figures = loopnoise.loop_sources(place / "loop", header, netlist, vdd, temp, terms, trim,
+                                                           vtune, carrier, bench.parameter_set.kpush_hz_per_v,
+                                                           NOISE_OFFSETS_HZ, reference_hz=REFERENCE_HZ, band=band)
+        except (ringnoise.RingNoiseError, loopnoise.LoopNoiseError, blocks.BlockError, MeasurementError) as error:
+            # the other rows stand, and rj_ps is not printed, so the jitter row fails as not measured
+            print(f"note: no noise budget at N = {n}, because a noise run failed ({error})")
+            print(f"noise_n{n}_failed = 1")
+            continue
         budget = phase_noise.budget([ring, *others], terms.gain, carrier, NOISE_OFFSETS_HZ, *JITTER_BAND_HZ)
         record.write(bench.folder / f"noise_n{n}.csv", budget, ring)
         for name, value in {**ring_figures, **other_figures}.items():

@@ -20,14 +20,16 @@ MID_VTUNE = 0.325
 SWEEP_VTUNE = (0.15, 0.175, 0.25, 0.325, 0.40, 0.475, 0.50)
 TRIM_LOW_V, TRIM_HIGH_V = 0.175, 0.475
 KVCO_HZ = 7e9
+LINEARITY_HZ = (6e9, 7e9, 8e9)
+TOP_SETTLE_S = 1e-9
+TOP_CYCLES = 8
 DUTY_HZ = 8e9
 BIG_STEP = 31
 
-# band sweep timing, chosen against a run with 0.8 ns and 0.3 ns of settling and five-period windows, from
-# which the table moved by at most 0.9 MHz (1.3% of a step) at tt and ss
+# band sweep timing; the sweep changes band with no tune step, which settles far faster than a tune step
 SWEEP_START_S = 1e-9
 BAND_SETTLE_S = 0.35e-9
-TUNE_SETTLE_S = 0.1e-9
+TUNE_SETTLE_S = blocks.TUNE_SETTLE_S
 BAND_PERIODS = 2.5
 EDGE_GUARD_S = 30e-12
 TUNE_PERIODS = 8
@@ -37,8 +39,8 @@ DUTY_SETTLE_S = 2e-9
 DUTY_CYCLES = 10
 SIGMA_V = 0.015
 SEEDS = range(1, 11)
-# offsets in the bias core and the ring's header mirror move the ring by tens of percent, so each seed is
-# retuned to 8 GHz
+# offsets in the reference and the rail's amplifier move the ring by a few percent, so each seed is retuned
+# to 8 GHz
 DUTY_TOLERANCE = 0.015
 DUTY_TRIES = 4
 # shares of the sigma that the ring's drawn offsets, about 400 of them, must fall between
@@ -54,16 +56,9 @@ def ceiling(code):
 
 
 def band_sweep(bench):
-    band_levels, tune_levels, windows = [], [], []
-    t = SWEEP_START_S
-    for code in CODES:
-        band_levels.append((t, code))
-        for j, vtune in enumerate(BAND_VTUNE):
-            settle = BAND_SETTLE_S if j == 0 else TUNE_SETTLE_S
-            tune_levels.append((t, vtune))
-            stop = t + settle + BAND_PERIODS * ceiling(code) + EDGE_GUARD_S
-            windows.append((t + settle, stop - EDGE_GUARD_S))
-            t = stop
+    band_levels, tune_levels, windows, t = blocks.band_tune_levels(
+        CODES, BAND_VTUNE, SWEEP_START_S, BAND_SETTLE_S, TUNE_SETTLE_S, lambda code: BAND_PERIODS * ceiling(code),
+        EDGE_GUARD_S)
     tune = "Vtune vtune 0 " + pwl(steps(tune_levels, 20e-12))
     text = bench.loop_text(["v(n1)"], band=0, band_source=bench.band_sources(band_levels), vtune=BAND_VTUNE[0],
                            ref_delay=t, stop=t, pump_enable=False, tune_source=tune, reduced=True)
@@ -72,7 +67,7 @@ def band_sweep(bench):
     return osc.band_table(edges, windows, CODES, BAND_VTUNE, least=2)
 
 
-def tune_sweep(bench, band, lowest_hz):
+def tune_sweep(bench, band, lowest_hz, name="tune"):
     levels, windows = [], []
     t = SWEEP_START_S
     for j, vtune in enumerate(SWEEP_VTUNE):
@@ -84,7 +79,7 @@ def tune_sweep(bench, band, lowest_hz):
     tune = "Vtune vtune 0 " + pwl(steps(levels, 20e-12))
     text = bench.loop_text(["v(n1)"], band=band, vtune=SWEEP_VTUNE[0], ref_delay=t, stop=t, pump_enable=False,
                            tune_source=tune, reduced=True)
-    (time, columns), = bench.run("tune", text, {"waves.txt": ["v(n1)"]})
+    (time, columns), = bench.run(name, text, {"waves.txt": ["v(n1)"]})
     edges = mid_edges(time, columns["v(n1)"], "rise")
     return np.array([osc.edge_frequency(edges, start, stop) for start, stop in windows])
 
@@ -115,6 +110,23 @@ def duty_run(bench, name, band, vtune, devices=()):
     except MeasurementError:
         value = None
     return frequency, value, offsets
+
+
+def top_run(bench, name):
+    """Frequency of the fastest band at the top of the tune range, with the mean vstab and vring over the
+    same window. The frequency is None when the ring shows too few edges."""
+    stop = TOP_SETTLE_S + TOP_CYCLES / DUTY_HZ + EDGE_GUARD_S
+    saved = ["v(n1)", "v(vstab)", "v(vring)"]
+    vtune = BAND_VTUNE[-1]
+    text = bench.loop_text(saved, band=CODES[-1], vtune=vtune, ref_delay=stop, stop=stop, pump_enable=False,
+                           tune_source=f"Vtune vtune 0 {vtune:.6f}", reduced=True)
+    (time, columns), = bench.run(name, text, {"waves.txt": saved})
+    levels = [blocks.window_mean(time, columns[node], TOP_SETTLE_S, stop) for node in ("v(vstab)", "v(vring)")]
+    try:
+        frequency = osc.edge_frequency(mid_edges(time, columns["v(n1)"], "rise"), TOP_SETTLE_S, stop)
+    except MeasurementError:
+        frequency = None
+    return frequency, *levels
 
 
 def seed_duty(bench, seed, table, point, devices):
@@ -168,6 +180,14 @@ def write_table(path, table):
             writer.writerow([code] + [f"{value / 1e9:.6f}" for value in row])
 
 
+def write_fine(path, points):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["target", "band", "vtune_v", "f_ghz"])
+        for label, band, vtune, frequency in points:
+            writer.writerow([label, band, f"{vtune:.3f}", f"{frequency / 1e9:.6f}"])
+
+
 def report_bands(table):
     low, high = (float(value) for value in table[[0, -1], [0, -1]])
     print(f"f_low_ghz = {low / 1e9:.4f}")
@@ -214,6 +234,7 @@ def report_duty(bench, folder, header, netlist, table, point):
     (folder / "cells_mismatch.spice").write_text(mismatched)
     devices = osc.subckt_devices(cells, "ring")
     duties, drawn, missing = {}, {}, []
+    tops, stabs, rails = {}, {}, {}
     with open(folder / "duty.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["seed", "band", "vtune_v", "f_ghz", "duty_pct"] + [f"dvt_{device}_mv" for device in devices])
@@ -222,6 +243,11 @@ def report_duty(bench, folder, header, netlist, table, point):
             seeded = Blocks(folder, str(folder / f"header_seed{seed}.spice"), str(folder / "cells_mismatch.spice"),
                             bench.vdd)
             seeded.cpu = bench.cpu
+            top, vstab, vring = top_run(seeded, f"top_seed{seed}")
+            tops[seed], stabs[seed], rails[seed] = top, vstab, vring
+            print(f"top_seed_{seed}_ghz = {0.0 if top is None else top / 1e9:.4f}")
+            print(f"vstab_seed_{seed}_v = {vstab:.4f}")
+            print(f"vring_seed_{seed}_v = {vring:.4f}")
             frequency, value, band, vtune, offsets, first, reason = seed_duty(seeded, seed, table, point, devices)
             drawn[seed] = offsets
             if first is None:
@@ -253,6 +279,22 @@ def report_duty(bench, folder, header, netlist, table, point):
     if not DRAWN_SIGMA[0] * SIGMA_V <= spread <= DRAWN_SIGMA[1] * SIGMA_V:
         raise BenchError(f"the ring's offsets spread by {spread * 1e3:.2f} mV, not {SIGMA_V * 1e3:g} mV")
 
+    # reference, rail and top of the range over the seeds
+    stab = np.array(list(stabs.values()))
+    rail = np.array(list(rails.values()))
+    print(f"vstab_seeds_min_v = {np.min(stab):.4f}")
+    print(f"vstab_seeds_max_v = {np.max(stab):.4f}")
+    print(f"vstab_seeds_sigma_pct = {100 * np.std(stab) / np.mean(stab):.2f}")
+    print(f"vring_seeds_min_v = {np.min(rail):.4f}")
+    print(f"vring_seeds_max_v = {np.max(rail):.4f}")
+    print(f"vring_seeds_sigma_mv = {1e3 * np.std(rail):.2f}")
+    stalled = [seed for seed, top in tops.items() if top is None]
+    if stalled:
+        print(f"note: seeds {stalled} show too few ring edges at the top of the range", file=sys.stderr)
+        print(f"top_seeds_stalled = {len(stalled)}")
+    else:
+        print(f"top_seeds_min_ghz = {min(tops.values()) / 1e9:.4f}")
+
     print(f"mismatch_sigma_mv = {SIGMA_V * 1e3:g}")
     print(f"mismatch_seed_first = {SEEDS[0]}")
     print(f"mismatch_seed_count = {len(SEEDS)}")
@@ -268,6 +310,7 @@ def report_duty(bench, folder, header, netlist, table, point):
     print(f"duty_pct = {values[osc.furthest(values, 50.0)]:.3f}")
     print(f"duty_min_pct = {np.min(values):.3f}")
     print(f"duty_max_pct = {np.max(values):.3f}")
+    print(f"duty_sigma_pct = {np.std(values):.3f}")
 
 
 def main():
@@ -282,10 +325,23 @@ def main():
     write_table(folder / "bands.csv", table)
     report_bands(table)
 
-    # fine path at 7 GHz
+    # fine path linearity at 6, 7 and 8 GHz, with the 7 GHz sweep kept for K_VCO and pushing
     column = BAND_VTUNE.index(MID_VTUNE)
-    band = int(np.argmin(np.abs(table[:, column] - KVCO_HZ)))
-    frequencies = tune_sweep(bench, band, table[band, 0])
+    worst = 0.0
+    fine = []
+    for target in LINEARITY_HZ:
+        label = f"{target / 1e9:g}g"
+        sweep_band = int(np.argmin(np.abs(table[:, column] - target)))
+        sweep = tune_sweep(bench, sweep_band, table[sweep_band, 0], name=f"tune_{label}")
+        _, _, share = osc.linearity(SWEEP_VTUNE, sweep, TRIM_LOW_V, TRIM_HIGH_V)
+        print(f"linearity_{label}_band = {sweep_band}")
+        print(f"linearity_{label}_pct = {share:.2f}")
+        worst = max(worst, share)
+        fine += [(label, sweep_band, vtune, frequency) for vtune, frequency in zip(SWEEP_VTUNE, sweep)]
+        if target == KVCO_HZ:
+            band, frequencies = sweep_band, sweep
+    print(f"linearity_pct = {worst:.2f}")
+    write_fine(folder / "fine.csv", fine)
     secant, slopes, linearity = osc.linearity(SWEEP_VTUNE, frequencies, TRIM_LOW_V, TRIM_HIGH_V)
     print(f"kvco_band = {band}")
     for vtune, frequency in zip(SWEEP_VTUNE, frequencies):

@@ -1,4 +1,6 @@
-"""Ring frequency against band code at the three tune voltages, one panel a corner, from oscillator bench runs."""
+"""Ring frequency against band code at the three tune voltages, one panel a corner, from oscillator bench runs,
+and below it the fine path of the bands nearest 6, 7 and 8 GHz as its departure from the secant between the
+trim points."""
 
 import csv
 import sys
@@ -29,8 +31,52 @@ def read_bands(run):
     return rows[0][1:], data
 
 
+TRIM_V = (0.175, 0.475)
+
+
+def read_fine(run):
+    """Tune sweeps of fine.csv as {target: (band, vtunes, frequencies in GHz)}."""
+    source = Path(run) / "fine.csv"
+    try:
+        with open(source, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SystemExit(f"cannot read {source}: {error}")
+    sweeps = {}
+    try:
+        for row in rows:
+            band, vtunes, frequencies = sweeps.setdefault(row["target"], (int(row["band"]), [], []))
+            vtunes.append(float(row["vtune_v"]))
+            frequencies.append(float(row["f_ghz"]))
+    except (KeyError, ValueError, TypeError) as error:
+        raise SystemExit(f"{source} has a line that cannot be read: {error}")
+    if not sweeps:
+        raise SystemExit(f"{source} holds no tune sweep")
+    for name, (band, vtunes, frequencies) in sweeps.items():
+        if not all(any(abs(v - point) < 1e-6 for v in vtunes) for point in TRIM_V):
+            raise SystemExit(f"{source}: the {name} sweep misses a trim point")
+    return {name: (band, np.array(v), np.array(f)) for name, (band, v, f) in sweeps.items()}
+
+
+def departure_mhz(vtunes, frequencies):
+    """Frequency less the secant through the trim points, in MHz."""
+    low, high = (int(np.argmin(np.abs(vtunes - point))) for point in TRIM_V)
+    slope = (frequencies[high] - frequencies[low]) / (vtunes[high] - vtunes[low])
+    return 1e3 * (frequencies - frequencies[low] - slope * (vtunes - vtunes[low]))
+
+
 def main(target, runs):
-    figure, axes = plt.subplots(1, len(runs), sharey=True, figsize=(7.5, 2.8), dpi=100, squeeze=False)
+    figure, axes = plt.subplots(2, len(runs), sharey="row", figsize=(7.5, 5.2), dpi=100, squeeze=False)
+    for axis, run in zip(axes[1], runs):
+        for name, (band, vtunes, frequencies) in read_fine(run).items():
+            axis.plot(vtunes, departure_mhz(vtunes, frequencies), marker="o", markersize=2.5, linewidth=1,
+                      label=f"{name.upper().replace('G', ' GHz')}, band {band}")
+        for point in TRIM_V:
+            axis.axvline(point, color="grey", linewidth=0.6, linestyle=":")
+        axis.set_xlabel("vtune (V)")
+        axis.grid(alpha=0.3)
+    axes[1][0].set_ylabel("off the trim secant (MHz)")
+    axes[1][0].legend(fontsize=6)
     for axis, run in zip(axes[0], runs):
         names, data = read_bands(run)
         for column, name in enumerate(names, start=1):

@@ -45,6 +45,17 @@ Operating conditions
 
 Every local net carries 0.15 fF of wire.
 
+Power-up
+--------
+
+The bias block runs from the supply alone. Its reference ``vstab``, the ring's regulated rail
+``vring``, the pump's bias current and the force DAC settle to within 1% of their final values within
+0.5 µs of the supply reaching its level, and ``en`` must not start the logic before then. The cold
+start is counted from ``en`` with the bias settled. Every deck other than the bias testbench starts from
+the DC operating point with the bias settled, and starts the ring with a 50 µA, 20 ps current pulse into
+``n1``, which is a bench stimulus. The ring testbench shows the ring starting by itself from a supply
+ramp at every corner.
+
 Analog macro ports
 ------------------
 
@@ -73,7 +84,7 @@ Analog macro ports
      - Force DAC code (0.10 to 0.55 V at tt) and the force enable that ties both filter nodes to it.
    * - ``pump_en``, ``en``
      - in
-     - Pump enable and bias enable.
+     - Pump enable, and the logic's enable, asserted once the bias has settled (see Power-up).
    * - ``stage[3:0]``
      - out
      - Prescaler outputs, f/2 to f/16, to the frequency counter.
@@ -87,19 +98,23 @@ Analog macro ports
 Oscillator
 ----------
 
-The oscillator bench runs the ring with the sampler, prescaler and output buffer on its nodes, as in
-the loop, with the pump and the reference buffer left out and the sampler tracking. One transient
-steps through all 64 bands at 0.15, 0.325 and 0.50 V of ``vtune``. A band step is the difference
-of adjacent bands at 0.325 V. The overlap of bands k and k+1 is f(k, 0.50 V) less f(k+1, 0.15 V) in
-steps, and the fine span of a band is f(k, 0.50 V) less f(k, 0.15 V) in the mean of its two
-neighbouring steps. Both are judged on every band that reaches into 6.0 to 8.0 GHz, and the span
-printed is the one furthest from the middle of its 1.25 to 2.0 window. A second transient sweeps
-``vtune`` over seven points in the band nearest 7 GHz. K_VCO is the secant between the trim points
-(0.175 and 0.475 V), and the linearity is the largest deviation of the local slope from that secant.
-K_push is the frequency change for supply steps of 10 mV each way at 7 GHz, with the bias block in
-the deck. The duty of ``clk_p`` against ``clk_n`` is measured at 8 GHz without mismatch and over ten
-seeds (1 to 10) with a threshold offset of 15 mV sigma on every transistor of the deck, each seed
-retuned to 8 GHz where it can be.
+The oscillator bench runs the ring with the sampler, prescaler, output buffer and bias block on its
+nodes and rail, as in the loop, with the pump and the reference buffer left out and the sampler
+tracking. One transient steps through all 64 bands at 0.15, 0.325 and 0.50 V of ``vtune``, upwards
+in one band and downwards in the next, so that no band change comes with a tune step. A band step is
+the difference of adjacent bands at 0.325 V. The overlap of bands k and k+1 is f(k, 0.50 V) less
+f(k+1, 0.15 V) in steps, and the fine span of a band is f(k, 0.50 V) less f(k, 0.15 V) in the mean of
+its two neighbouring steps. Both are judged on every band that reaches into 6.0 to 8.0 GHz, and the
+span printed is the one furthest from the middle of its 1.25 to 2.0 window. Three more transients
+sweep ``vtune`` over seven points in the bands nearest 6, 7 and 8 GHz, with 1.2 ns for each step to
+settle, because the fine path lags ``vtune`` by about 0.3 ns. K_VCO is the secant between the trim
+points (0.175 and 0.475 V) near 7 GHz, and the linearity is the largest deviation of the local slope
+from that secant, worst of the three bands. K_push is the frequency change for supply steps of 10 mV
+each way at 7 GHz, with the bias block and its regulated rail in the deck. The duty of ``clk_p``
+against ``clk_n`` is measured at 8 GHz without mismatch and over ten seeds (1 to 10) with a threshold
+offset of 15 mV sigma on every transistor of the deck, the bias block's included, each seed retuned to
+8 GHz. Each seed also runs the fastest band at the top of the tune range, and the bench prints that
+frequency and the seed's ``vstab`` and ``vring``.
 
 .. list-table::
    :header-rows: 1

@@ -72,12 +72,15 @@ Port changes from the plan
      - Change
      - Reason
    * - ring
-     - Adds the port ``vring``, the starved rail.
-     - Brought out so that other blocks can be level-matched from it if needed. The band switches
-       run from it inside the block.
+     - Runs from the rail ``vring`` that the bias block regulates, and takes ``vstab`` for the bias
+       levels of its fine path. The port ``iring`` of the first ring is gone.
+     - A ring on a rail that follows neither the supply nor the bias current keeps its supply
+       pushing low, and its varactor groups hold their place over temperature.
    * - bias
-     - Adds the port ``force``. The force code is ``f0`` to ``f8``.
-     - The DAC draws current only while the filter is forced.
+     - Adds the ports ``vstab``, ``vring`` and ``force``, and drops ``iring``. The force code is
+       ``f0`` to ``f8``.
+     - ``vstab`` refers the rail, the bias current and the force DAC to one reference, and the DAC
+       draws current only while the filter is forced.
    * - lpf
      - Drops the port ``in``.
      - The pump drives ``vtune`` directly, so ``in`` and ``vtune`` are one net.

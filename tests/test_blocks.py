@@ -394,3 +394,13 @@ def test_detector_sweeps_out_of_order_fail(tmp_path, monkeypatch):
     canned(monkeypatch, detector_order=(6e9, 8e9, 7e9))
     with pytest.raises(BlockError, match="rising order"):
         blocks.measure_all(tmp_path, "h", "n", 0.7, "tt", 25.0)
+
+
+def test_band_sweep_alternates_its_tune_voltages():
+    bands, tunes, windows, end = blocks.band_tune_levels((4, 5, 6), (0.1, 0.2), 1.0, 0.5, 2.0, lambda code: code,
+                                                         0.25)
+    assert [value for _, value in tunes] == [0.1, 0.2, 0.2, 0.1, 0.1, 0.2]
+    assert bands == [(1.0, 4), (12.0, 5), (25.0, 6)]
+    # windows in rising tune voltage within each code, whatever order they ran in
+    assert windows == [(1.5, 5.5), (7.75, 11.75), (19.75, 24.75), (12.5, 17.5), (25.5, 31.5), (33.75, 39.75)]
+    assert end == 40.0

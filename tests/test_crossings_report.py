@@ -53,7 +53,7 @@ def test_main_writes_the_table_and_exits_by_the_misses(tmp_path):
     assert report.main([str(folder), "--command", "benches/crossings.sh 2"]) == 0
     assert "``benches/crossings.sh 2``" in (folder / "crossings.rst").read_text()
 
-    ring = case("ring").replace("kpush_mhz_per_mv = 0.239", "kpush_mhz_per_mv = 7.8")
+    ring = case("ring").replace("kpush_mhz_per_mv = -0.00506849", "kpush_mhz_per_mv = 7.8")
     folder = make_runs(tmp_path / "pushing", logs={("ss_cold", "ring"): ring})
     assert report.main([str(folder)]) == 1
 
@@ -63,11 +63,13 @@ def test_figures_are_read_in_their_units(tmp_path):
     expected = {
         ("refbuf", "pulse_share"): 0.4513455, ("sspd", "kpd"): 0.4567261, ("pump", "gm_rscale"): 12.94967,
         ("pump", "linearity"): 0.9896238, ("lpf", "ron"): 141.493, ("lpf", "leak"): 6.52785,
-        ("ring", "f_low"): 4.75148, ("ring", "f_high"): 10.7652, ("ring", "kpush"): 0.239,
-        ("ring", "f7"): 7.01618, ("prescaler", "lowest"): 3.0, ("prescaler", "highest"): 16.0,
-        ("bias", "start"): 0.8421561, ("bias", "ibias"): 4.890531, ("bias", "iring"): 19.74098,
-        ("bias", "vref"): 0.3373809, ("bias", "dac_low"): 0.09992502, ("bias", "dac_high"): 0.5500058,
-        ("bias", "dac_error"): 0.1252196, ("bias", "settle"): 37.411, ("outbuf", "duty_8g"): 50.812,
+        ("ring", "f_low"): 4.11127, ("ring", "f_high"): 12.1619, ("ring", "kpush"): -0.00506849,
+        ("ring", "linearity"): 3.07207, ("ring", "f7"): 7.032, ("prescaler", "lowest"): 3.0,
+        ("prescaler", "highest"): 16.0, ("bias", "vstab"): 0.3493309, ("bias", "power_up"): 0.24683,
+        ("bias", "start"): 0.0790759, ("bias", "vring"): 0.5450733, ("bias", "push"): 0.13275,
+        ("bias", "ibias"): 4.94365, ("bias", "vref"): 0.3373809, ("bias", "dac_low"): 0.09997991,
+        ("bias", "dac_high"): 0.5506463, ("bias", "dac_error"): 0.6463, ("bias", "dac_share"): 0.120931,
+        ("bias", "settle"): 35.83, ("outbuf", "duty_8g"): 50.812,
         ("outbuf", "duty_other"): 51.2012,
     }
     assert set(expected) == {row[:2] for row in report.CRITERIA}
@@ -115,7 +117,7 @@ def test_unknown_bound_raises():
 
 @pytest.mark.parametrize("pushing, expected", [("1.5", "pass"), ("-1.5", "pass"), ("2.5", "miss"), ("-2.5", "miss")])
 def test_pushing_is_judged_on_its_magnitude(tmp_path, pushing, expected):
-    ring = case("ring").replace("kpush_mhz_per_mv = 0.239", f"kpush_mhz_per_mv = {pushing}")
+    ring = case("ring").replace("kpush_mhz_per_mv = -0.00506849", f"kpush_mhz_per_mv = {pushing}")
     result = Report(make_runs(tmp_path, logs={("ss", "ring"): ring}))
     assert verdict(result, "ss", "ring", "kpush") == expected
 
@@ -195,17 +197,16 @@ def test_figure_before_its_measure_is_unread():
 
 
 def test_bias_currents_are_read_in_microamperes_when_the_print_is_lost(tmp_path):
-    lost = case("bias").replace("t_ibias_90          =  8.421561e-07\n", (
+    lost = case("bias").replace("t_ibias_90          =  7.907590e-08\n", (
         "Error: measure  t_ibias_90  when(WHEN) : out of interval\n"
         " meas tran t_ibias_90 when i(vmeas_ibias)=4.5u rise=1 failed!\n"))
-    lost = lost.replace("4.890531e-06", "3.075414e-06").replace("1.974098e-05", "1.223646e-05")
+    lost = lost.replace("4.943650e-06", "3.075414e-06")
     lost = "".join(line for line in lost.splitlines(keepends=True)
-                   if not line.startswith(("start_us =", "ibias_ua =", "iring_ua =", "vref =")))
+                   if not line.startswith(("start_us =", "ibias_ua =", "vref =")))
     result = Report(make_runs(tmp_path, logs={("ss_cold", "bias"): lost}))
     text, _ = result.write("benches/crossings.sh 1", "commit abc1234")
     assert cell(result, "ss_cold", "bias", "ibias") == ("read", pytest.approx(3.075414, rel=1e-6, abs=0))
-    assert cell(result, "ss_cold", "bias", "iring") == ("read", pytest.approx(12.23646, rel=1e-6, abs=0))
-    assert cell(result, "ss", "bias", "ibias") == ("read", pytest.approx(4.890531, rel=1e-6, abs=0))
+    assert cell(result, "ss", "bias", "ibias") == ("read", pytest.approx(4.94365, rel=1e-6, abs=0))
     assert cell(result, "ss_cold", "bias", "start") == ("unread", None)
     assert "start_us is not in the log, in which t_ibias_90 failed" in text
 
@@ -283,3 +284,16 @@ def test_corner_headers(corner, model, temp, vdd, scale):
 def test_unknown_corner_fails():
     result = subprocess.run([str(CORNER_SCRIPT), "sf"], capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_the_revised_bias_and_ring_rows_are_judged(tmp_path):
+    bowed = case("ring").replace("linearity_pct_8g = 0.923172", "linearity_pct_8g = 5.4")
+    slow = case("bias").replace("settle_us = 2.468300e-01", "settle_us = 6.100000e-01")
+    drifted = case("bias").replace("vstab_v             =  3.493309e-01", "vstab_v             =  3.563309e-01")
+    result = Report(make_runs(tmp_path, logs={("ss", "ring"): bowed, ("ff", "bias"): slow,
+                                              ("ss_cold", "bias"): drifted}))
+    assert cell(result, "ss", "ring", "linearity")[1] == pytest.approx(5.4, rel=1e-9, abs=0)
+    text, misses = result.write("benches/crossings.sh 1", "commit abc1234")
+    assert misses == 3
+    assert cell(result, "tt", "ring", "linearity")[1] == pytest.approx(3.07207, rel=1e-9, abs=0)
+    assert cell(result, "ss_cold", "bias", "vstab")[1] == pytest.approx(0.3563309, rel=1e-9, abs=0)

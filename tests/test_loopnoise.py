@@ -194,6 +194,23 @@ def test_supply_source_known_answer():
     assert source.s_phi == pytest.approx([3.6e-9, 0.9e-9], rel=1e-9, abs=0)
 
 
+def test_rail_source_known_answer():
+    # 10 MHz/mV on a rail of 10 nV/sqrt(Hz) white with a 100 kHz flicker corner
+    frequency = np.logspace(3, 9, 61)
+    density = 1e-16 * (1 + 1e5 / frequency)
+    source = loopnoise.rail_source(1e13 / 1e3, frequency, density, np.array([1e6, 2e6]))
+    assert source.path == "vco"
+    assert source.s_phi == pytest.approx([1.1e-8, 2.625e-9], rel=1e-4, abs=0)
+    half = loopnoise.rail_source(0.5e13 / 1e3, frequency, density, np.array([1e6, 2e6]))
+    assert half.s_phi == pytest.approx(source.s_phi / 4, rel=1e-9, abs=0)
+
+
+def test_rail_source_outside_its_spectrum_fails():
+    frequency = np.logspace(3, 7, 41)
+    with pytest.raises((LoopNoiseError, NoiseError)):
+        loopnoise.rail_source(1e10, frequency, np.full(41, 1e-16), np.array([1e6, 1e8]))
+
+
 def test_flicker_corner_where_the_density_doubles():
     frequency = np.logspace(2, 9, 701)
     assert loopnoise.flicker_corner_hz(frequency, 1e-24 * (1 + 1e5 / frequency), 1e-24) == pytest.approx(1e5, rel=0.01, abs=0)
@@ -259,11 +276,11 @@ def test_tune_voltage_lands_on_the_target():
 
 @pytest.mark.parametrize("change", [{"terms": None}, {"trim": 0}, {"trim": 256},
                                     {"offset_hz": np.array([1e6, 1e3])}, {"ring_hz": 0.0},
-                                    {"vtune": 0.8}])
+                                    {"vtune": 0.8}, {"band": None}, {"band": 64}])
 def test_bad_arguments_fail_before_any_simulation(tmp_path, change):
     arguments = dict(folder=tmp_path, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", vdd=0.7,
                      temp_c=25.0, terms=terms(), trim=128, vtune=0.3, ring_hz=8e9, kpush_hz_per_v=1e10,
-                     offset_hz=OFFSETS)
+                     offset_hz=OFFSETS, band=40)
     arguments.update(change)
     with pytest.raises((LoopNoiseError, NoiseError)):
         loopnoise.loop_sources(**arguments)

@@ -392,3 +392,16 @@ def test_equilibrium_refuses_garbled_input(change):
         node = node[:-1]
     with pytest.raises(MeasurementError):
         measure.equilibrium(errors, node)
+
+
+def test_run_failures_judged_by_the_solution():
+    converged = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.xring.nk22#t\n"
+                 "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
+    assert not measure.RUN_FAILED.search(converged)
+    stepped = ("Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+               "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert not measure.RUN_FAILED.search(stepped)
+    for line in ("Error: Transient op failed, timestep too small", "Transient solution failed -",
+                 "Error: The operating point could not be simulated successfully.",
+                 "doAnalyses: TRAN:  Timestep too small", "Error: no such vector v(n1)", "simulation aborted"):
+        assert measure.RUN_FAILED.search(converged + line + "\n"), line

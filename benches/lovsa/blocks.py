@@ -18,7 +18,7 @@ if __package__ in (None, ""):
 from lovsa import deck, loopgain, measure, params  # noqa: E402
 
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
-FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|cannot).*$")
+FAILED = measure.RUN_FAILED
 TIMEOUT_S = 1800
 
 RING_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
@@ -44,7 +44,8 @@ CEILING_S = (1 / 3.5e9, 1 / 7.5e9)
 WINDOW_PERIODS = 2.0
 BAND_SETTLE_S = 0.5e-9
 EDGE_GUARD_S = 30e-12
-TUNE_SETTLE_S = 0.1e-9
+# the fine path's channel resistors lag vtune by about 0.3 ns, so a tune step settles for four of them
+TUNE_SETTLE_S = 1.2e-9
 SWEEP_START_S = 1e-9
 
 PUSH_STEP_V = 0.01
@@ -80,6 +81,9 @@ FORCE_DWELL_S = 70e-9
 DAC_DWELL_S = 60e-9
 # a quarter of the DAC step
 DAC_SETTLED_V = 0.25 * 0.45 / 511
+
+# the ring's mean current near 7 GHz stands in for it on the rail in the force and DAC decks
+RAIL_LOAD_A = 0.25e-3
 
 # force and DAC code edges of 100 ps in 5 ps steps, because the DAC's large leg switches stall the solver
 # on a single edge, and more so at longer time steps
@@ -147,6 +151,27 @@ def force_rise(start, vdd):
 
 
 # pure extractions
+
+def band_tune_levels(codes, vtunes, start, band_settle, tune_settle, dwell, guard):
+    """Band and tune steps of a sweep through the codes at each tune voltage, the tune voltages taken upwards
+    in one band and downwards in the next, so that no band change comes with a tune step. dwell(code) is the
+    measured time at each point. Returns the band levels, the tune levels, the windows in code order and in
+    rising tune voltage within a code, and the end of the sweep."""
+    band_levels, tune_levels, windows = [], [], []
+    t = start
+    for i, code in enumerate(codes):
+        band_levels.append((t, code))
+        order = list(vtunes) if i % 2 == 0 else list(vtunes)[::-1]
+        spans = {}
+        for j, vtune in enumerate(order):
+            settle = band_settle if j == 0 else tune_settle
+            tune_levels.append((t, vtune))
+            stop = t + settle + dwell(code) + guard
+            spans[vtune] = (t + settle, stop - guard)
+            t = stop
+        windows += [spans[vtune] for vtune in vtunes]
+    return band_levels, tune_levels, windows, t
+
 
 def window_frequencies(edges, windows, least=2):
     return np.array([measure.frequency(edges, start, stop, least) for start, stop in windows])
@@ -560,7 +585,7 @@ class Blocks:
         text = replace_once(text, "save " + " ".join(deck.SAVED), "save " + " ".join(saved))
         text = replace_once(text, "wrdata waves.txt " + " ".join(deck.SAVED), "wrdata waves.txt " + " ".join(saved))
         if supply:
-            text = replace_once(text, f"Vsupply vdd 0 PWL(0 0 200p {self.vdd})", supply)
+            text = replace_once(text, f"Vsupply vdd 0 {self.vdd}", supply)
         if loads:
             text = replace_once(text, "\n.option method=trap", "\n" + "\n".join(loads) + "\n.option method=trap")
         return text
@@ -570,17 +595,11 @@ class Blocks:
 
     @named("ring table")
     def ring_table(self, codes=RING_CODES, vtunes=RING_VTUNE):
-        band_levels, tune_levels, windows = [], [], []
-        t = SWEEP_START_S
-        for code in codes:
-            ceiling = CEILING_S[0] + (CEILING_S[1] - CEILING_S[0]) * code / 63
-            band_levels.append((t, code))
-            for j, vtune in enumerate(vtunes):
-                settle = BAND_SETTLE_S if j == 0 else TUNE_SETTLE_S
-                tune_levels.append((t, vtune))
-                stop = t + settle + WINDOW_PERIODS * ceiling + EDGE_GUARD_S
-                windows.append((t + settle, stop - EDGE_GUARD_S))
-                t = stop
+        def dwell(code):
+            return WINDOW_PERIODS * (CEILING_S[0] + (CEILING_S[1] - CEILING_S[0]) * code / 63)
+
+        band_levels, tune_levels, windows, t = band_tune_levels(codes, vtunes, SWEEP_START_S, BAND_SETTLE_S,
+                                                                TUNE_SETTLE_S, dwell, EDGE_GUARD_S)
         tune = "Vtune vtune 0 " + pwl(steps(tune_levels, 20e-12))
         text = self.loop_text(["v(n1)"], band=0, band_source=self.band_sources(band_levels), vtune=vtunes[0],
                               ref_delay=t, stop=t, pump_enable=False, tune_source=tune, reduced=True)
@@ -595,7 +614,7 @@ class Blocks:
         supplies = (vdd, vdd - step, vdd + step)
         start = SWEEP_START_S + BAND_SETTLE_S
         levels = [(start + i * PUSH_SEGMENT_S, level) for i, level in enumerate(supplies)]
-        points = [(0.0, 0.0), (200e-12, vdd)] + steps(levels, 20e-12)[1:]
+        points = steps(levels, 20e-12)
         stop = start + len(supplies) * PUSH_SEGMENT_S
         windows = [(t + PUSH_SETTLE_S, t + PUSH_SEGMENT_S - EDGE_GUARD_S) for t, _ in levels]
         text = self.loop_text(["v(n1)"], supply="Vsupply vdd 0 " + pwl(points), band=band, vtune=vtune,
@@ -606,19 +625,51 @@ class Blocks:
         slope, _ = pushing(edges, windows, supplies)
         return slope
 
+    @named("rail pushing")
+    def rail_pushing(self, band, vtune):
+        """Ring frequency against its rail, the rail stepped by a source between the bias block's output and
+        the ring, so the regulator holds its own node."""
+        step = PUSH_STEP_V
+        offsets = (0.0, -step, step)
+        start = SWEEP_START_S + BAND_SETTLE_S
+        levels = [(start + i * PUSH_SEGMENT_S, level) for i, level in enumerate(offsets)]
+        stop = start + len(offsets) * PUSH_SEGMENT_S
+        windows = [(t + PUSH_SETTLE_S, t + PUSH_SEGMENT_S - EDGE_GUARD_S) for t, _ in levels]
+        text = self.loop_text(["v(n1)"], band=band, vtune=vtune, ref_delay=stop, stop=stop, pump_enable=False,
+                              tune_source=f"Vtune vtune 0 {vtune}", reduced=True,
+                              loads=["Vrail_step ring_rail vring " + pwl(steps(levels, 20e-12))])
+        ring = deck.INSTANCES["ring"].format(cell="ring")
+        text = replace_once(text, ring, ring.replace(" vring ", " ring_rail "))
+        (time, columns), = self.run("rail_pushing", text, {"waves.txt": ["v(n1)"]})
+        edges = measure.mid_edges(time, columns["v(n1)"], "rise")
+        slope, _ = pushing(edges, windows, offsets)
+        return slope
+
     @named("detector sweep")
     def detector_sweep(self, band, vtune, ring_hz, period=DETECTOR_PERIOD_S, points=DETECTOR_POINTS, name=None):
         """Whole loop with the pump off and vtune held. The coarse run steps the reference period by 1/points
         of a ring period on a whole number of them, so that the samples walk once over the ring cycle."""
         name = name or f"detector_{round(ring_hz / 1e8)}"
-        ring_period = 1 / ring_hz
-        reference = max(1, round(period / ring_period)) * ring_period + ring_period / points
         start = DETECTOR_START_S
-        # the record ends once the pump pulse of the last reference edge is over
-        stop = start + (DETECTOR_SKIP + points - 0.4) * reference
-        columns = self.detector_run(name, band, vtune, stop, ref_delay=start, period=reference)
-        frequency, edges, phases, values = detector_points(*columns, self.vdd, DETECTOR_SKIP)
-        coarse_phases, coarse_values = detector_table(phases, values, points)
+
+        def walk(label, ring_hz):
+            ring_period = 1 / ring_hz
+            reference = max(1, round(period / ring_period)) * ring_period + ring_period / points
+            # the record ends once the pump pulse of the last reference edge is over
+            stop = start + (DETECTOR_SKIP + points - 0.4) * reference
+            columns = self.detector_run(label, band, vtune, stop, ref_delay=start, period=reference)
+            return detector_points(*columns, self.vdd, DETECTOR_SKIP)
+
+        # A ring 0.1% off the table's frequency already walks the samples off one cycle, so a walk that
+        # leaves a gap is planned again once on the frequency that this deck ran at.
+        frequency, edges, phases, values = walk(name, ring_hz)
+        try:
+            coarse_phases, coarse_values = detector_table(phases, values, points)
+        except BlockError:
+            if abs(frequency / ring_hz - 1) < 1e-5:
+                raise
+            frequency, edges, phases, values = walk(f"{name}_again", frequency)
+            coarse_phases, coarse_values = detector_table(phases, values, points)
         lock = lock_estimate(coarse_phases, coarse_values)
 
         # the second run also begins with an edge that is not used, because a first sample read 25 mV off at ss
@@ -762,12 +813,12 @@ class Blocks:
         return [f"Vsupply vdd 0 {vdd}", f"Ven en 0 {vdd}",
                 "Vforce force 0 " + pwl(force_rise(force_at, vdd)),
                 *bit_steps("f", codes, DAC_BITS, vdd, DAC_EDGE_S, DAC_EDGE_PARTS),
-                "Xbias en vref ibias iring " + " ".join(f"f{k}" for k in range(DAC_BITS)) + " force vforce vdd 0 bias",
+                "Xbias en vstab vring vref ibias " + " ".join(f"f{k}" for k in range(DAC_BITS)) + " force vforce vdd 0 bias",
                 "",
-                "* pump bias input and ring header diodes",
+                "* pump bias input and the ring's rail",
                 "Nload_ibias ibias ibias 0 0 nmos_lvt l=20n nfin=8",
-                "Nload_iring iring iring vdd vdd pmos_lvt l=40n nfin=4",
-                *[f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in ("en", "vref", "ibias", "iring")],
+                f"Iload_vring vring 0 {RAIL_LOAD_A:g}",
+                *[f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in ("en", "vstab", "vring", "vref", "ibias")],
                 "",
                 *self.filter_lines()]
 
@@ -782,7 +833,7 @@ class Blocks:
                   ".option method=trap",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                   "save v(vc1) v(vforce)",
-                  f"tran 5p {stop:.6e} 0 50p uic",
+                  f"tran 5p {stop:.6e} 0 50p",
                   "wrdata waves.txt v(vc1) v(vforce)",
                   ".endc", ".end", ""]
         (time, columns), = self.run("force_settling", "\n".join(lines), {"waves.txt": ["v(vc1)", "v(vforce)"]})

@@ -12,18 +12,23 @@ INSTANCES = {
     "sspd": "Xsspd n1 samp samp_b vs vdd 0 {cell}",
     "pump": "Xpump vs vref pulse pump_en t0 t1 t2 t3 t4 t5 t6 t7 ibias vtune vdd 0 {cell}",
     "lpf": "Xlpf vtune vc1 force vforce vdd 0 {cell}",
-    "ring": "Xring vtune b0 b1 b2 b3 b4 b5 iring n1 n2 n3 vring vdd 0 {cell}",
+    "ring": "Xring vtune b0 b1 b2 b3 b4 b5 vstab n1 n2 n3 vring vdd 0 {cell}",
     "prescaler": "Xprescaler n2 s0 s1 s2 s3 vdd 0 {cell}",
-    "bias": "Xbias en vref ibias iring f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd 0 {cell}",
+    "bias": "Xbias en vstab vring vref ibias f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd 0 {cell}",
     "outbuf": "Xoutbuf n3 clk_p clk_n vdd 0 {cell}",
 }
 
 # nets between blocks, each with its wire load
-NETS = ("ref samp samp_b pulse refclk n1 n2 n3 vring vs vref ibias iring vtune vc1 vforce "
+NETS = ("ref samp samp_b pulse refclk n1 n2 n3 vring vstab vs vref ibias vtune vc1 vforce "
         "s0 s1 s2 s3 clk_p clk_n").split()
 
 SAVED = ("v(ref) v(samp) v(n1) v(n2) v(s3) v(vtune) v(vs) v(vref) v(clk_p) v(clk_n) i(vsupply)").split()
 SAVED_LOGIC = SAVED + ["v(vc1)", "v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({node})" for node in cosim.COUNT_NODES]
+
+
+KICK = "PWL(0 0 5p 50u 25p 50u 30p 0)"
+STABLE_GUESS_V = 0.35
+RAIL_GUESS_V = 0.54
 
 
 def bits(value, width, prefix, vdd):
@@ -66,7 +71,7 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
     if any(kind == "beh" for kind in kinds.values()):
         lines.append(f".include {ROOT / 'benches' / 'behavioural.sp'}")
     regular = reference_source(vdd, ref_delay, period, stop, phase_step)
-    lines += ["", "* supply and reference", f"Vsupply vdd 0 PWL(0 0 200p {vdd})"]
+    lines += ["", "* supply and reference", f"Vsupply vdd 0 {vdd}"]
     if logic:
         lines += [cosim.burst_source("refsrc", "refregular", vdd), f"Vrefsrc refregular 0 {regular}"]
     else:
@@ -96,13 +101,22 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
         # frequency sweeps only: the sampler tracks and the pump is left out
         lines += [f"Vsamp samp 0 {vdd}", "Vsamp_b samp_b 0 0", "Vpulse pulse 0 0", "Rrefclk refclk 0 1meg",
                   "Ribias_load ibias 0 100k", "Rref ref 0 1meg"]
+    # the deck starts from the operating point with the bias settled, where the ring rests at its balanced
+    # point, so a short current pulse into one node starts it
+    lines += ["", "* ring start, a bench stimulus", f"Ikick 0 n1 {KICK}"]
     lines += ["", "* loads and wires", "Cclk_p clk_p 0 20f", "Cclk_n clk_n 0 20f"]
     lines += [f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in NETS]
     if tune_source:
         lines += ["", "* open loop: vtune held by the bench", tune_source]
     else:
         lines += ["", "* preset filter state", f".ic v(vtune)={vtune:.6f} v(vc1)={vtune:.6f}"]
-    lines += ["", ".option method=trap",
+    # The prescaler's dynamic stages, clocked at the self-biased mid-level, leave the operating point singular
+    # or unfound, so its clock is held low until the transient starts, 1 Gohm from every node to ground (0.5 nA
+    # at 0.5 V) keeps its floating nodes defined, and the bias and the ring get guesses.
+    guess = " ".join(f"v({node})={RAIL_GUESS_V / 2:g}" for node in ("n1", "n2", "n3"))
+    lines += ["", ".option method=trap", ".option rshunt=1e9",
+              f".nodeset v(vstab)={STABLE_GUESS_V:g} v(vring)={RAIL_GUESS_V:g} {guess}",
+              *([".ic v(xprescaler.clock)=0"] if kinds["prescaler"] == "tx" else []),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=10",
               # the d_cosim bridges would cut trtol to 1 for the whole deck, which collapses the time step on the
@@ -110,6 +124,6 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
               *(["set xtrtol=7"] if logic else []),
               "save " + " ".join(saved)]
     if not piped:
-        lines += [f"tran {step} {stop:.6e} 0 {step} uic", "wrdata waves.txt " + " ".join(saved), "rusage totaltime"]
+        lines += [f"tran {step} {stop:.6e} 0 {step}", "wrdata waves.txt " + " ".join(saved), "rusage totaltime"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -17,8 +17,7 @@ from noise import phase_noise as pn  # noqa: E402
 from noise.phase_noise import BOLTZMANN_J_PER_K, NoiseError  # noqa: E402
 
 REFERENCE_HZ = 250e6
-FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|no convergence|cannot|solution failed|"
-                    r"source stepping failed).*$")
+FAILED = measure.RUN_FAILED
 BIAS_CURRENT_A = 5e-6
 TRIM_BITS = blocks.TRIM_BITS
 
@@ -49,7 +48,9 @@ HOLD_SPREAD = 0.05
 
 NOT_COVERED = (
     "ring: its own source is built elsewhere",
-    "bias: noise of ibias, iring and vref from the bias block, which are ideal sources here",
+    "bias: noise of ibias and vref, which are ideal sources in the pump's noise run",
+    "rail: the ring's current drawn from the rail as a noiseless mean, so the regulator's response to the "
+    "ring's own current pulses is left out",
     "detector: the isolation inverter and its 200 kohm bias resistor, tracked and held with the kT/C",
     "reference buffer: the stages that drive samp_b alone (the pmos switch's edge)",
     "reference: the reference source and its 50 ohm, which are the user's",
@@ -328,9 +329,12 @@ class Measurements:
         lines = self.blocks.includes("pump output current noise at the lock point")
         lines += [f"Vsupply vdd 0 {vdd}", f"Ibias vdd ibias {BIAS_CURRENT_A}",
                   "",
-                  "* replica of the sampling point, copied onto vref without its noise",
-                  "Nrefn vrep vrep 0 0 nmos_lvt l=20n nfin=4",
-                  "Nrefp vrep vrep vdd vdd pmos_lvt l=20n nfin=4",
+                  "* the bias block's replica of the sampling point, copied onto vref without its noise",
+                  f"Ven en 0 {vdd}", "Vforce force 0 0", *blocks.bit_sources("f", 0, blocks.DAC_BITS, vdd),
+                  "Xbias en vstab vring vrep ibias_bias " + " ".join(f"f{k}" for k in range(blocks.DAC_BITS))
+                  + " force vforce vdd 0 bias",
+                  "Nload_ibias ibias_bias ibias_bias 0 0 nmos_lvt l=20n nfin=8",
+                  f"Iload_vring vring 0 {blocks.RAIL_LOAD_A:g}",
                   f"Vref vref 0 {vdd / 2:.4f}",
                   "Vin vs vx dc 0 ac 1",
                   "Evs vx 0 vref 0 1",
@@ -348,6 +352,31 @@ class Measurements:
             raise LoopNoiseError("the pump noise run printed no output current at its operating point")
         # the current through Vout is the pump's current into vtune, as in the pump table
         return frequency, columns["onoise_spectrum"] ** 2, float(offset.group(1))
+
+    def rail_noise(self, start_hz, stop_hz):
+        """Noise density (V^2/Hz) of the ring's rail from the bias block: its reference, error amplifier,
+        divider and pass device. The ring's mean current is drawn by a noiseless source."""
+        vdd = self.vdd
+        lines = self.blocks.includes("rail noise of the bias block")
+        lines += [f"Vsupply vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vforce force 0 0",
+                  *blocks.bit_sources("f", 0, blocks.DAC_BITS, vdd),
+                  "Xbias en vstab vring vref ibias " + " ".join(f"f{k}" for k in range(blocks.DAC_BITS))
+                  + " force vforce vdd 0 bias",
+                  "Nload_ibias ibias ibias 0 0 nmos_lvt l=20n nfin=8",
+                  f"Iload_vring vring 0 {blocks.RAIL_LOAD_A:g}",
+                  *[f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in ("en", "vstab", "vring", "vref", "ibias")],
+                  ""]
+        lines += noise_lines("vring", "Vsupply", start_hz, stop_hz, "rail_noise.txt", ["onoise_spectrum"])
+        (frequency, columns), = self.run("rail_noise", "\n".join(lines), {"rail_noise.txt": ["onoise_spectrum"]})
+        return frequency, columns["onoise_spectrum"] ** 2
+
+    def rail_pushing(self, band, vtune):
+        try:
+            return self.blocks.rail_pushing(band, vtune)
+        except (blocks.BlockError, measure.MeasurementError) as error:
+            raise LoopNoiseError(str(error)) from error
+        finally:
+            self.cpu["rail_pushing"] = self.blocks.cpu.get("rail_pushing", 0.0)
 
     def refbuf_loads(self, trim):
         """The sampler on a quiet ring node, the pump at the operating code and the logic clock load."""
@@ -519,10 +548,19 @@ def supply_source(kpush_hz_per_v, offset_hz, density=SUPPLY_NOISE_V_PER_RTHZ):
     return pn.Source("supply", offset, pn.tune_line(kpush_hz_per_v, sv, offset), "vco")
 
 
+def rail_source(krail_hz_per_v, frequency_hz, density, offset_hz):
+    """Rail: S_phi = K_rail^2 S_vring / f^2, with S_vring the bias block's own noise on the rail."""
+    offset = pn.offsets_grid(offset_hz)
+    sv = log_interpolate(frequency_hz, density, offset)
+    return pn.Source("rail", offset, pn.tune_line(krail_hz_per_v, sv, offset), "vco")
+
+
 def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_hz, kpush_hz_per_v, offset_hz,
-                 reference_hz=REFERENCE_HZ):
-    """Every source of the loop but the ring at one operating point, and the figures behind them. terms is
-    the loopgain.LoopParameters of that point."""
+                 reference_hz=REFERENCE_HZ, band=None):
+    """Every source of the loop but the ring at one operating point in the given band, and the figures
+    behind them. terms is the loopgain.LoopParameters of that point."""
+    if not isinstance(band, int) or not 0 <= band < 64:
+        raise LoopNoiseError(f"band {band!r} is not a band code")
     if not isinstance(terms, loopgain.LoopParameters):
         raise LoopNoiseError("terms must be the loop's LoopParameters")
     if not 0 < trim < 2 ** TRIM_BITS:
@@ -538,12 +576,15 @@ def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_
     white = float(log_interpolate(frequency, current, reference_hz)[0])
     c_hold = bench.hold_capacitance(trim)
     rb_frequency, timing, rb_figures = bench.refbuf_timing_noise(trim, start, stop)
+    rail_frequency, rail_density = bench.rail_noise(start, stop)
+    krail = bench.rail_pushing(band, vtune)
 
     sources = [resistor_source(terms, temp_c, offset),
                pump_source(frequency, current, terms, reference_hz, offset),
                detector_source(c_hold, temp_c, terms, reference_hz, offset),
                refbuf_source(rb_frequency, timing, ring_hz, reference_hz, offset),
-               supply_source(kpush_hz_per_v, offset)]
+               supply_source(kpush_hz_per_v, offset),
+               rail_source(krail, rail_frequency, rail_density, offset)]
 
     figures = {"pump_noise_1khz_pa_per_rthz": math.sqrt(log_interpolate(frequency, current, 1e3)[0]) * 1e12,
                "pump_noise_white_pa_per_rthz": math.sqrt(white) * 1e12,
@@ -557,6 +598,9 @@ def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_
                **rb_figures,
                "supply_noise_nv_per_rthz": SUPPLY_NOISE_V_PER_RTHZ * 1e9,
                "kpush_mhz_per_mv": kpush_hz_per_v / 1e9,
+               "krail_mhz_per_mv": krail / 1e9,
+               **{f"rail_noise_{label}_nv_per_rthz": math.sqrt(log_interpolate(rail_frequency, rail_density, at)[0])
+                  * 1e9 for label, at in (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7))},
                "filter_r_kohm": terms.r_filter_ohm / 1e3}
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu.items()})
     figures["cpu_noise_s"] = sum(bench.cpu.values())
@@ -600,7 +644,7 @@ def main():
     offset = np.logspace(3, 9, 121)
     sources, figures = loop_sources(args.folder, args.header, args.netlist, parameter_set.vdd_v,
                                     parameter_set.temp_c, terms, args.trim, vtune, ring,
-                                    parameter_set.kpush_hz_per_v, offset, reference)
+                                    parameter_set.kpush_hz_per_v, offset, reference, band=args.band)
     result = pn.budget(sources, terms.gain, ring, offset)
     print(f"vtune_v = {vtune:.4f}")
     for name, value in figures.items():

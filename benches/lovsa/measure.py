@@ -1,8 +1,15 @@
 """Waveform measurements of the closed loop: edge times, phase error, count, spur and power."""
 
 import math
+import re
 
 import numpy as np
+
+# log lines that fail an ngspice run. The kit's devices report singular nodes while gmin stepping even where
+# source stepping or the transient operating point then finds the solution, so those warnings and a failed
+# stepping alone do not fail a run, while a failed solution does
+RUN_FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|no convergence|cannot|solution failed|"
+                        r"op failed).*$")
 
 
 class MeasurementError(ValueError):

@@ -5,7 +5,7 @@ import re
 import resource
 import subprocess
 
-FAILED = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no convergence|cannot).*$")
+from .measure import RUN_FAILED as FAILED
 MEASURED = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -65,7 +65,7 @@ class PipeRun:
         if self.started:
             self.command(f"delete all\nstop when time > {pause:.6e}\nresume")
         else:
-            self.command(f"stop when time > {pause:.6e}\ntran {step} {stop:.6e} 0 {step} uic")
+            self.command(f"stop when time > {pause:.6e}\ntran {step} {stop:.6e} 0 {step}")
             self.started = True
 
     def run_to_end(self):

@@ -373,8 +373,8 @@ class RingRuns:
     def transient(self, name, stop, step, loads=()):
         text = self.blocks.loop_text(SAVED, loads=loads, band=self.band, vtune=self.vtune, ref_delay=stop, stop=stop,
                                      pump_enable=False, tune_source=f"Vtune vtune 0 {self.vtune}", reduced=True)
-        text = blocks.replace_once(text, f"tran {blocks.LOOP_STEP} {stop:.6e} 0 {blocks.LOOP_STEP} uic",
-                                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic")
+        text = blocks.replace_once(text, f"tran {blocks.LOOP_STEP} {stop:.6e} 0 {blocks.LOOP_STEP}",
+                                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
         (time, columns), = self.blocks.run(name, text, {"waves.txt": SAVED})
         self.check_temperature(name)
         return time, columns

@@ -12,9 +12,12 @@ target is a local K_VCO within 4% of that secant wherever handover can land, wit
 Attempts
 --------
 
-The attempts ran on the ring with its rail held at 0.50 V by a source and the next stages' loads on
+Attempts 1 to 7 ran on the ring with its rail held at 0.50 V by a source and the next stages' loads on
 each node, with a vtune sweep in 25 mV steps at the bands nearest 6, 7 and 8 GHz. Linearity is the
-largest deviation of the local slope from the secant over 0.175 to 0.475 V.
+largest deviation of the local slope from the secant over 0.175 to 0.475 V. Attempts 8 to 11 ran
+the same way on the regulated ring with its rail at 0.54 V, starting from the operating point, and
+give the figure of the oscillator bench (parabola slopes at 0.175, 0.25, 0.325, 0.40 and 0.475 V)
+on that sweep.
 
 .. list-table::
    :header-rows: 1
@@ -49,17 +52,73 @@ largest deviation of the local slope from the secant over 0.175 to 0.475 V.
      - Direct 5, coupled 7, lvt follower 4, sram follower 12
      - 3.3 to 4.2% at tt, 4.7 to 5.7% at ss, 6.5 to 6.8% at ff. Span 1.16 to 1.36 and overlap 18%
        at ff, which would miss the span and overlap rows.
+   * - 8
+     - Regulated rail at 0.54 V from a source, bank and varactors 80 nm long, one gate group of 10
+       fins AC-coupled to each node and held at ``vring``
+     - Range met (code 63 at ss on a 0.51 V rail 9.05 GHz). The group alone bows by 18% at tt,
+       because its slope falls above 0.45 V. Cancelling groups on ``vss`` and divided levels gave
+       ±4.8% in a fit of the measured shapes, with most of the capacitance wasted.
+   * - 9
+     - Channel of each varactor AC-coupled to the node that drives its own node and held at
+       ``vtune`` through 10 kohm, gate coupled to its own node and held at ``vring`` (two groups,
+       3 and 2 fins), and a correction group with its gate on ``vtune`` and its channel coupled
+       to the node at ``vss``
+     - 2.4 to 4.4% at tt, 2.6 to 7.3% at ss, 2.4 to 5.0% at ff (three bands at each)
+   * - 10
+     - One such differential group of 5 fins and a correction group of 2 fins (1.2 fF coupling)
+     - 0.6 to 1.9% at tt, 3.2 to 4.9% at ss, 0.7 to 1.9% at ff. Span 1.53 to 1.70 steps
+   * - 11
+     - Attempt 10 with the correction 96 nm long on 1.0 fF and a 1-fin varactor directly on each
+       node for the bottom of the range at ss
+     - 1.4 to 2.7% at tt, 1.2 to 3.2% at ss, 1.2 to 2.7% at ff. Span 1.54 to 1.71 steps. The
+       ring testbench reads 3.1, 2.8 and 0.9% at tt, 5.4, 2.9 and 4.3% at ss and 3.1, 3.6 and
+       4.5% at ff for its bands nearest 6, 7 and 8 GHz
+   * - 12
+     - Attempt 11 with the gate bias resistors cut to 10 kohm and the correction's to 200 kohm,
+       so that no node of the fine path settles slower than 0.3 ns
+     - On the ring testbench 1.0, 1.3 and 4.0% at tt, 4.4 and 5.6% at ss (6 and 7 GHz), with the
+       ss curve convex, because the resistors load the nodes. Not kept.
+   * - 13
+     - Attempt 11 with the gate bias resistors at 100 kohm (3 ns) and the correction's at 1 Mohm
+       (1 ns), after the closed loop at tt on attempt 11 wandered by 2 to 3 ps over 300 ns
+     - On the ring testbench 1.7, 2.8 and 4.7% at tt, 4.4, 6.7 and 4.1% at ss, 3.5, 2.3 and 2.8% at
+       ff. The closed loop at tt settles without the slow wander. Kept.
 
 Cause
 -----
 
-The followers' offsets are weak-inversion gate-source voltages, which do not follow the varactors'
-C-V thresholds over temperature. At 125 °C the upper groups act early and the top of the curve
-flattens at ss, and at −40 °C they act late and leave a bump at ff. The group AC-coupled to
-``vring`` holds its place over the corners but cannot reach the top of the range.
+A varactor whose gate swings with one node can only act while the node is within a threshold of
+``vtune``. With the gate on the node, or AC-coupled and held at a level no higher than ``vring``,
+the upper end of every C-V transition lies near 0.45 V, so the slope falls towards the top of the
+range, and the followers of attempts 4 to 7 shifted the upper groups with temperature.
 
-Not fixed. The varactor of the previous version stays, since attempt 7 would fail the span and
-overlap rows at ff that the present ring meets, and ``repair-ring-fine-path`` stays on the pending
-list. The next step is a second fixed level near 0.6 V from the bias block's stable reference,
-without DC load, to bias AC-coupled gate groups so that the upper groups hold their place like the
-``vring``-coupled one. The attempts ran on a testbench deck that is not kept in the repository.
+Fix
+---
+
+The main varactor of each node now sees the difference of two nodes. Its gate is AC-coupled to its
+own node and held at ``vring`` through 100 kohm, and its channel is AC-coupled to the node that
+drives that node's inverter and held at ``vtune`` through 10 kohm. The difference of two nodes a
+third of a cycle apart swings about 1.7 times as far as one node, so the transition spreads over
+the whole tune range, centred near ``vring`` less the slvt threshold (about 0.32 V). The remaining
+bow is taken out by a small varactor with its gate on ``vtune`` and its channel AC-coupled to the
+node at ground, whose capacitance rises in the middle of the range, and by a 1-fin varactor
+directly on each node for the bottom of the range at ss. Bank and varactors are 80 nm long, which
+doubles the ratio of channel to overlap capacitance, so the range is met on the rail window of
+0.51 to 0.57 V. No level above ``vring`` is needed.
+
+The 10 kohm channel resistors put a 0.3 ns lag into the tuning path and carry ring-frequency
+current into ``vtune`` (about 27 uA a phase, cancelling at the fundamental), so the oscillator bench
+and the model bench's ring table let each tune step settle for 1.2 ns. A step of ``vtune`` also moves
+the gate bias nodes through the varactors, by about 3% of the step, and the correction's channel
+nodes by more. With 3.3 Mohm and 10 Mohm those offsets decayed over 100 ns and 10 ns, a doublet in
+the tuning gain near the loop's zero, and the closed transistor loop at tt wandered by 2 to 3 ps for
+hundreds of nanoseconds instead of settling. Attempt 13 moves both decays to 3 ns and 1 ns, far
+above the loop's bandwidth, where 100 kohm and 1 Mohm still load the 30 fF and 1 fF couplings by
+under 1% and about 2% at the ring frequency. Attempt 12 shows that cutting the bias resistors
+further changes the curve itself. The slow corner stays the worst, at 6.7% on the ring testbench, and
+in the oscillator bench, with the bias block's rail at ss about 20 mV above the 0.54 V the fine path
+was designed on, it reads higher still, so ``repair-ring-fine-path`` stays on the pending list.
+
+Shown by ``benches/ring_tb.sp`` and by scratch sweeps of the same ring in 25 mV steps at tt, ss and ff
+with the rail at 0.54 V, which are not kept in the repository, and by the loop bench at tt outside
+sign-off on attempts 11 and 13 with the bias block in the deck.

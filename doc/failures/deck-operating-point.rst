@@ -1,0 +1,41 @@
+Decks started from the operating point did not converge
+=======================================================
+
+The bias block's reference settles in a few hundred nanoseconds after the supply, so every deck other
+than the bias testbench now starts from the DC operating point with the bias settled, and the ring is
+started by a current pulse of 50 µA for 20 ps into ``n1``, a bench stimulus. The first decks built
+this way (the oscillator bench's band sweep at tt, with the ring and bias of the revised plan) found
+no operating point. Gmin stepping and source stepping both failed, and the transient operating point
+stopped with a time step too small at ``n1``.
+
+Cause
+-----
+
+Runs with one block added at a time to the ring, each on its ideal rail and reference, showed that
+the ring, sampler and output buffer converge at once, while the prescaler alone is enough to fail.
+Its four TSPC stages hold dynamic nodes that, with the clock at the self-biased mid-level, leave the
+matrix singular. With that fixed, the detector decks of the model bench still failed source stepping
+at tt after singular-matrix warnings on internal nodes of the bank's gate-capacitance devices.
+
+Fix
+---
+
+Every loop deck holds the prescaler's clock node at 0 V by ``.ic`` until the transient starts, so its
+stages sit in a defined logic state rather than at the self-biased mid-level, carries ``.option
+rshunt=1e9``, 1 GΩ from every node to ground (0.5 nA at 0.5 V, which droops the 4 fF hold node by
+0.25 mV over a hold phase, about 10 fs at 8 GHz), and has ``.nodeset`` guesses of 0.35 V on ``vstab``,
+0.54 V on ``vring`` and half of that on the three ring nodes. The divider's state at the start is
+arbitrary in any case, and its clock reaches its self-biased level within about 1 ns.
+
+The shunts and guesses alone were not enough. With mismatch drawn, two seeds of the oscillator bench
+found no operating point, while the same decks with the prescaler removed converged in under a second.
+With the clock held, those decks, the band sweep and the model bench's detector deck converged by
+dynamic gmin stepping in 0.6 to 6 s. Singular-matrix warnings and a failed stepping no longer fail a run
+by themselves, because the kit's devices report them on internal nodes even where a later method finds
+the operating point. An operating point that no method finds, a failed transient solution or a time
+step too small still fails the run.
+
+Shown by operating-point runs of the band sweep deck with blocks removed one at a time, of the
+prescaler with 1, 10, 100 and 1000 GΩ shunts (it converges with 10 GΩ or less), of the model bench's
+detector deck, and of the two failing mismatch seeds with each block removed in turn and with the
+clock held.

@@ -15,7 +15,7 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
                                          ^   |  \--trim[7:0], fcode, force, pump_en        |
                                          |   +--lock, status, register port                |
                                          +------- stage[3:0] (f/2 .. f/16) <-- PRESCALER <-+
-                           BIAS --> vref, ibias, iring, vforce (to SSPD, PUMP, RING, LPF)
+                           BIAS --> vstab, vring, vref, ibias, vforce (to RING, PUMP, LPF)
 ```
 
 ## Results
