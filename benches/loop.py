@@ -39,9 +39,12 @@ TUNE_LEVELS = (0.15, 0.22, 0.29, 0.36, 0.43, 0.50)
 # the regular reference starts after the logic's programming burst, and the ring runs free until then
 FREE_START = cosim.BURST_END + 0.8e-9
 FREE_WINDOW = (FREE_START + 0.5e-9, FREE_START + 3.5e-9)
-# small step: inside the pump's linear range of about 6 ps, with three edges ahead of it for the baseline
+# small step: inside the pump's linear range of about 6 ps, with six edges ahead of it for the baseline. The
+# deck starts from the operating point, where the ring does not run, and the bias block's rail then moves by
+# about 0.2 mV over the first 10 ns, so six more edges lead in ahead of the baseline.
 SMALL_STEP_PS = 3.0
-STEP_BEFORE = 3
+STEP_LEAD = 6
+STEP_BEFORE = 6
 STEP_AFTER = 15
 # the model settles from the preset in well under 3 us, and its reference rises at 2 + 4k ns
 MODEL_STEP_NS = 3000.0
@@ -211,9 +214,9 @@ class Loop:
         return time, columns
 
     def small_step(self, band, vtune, ref_delay):
-        stop = ref_delay + (STEP_BEFORE + STEP_AFTER - 1) * T_REF + 1e-9
+        stop = ref_delay + (STEP_LEAD + STEP_BEFORE + STEP_AFTER - 1) * T_REF + 1e-9
         return self.run("step_run", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True,
-                        phase_step=(STEP_BEFORE, SMALL_STEP_PS * 1e-12))
+                        phase_step=(STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12))
 
 
 def model_cold_start(folder, header, netlist, vdd):
@@ -283,7 +286,7 @@ def step_comparison(loop, band, time, columns, reference, errors, lock_phase, ed
     sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
     sampling = sampling[sampling > ref_delay - 0.1e-9]
     reference, errors = measure.phase_errors(sampling, ring_edges(time, columns))
-    response, spread = measure.step_response(reference, errors, ref_delay + STEP_BEFORE * T_REF,
+    response, spread = measure.step_response(reference, errors, ref_delay + (STEP_LEAD + STEP_BEFORE) * T_REF,
                                              SMALL_STEP_PS * 1e-12, STEP_BEFORE, STEP_AFTER)
     step_error, worst = measure.response_difference(response, model_response)
     print(f"step_start_error_ps = {(errors[0] - equilibrium) * 1e12:.3f}")

@@ -812,25 +812,30 @@ and loaded by its next stage or a stated equivalent.
      - ss
      - ff
      - Testbench
-   * - Ring, code 0 / 63 at vtune 0.325 V (GHz)
-     - 4.81 / 10.72
-     - 4.18 / 8.55
-     - 4.92 / 12.25
+   * - Ring, code 0 at 0.15 V / code 63 at 0.50 V on a 0.54 V rail (GHz)
+     - 4.12 / 12.20
+     - 3.78 / 10.03
+     - 4.35 / 15.15
      - ``benches/ring_tb.sp``
-   * - Ring, fine span at ten codes (band steps)
-     - 1.48 to 1.73
-     - 1.56 to 1.82
-     - 1.32 to 1.49
+   * - Ring, fine path linearity at 6 / 7 / 8 GHz (%)
+     - 1.7 / 2.8 / 4.7
+     - 4.4 / 6.7 / 4.1
+     - 3.5 / 2.3 / 2.8
      - ``benches/ring_tb.sp``
    * - Ring, K_VCO near 7 GHz (GHz/V)
-     - 0.45
-     - 0.34
-     - 0.44
+     - 0.59
+     - 0.47
+     - 0.75
      - ``benches/ring_tb.sp``
-   * - Ring, K_push at 7 GHz (MHz/mV)
-     - 7.8
-     - 8.7
-     - 3.6
+   * - Ring, K_push at 7 GHz with its rail from a source (MHz/mV)
+     - 0.02
+     - 0.01
+     - 0.03
+     - ``benches/ring_tb.sp``
+   * - Ring, current from vring near 8 GHz (µA)
+     - 364
+     - 275
+     - 503
      - ``benches/ring_tb.sp``
    * - Prescaler, divides by 16 (GHz)
      - 3 to 20
@@ -867,17 +872,60 @@ and loaded by its next stage or a stated equivalent.
      - 122
      - 0.3
      - ``benches/lpf_tb.sp``
+   * - Bias, vstab (V)
+     - 0.3493
+     - 0.3516
+     - 0.3482
+     - ``benches/bias_tb.sp``
+   * - Bias, vring at 0.1 mA of load (V)
+     - 0.545
+     - 0.559
+     - 0.542
+     - ``benches/bias_tb.sp``
+   * - Bias, every output within 1% after the supply ramp (µs)
+     - 0.25
+     - 0.38
+     - 0.14
+     - ``benches/bias_tb.sp``
+   * - Bias, vring change for 10 mV of supply (mV)
+     - 0.13
+     - 0.82
+     - 0.10
+     - ``benches/bias_tb.sp``
+   * - Bias, vring noise at 1 MHz / 10 MHz (nV/√Hz)
+     - 79 / 22
+     - 88 / 19
+     - 65 / 26
+     - ``benches/bias_tb.sp``
+   * - Bias, ibias (µA)
+     - 4.94
+     - 4.26
+     - 6.17
+     - ``benches/bias_tb.sp``
    * - Bias, vref (V)
      - 0.337
      - 0.326
      - 0.350
      - ``benches/bias_tb.sp``
    * - Force DAC, code 0 / 511 (V)
-     - 0.100 / 0.550
-     - 0.094 / 0.522
-     - 0.106 / 0.578
+     - 0.100 / 0.551
+     - 0.101 / 0.557
+     - 0.100 / 0.548
+     - ``benches/bias_tb.sp``
+   * - Force DAC, largest error against 0.10 + code·0.45/511 V (%)
+     - 0.12
+     - 1.28
+     - 0.39
+     - ``benches/bias_tb.sp``
+   * - Bias, power with force low, ring current excluded (µW)
+     - 678
+     - 580
+     - 855
      - ``benches/bias_tb.sp``
 
-K_push misses its 2 MHz/mV target at every corner, because the ring's header is barely saturated at
-its 0.14 V drop. The ring testbench feeds the header from an ideal 20 µA sink, so its K_push leaves out the bias
-block, which the oscillator bench includes.
+The ring testbench feeds the ring's rail and ``vstab`` from sources, so its K_push is the ring's own
+share, and the oscillator bench gives K_push with the bias block in the deck. The ring figures come from
+``benches/ring_tb.sp`` run at tt, ss and ff on the ring of the design, and the bias figures from the tt,
+ss and ff columns of ``make crossings`` on commit 4f1a1ee. The bias block's rail noise comes almost all
+from ``vstab`` through the rail's divider, and its offset over the ten mismatch seeds of the oscillator
+bench is 25 mV sigma, both larger than planned (pending rows lovsa:spec:jitter and repair-rail-offset).

@@ -308,6 +308,18 @@ def test_step_response_baseline_and_its_spread():
     assert response[0] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
+def test_step_response_leaves_out_a_drift_of_the_run():
+    times, errors, step_time = stepped_errors(3e-12, before=6)
+    drifting = errors + 0.05e-12 * np.arange(errors.size)
+    response, spread = measure.step_response(times, drifting, step_time, 3e-12, before=6)
+    assert response == pytest.approx(0.6 ** np.arange(15), abs=1e-9)
+    assert spread == pytest.approx(0.0, abs=1e-18)
+    # a drift only after the step is response, and is not removed
+    late = errors + 0.05e-12 * np.clip(np.arange(errors.size) - 6, 0, None)
+    assert measure.step_response(times, late, step_time, 3e-12, before=6)[0][10] == pytest.approx(
+        0.6 ** 10 - 0.05 * 10 / 3, rel=1e-6, abs=0)
+
+
 @pytest.mark.parametrize("arguments", [
     {"step": 0.0}, {"step": math.nan}, {"before": 0}, {"after": 1},
     {"step_time": 2e-9}, {"after": 16},

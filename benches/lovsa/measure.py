@@ -140,10 +140,12 @@ def settling_time(times, errors, offset, bound):
 
 
 def step_response(times, errors, step_time, step, before=3, after=15):
-    """Phase error after a reference phase step, as a share of the step, taken about its mean over the
-    `before` edges ahead of the step. A reference moved late by step lowers the error (ring edge less
-    reference edge) by step at once, so the response starts at 1 and the loop pulls it back to 0. Returns
-    the response at the first `after` edges from step_time on, and the spread of the errors ahead of it."""
+    """Phase error after a reference phase step, as a share of the step, taken about the straight line
+    fitted to the `before` edges ahead of the step and carried on over the edges after it, so that a slow
+    drift of the run itself is not read as response. A reference moved late by step lowers the error (ring
+    edge less reference edge) by step at once, so the response starts at 1 and the loop pulls it back to 0.
+    Returns the response at the first `after` edges from step_time on, and the spread of the errors ahead of
+    it about that line."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.ndim != 1 or not np.all(np.isfinite(errors)):
@@ -155,7 +157,12 @@ def step_response(times, errors, step_time, step, before=3, after=15):
         raise MeasurementError(f"the step at {step_time * 1e9:.2f} ns has {index} edges before it and "
                                f"{times.size - index} from it, fewer than {before} and {after}")
     ahead = errors[index - before:index]
-    return (np.mean(ahead) - errors[index:index + after]) / step, float(np.ptp(ahead))
+    if before < 3:
+        line = np.full(before + after, np.mean(ahead))
+    else:
+        slope, intercept = np.polyfit(np.arange(before), ahead, 1)
+        line = intercept + slope * np.arange(before + after)
+    return (line[before:] - errors[index:index + after]) / step, float(np.ptp(ahead - line[:before]))
 
 
 def response_difference(first, second):

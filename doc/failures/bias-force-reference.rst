@@ -62,3 +62,10 @@ the pending list.
 
 The attempts ran on a copy of the bias testbench with the reference's figures printed, which is not
 kept in the repository while the candidate is not in the design.
+
+In the design
+-------------
+
+A bias block along these lines is now in the design, with 16 repeated gap units and binary legs from
+a DAC rail of 11/7 ``vstab``. Its DAC holds every code within 1% at tt and ff but misses at ss by
+0.28% (failure note 'Bias block with a threshold-gap reference and regulated rails').

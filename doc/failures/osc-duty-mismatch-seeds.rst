@@ -20,3 +20,11 @@ move seeds 6 and 10 by 13% and 5%.
 Not fixed. The core and the header need devices repeated into several instances, whose offsets
 average, or a rail that the core's current does not set. ``repair-bias-mismatch`` and the out_duty
 row stay on the pending list.
+
+In the design
+-------------
+
+The ring now runs from the bias block's regulated rail, and the pump's bias current is ``vstab``
+over a resistor, so no seed can starve the ring. Every one of the ten seeds reaches 8 GHz at every
+corner, and the lowest duty over the seeds is 45.4% at ss (datasheet, oscillator). The rail's
+offset over the seeds is 25 mV sigma, more than planned (pending row repair-rail-offset).

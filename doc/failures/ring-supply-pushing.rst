@@ -73,3 +73,14 @@ Not fixed. The header stays in the design, and ``repair-ring-rail`` stays on the
 The attempts ran on a copy of the ring testbench with a ``vstab`` source and the rail's figures
 printed, and the whole-deck trial on the model and oscillator benches of a copy of the repository
 with the candidate blocks. Neither is kept while the rail is not in the design.
+
+In the design
+-------------
+
+The bias block of the revised plan now regulates the ring's rail from its threshold-gap reference,
+with a pass device of 384 slvt fins and an error amplifier of repeated units, and the ring was resized
+for that rail and its fine path redesigned with it (failure notes 'Bias block with a threshold-gap
+reference and regulated rails' and 'Fine path not linear'). Every deck starts from the operating
+point with the bias settled (failure note 'Decks started from the operating point did not
+converge'). The oscillator bench's K_push with the bias block in the deck is given in the datasheet,
+under 0.3 MHz/mV at every corner.
