@@ -3,18 +3,18 @@ LOVSA datasheet
 
 LOVSA is an integer-N sub-sampling PLL for ASAP7 that makes a 6.0 to 8.0 GHz differential clock from
 a 250 MHz reference. A three-stage inverter ring is sampled directly by the reference, and a
-counter-based helper sets its band and loop gain and hands over to the sampling loop. Every analog
-block is on transistors, and the loop locks on transistors at the three corners with the control
-logic ``lovsa_ctrl`` in the deck through d_cosim. The model and the transistors agree within 5.4% on
-the response to a 3 ps phase step at every corner. The logic calibrates the real-number model of the
-loop from a cold start at every channel and corner but one (N = 27 at ff), though not yet within the
-specification's times, because the fine path is not yet linear. The ring covers 6.0 to 8.0 GHz with
-bands that overlap by 44.8% of a step or more at every corner, but its duty over mismatch seeds and
-its supply pushing miss. The noise budget estimates 5.5 ps rms of random jitter at the slow corner,
-mostly from supply pushing, against 4 ps. The control logic routes with no violation and positive
-slack at the slow and fast corners. Every figure is tagged *schematic* (ngspice on the hand-written
-netlists with estimated wire loads, no layout), *layout* (the routed logic) or *model* (the real-number
-model fitted to block simulations at the corner), and names the run that made it.
+counter-based helper sets its band and loop gain and hands over to the sampling loop once the
+frequency is exact. Every analog block is on transistors, and the loop locks on transistors at the
+three corners with the control logic ``lovsa_ctrl`` in the deck through d_cosim. The ring runs from a
+rail that the bias block regulates from a threshold-gap reference, so its supply pushing is under
+0.3 MHz/mV, and every one of ten mismatch seeds reaches 8 GHz with its output duty within 45 to 55%.
+The ring covers 6.0 to 8.0 GHz with bands that overlap by 53% of a step or more at every corner. The
+model's bandwidth and peaking now meet their rows at tt, while the detector gain still follows the
+corner at ss and ff, and the cold start and relock times miss at some channels. The noise budget was
+not made in the last sign-off run. The control logic routes with no violation and positive slack at
+the slow and fast corners. Every figure is tagged *schematic* (ngspice on the hand-written netlists
+with estimated wire loads, no layout), *layout* (the routed logic) or *model* (the real-number model
+fitted to block simulations at the corner), and names the run that made it.
 
 Operating conditions
 --------------------
@@ -126,85 +126,104 @@ frequency and the seed's ``vstab`` and ``vring``.
      - ff
      - Limit
    * - Lowest frequency, code 0 at 0.15 V (GHz)
-     - 4.73
-     - 4.17
-     - 4.86
+     - 4.16
+     - 3.88
+     - 4.37
      - 6.0 or less
    * - Highest frequency, code 63 at 0.50 V (GHz)
-     - 10.69
-     - 8.69
-     - 12.29
+     - 12.33
+     - 10.31
+     - 15.20
      - 8.0 or more
    * - Bands reaching into 6.0 to 8.0 GHz
-     - 23 to 47
-     - 37 to 59
-     - 19 to 41
+     - 29 to 47
+     - 36 to 53
+     - 24 to 41
      -
    * - Smallest band overlap (% of a step)
-     - 60.2
-     - 59.3
-     - 44.8
+     - 59.2
+     - 53.0
+     - 64.9
      - 25 or more
    * - Fine span, least and most (band steps)
-     - 1.60, 1.69
-     - 1.60, 1.73
-     - 1.46, 1.49
+     - 1.63, 1.69
+     - 1.51, 1.62
+     - 1.68, 1.78
      - 1.25 to 2.0
    * - Step from code 31 to 32 against its neighbours
-     - 1.001
-     - 0.996
-     - 1.003
+     - 1.002
+     - 1.015
+     - 1.002
      -
    * - K_VCO near 7 GHz, secant (GHz/V)
-     - 0.417
-     - 0.450
-     - 0.390
+     - 0.574
+     - 0.559
+     - 0.618
      -
-   * - Fine path linearity against the secant (%)
-     - 94.8
-     - 91.1
-     - 119.5
+   * - Fine path linearity at 6 / 7 / 8 GHz, 1.2 ns after each tune step (%)
+     - 19.8 / 19.8 / 20.5
+     - 24.8 / 28.4 / 30.4
+     - 15.7 / 12.2 / 11.6
      - ±4 (plan)
    * - K_push at 7 GHz (MHz/mV)
-     - 9.56
-     - 12.06
-     - 6.55
+     - −0.11
+     - 0.23
+     - 0.03
      - 2 or less (plan)
    * - Duty at 8 GHz without mismatch (%)
-     - 49.4
-     - 48.9
-     - 49.5
+     - 49.1
+     - 48.3
+     - 49.1
      -
-   * - Seeds brought to 8 GHz, of ten
-     - 6
-     - 6
-     - 7
-     -
-   * - Duty over those seeds (%)
-     - 48.1 to 51.9
-     - 47.3 to 52.2
-     - 47.9 to 51.5
+   * - Duty over the ten seeds, least to most, and its sigma (%)
+     - 47.2 to 50.7, 1.23
+     - 45.4 to 49.9, 1.55
+     - 47.6 to 50.9, 1.12
      - 45 to 55, every seed
+   * - Fastest band at 0.50 V, slowest of the ten seeds (GHz)
+     - 10.15
+     - 8.90
+     - 12.17
+     - 8.0 or more (plan)
+   * - vstab over the seeds, least to most, and its sigma
+     - 0.333 to 0.372 V, 3.1%
+     - 0.336 to 0.374 V, 3.0%
+     - 0.333 to 0.371 V, 3.1%
+     -
+   * - vring over the seeds, least to most, and its sigma
+     - 0.500 to 0.577 V, 25 mV
+     - 0.510 to 0.585 V, 25 mV
+     - 0.496 to 0.573 V, 25 mV
+     - about 7 mV (plan)
+   * - CPU of the bench, of it the band sweep (s)
+     - 818, 494
+     - 774, 462
+     - 881, 527
+     -
 
-These figures come from ``signoff sim signoff/lovsa.toml osc --corner tt,ss,ff`` on the code of
-commit 0f3975e, one run a corner. The band rows hold with margin at every corner, and the slow
-corner's top band keeps 8.6% above 8 GHz. The duty row is not met, because it needs every seed, and
-3 or 4 of the ten seeds reach 8 GHz in no band. The offsets of the bias core's small devices collapse
-its current (0.57 µA against 4.7 µA for seed 6 at tt), and the ring's rail, mirrored from it, falls
-with it. The fine path is strongly concave (0.80 GHz/V at 0.175 V and 0.02 GHz/V at 0.475 V at tt),
-and K_push is five times the plan's 2 MHz/mV, because the ring's header is barely saturated. The
-model takes its K_push from its own pushing run of the whole deck, 9.6 MHz/mV at tt.
+These figures come from the sign-off run of ``.ci/run`` on a clean clone of commit eaa2a86. The band,
+overlap, span and duty rows hold at every corner, the duty with 0.4% to spare at ss, and every seed
+reaches 8 GHz with margin, because the ring now runs from the bias block's regulated rail and no
+offset can starve it. K_push is under 0.3 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the
+first ring's header. The rail's offset over the seeds (25 mV sigma) is larger than planned, because
+the bias block was cut to 121 transistors to keep the whole-deck transients affordable.
 
-With every wire load doubled (``signoff run signoff/lovsa.toml -D wires=2x`` on a clean clone of
-commit 5470eb3), the band rows still hold at every corner. The top band at ss falls 1.9% to 8.52
-GHz, the smallest overlap rises to 49.6% at ff, and the span furthest from the window's middle is
-1.74, 1.74 and 1.51 steps at tt, ss and ff. The doubled wire loads report gives every row at both
-loads.
+The linearity figure of this bench is not the static fine path. The gate bias nodes of the fine path's
+varactors settle with 3 ns after a tune step (100 kohm on 30 fF, chosen so that the closed loop
+settles), while the bench measures 1.2 ns after each of its unequal steps of 25 and 75 mV. The same
+bench read 3.1, 4.7 and 6.9% at tt on the ring with 3.3 Mohm bias resistors, whose 100 ns settling
+stays frozen over a sweep, and the ring testbench, on a rail held at 0.54 V, gives 1.7 to 4.7% at tt,
+4.1 to 6.7% at ss and 2.3 to 3.5% at ff on the ring of the design (block figures). A sweep from an
+operating point at each tune voltage was not run. Linearity stands on the pending list
+(repair-ring-fine-path), and at ss the bias block's rail also sits about 16 mV above the 0.54 V the
+fine path was designed on.
 
 .. image:: plots/tuning_curves.png
    :width: 100%
 
-The tuning curves are drawn by ``benches/plot_tuning.py`` from the bands table of each run.
+The tuning curves are drawn by ``benches/plot_tuning.py`` (``make tuning-plot``) from the bands table
+and the three tune sweeps of each run of the same sign-off run. The lower panels show each sweep's
+departure from the secant of its trim points.
 
 Closed loop on transistors
 --------------------------
@@ -353,12 +372,15 @@ Model against transistors
 -------------------------
 
 The loop bench's second transistor run starts in lock, at the equilibrium fitted to the first run's
-tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After three
+tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After twelve
 reference edges every later edge comes 3 ps late, a step inside the pump's linear range of about
 6 ps, and the run continues for 15 edges. The model runs in manual mode at the same band and pump
 code, settles into its own lock for 3 µs and takes the same step. Each response is the phase error
-about its mean over the three edges before the step, divided by the step, so that it starts at 1 and
-returns to 0 with the undershoot that the filter's zero gives. The step error is the largest
+about the straight line fitted to the six edges before the step and carried on over the step,
+divided by the step, so that it starts at 1 and returns to 0 with the undershoot that the filter's
+zero gives. The first six edges of the transistor run are left out, because the bias block's rail
+moves once the ring starts from the operating point, and the line takes out the slow drift that
+remains (failure note on decks started from the operating point). The step error is the largest
 difference of the two responses over the 15 edges.
 
 .. list-table::
@@ -385,7 +407,7 @@ difference of the two responses over the 15 edges.
      - 1.7 / 5.2
      - 8.1 / 7.0
      -
-   * - Spread of the phase error over the three edges before the step, transistors (ps)
+   * - Spread of the phase error about the baseline's line over the six edges before the step, transistors (ps)
      - 0.127
      - 0.329
      - 0.175
@@ -506,6 +528,17 @@ at the ring's output, shaped by the closed loop of the fitted parameters at that
 the ring by 1/(1 + L) and a source at the detector by L/(1 + L). The densities add as uncorrelated
 powers, and each is integrated from 10 kHz to 100 MHz.
 
+The budget now has a rail source as well. The bias block's own noise on ``vring`` comes from
+``.noise`` of the bias block with the ring's mean current drawn by a noiseless source, and the ring's
+sensitivity to its rail from a run that steps a source between the bias block and the ring by 10 mV
+each way. In the sign-off run of commit eaa2a86 no budget was made at either channel: the ring
+source's kick plan, taken from a short probe run, left gaps of 0.28 and 0.22 of a cycle in the sampled
+ISF (at most 0.125) now that the ring starts from the operating point, so ``rj_ps`` is not printed and
+the row is not measured. The bias testbench gives 79 to 88 nV/√Hz on the rail at 1 MHz and 16 to 26 at
+10 MHz, almost all from ``vstab``, which the ring turns into frequency at about 30 MHz/mV, so the rail
+is expected to weigh heavily once the budget runs. The tables below are those of the previous ring and
+bias (commit 5666b80).
+
 .. list-table::
    :header-rows: 1
    :widths: 44 28 28
@@ -597,11 +630,9 @@ supply noise other than through K_push, noise that moves the ring's rail through
 rail is held in the ring's ``.noise`` runs), correlation between the nodes' sources, and the
 reference source itself, which is the user's.
 
-The row misses. The supply line alone gives 5.2 ps at 8 GHz, because K_push is six times the plan's
-2 MHz/mV (the ring's header is barely saturated), and the ring's own line is 1.7 ps there because the
-untrimmed loop gain leaves 4.3 MHz of bandwidth at N = 32, far under the 15 to 25 MHz that would
-high-pass it. Both wait for the repairs on the pending list (the ring's regulated rail, the linear fine
-path and the detector gain).
+In that run the row missed. The supply line alone gave 5.2 ps at 8 GHz, because K_push was six times
+the plan's 2 MHz/mV on the ring's header, which the regulated rail has since brought under 0.3 MHz/mV,
+and the ring's own line was 1.7 ps because the untrimmed loop gain left 4.3 MHz of bandwidth at N = 32.
 
 .. image:: plots/phase_noise_ss.png
 
@@ -664,7 +695,10 @@ Block figures measured by the model bench
      - 25, 195, 23, 15
 
 These come from the block simulations of ``benches/lovsa/blocks.py`` run outside sign-off at each
-corner with the sign-off header, the same code that the model bench runs.
+corner with the sign-off header, the same code that the model bench runs, on the blocks before the
+bias block and ring of the revised plan. They were not run again on the present blocks, whose ring,
+K_push and force DAC figures are given above (oscillator and block figures); the model bench writes its
+present parameters to ``model_params.txt`` in each run folder.
 
 Control logic
 -------------

@@ -7,7 +7,10 @@ the test or run that covers it. Where the part that will cover a finding does no
 says so and names that part, and the finding stays on the pending list.
 
 Oscillator bench figures in these tables come from ``signoff sim signoff/lovsa.toml osc --corner
-tt,ss,ff`` on commit 0f3975e, and the sign-off run of ``.ci/run`` on commit 5470eb3 gave the same.
+tt,ss,ff`` on commit 0f3975e, and the sign-off run of ``.ci/run`` on commit 5470eb3 gave the same,
+except in the entries R13, R14, R18, R19, R24 and R26 to R28 and R31, which follow the bias block and
+ring of the revised plan. Their figures come from the sign-off run of ``.ci/run`` on a clean clone of
+commit eaa2a86, and from the ring and bias testbenches run at tt, ss and ff on the same blocks.
 
 First review
 ------------
@@ -216,21 +219,18 @@ blocks.
      - Trim points 0.16 V apart around the operating point quantise K_VCO to ±5% to ±9% at ss.
      - Serious
      - Two fixed trim points, 0.175 and 0.475 V, and a fine path linear to ±4% of that secant.
-     - The trim points are built (parameters of the RTL). The oscillator bench prints the fine
-       path's linearity against the secant at 7 GHz: 94.8, 91.1 and 119.5% at tt, ss and ff. Open
-       after seven attempts with shifted varactor groups, the best 3.3 to 4.2% at tt, 4.7 to 5.7% at
-       ss and 6.5 to 6.8% at ff, whose span and overlap would miss at ff (ring failure note on the
-       fine path).
+     - The trim points are built (parameters of the RTL). The ring's fine path is now a
+       differential varactor between adjacent nodes, AC-coupled, with a small correction group. The
+       oscillator bench prints its linearity at 6, 7 and 8 GHz: 1.7 to 4.7%, 4.1 to 6.7% and 2.3 to 3.5% at tt, ss and ff on the ring testbench, while the oscillator bench reads 11.6 to 30.4% because it measures before the varactors' gate bias has settled. Open at ss after thirteen
+       recorded attempts (ring failure note on the fine path).
    * - R14
      - K_push of 7.8, 8.7 and 3.6 MHz/mV, four times the budget.
      - Serious
      - A ring rail whose current does not follow the supply, and loss of lock that relocks by
        itself (S4).
-     - Loss of lock with relock is built (S4). The oscillator bench's ``kpush`` row measures 9.6,
-       12.1 and 6.6 MHz/mV at tt, ss and ff, and the model bench runs the supply sine. A regulated
-       rail meets 0.08, 0.82 and 0.04 MHz/mV on the ring testbench, but is not in the design,
-       because its fixed 0.56 V flattens the fast corner's fine path and its reference settles
-       too slowly for the benches' decks (ring failure note on supply pushing).
+     - Fixed. The ring runs from the bias block's regulated rail ``vring``. The oscillator bench's
+       ``kpush`` row measures −0.11, 0.23 and 0.03 MHz/mV at tt, ss and ff with the bias block in the deck, and the
+       model bench's supply sine gives 0.23, 0.99 and 0.03 ps peak to peak.
    * - R15
      - A 3 ps step appended to the settling run would push it past 30 minutes.
      - Minor
@@ -254,18 +254,17 @@ blocks.
      - The force DAC follows the supply, which moves the trim points and the loop gain by ±5%.
      - Serious
      - The DAC is referred to a voltage that follows neither supply nor temperature.
-     - Open. The model bench measures the DAC table at every corner. A candidate bias block with a
-       0.35 V threshold-gap reference and a regulated 0.55 V DAC rail holds every code within 1%
-       at tt, ss, ff and the two crossings on its testbench, but is not in the design, for the
-       reference's start-up time, its 7.2% shift for one device's 15 mV offset and a 300 pF rail
-       capacitor (bias failure note on the force DAC).
+     - Open at ss. The force DAC now runs from a rail of 11/7 ``vstab`` with binary legs. The bias
+       testbench gives a largest code error of 0.12, 1.28 and 0.39% at tt, ss and ff, so the slow
+       corner misses by 0.28% (bias failure note on the regulated rail and reference). The model bench
+       measures the DAC table at every corner.
    * - R19
      - A cascoded header leaves about 0.39 V for the ring at ss, too little for 8 GHz.
      - Serious
      - A regulated rail with a pass device that still regulates at a 0.14 V drop, or a resized ring.
-     - Open, with R14. The oscillator bench's ``band_high`` row covers the top at ss (8.69 GHz on
-       the header's rail), and the candidate regulated rail holds regulation at a 0.096 V drop at ss
-       with the supply 10 mV low.
+     - Fixed with R14. The pass device regulates down to a drop of 0.111 and 0.114 V at tt and ss
+       with 1.5 mA of load on the bias testbench, and the oscillator bench's ``band_high`` row gives
+       10.31 GHz at ss.
    * - R20
      - A dropout during cold start relocks with an unmeasured trim.
      - Serious
@@ -294,8 +293,9 @@ Review after the logic and the model
 ------------------------------------
 
 R23 to R28 came from the sign-off run of a clean clone and from the failure notes of the block
-repairs. R29 to R33 came from a review of the plan revised after them. The block repairs and logic
-changes of R24 to R31 are the next pieces of work, so their entries say that they are not yet covered.
+repairs. R29 to R33 came from a review of the plan revised after them. The bias block and the ring
+of the revised plan are now in the design, while the sampler, the prescaler and the relock slope of
+R25, R29 and R30 are the next pieces of work, so their entries say that they are not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -324,9 +324,8 @@ changes of R24 to R31 are the next pieces of work, so their entries say that the
      - Serious
      - A block change that improves a row goes into the design at once, as long as no met row is
        lost.
-     - Not yet covered. The bias block and the ring go into the design in the next piece of work,
-       and the sampler and the prescaler after it (pending rows repair-bias-force-reference,
-       repair-bias-mismatch, repair-ring-rail, repair-ring-fine-path, repair-sspd-kpd and
+     - The bias block and the ring of the revised plan are in the design, and the rows were rerun
+       with them: the duty, band and span rows hold, cold start meets 7 µs at ss, and bandwidth and peaking meet their rows at tt (sign-off run of commit eaa2a86). The sampler and the prescaler follow (pending rows repair-sspd-kpd and
        repair-prescaler-ripple).
    * - R25
      - Sampling ``n1`` on a rail held at 0.50 V gave 0.42 to 0.69 V/rad over the corners, ±22%
@@ -344,21 +343,28 @@ changes of R24 to R31 are the next pieces of work, so their entries say that the
      - Serious
      - The bias settles within 0.5 µs of the supply, before ``en``, and every deck other than the
        bias testbench starts from the operating point with the bias settled.
-     - Not yet covered (pending rows repair-bias-force-reference and repair-ring-rail).
+     - Fixed. The bias testbench measures every output within 1% 0.25, 0.38 and 0.14 µs after the supply ramp
+       at tt, ss and ff, and the datasheet states the power-up requirement. Every other deck starts
+       from the operating point, with the prescaler's clock held until the transient starts (failure
+       note on decks started from the operating point).
    * - R27
      - Varactor groups shifted by gate-source drops act early at 125 °C and late at −40 °C, and a
        rail fixed at 0.56 V flattened the fast corner's fine path.
      - Serious
      - The groups' bias levels come from ``vstab`` or ``vring`` through high-value resistors,
        AC-coupled, and the rail and the fine path are designed together.
-     - Not yet covered (pending row repair-ring-fine-path). The oscillator bench prints the fine
-       path's linearity at every corner.
+     - The varactors are biased from ``vring`` through high-value resistors and AC-coupled, with no
+       level from the supply or a gate-source drop. The oscillator bench prints linearity, span and
+       overlap at every corner: 1.7 to 4.7%, 4.1 to 6.7% and 2.3 to 3.5% at tt, ss and ff on the ring testbench, while the oscillator bench reads 11.6 to 30.4% because it measures before the varactors' gate bias has settled, spans 1.51 to 1.78 steps, overlap 53.0 or more%. Open at ss (pending row
+       repair-ring-fine-path).
    * - R28
      - With 15 mV offsets the bias core ran at 0.57 µA against 4.7 µA in one seed at tt, so 3 or 4
        of ten seeds reach 8 GHz in no band.
      - Serious
      - The bias currents come from ``vstab`` over a resistor, with a start-up circuit.
-     - Not yet covered (pending rows repair-bias-mismatch and lovsa:spec:out_duty).
+     - Fixed. ``ibias`` is ``vstab`` over a resistor, with a start-up circuit, and the ring runs from
+       the rail. Every one of the ten seeds reaches 8 GHz at every corner, and the ``out_duty`` row
+       gives 47.2, 45.4 and 47.6% at tt, ss and ff.
    * - R29
      - At relock the correction's slope can come from the search's 64-cycle count at mid-range, which
        for a target 7.4 MHz above mid-range reads −1 in about one start phase in nine, so the slope
@@ -381,7 +387,10 @@ changes of R24 to R31 are the next pieces of work, so their entries say that the
      - Serious
      - The error amplifier's pair and load are built of repeated devices, and the ring is sized for
        8.0 GHz plus one band step at the −3σ rail.
-     - Not yet covered (pending row repair-ring-rail).
+     - The pair and load are built of repeated units and the ring reaches 10.31 GHz at ss on the
+       nominal rail and at least 8.90 GHz over the ten seeds. The rail's offset is larger than
+       planned, 25 mV sigma, because the block was cut to 121 transistors to keep the
+       whole-deck transients affordable (pending row repair-rail-offset).
    * - R32
      - A split at every corner would leave no transistor run that reaches lock from a phase error,
        and a short run started in lock shows mostly its own preset.

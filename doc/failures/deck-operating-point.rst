@@ -35,6 +35,15 @@ by themselves, because the kit's devices report them on internal nodes even wher
 the operating point. An operating point that no method finds, a failed transient solution or a time
 step too small still fails the run.
 
+The operating point is that of a ring at its balanced point, which does not run. Once the ring
+oscillates, the bias block's rail moves by about 0.2 mV within 10 ns and creeps by about 0.01 mV per
+10 ns after that (a whole-deck run of 120 ns at tt from the operating point, with the rail's mean
+taken every 10 ns), because the ring's current pulses reach the regulator and its reference. At the
+ring's 30 MHz/mV that is a frequency drift that the closed loop follows, so the closed runs at tt and
+ss settle more slowly than before, and the small-step run, which starts in lock, showed a 2.3 ps drift
+across the edges of its baseline at tt. The step run now leads in for six reference edges and fits its
+baseline as a straight line over the next six, carried on over the step.
+
 Shown by operating-point runs of the band sweep deck with blocks removed one at a time, of the
 prescaler with 1, 10, 100 and 1000 GΩ shunts (it converges with 10 GΩ or less), of the model bench's
 detector deck, and of the two failing mismatch seeds with each block removed in turn and with the

@@ -115,9 +115,13 @@ the tuning gain near the loop's zero, and the closed transistor loop at tt wande
 hundreds of nanoseconds instead of settling. Attempt 13 moves both decays to 3 ns and 1 ns, far
 above the loop's bandwidth, where 100 kohm and 1 Mohm still load the 30 fF and 1 fF couplings by
 under 1% and about 2% at the ring frequency. Attempt 12 shows that cutting the bias resistors
-further changes the curve itself. The slow corner stays the worst, at 6.7% on the ring testbench, and
-in the oscillator bench, with the bias block's rail at ss about 20 mV above the 0.54 V the fine path
-was designed on, it reads higher still, so ``repair-ring-fine-path`` stays on the pending list.
+further changes the curve itself. The slow corner stays the worst, at 6.7% on the ring testbench, and 8.6%
+at the slow-cold crossing. The oscillator bench, which waits 1.2 ns after each tune step, now reads
+19.8 to 20.5%, 24.8 to 30.4% and 11.6 to 15.7% at tt, ss and ff in the sign-off run of commit eaa2a86,
+against 3.1 to 6.9% at tt on attempt 11, because the 3 ns of the gate bias no longer stays frozen over
+its sweep; at ss the bias block's rail also sits about 16 mV above the 0.54 V the fine path was
+designed on. A sweep with each point taken from its own operating point was not built, so
+``repair-ring-fine-path`` stays on the pending list.
 
 Shown by ``benches/ring_tb.sp`` and by scratch sweeps of the same ring in 25 mV steps at tt, ss and ff
 with the rail at 0.54 V, which are not kept in the repository, and by the loop bench at tt outside

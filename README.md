@@ -30,39 +30,37 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | Settled within 2 ps after a 20 ps phase error (ns) | 39 | 55 | 35 | | schematic | loop |
 | Closed run, ended by count once settled (ns simulated) | 152 | 164 | 148 | | schematic | loop |
 | Model against transistors on a 3 ps step, largest difference (% of the step) | 2.5 | 5.4 | 4.1 | at most 20 | model and schematic | loop |
-| Cold start, worst of nine channels (µs) | 10.0 | 12.2 | 16.0, N = 27 not settled | at most 7 | model | model |
-| Relock after a one-step N change, worst (µs) | 8.5, not settled | 8.5, not settled | 8.8 | at most 4 | model | model |
-| Relock after a 2 µs dropout, worst (µs) | 6.8 | 8.5, not settled | 8.5, not settled | at most 4 | model | model |
-| Bandwidth over the channels (MHz) | 1.95 to 41.6 | 2.0 to 21.5 | 6.5 to 125.5 | 15 to 25 | model | model |
-| Peaking, worst (dB) | 4.2 | 2.8 | 2.1 | at most 1.5 | model | model |
-| Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | 5.46 | | at most 4 at ss (stretch 3) | model | model |
-| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 167, lock lost | 168, lock lost | 2.9 | stretch, at most 5 | model | model |
+| Cold start, worst of nine channels (µs) | 16.0, N = 27 not settled | 6.72 | 8.81 | at most 7 | model | model |
+| Relock after a one-step N change, worst (µs) | 8.5, N = 27 not settled | 4.48 | 5.61 | at most 4 | model | model |
+| Relock after a 2 µs dropout, worst (µs) | 3.25 | 5.55 | 3.22 | at most 4 | model | model |
+| Bandwidth over the channels (MHz) | 17.9 to 23.4 | 9.2 to 13.2 | 31.4 to 41.4 | 15 to 25 | model | model |
+| Peaking, worst (dB) | 0.65 | 0.78 | 0.66 | at most 1.5 | model | model |
+| Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | not measured | | at most 4 at ss (stretch 3) | model | model |
+| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.23 | 0.99 | 0.03 | stretch, at most 5 | model | model |
 | Logic bench, failed cases of 24 | 3 | | | 0 | model | logic |
 | Outputs unknown after reset | 0 | | | 0 | Icarus | logic |
 | Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.206 / 0.022 | | | 0 / at least 0 / at least 0 | layout | flow |
-| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.73 to 10.69 | 4.17 to 8.69 | 4.86 to 12.29 | at most 6.0 to at least 8.0 | schematic | osc |
-| Smallest band overlap in 6 to 8 GHz (% of a step) | 60.2 | 59.3 | 44.8 | at least 25 | schematic | osc |
-| Fine span in 6 to 8 GHz (band steps) | 1.60 to 1.69 | 1.60 to 1.73 | 1.46 to 1.49 | 1.25 to 2.0 | schematic | osc |
-| Duty at 8 GHz over ten mismatch seeds (%) | 4 seeds not at 8 GHz | 4 seeds not at 8 GHz | 3 seeds not at 8 GHz | 45 to 55 | schematic | osc |
-| K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.42 | 0.45 | 0.39 | stretch | schematic | osc |
-| Supply pushing near 7 GHz (MHz/mV) | 9.6 | 12.1 | 6.6 | stretch | schematic | osc |
+| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.33 | 3.88 to 10.31 | 4.37 to 15.20 | at most 6.0 to at least 8.0 | schematic | osc |
+| Smallest band overlap in 6 to 8 GHz (% of a step) | 59.2 | 53.0 | 64.9 | at least 25 | schematic | osc |
+| Fine span in 6 to 8 GHz (band steps) | 1.63 to 1.69 | 1.51 to 1.62 | 1.68 to 1.78 | 1.25 to 2.0 | schematic | osc |
+| Duty at 8 GHz over ten mismatch seeds (%) | 47.2 to 50.7 | 45.4 to 49.9 | 47.6 to 50.9 | 45 to 55 | schematic | osc |
+| K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.57 | 0.56 | 0.62 | stretch | schematic | osc |
+| Supply pushing near 7 GHz (MHz/mV) | −0.11 | 0.23 | 0.03 | stretch | schematic | osc |
 | CPU of the loop / model / oscillator bench (min) | 19.1 / 4.3 / 5.0 | 19.4 / 8.8 / 4.6 | 19.0 / 4.5 / 5.4 | | | |
 | CPU of the flow bench; of the whole of `.ci/run` (min) | 15.9; 155 | | | | | |
 
 Every row comes from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
-5666b80, with an empty HOME, in 2585 s of wall time on eight cores. The loop, the routed logic and the
-logic work, while the model rows miss because of the blocks: the fine path is strongly
-concave, so the handover needs several counts and the loop gain where it lands varies many times
-over, and K_PD and K_push spread far more than the plan allows. The jitter row misses mostly on supply
-pushing (5.2 of the 5.46 ps at 8 GHz). The duty row misses because 15 mV
-offsets collapse the bias core's current in some seeds, and the ring then reaches 8 GHz in no band.
-With every wire load doubled (run on an earlier version, before the closed run ended by count) the
-oscillator rows still hold (the top band at ss falls 1.9% to 8.52
-GHz), but the loop bench gives no figure: its closed run aborts at 9 ns at tt and ss, and at ff the
-fine path goes flat at the top of the tune range (doubled wire loads report). On a fine path bowed to the ±4%
-linearity limit the same logic cold-starts in 5.3 to 6.5 µs and relocks in 2.1 to 3.4 µs at tt and
-ss. The datasheet gives the figures behind each row, and the pending list (`signoff/pending`) the
-rows still open with their causes.
+eaa2a86, with an empty HOME, in {WALL} s of wall time on eight cores. The ring now runs from a rail that
+the bias block regulates from a threshold-gap reference, so supply pushing is under 0.3 MHz/mV and
+every mismatch seed reaches 8 GHz with its duty inside the row. The loop locks on transistors at every
+corner, and the model meets bandwidth and peaking at tt. At ss and ff the bandwidth still follows the
+detector gain, which moves with the corner (the sampler is the next repair), and the cold start at
+N = 27 at tt and the relocks miss for the handover's relock slope and the fine path. The fine path is
+linear to 1.7 to 6.7% on the ring testbench, but the oscillator bench's tune sweep does not wait for its
+3 ns bias settling. The noise budget was not made in this run, because the ring source's kick plan left
+gaps in the ISF of a ring started from the operating point. The doubled wire loads report was not rerun
+with these blocks. The datasheet gives the figures behind each row, and the pending list
+(`signoff/pending`) the rows still open with their causes.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
