@@ -371,6 +371,13 @@ ring and the output buffer testbench 0.25 mW for the buffer, which together make
 Model against transistors
 -------------------------
 
+In the sign-off run of commit eaa2a86, with the bias block and ring of the revised plan and the
+baseline fitted as a line, the step error was 56.1% at tt and 170.5% at ff against 20%. The transistor
+response follows the model within 0.07 of the step over the first four edges at tt and then falls
+steadily below it, because the line fitted to six edges ahead of the step carries the bias block's
+slowing drift on as a straight line over 15 edges. The table below is from commit 5666b80, before
+that change.
+
 The loop bench's second transistor run starts in lock, at the equilibrium fitted to the first run's
 tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After twelve
 reference edges every later edge comes 3 ps late, a step inside the pump's linear range of about

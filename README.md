@@ -49,8 +49,12 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | CPU of the loop / model / oscillator bench (min) | 19.1 / 4.3 / 5.0 | 19.4 / 8.8 / 4.6 | 19.0 / 4.5 / 5.4 | | | |
 | CPU of the flow bench; of the whole of `.ci/run` (min) | 15.9; 155 | | | | | |
 
-Every row comes from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
-eaa2a86, with an empty HOME, in {WALL} s of wall time on eight cores. The ring now runs from a rail that
+The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
+eaa2a86, with an empty HOME, on eight cores; the loop rows other than the step comparison are those of
+the table's first rows before this change, and that run had not reached its faults when this was
+written. In it the model against transistors on the 3 ps step missed at tt (56.1%) and ff (170.5%):
+the transistor response matches the model over its first four edges and then runs off along the line
+that the step run fits to its baseline, so the submission does not pass CI. The ring now runs from a rail that
 the bias block regulates from a threshold-gap reference, so supply pushing is under 0.3 MHz/mV and
 every mismatch seed reaches 8 GHz with its duty inside the row. The loop locks on transistors at every
 corner, and the model meets bandwidth and peaking at tt. At ss and ff the bandwidth still follows the
