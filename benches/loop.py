@@ -39,12 +39,13 @@ TUNE_LEVELS = (0.15, 0.22, 0.29, 0.36, 0.43, 0.50)
 # the regular reference starts after the logic's programming burst, and the ring runs free until then
 FREE_START = cosim.BURST_END + 0.8e-9
 FREE_WINDOW = (FREE_START + 0.5e-9, FREE_START + 3.5e-9)
-# small step: inside the pump's linear range of about 6 ps, with six edges ahead of it for the baseline. The
-# deck starts from the operating point, where the ring does not run, and the bias block's rail then moves by
-# about 0.2 mV over the first 10 ns, so six more edges lead in ahead of the baseline.
+# small step: inside the pump's linear range of about 6 ps. The deck starts from the operating point, where
+# the ring does not run; once it runs, the bias block's rail moves by about 0.2 mV over the first 10 ns and
+# more slowly after, which moves the phase error by 3 to 4 ps over some 50 ns with no step. So a twin run
+# without the step gives the baseline at every edge, and the edges ahead of the step show that the twins agree.
 SMALL_STEP_PS = 3.0
-STEP_LEAD = 6
-STEP_BEFORE = 6
+STEP_LEAD = 2
+STEP_BEFORE = 4
 STEP_AFTER = 15
 # the model settles from the preset in well under 3 us, and its reference rises at 2 + 4k ns
 MODEL_STEP_NS = 3000.0
@@ -58,14 +59,20 @@ class BenchError(RuntimeError):
 
 def run_ngspice(text, folder, name, saved=deck.SAVED):
     path = folder / f"{name}.sp"
-    path.write_text(text)
     waves = folder / "waves.txt"
-    if waves.exists():
-        waves.unlink()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    for start in ("first", "other"):
+        path.write_text(text)
+        if waves.exists():
+            waves.unlink()
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        if start == "other" or not deck.OP_UNFOUND.search(log) or deck.OP_OPTIONS not in text:
+            break
+        (folder / f"{name}_first_start.log").write_text(log)
+        progress(f"{name}: operating point unfound, run again with gmin stepping from the start")
+        text = deck.other_op_start(text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in FAILED.findall(log) if "osdi" not in line.lower()]
     if result.returncode != 0 or bad or not waves.exists():
@@ -213,10 +220,14 @@ class Loop:
         print(f"sim_closed_loop_ns = {time[-1] * 1e9:.2f}")
         return time, columns
 
-    def small_step(self, band, vtune, ref_delay):
+    def small_step(self, band, vtune, ref_delay, stepped=True):
+        """The run with the small step, or its twin without it (stepped=False)."""
         stop = ref_delay + (STEP_LEAD + STEP_BEFORE + STEP_AFTER - 1) * T_REF + 1e-9
-        return self.run("step_run", band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True,
-                        phase_step=(STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12))
+        # the twin's reference is the same list of points with a step of nothing, so that both runs have the
+        # same source and the same time points up to the step
+        step = (STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12 if stepped else 0.0)
+        return self.run("step_run" if stepped else "step_twin_run", band=band, vtune=vtune, ref_delay=ref_delay,
+                        stop=stop, logic=True, phase_step=step)
 
 
 def model_cold_start(folder, header, netlist, vdd):
@@ -282,15 +293,24 @@ def step_comparison(loop, band, time, columns, reference, errors, lock_phase, ed
 
     free, _ = loop.free_edges("free_run_step", band, locked_tune)
     ref_delay = free[0] - equilibrium - edge_delay
-    time, columns = loop.small_step(band, locked_tune, ref_delay)
-    sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
-    sampling = sampling[sampling > ref_delay - 0.1e-9]
-    reference, errors = measure.phase_errors(sampling, ring_edges(time, columns))
+    runs = []
+    for stepped in (True, False):
+        time, columns = loop.small_step(band, locked_tune, ref_delay, stepped)
+        sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
+        sampling = sampling[sampling > ref_delay - 0.1e-9]
+        runs.append(measure.phase_errors(sampling, ring_edges(time, columns)))
+    (reference, errors), (twin_reference, twin_errors) = runs
+    # the twin's reference edges are the stepped run's, less the step from the step on
+    moved = np.where(np.arange(reference.size) >= STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12, 0.0)
+    if reference.size != twin_reference.size or np.max(np.abs(reference - twin_reference - moved)) > 0.1e-12:
+        raise BenchError(f"the step run and its twin have {reference.size} and {twin_reference.size} reference "
+                         "edges that do not match")
     response, spread = measure.step_response(reference, errors, ref_delay + (STEP_LEAD + STEP_BEFORE) * T_REF,
-                                             SMALL_STEP_PS * 1e-12, STEP_BEFORE, STEP_AFTER)
+                                             SMALL_STEP_PS * 1e-12, STEP_BEFORE, STEP_AFTER, twin_errors)
     step_error, worst = measure.response_difference(response, model_response)
     print(f"step_start_error_ps = {(errors[0] - equilibrium) * 1e12:.3f}")
     print(f"step_baseline_ps = {spread * 1e12:.3f}")
+    print(f"step_twin_excursion_ps = {np.ptp(twin_errors) * 1e12:.3f}")
     print(f"step_model_baseline_ps = {model_spread * 1e12:.4f}")
     print(f"step_undershoot_pct = {-100 * np.min(response):.1f}")
     print(f"step_model_undershoot_pct = {-100 * np.min(model_response):.1f}")

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from lovsa import blocks, params
+from lovsa import blocks, deck, params
 from lovsa.blocks import BlockError
 from lovsa.measure import MeasurementError
 
@@ -348,6 +348,56 @@ def test_a_clean_run_returns_its_columns(tmp_path, monkeypatch):
     assert columns["v(n1)"] == pytest.approx([0, 0.1], rel=1e-6, abs=0)
     assert (tmp_path / "deck" / ".spiceinit").read_text().startswith("osdi ")
     assert math.isfinite(runner.cpu["deck"])
+
+
+OP_DECK = "* deck\n.option method=trap\n.option rshunt=1e9\n.control\ntran 1p 1n\n.endc\n.end\n"
+OP_LOG = "Error: The operating point could not be simulated successfully.\n"
+
+
+@pytest.mark.parametrize("second_found", [True, False])
+def test_an_unfound_operating_point_runs_once_more_from_the_other_start(tmp_path, monkeypatch, second_found):
+    decks = []
+
+    def fake(command, cwd, **options):
+        text = (cwd / command[-1]).read_text()
+        decks.append(text)
+        if "noopiter" in text and second_found:
+            (cwd / "waves.txt").write_text("time v(n1)\n0 0\n1e-12 0.1\n")
+            return subprocess.CompletedProcess(command, 0, stdout="Note: Simulation executed\n", stderr="")
+        return subprocess.CompletedProcess(command, 1, stdout=OP_LOG, stderr="")
+
+    monkeypatch.setattr(blocks.subprocess, "run", fake)
+    runner = blocks.Blocks(tmp_path, "header.spice", "cells.spice", VDD)
+    if second_found:
+        (time, columns), = runner.run("deck", OP_DECK, {"waves.txt": ["v(n1)"]})
+        assert columns["v(n1)"] == pytest.approx([0, 0.1], rel=1e-6, abs=0)
+    else:
+        with pytest.raises(BlockError, match="failed"):
+            runner.run("deck", OP_DECK, {"waves.txt": ["v(n1)"]})
+    assert len(decks) == 2
+    assert "noopiter" not in decks[0] and decks[1].count(".option rshunt=1e9 noopiter") == 1
+    assert (tmp_path / "deck" / "deck_first_start.log").read_text() == OP_LOG
+
+
+def test_a_failed_transient_is_not_run_again(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(command, cwd, **options):
+        decks.append((cwd / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 1, stdout="doAnalyses: TRAN:  Timestep too small\n", stderr="")
+
+    monkeypatch.setattr(blocks.subprocess, "run", fake)
+    with pytest.raises(BlockError, match="failed"):
+        blocks.Blocks(tmp_path, "header.spice", "cells.spice", VDD).run("deck", OP_DECK, {"waves.txt": ["v(n1)"]})
+    assert len(decks) == 1
+
+
+def test_the_other_start_needs_the_deck_options_once():
+    assert deck.other_op_start(OP_DECK).count("noopiter") == 1
+    with pytest.raises(ValueError):
+        deck.other_op_start("* deck\n.end\n")
+    with pytest.raises(ValueError):
+        deck.other_op_start(OP_DECK + OP_DECK)
 
 
 def canned(monkeypatch, detector_order=(6e9, 7e9, 8e9)):

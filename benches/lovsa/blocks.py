@@ -552,19 +552,27 @@ class Blocks:
         (folder / ".spiceinit").write_text(OSDI.format(os.environ.get("PDK_ROOT", "/opt/pdk")))
         for wave in waves:
             (folder / wave).unlink(missing_ok=True)
-        (folder / f"{name}.sp").write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=TIMEOUT_S)
-        except FileNotFoundError as error:
-            raise BlockError(f"ngspice cannot be started: {error}") from error
-        except subprocess.TimeoutExpired as error:
-            raise BlockError(f"ngspice run {name} passed its {TIMEOUT_S} s limit") from error
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = result.stdout + result.stderr
+        self.cpu[name] = 0.0
+        for start in ("first", "other"):
+            (folder / f"{name}.sp").write_text(text)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                        text=True, timeout=TIMEOUT_S)
+            except FileNotFoundError as error:
+                raise BlockError(f"ngspice cannot be started: {error}") from error
+            except subprocess.TimeoutExpired as error:
+                raise BlockError(f"ngspice run {name} passed its {TIMEOUT_S} s limit") from error
+            finally:
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                self.cpu[name] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            log = result.stdout + result.stderr
+            if start == "other" or not deck.OP_UNFOUND.search(log) or deck.OP_OPTIONS not in text:
+                break
+            (folder / f"{name}_first_start.log").write_text(log)
+            print(f"progress: {name}: operating point unfound, run again with gmin stepping from the start",
+                  flush=True)
+            text = deck.other_op_start(text)
         (folder / f"{name}.log").write_text(log)
         bad = [match.group(0).strip() for match in failed.finditer(log) if "osdi" not in match.group(0).lower()]
         missing = [wave for wave in waves if not (folder / wave).exists()]

@@ -1,5 +1,6 @@
 """Decks of the whole loop, with each analog block as its transistor cell or its behavioural stand-in."""
 
+import re
 from pathlib import Path
 
 from . import cosim
@@ -27,6 +28,20 @@ SAVED_LOGIC = SAVED + ["v(vc1)", "v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({n
 
 
 KICK = "PWL(0 0 5p 50u 25p 50u 30p 0)"
+# The ring's balanced point is a steep operating point. ngspice's Newton iteration from the guesses, and gmin
+# stepping after it, find it in most decks; of the 210 oscillator and loop bench decks of one sign-off run with a
+# planted fault, one failed so and left source stepping stranded, and gmin stepping from the start (noopiter)
+# found it, while that start failed on two other decks that the first found. A deck whose operating point is
+# unfound therefore runs once more from the other start, and fails if that is unfound too.
+OP_UNFOUND = re.compile(r"operating point could not be simulated")
+OP_OPTIONS = ".option method=trap\n.option rshunt=1e9\n"
+
+
+def other_op_start(text):
+    """The same deck with gmin stepping from the start of its operating point."""
+    if text.count(OP_OPTIONS) != 1:
+        raise ValueError("the deck does not hold the operating-point options once")
+    return text.replace(OP_OPTIONS, OP_OPTIONS.replace("rshunt=1e9", "rshunt=1e9 noopiter"))
 STABLE_GUESS_V = 0.35
 RAIL_GUESS_V = 0.54
 

@@ -139,13 +139,14 @@ def settling_time(times, errors, offset, bound):
     return float(times[outside[-1] + 1])
 
 
-def step_response(times, errors, step_time, step, before=3, after=15):
-    """Phase error after a reference phase step, as a share of the step, taken about the straight line
-    fitted to the `before` edges ahead of the step and carried on over the edges after it, so that a slow
-    drift of the run itself is not read as response. A reference moved late by step lowers the error (ring
-    edge less reference edge) by step at once, so the response starts at 1 and the loop pulls it back to 0.
-    Returns the response at the first `after` edges from step_time on, and the spread of the errors ahead of
-    it about that line."""
+def step_response(times, errors, step_time, step, before=3, after=15, unstepped=None):
+    """Phase error after a reference phase step, as a share of the step. A reference moved late by step lowers
+    the error (ring edge less reference edge) by step at once, so the response starts at 1 and the loop pulls
+    it back to 0. The response is taken about a baseline: the errors of a twin run without the step at the same
+    reference edges (unstepped), which removes whatever the run does by itself, or else the straight line
+    fitted to the `before` edges ahead of the step and carried on over the edges after it. Returns the
+    response at the first `after` edges from step_time on, and the spread of the errors ahead of the step
+    about the baseline."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.ndim != 1 or not np.all(np.isfinite(errors)):
@@ -157,7 +158,12 @@ def step_response(times, errors, step_time, step, before=3, after=15):
         raise MeasurementError(f"the step at {step_time * 1e9:.2f} ns has {index} edges before it and "
                                f"{times.size - index} from it, fewer than {before} and {after}")
     ahead = errors[index - before:index]
-    if before < 3:
+    if unstepped is not None:
+        unstepped = np.asarray(unstepped, dtype=float)
+        if unstepped.shape != errors.shape or not np.all(np.isfinite(unstepped)):
+            raise MeasurementError("the run without the step needs one finite error for each reference edge")
+        line = unstepped[index - before:index + after]
+    elif before < 3:
         line = np.full(before + after, np.mean(ahead))
     else:
         slope, intercept = np.polyfit(np.arange(before), ahead, 1)
