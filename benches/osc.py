@@ -245,7 +245,11 @@ def report_duty(bench, folder, header, netlist, table, point):
             seeded.cpu = bench.cpu
             top, vstab, vring = top_run(seeded, f"top_seed{seed}")
             tops[seed], stabs[seed], rails[seed] = top, vstab, vring
-            print(f"top_seed_{seed}_ghz = {0.0 if top is None else top / 1e9:.4f}")
+            if top is None:
+                print(f"note: seed {seed} shows too few ring edges at the top of the range, so it has no top "
+                      "frequency", file=sys.stderr)
+            else:
+                print(f"top_seed_{seed}_ghz = {top / 1e9:.4f}")
             print(f"vstab_seed_{seed}_v = {vstab:.4f}")
             print(f"vring_seed_{seed}_v = {vring:.4f}")
             frequency, value, band, vtune, offsets, first, reason = seed_duty(seeded, seed, table, point, devices)
