@@ -208,15 +208,14 @@ offset can starve it. K_push is under 0.3 MHz/mV at every corner, against 6.6 to
 first ring's header. The rail's offset over the seeds (25 mV sigma) is larger than planned, because
 the bias block was cut to 121 transistors to keep the whole-deck transients affordable.
 
-The linearity figure of this bench is not the static fine path. The gate bias nodes of the fine path's
-varactors settle with 3 ns after a tune step (100 kohm on 30 fF, chosen so that the closed loop
-settles), while the bench measures 1.2 ns after each of its unequal steps of 25 and 75 mV. The same
-bench read 3.1, 4.7 and 6.9% at tt on the ring with 3.3 Mohm bias resistors, whose 100 ns settling
-stays frozen over a sweep, and the ring testbench, on a rail held at 0.54 V, gives 1.7 to 4.7% at tt,
-4.1 to 6.7% at ss and 2.3 to 3.5% at ff on the ring of the design (block figures). A sweep from an
-operating point at each tune voltage was not run. Linearity stands on the pending list
-(repair-ring-fine-path), and at ss the bias block's rail also sits about 16 mV above the 0.54 V the
-fine path was designed on.
+The linearity figure of this bench is that of the settled fine path, or near it. Run again at tt in
+band 39 with 1.2, 4 and 12 ns of settling after each tune step, the tune sweep read 19.8, 26.9 and
+29.5%. Settled, the fine path lies within 2% of the secant from 0.175 to 0.50 V, but its slope from 0.15
+to 0.175 V is 39% under the secant, and the parabola at the lower trim point carries that knee (ring
+failure note on the fine path). The ring testbench's 1.7 to 4.7% at tt, 4.1 to 6.7% at ss and 2.3 to
+3.5% at ff (block figures) come from 2.5 ns steps, before the varactors' gate bias has settled.
+Linearity stands on the pending list (repair-ring-fine-path), and at ss the bias block's rail also sits
+about 16 mV above the 0.54 V the fine path was designed on.
 
 .. image:: plots/tuning_curves.png
    :width: 100%
@@ -371,23 +370,17 @@ ring and the output buffer testbench 0.25 mW for the buffer, which together make
 Model against transistors
 -------------------------
 
-In the sign-off run of commit eaa2a86, with the bias block and ring of the revised plan and the
-baseline fitted as a line, the step error was 56.1% at tt and 170.5% at ff against 20%. The transistor
-response follows the model within 0.07 of the step over the first four edges at tt and then falls
-steadily below it, because the line fitted to six edges ahead of the step carries the bias block's
-slowing drift on as a straight line over 15 edges. The table below is from commit 5666b80, before
-that change.
-
 The loop bench's second transistor run starts in lock, at the equilibrium fitted to the first run's
-tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After twelve
-reference edges every later edge comes 3 ps late, a step inside the pump's linear range of about
-6 ps, and the run continues for 15 edges. The model runs in manual mode at the same band and pump
-code, settles into its own lock for 3 µs and takes the same step. Each response is the phase error
-about the straight line fitted to the six edges before the step and carried on over the step,
-divided by the step, so that it starts at 1 and returns to 0 with the undershoot that the filter's
-zero gives. The first six edges of the transistor run are left out, because the bias block's rail
-moves once the ring starts from the operating point, and the line takes out the slow drift that
-remains (failure note on decks started from the operating point). The step error is the largest
+tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After six reference
+edges every later edge comes 3 ps late, a step inside the pump's linear range of about 6 ps, and the
+run continues for 15 edges. A twin of that run, the same deck with a step of nothing, gives the
+baseline: the deck starts from the operating point, and once the ring runs the bias block's rail moves,
+so the phase error rises by 3 to 4 ps over the first 20 ns and falls back over the next 50 ns with no
+step at all (failure note on decks started from the operating point). The transistor response is the
+twin's phase error less the stepped run's at each edge, divided by the step, so that it starts at 1
+and returns to 0 with the undershoot that the filter's zero gives. The model runs in manual mode at the
+same band and pump code, settles into its own lock for 3 µs and takes the same step; its baseline is
+the straight line fitted to the four edges before the step, which in its settled lock is flat. The step error is the largest
 difference of the two responses over the 15 edges.
 
 .. list-table::

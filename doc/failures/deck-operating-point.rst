@@ -41,8 +41,36 @@ oscillates, the bias block's rail moves by about 0.2 mV within 10 ns and creeps 
 taken every 10 ns), because the ring's current pulses reach the regulator and its reference. At the
 ring's 30 MHz/mV that is a frequency drift that the closed loop follows, so the closed runs at tt and
 ss settle more slowly than before, and the small-step run, which starts in lock, showed a 2.3 ps drift
-across the edges of its baseline at tt. The step run now leads in for six reference edges and fits its
-baseline as a straight line over the next six, carried on over the step.
+across the edges of its baseline at tt.
+
+A first fix led in for six reference edges and fitted the baseline as a straight line over the next
+six, carried on over the step. In the sign-off run of commit eaa2a86 the step error was then 56.1% at
+tt and 170.5% at ff, against 2.5% and 3.9% before the bias block. The run's own phase error without
+any step rises by 3 to 4 ps over the first 20 ns and falls back over the next 50 ns (a type-II loop
+following the rail's frequency step), so a line fitted on the falling part and carried on over fifteen
+edges ran 3 to 5 ps away from where the run went.
+
+The step run now has a twin without the step: the same deck with a reference step of nothing, so both
+runs have the same source and the same time points up to the step. The response is the difference of
+the two runs' phase errors at each edge, taken from the fourth edge after a two-edge lead-in. Both runs
+are deterministic, so the twins agree to 0.000 ps ahead of the step; the twin itself moves by 3.35 ps
+at tt and 4.39 ps at ff over its 21 edges. The step error fell to 6.7% at tt and 3.3% at ff (loop bench,
+``signoff sim signoff/lovsa.toml loop --corner tt`` and the same at ff, commit b3f8184). The twin adds
+about 400 s of CPU at each corner.
+
+Second start for the operating point
+------------------------------------
+
+In the sign-off run of commit eaa2a86, the oscillator bench of the planted fault with bit 4 of the
+bank halved found no operating point at one of its mismatch seeds at 8 GHz: the Newton iteration from
+the guesses reported a singular matrix on an internal node of a bank device, and gmin stepping and
+source stepping after it failed. The operating points of all 210 batch decks of the oscillator and
+loop benches of that run, fault included, were run again with and without gmin stepping from the
+start (``noopiter``): the first start failed on that one deck, and gmin stepping from the start found
+it, while it failed on two other decks that the first start found. A batch deck whose operating point
+is unfound now runs once more with ``noopiter``, says so in the bench's output, keeps the first log as
+``NAME_first_start.log``, and fails if the second start is unfound too. The piped closed-loop decks
+have no second start; none of them has failed on its operating point.
 
 Shown by operating-point runs of the band sweep deck with blocks removed one at a time, of the
 prescaler with 1, 10, 100 and 1000 GΩ shunts (it converges with 10 GΩ or less), of the model bench's

@@ -116,13 +116,31 @@ hundreds of nanoseconds instead of settling. Attempt 13 moves both decays to 3 n
 above the loop's bandwidth, where 100 kohm and 1 Mohm still load the 30 fF and 1 fF couplings by
 under 1% and about 2% at the ring frequency. Attempt 12 shows that cutting the bias resistors
 further changes the curve itself. The slow corner stays the worst, at 6.7% on the ring testbench, and 8.6%
-at the slow-cold crossing. The oscillator bench, which waits 1.2 ns after each tune step, now reads
-19.8 to 20.5%, 24.8 to 30.4% and 11.6 to 15.7% at tt, ss and ff in the sign-off run of commit eaa2a86,
-against 3.1 to 6.9% at tt on attempt 11, because the 3 ns of the gate bias no longer stays frozen over
-its sweep; at ss the bias block's rail also sits about 16 mV above the 0.54 V the fine path was
-designed on. A sweep with each point taken from its own operating point was not built, so
-``repair-ring-fine-path`` stays on the pending list.
+at the slow-cold crossing. The oscillator bench, which waits 1.2 ns after each tune step, reads
+19.8 to 20.5%, 24.8 to 30.4% and 11.6 to 15.7% at tt, ss and ff in the sign-off run of commit eaa2a86.
+
+The settling is not what the oscillator bench reads wrong. Its tune sweep of the whole deck at tt in
+band 39 (the 7 GHz band), run again with 1.2, 4 and 12 ns of settling after each tune step, read 19.8,
+26.9 and 29.5%: the settled fine path is the less linear one. Settled, its segments from 0.175 to
+0.475 V lie within −1.5% and +1.8% of the secant (0.577 to 0.596 GHz/V against 0.586), and so does
+0.475 to 0.50 V, but from 0.15 to 0.175 V the slope is 0.356 GHz/V, 39% under it, and the parabola
+through 0.15, 0.175 and 0.25 V carries that knee into the slope at the lower trim point. Bands 32 and
+40 read 21.5 and 20.5% with 1.2 ns. The ring testbench's 1.7 to 4.7% at tt comes from 2.5 ns steps, and
+attempt 11's 3.1 to 6.9% from a 100 ns gate bias that stayed frozen over the sweep, so neither is the
+settled curve. The fine path's main varactors saturate at the bottom of the range once their gate bias
+has settled to ``vring``, and the 1-fin direct varactors do not lift it enough there at tt. A fine path
+whose settled curve holds its slope down to 0.15 V was not built, so ``repair-ring-fine-path`` stays on
+the pending list.
+
+Scratch sweeps of the same deck at tt in band 39 with 6 ns of settling, with the 1-fin direct varactors
+widened (not in the design, so not counted as attempts), show the trade: 1, 2, 3, 6 and 10 fins at
+40 nm and 4 fins at 80 nm read 28.7, 25.6, 22.6, 14.1, 13.0 and 9.9%, the bottom segment rising from
+0.62 to 0.89 of the secant while the top segments fall from 1.02 to 0.87, because the direct varactors
+act over the whole range once they are large. Lifting the bottom alone needs the groups sized again
+together, at every corner.
 
 Shown by ``benches/ring_tb.sp`` and by scratch sweeps of the same ring in 25 mV steps at tt, ss and ff
-with the rail at 0.54 V, which are not kept in the repository, and by the loop bench at tt outside
-sign-off on attempts 11 and 13 with the bias block in the deck.
+with the rail at 0.54 V, which are not kept in the repository, by the loop bench at tt outside
+sign-off on attempts 11 and 13 with the bias block in the deck, and by the oscillator bench's tune sweep
+(``tune_sweep`` of ``benches/osc.py``) rerun on the header and netlist of the tt oscillator run of the
+sign-off run of commit b3f8184 with its settling time set to 1.2, 4 and 12 ns, a scratch run not kept.
