@@ -13,13 +13,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def read_bands(run):
-    source = Path(run) / "bands.csv"
+def read_rows(source, reader=csv.reader):
     try:
         with open(source, newline="") as handle:
-            rows = list(csv.reader(handle))
+            return list(reader(handle))
     except OSError as error:
         raise SystemExit(f"cannot read {source}: {error}")
+
+
+def read_bands(run):
+    source = Path(run) / "bands.csv"
+    rows = read_rows(source)
     if len(rows) < 3 or len(rows[0]) < 3 or rows[0][0] != "code":
         raise SystemExit(f"{source} holds no band table")
     try:
@@ -37,11 +41,7 @@ TRIM_V = (0.175, 0.475)
 def read_fine(run):
     """Tune sweeps of fine.csv as {target: (band, vtunes, frequencies in GHz)}."""
     source = Path(run) / "fine.csv"
-    try:
-        with open(source, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise SystemExit(f"cannot read {source}: {error}")
+    rows = read_rows(source, csv.DictReader)
     sweeps = {}
     try:
         for row in rows:
