@@ -34,6 +34,12 @@ MOST_CYCLES = 100
 JUDGE_AFTER = 1e-9
 PROGRESS_CYCLES = 5
 STEP = "1p"
+# A deck with the logic can stop with a time step too small at a reference edge, beside the breakpoints of the
+# co-simulated logic's outputs (it did at tt with doubled wire loads, at the first falling edge of the regular
+# reference). Such a deck runs again with a 0.5 ps step, at about twice the CPU, and every later deck with the
+# logic keeps that step, so that the small step and its twin run alike.
+FINE_STEP = "0.5p"
+TOO_SMALL = re.compile(r"timestep too small", re.I)
 MODEL_END_NS = 16000.0
 TUNE_LEVELS = (0.15, 0.22, 0.29, 0.36, 0.43, 0.50)
 # the regular reference starts after the logic's programming burst, and the ring runs free until then
@@ -97,6 +103,8 @@ class Loop:
         self.kinds, self.beh_params = kinds, beh_params
         self.cpu = {}
         self.trim = TRIM
+        self.logic_step = STEP
+        self.steps = {}
 
     def deck(self, **settings):
         settings.setdefault("trim", self.trim)
@@ -105,10 +113,26 @@ class Loop:
     def run(self, name, **settings):
         saved = deck.SAVED_LOGIC if settings.get("logic") else deck.SAVED
         progress(f"run {name} starts, {settings['stop'] * 1e9:.1f} ns to simulate")
-        time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
+        if settings.get("logic"):
+            settings["step"] = self.logic_step
+        try:
+            time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
+        except BenchError as error:
+            if not (settings.get("logic") and self.logic_step == STEP and TOO_SMALL.search(str(error))):
+                raise
+            self.finer(name, error)
+            settings["step"] = self.logic_step
+            time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
         self.cpu[name] = cpu
+        self.steps[name] = settings.get("step", STEP)
         print(f"sim_{name}_ns = {time[-1] * 1e9:.2f}")
         return time, columns
+
+    def finer(self, name, error):
+        """From now on, decks with the logic run at the finer step."""
+        progress(f"{name} stopped ({error}); it runs again, and every later deck with the logic, at {FINE_STEP}")
+        print(f"logic_step_ps = {float(FINE_STEP[:-1]):g}")
+        self.logic_step = FINE_STEP
 
     def band_sweep(self, codes, vtune, dwell=2e-9, start=1e-9):
         """Ring frequency at each band code, stepped inside one transient with vtune held."""
@@ -189,12 +213,22 @@ class Loop:
         progress(f"run closed_loop starts: ends once its phase error has stayed within {LOCK_BOUND_PS:g} ps of the "
                  f"loop's rest point for {STOP_CYCLES} reference cycles, at most {MOST_CYCLES} cycles "
                  f"({stop * 1e9:.0f} ns)")
+        for attempt in range(2):
+            try:
+                return self.closed_run(text, ref_delay, stop, level, ring_period)
+            except piperun.PipeError as error:
+                if attempt or self.logic_step != STEP or not TOO_SMALL.search(str(error)):
+                    raise BenchError(str(error)) from error
+                (self.folder / "closed_loop.log").rename(self.folder / "closed_loop_first_step.log")
+                self.finer("closed_loop", error)
+
+    def closed_run(self, text, ref_delay, stop, level, ring_period):
         run = piperun.PipeRun(self.folder, "closed_loop", text)
         errors, integrator = [], []
         try:
             for cycle in range(MOST_CYCLES):
                 edge = ref_delay + cycle * T_REF
-                run.run_until(edge + JUDGE_AFTER, STEP, stop)
+                run.run_until(edge + JUDGE_AFTER, self.logic_step, stop)
                 reference = run.measure("judge_reference", f"when v(ref)={self.vdd / 2:.4f} rise=1 "
                                         f"from={edge - 0.2e-9:.6e} to={edge + 0.5e-9:.6e}")
                 ring = run.measure("judge_ring", f"when v(n1)={level:.5f} rise=1 "
@@ -208,11 +242,9 @@ class Loop:
                 if settled:
                     break
             run.finish("waves.txt", deck.SAVED_LOGIC)
-        except piperun.PipeError as error:
-            raise BenchError(str(error)) from error
         finally:
             run.close()
-            self.cpu["closed_loop"] = run.cpu_s
+            self.cpu["closed_loop"] = self.cpu.get("closed_loop", 0.0) + run.cpu_s
         print(f"closed_cycles = {len(errors)}")
         print(f"closed_settled_in_run = {int(settled)}")
         time, columns = measure.read_wrdata(self.folder / "waves.txt", deck.SAVED_LOGIC)
@@ -299,6 +331,12 @@ def step_comparison(loop, band, time, columns, reference, errors, lock_phase, ed
         sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
         sampling = sampling[sampling > ref_delay - 0.1e-9]
         runs.append(measure.phase_errors(sampling, ring_edges(time, columns)))
+    if loop.steps["step_run"] != loop.steps["step_twin_run"]:
+        # the twin needed the finer step after the stepped run had none, so the stepped run goes again at it
+        time, columns = loop.small_step(band, locked_tune, ref_delay, True)
+        sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
+        sampling = sampling[sampling > ref_delay - 0.1e-9]
+        runs[0] = measure.phase_errors(sampling, ring_edges(time, columns))
     (reference, errors), (twin_reference, twin_errors) = runs
     # the twin's reference edges are the stepped run's, less the step from the step on
     moved = np.where(np.arange(reference.size) >= STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12, 0.0)

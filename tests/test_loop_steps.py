@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+import loop
+from lovsa import deck
+
+
+def fake_loop(tmp_path, monkeypatch, fails):
+    """A loop bench whose ngspice runs are replaced: fails maps a run name to the steps at which it stops."""
+    calls = []
+
+    def run_ngspice(text, folder, name, saved=deck.SAVED):
+        step = text.split("tran ")[1].split()[0] if "tran " in text else None
+        calls.append((name, step))
+        if step in fails.get(name, ()):
+            raise loop.BenchError(f"ngspice run {name} failed (exit 1): doAnalyses: TRAN:  Timestep too small")
+        return np.array([0.0, 1e-9]), {"v(n1)": np.zeros(2)}, 1.0
+
+    monkeypatch.setattr(loop, "run_ngspice", run_ngspice)
+    bench = loop.Loop(tmp_path, "header.spice", "cells.spice", 0.7, {block: "tx" for block in deck.BLOCKS}, {})
+    monkeypatch.setattr(bench, "deck", lambda **settings: f"* deck\ntran {settings.get('step', '1p')} 1n\n")
+    return bench, calls
+
+
+def test_a_logic_deck_stopped_by_the_time_step_runs_again_finer_and_later_ones_keep_it(tmp_path, monkeypatch):
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"step_run": ("1p",)})
+    bench.run("step_run", stop=1e-9, logic=True)
+    bench.run("step_twin_run", stop=1e-9, logic=True)
+    assert calls == [("step_run", "1p"), ("step_run", "0.5p"), ("step_twin_run", "0.5p")]
+    assert bench.steps == {"step_run": "0.5p", "step_twin_run": "0.5p"}
+
+
+def test_a_deck_without_the_logic_is_not_run_again(tmp_path, monkeypatch):
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"tune_sweep": ("1p",)})
+    with pytest.raises(loop.BenchError, match="Timestep too small"):
+        bench.run("tune_sweep", stop=1e-9)
+    assert calls == [("tune_sweep", "1p")]
+
+
+def test_a_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"step_run": ("1p", "0.5p")})
+    with pytest.raises(loop.BenchError, match="Timestep too small"):
+        bench.run("step_run", stop=1e-9, logic=True)
+    assert calls == [("step_run", "1p"), ("step_run", "0.5p")]
