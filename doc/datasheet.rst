@@ -271,54 +271,54 @@ printed.
      - ff
      - Limit
    * - Model's cold start: band, trim, vtune (V)
-     - 46, 111, 0.344
-     - 58, 96, 0.419
-     - 41, 124, 0.214
+     - 46, 77, 0.371
+     - 52, 82, 0.487
+     - 40, 76, 0.450
      -
    * - Tune sweep's preset: band, vtune (V), pump code
-     - 46, 0.337, 113
-     - 58, 0.405, 249
-     - 41, 0.213, 56
+     - 46, 0.368, 77
+     - 52, 0.484, 78
+     - 40, 0.448, 73
      -
    * - Whole deck at that preset, off 8 GHz (MHz), and the moved preset (V)
-     - 2.33, 0.332
-     - 1.55, 0.398
-     - 0.91, 0.212
+     - 0.67, 0.367
+     - 2.09, 0.482
+     - 1.00, 0.447
      -
    * - K_VCO at the preset (GHz/V)
-     - 0.509
-     - 0.231
-     - 1.028
+     - 0.748
+     - 0.735
+     - 0.787
      -
    * - Lock point: model, end of the run, fitted equilibrium (ps)
-     - 10.89, 10.70, 11.37
-     - 13.27, 13.68, 15.17
-     - 11.60, 11.26, 11.64
+     - 10.47, 10.29, 11.12
+     - 12.63, 16.58, 17.62
+     - 11.38, 11.50, 11.97
      -
    * - Initial phase error (ps)
-     - 20.22
-     - 19.57
-     - 20.45
+     - 20.18
+     - 16.03
+     - 19.94
      -
    * - Settled within 2 ps after (ns)
-     - 39
-     - 55
-     - 35
+     - 151
+     - 191
+     - 115
      -
    * - Run length: reference edges, simulated time (ns)
-     - 37, 152
-     - 40, 164
-     - 36, 148
+     - 78, 316
+     - 100, 404
+     - 61, 248
      -
    * - Lock error (ps)
-     - 0.570
-     - 0.454
-     - 0.938
+     - 0.896
+     - 0.711
+     - 1.071
      - at most 2
    * - End of the run from the equilibrium (ps)
-     - 0.67
-     - 1.49
-     - 0.38
+     - 0.83
+     - 1.04
+     - 0.47
      -
    * - Count error (counts)
      - 0
@@ -331,32 +331,37 @@ printed.
      - 0
      -
    * - Reference spur (dBc)
-     - −58.05
-     - −58.53
-     - −53.40
+     - −62.21
+     - −62.40
+     - −58.51
      - at most −32
    * - Locked frequency (GHz)
-     - 7.99997
-     - 8.00006
      - 7.99992
+     - 7.99994
+     - 7.99990
      -
    * - Power (mW)
-     - 0.515
-     - 0.437
-     - 0.616
+     - 1.224
+     - 1.025
+     - 1.555
      - at most 20 at tt
    * - CPU: blocks, tune sweep, two free runs, closed run (s)
-     - 119, 33, 44 + 42, 591
-     - 113, 31, 40 + 50, 617
-     - 115, 31, 41 + 38, 586
+     - 228, 39, 46 + 46, 1359
+     - 216, 38, 50 + 47, 1715
+     - 274, 39, 49 + 48, 1130
      -
 
-Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit 5666b80, with every
-bench and corner side by side. The loop is a noiseless transient, so the lock error is a settling
-figure and not random jitter. At ss the model's trim (96, from the secant) is well under the code the
-local slope needs (249), which is the concave fine path again. The run is longest at ss, whose weak
-loop leaves the end of the run 1.49 ps from its equilibrium. The detector gain is not trimmed and
-spreads over the corners (see the block figures).
+Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit b3f8184, with every
+bench and corner side by side, on a machine that ran a second sign-off at the same time (CPU figures
+count each process's own time). The loop is a noiseless transient, so the lock error is a settling
+figure and not random jitter. The model's trim and the code from the local slope now agree within 5
+codes at every corner (77 and 77, 82 and 78, 76 and 73), where the first fine path's concavity put
+them 96 and 249 apart at ss. The runs are longer than with the first ring and bias: the deck starts
+from the operating point, and once the ring runs the bias block's rail moves its frequency by a few
+megahertz over some tens of nanoseconds, which the loop follows (failure note on decks started from
+the operating point). At ss the run ends after 100 edges, 1.04 ps from its equilibrium, with the lock
+error within its row. The detector gain is not trimmed and spreads over the corners (see the block
+figures).
 
 .. image:: plots/lock_transient_tt.png
 
@@ -364,8 +369,9 @@ The lock transient above is the tt run of the same sign-off run: the phase error
 against its value at the end of the run, and ``vtune`` at each reference edge, drawn by
 ``benches/plot_lock.py``.
 
-Power at 8 GHz is about 0.5 mW, far under the 20 mW row. The ring testbench gives 0.21 mW for the
-ring and the output buffer testbench 0.25 mW for the buffer, which together make most of it.
+Power at 8 GHz is 1.22 mW at tt, far under the 20 mW row. The bias block draws about 0.68 mW of it
+at tt (its testbench's idle power), the ring about 0.21 mW and the output buffer about 0.25 mW on
+their testbenches.
 
 Model against transistors
 -------------------------
@@ -393,39 +399,47 @@ difference of the two responses over the 15 edges.
      - ff
      - Limit
    * - Response one edge after the step, transistors / model
-     - 0.687 / 0.662
-     - 0.883 / 0.829
-     - 0.493 / 0.457
+     - 0.766 / 0.699
+     - 0.895 / 0.850
+     - 0.542 / 0.512
      -
    * - Response four edges after the step, transistors / model
-     - 0.114 / 0.104
-     - 0.416 / 0.374
-     - −0.039 / −0.047
+     - 0.147 / 0.143
+     - 0.474 / 0.438
+     - −0.057 / −0.025
      -
    * - Undershoot, transistors / model (% of the step)
-     - 7.9 / 7.0
-     - 1.7 / 5.2
-     - 8.1 / 7.0
+     - 8.0 / 7.4
+     - 4.2 / 3.2
+     - 8.3 / 7.6
      -
-   * - Spread of the phase error about the baseline's line over the six edges before the step, transistors (ps)
-     - 0.127
-     - 0.329
-     - 0.175
+   * - Twin run without the step: its own excursion over 21 edges (ps)
+     - 3.35
+     - 0.99
+     - 4.39
+     -
+   * - Stepped run against its twin over the four edges before the step (ps)
+     - 0.000
+     - 0.000
+     - 0.000
      -
    * - Step error, largest over 15 edges (% of the step)
-     - 2.5 (edge 1)
-     - 5.4 (edge 1)
-     - 4.1 (edge 2)
+     - 6.7 (edge 1)
+     - 5.8 (edge 2)
+     - 3.3 (edge 3)
      - at most 20
-   * - CPU: second free run, step run (s)
-     - 37, 278
-     - 36, 277
-     - 38, 290
+   * - CPU: second free run, step run, twin run (s)
+     - 44, 375, 381
+     - 49, 390, 386
+     - 48, 412, 403
      -
 
-The figures come from the same runs as the table above. At ss the transistors return more slowly
-than the model and undershoot less. The spread before the step is also the
-largest there, where the equilibrium was extrapolated furthest from the end of the first run.
+The figures come from the same runs as the table above. The stepped run and its twin agree to the
+printed 0.001 ps ahead of the step, since the two decks are the same up to it. The transistors respond
+a little more slowly than the model at every corner (0.03 to 0.07 of the step one edge after it), and
+the largest difference lies in the first three edges. In the sign-off run of commit eaa2a86, with the
+baseline fitted as a line over six edges after a six-edge lead-in, the step error was 56.1% at tt and
+170.5% at ff, because the line carried the run's own excursion on over fifteen edges.
 
 .. image:: plots/step_response.png
 
@@ -797,39 +811,44 @@ Simulation cost
      - tt
      - ss
      - ff
-   * - Loop (blocks, model, sweep, free runs, closed run, step run)
-     - 19.1
-     - 19.4
-     - 19.0
-   * - Model (blocks, every model case, and at ss the noise budget)
-     - 4.3
-     - 8.8
-     - 4.5
-   * - Oscillator (bands, fine path, pushing, duty over ten seeds)
-     - 5.0
-     - 4.6
-     - 5.4
+   * - Loop (blocks, model, sweep, free runs, closed run, step run and its twin)
+     - 38.2
+     - 44.6
+     - 35.5
+   * - Model (blocks and every model case; the noise budget was not made)
+     - 6.2
+     - 6.0
+     - 7.3
+   * - Oscillator (bands, fine path at 6, 7 and 8 GHz, pushing, top and duty over ten seeds)
+     - 12.1
+     - 11.5
+     - 14.7
    * - Flow (synthesis, place, route and reports, one core, no corner)
-     - 15.9
+     - 14.6
      -
      -
 
 The figures are those that each bench prints for its own ngspice runs, the model runs and the flow,
-from the sign-off run of ``.ci/run`` on a clean clone of commit 5666b80 on an otherwise idle machine
-with eight cores. The logic bench prints no CPU figure. The faults rerun their rows' benches in
-patched copies: the bank fault the oscillator bench at three corners (12.2 minutes), the pump fault
-the model bench at three corners (11.8), the layout fault the flow (18.5) and the logic fault the
-logic bench. The whole of ``.ci/run``, with the build, the tests, every bench and every fault, took
-2585 s of wall time and 155 CPU-minutes (user and system time of every process it waited for).
+from the sign-off run of ``.ci/run`` on a clean clone of commit b3f8184 on a machine with eight cores
+that ran a second sign-off at the same time, except the oscillator bench at ff, which passed its
+time-out of wall time in that run; its figure is from the sign-off run of commit eaa2a86, with the
+same blocks and bench. The logic bench prints no CPU figure. The faults rerun their rows' benches in
+patched copies: the bank fault the oscillator bench at three corners, the pump fault the model bench
+at three corners, the layout fault the flow and the logic fault the logic bench. The whole of
+``.ci/run`` on commit eaa2a86, with the build, the tests and every bench, took 3905 s of wall time and
+267 CPU-minutes (user and system time of every process it waited for), against the 150 planned
+(pending row budget-ci-cpu).
 
-The closed transistor run took 9.9, 10.3 and 9.8 minutes of CPU at tt, ss and ff, well under the 30
+The closed transistor run took 22.7, 28.6 and 18.8 minutes of CPU at tt, ss and ff, under the 30
 minutes above which the specification allows a settling run on a behavioural ring and prescaler
-with ten cycles on transistors in its place, so that split run is not built. The step run adds 4.6 to
-4.8 minutes a corner and the three short free runs about 2. The flow's detailed router takes about 11
-of its 15.9 minutes, against the 10 minutes planned for the whole flow; utilisation from 25 to 50%,
-routing capped at metal 5, clock routing down to metal 2, global routing spread off metal 2 and 3,
-and one or two cores each left it at 15.5 to 24 CPU-minutes, and one site of cell padding cut its pin
-access from about 70 to 13 CPU-seconds a routing step.
+with ten cycles on transistors in its place, so that split run is not built; at ss it is near that
+bound. The runs are about twice as long as with the first ring and bias, because the bias block's
+rail moves once the ring starts from the operating point and the loop follows it. The step run and
+its twin add 12.7 to 13.6 minutes a corner and the three short free runs about 2. The flow's detailed
+router takes about 11 of its minutes, against the 10 minutes planned for the whole flow; utilisation
+from 25 to 50%, routing capped at metal 5, clock routing down to metal 2, global routing spread off
+metal 2 and 3, and one or two cores each left it at 15.5 to 24 CPU-minutes, and one site of cell
+padding cut its pin access from about 70 to 13 CPU-seconds a routing step.
 
 Block figures
 -------------

@@ -237,8 +237,9 @@ blocks.
      - A 3 ps step appended to the settling run would push it past 30 minutes.
      - Minor
      - The small step is a second run started in lock, and each run's CPU is printed.
-     - The loop bench prints the CPU and the simulated length of each run: the step run takes 277 to
-       290 s a corner and the closed run 586 to 617 s in the same sign-off run. The closed run ends by count
+     - The loop bench prints the CPU and the simulated length of each run: the step run and its twin
+       take 756 to 815 s a corner and the closed run 1130 to 1715 s in the sign-off run of commit
+       b3f8184. The closed run ends by count
        once settled and stays under 30 minutes, so the split run is not built (R32).
    * - R16
      - Capture dither in lock starts relocks by itself under the two-windows rule.
@@ -400,9 +401,9 @@ R25, R29 and R30 are the next pieces of work, so their entries say that they are
      - Serious
      - The whole closed loop stays in CI at every corner while it takes 30 minutes or less a corner
        on an idle machine, ending by count once settled.
-     - Loop bench at every corner in the sign-off run of commit 5666b80: the closed run took 591, 617
-       and 586 s of CPU at tt, ss and ff (152, 164 and 148 ns simulated), under 30 minutes, so the
-       split run is not built.
+     - Loop bench at every corner in the sign-off run of commit b3f8184: the closed run took 1359,
+       1715 and 1130 s of CPU at tt, ss and ff (316, 404 and 248 ns simulated), under 30 minutes but
+       near it at ss, so the split run is not built.
    * - R33
      - The plan's CPU table gave 15 to 20 minutes a corner for the loop bench, while the step run
        alone takes 4.6 minutes and the block measurements 1.8.

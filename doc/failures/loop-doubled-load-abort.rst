@@ -12,8 +12,23 @@ the doubled load. The model bench stopped at ff for the same table.
 Cause
 -----
 
-The flat top at ff is the fine path's concavity, a repair of the ring. The abort at 9.0 ns was not
-traced further. The same deck runs through at single loads.
+The flat top at ff was the first fine path's concavity. The abort at 9.0 ns was not traced then.
 
-Not fixed. The lock, count, spur, power and model agreement rows stand on the pending list under
-``wires2x-`` keys, and the doubled wire loads report lists their causes.
+Second run with the bias block and ring of the revised plan
+-----------------------------------------------------------
+
+In ``signoff run signoff/lovsa.toml -D wires=2x --only spec`` on a clean clone of commit b3f8184, the
+closed transistor run at tt stopped again, at 8.02 ns, with a time step of 1.25e-24 s at the branch of
+the co-simulated logic's first output bridge. The deck, driven through ngspice's pipe by hand with its
+first pause moved from 8.02 to 12 ns, stopped at 9.02 ns instead, the first falling edge of the regular
+reference, so the pause is not the cause, and at a 0.5 ps step it ran through both. This is the failure
+of the first loop deck with the logic (failure note on the transistor deck with the logic stopped at a
+reference edge), brought back by the doubled loads.
+
+Fix
+---
+
+A loop bench deck with the logic that stops with a time step too small runs again at a 0.5 ps step, at
+about twice the CPU, and every later deck with the logic keeps that step, so that the small step and its
+twin run alike. The bench prints ``logic_step_ps = 0.5`` when this happens, and keeps the first log of
+the closed run as ``closed_loop_first_step.log``. A deck that stops at 0.5 ps still fails the bench.

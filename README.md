@@ -22,14 +22,14 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 | Figure | tt | ss | ff | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.57 | 0.45 | 0.94 | at most 2 | schematic | loop |
+| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.90 | 0.71 | 1.07 | at most 2 | schematic | loop |
 | Prescaler edges against N/16 a reference cycle, over whole windows (counts) | 0 | 0 | 0 | 0 | schematic | loop |
 | The logic's ring count per reference cycle against N (counts) | 0 | 0 | 0 | | schematic | loop |
-| Reference spur (dBc) | −58.1 | −58.5 | −53.4 | at most −32 | schematic | loop |
-| Power at 8 GHz, locked (mW) | 0.52 | 0.44 | 0.62 | at most 20 at tt | schematic | loop |
-| Settled within 2 ps after a 20 ps phase error (ns) | 39 | 55 | 35 | | schematic | loop |
-| Closed run, ended by count once settled (ns simulated) | 152 | 164 | 148 | | schematic | loop |
-| Model against transistors on a 3 ps step, largest difference (% of the step) | 2.5 | 5.4 | 4.1 | at most 20 | model and schematic | loop |
+| Reference spur (dBc) | −62.2 | −62.4 | −58.5 | at most −32 | schematic | loop |
+| Power at 8 GHz, locked (mW) | 1.22 | 1.03 | 1.56 | at most 20 at tt | schematic | loop |
+| Settled within 2 ps after a 20 ps phase error (ns) | 151 | 191 | 115 | | schematic | loop |
+| Closed run, ended by count once settled (ns simulated) | 316 | 404, ended at 100 edges | 248 | | schematic | loop |
+| Model against transistors on a 3 ps step, largest difference (% of the step) | 6.7 | 5.8 | 3.3 | at most 20 | model and schematic | loop |
 | Cold start, worst of nine channels (µs) | 16.0, N = 27 not settled | 6.72 | 8.81 | at most 7 | model | model |
 | Relock after a one-step N change, worst (µs) | 8.5, N = 27 not settled | 4.48 | 5.61 | at most 4 | model | model |
 | Relock after a 2 µs dropout, worst (µs) | 3.25 | 5.55 | 3.22 | at most 4 | model | model |
@@ -46,25 +46,24 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | Duty at 8 GHz over ten mismatch seeds (%) | 47.2 to 50.7 | 45.4 to 49.9 | 47.6 to 50.9 | 45 to 55 | schematic | osc |
 | K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.57 | 0.56 | 0.62 | stretch | schematic | osc |
 | Supply pushing near 7 GHz (MHz/mV) | −0.11 | 0.23 | 0.03 | stretch | schematic | osc |
-| CPU of the loop / model / oscillator bench (min) | 19.1 / 4.3 / 5.0 | 19.4 / 8.8 / 4.6 | 19.0 / 4.5 / 5.4 | | | |
-| CPU of the flow bench; of the whole of `.ci/run` (min) | 15.9; 155 | | | | | |
+| CPU of the loop / model / oscillator bench (min) | 38.2 / 6.2 / 12.1 | 44.6 / 6.0 / 11.5 | 35.5 / 7.3 / 14.7 | | | |
+| CPU of the flow bench; of the whole of `.ci/run` (min) | 14.6; 267 (commit eaa2a86) | | | | | |
 
 The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
-eaa2a86, with an empty HOME, on eight cores; the loop rows other than the step comparison are those of
-the table's first rows before this change, and that run had not reached its faults when this was
-written. In it the model against transistors on the 3 ps step missed at tt (56.1%) and ff (170.5%):
-the transistor response matches the model over its first four edges and then runs off along the line
-that the step run fits to its baseline, so the submission does not pass CI. The ring now runs from a rail that
-the bias block regulates from a threshold-gap reference, so supply pushing is under 0.3 MHz/mV and
-every mismatch seed reaches 8 GHz with its duty inside the row. The loop locks on transistors at every
-corner, and the model meets bandwidth and peaking at tt. At ss and ff the bandwidth still follows the
-detector gain, which moves with the corner (the sampler is the next repair), and the cold start at
-N = 27 at tt and the relocks miss for the handover's relock slope and the fine path. The fine path is
-linear to 1.7 to 6.7% on the ring testbench, but the oscillator bench's tune sweep does not wait for its
-3 ns bias settling. The noise budget was not made in this run, because the ring source's kick plan left
-gaps in the ISF of a ring started from the operating point. The doubled wire loads report was not rerun
-with these blocks. The datasheet gives the figures behind each row, and the pending list
-(`signoff/pending`) the rows still open with their causes.
+b3f8184, with an empty HOME, on eight cores shared with a second sign-off run. In that run the
+oscillator bench at ff passed its 20-minute time-out of wall time at its ninth mismatch seed, so its
+ff figures (band, overlap, span, duty, K_VCO, pushing and its CPU) are those of the sign-off run of
+commit eaa2a86, whose blocks and oscillator bench are the same but for one printed line; the bench's
+time-out is now 40 minutes. The ring runs from a rail that the bias block regulates from a threshold-gap
+reference, so supply pushing is under 0.3 MHz/mV and every mismatch seed reaches 8 GHz with its duty
+inside the row. The loop locks on transistors at every corner, and the model follows the transistors
+on the 3 ps step within 6.7% of the step. The model meets bandwidth and peaking at tt. At ss and ff
+the bandwidth still follows the detector gain, which moves with the corner (the sampler is the next
+repair), and the cold start at N = 27 at tt and the relocks miss for the handover's relock slope and the
+fine path, whose settled curve bends 39% under its secant between 0.15 and 0.175 V. The noise budget
+was not made in this run, because the ring source's kick plan left gaps in the ISF of a ring started
+from the operating point. The datasheet gives the figures behind each row, `doc/wires2x.rst` the rows
+with doubled wire loads, and the pending list (`signoff/pending`) the rows still open with their causes.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
