@@ -120,6 +120,9 @@ class Loop:
         except BenchError as error:
             if not (settings.get("logic") and self.logic_step == STEP and TOO_SMALL.search(str(error))):
                 raise
+            log = self.folder / f"{name}.log"
+            if log.exists():
+                log.rename(self.folder / f"{name}_first_step.log")
             self.finer(name, error)
             settings["step"] = self.logic_step
             time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
