@@ -32,3 +32,16 @@ A loop bench deck with the logic that stops with a time step too small runs agai
 about twice the CPU, and every later deck with the logic keeps that step, so that the small step and its
 twin run alike. The bench prints ``logic_step_ps = 0.5`` when this happens, and keeps the first log of
 the closed run as ``closed_loop_first_step.log``. A deck that stops at 0.5 ps still fails the bench.
+
+With the fix, the loop bench with doubled loads (``signoff sim signoff/lovsa.toml loop --corner tt -D
+wires=2x`` on commit adf7a2f, and the same at ss) ran through at tt and ss at the finer step: the
+closed run at tt from its start, the one at ss from its small step on. It printed a lock error of
+0.908 and 0.717 ps, a count error of 0, a reference spur of −65.67 and −62.14 dBc, a power of 1.234
+and 1.034 mW and a step error of 6.1 and 3.9% at tt and ss, and took 78 and 55 CPU-minutes. The
+sign-off read neither run: the bench's progress line for the finer step quoted ngspice's message, time
+step too small, and the sign-off takes that text in a bench's output as a failed bench. The line now
+leaves ngspice's words out, and the first log keeps them (``NAME_first_step.log``).
+
+At ff the doubled-load loop bench on commit adf7a2f needed no finer step, and the sign-off read a lock
+error of 1.02 ps, a count error of 0, a reference spur of −60.09 dBc and a step error of 4.2%. The
+doubled wire loads report gives every row (``make wires2x``).
