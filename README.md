@@ -47,7 +47,7 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.57 | 0.56 | 0.62 | stretch | schematic | osc |
 | Supply pushing near 7 GHz (MHz/mV) | −0.11 | 0.23 | 0.03 | stretch | schematic | osc |
 | CPU of the loop / model / oscillator bench (min) | 38.2 / 6.2 / 12.1 | 44.6 / 6.0 / 11.5 | 35.5 / 7.3 / 14.7 | | | |
-| CPU of the flow bench; of the whole of `.ci/run` (min) | 14.6; 267 (commit eaa2a86) | | | | | |
+| CPU of the flow bench; of the whole of `.ci/run` (min) | 14.6; 302 (commit cf30ace) | | | | | |
 
 The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
 b3f8184, with an empty HOME, on eight cores shared with a second sign-off run. In that run the
