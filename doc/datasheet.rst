@@ -838,7 +838,7 @@ at three corners, the layout fault the flow and the logic fault the logic bench.
 ``.ci/run`` on a clean clone of commit cf30ace, with the build, the tests, every bench and every fault,
 took 4828 s of wall time and 302 CPU-minutes (user and system time of every process it waited for),
 against the 150 planned (pending row budget-ci-cpu), on eight cores with one doubled-load loop bench
-running beside it. Its loop bench took 39.2, 46.3 and 36.7 CPU-minutes and its oscillator bench 12.1,
+running beside it. Its loop bench took 39.2, 46.3 and 36.7 CPU-minutes and its oscillator bench 12.2,
 11.6 and 13.2 at tt, ss and ff.
 
 The closed transistor run took 22.7, 28.6 and 18.8 minutes of CPU at tt, ss and ff, under the 30
