@@ -209,7 +209,8 @@ first ring's header. The rail's offset over the seeds (25 mV sigma) is larger th
 the bias block was cut to 121 transistors to keep the whole-deck transients affordable.
 
 The linearity figure of this bench is that of the settled fine path, or near it. Run again at tt in
-band 39 with 1.2, 4 and 12 ns of settling after each tune step, the tune sweep read 19.8, 26.9 and
+band 39 with 1.2, 4 and 12 ns of settling after each tune step (scratch runs of the bench's tune sweep
+on the tt netlists of the sign-off run of commit b3f8184, not kept), the tune sweep read 19.8, 26.9 and
 29.5%. Settled, the fine path lies within 2% of the secant from 0.175 to 0.50 V, but its slope from 0.15
 to 0.175 V is 39% under the secant, and the parabola at the lower trim point carries that knee (ring
 failure note on the fine path). The ring testbench's 1.7 to 4.7% at tt, 4.1 to 6.7% at ss and 2.3 to

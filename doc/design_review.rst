@@ -222,7 +222,8 @@ blocks.
      - The trim points are built (parameters of the RTL). The ring's fine path is now a
        differential varactor between adjacent nodes, AC-coupled, with a small correction group. The
        oscillator bench prints its linearity at 6, 7 and 8 GHz: 11.6 to 30.4% over tt, ss and ff. Settled, the path lies within 2% of the secant from 0.175 to
-       0.50 V and bends 39% under it from 0.15 to 0.175 V at tt; the ring testbench's 1.7 to 6.7%
+       0.50 V and bends 39% under it from 0.15 to 0.175 V at tt (tune sweeps with 1.2, 4 and 12 ns of
+       settling on the tt netlists of the sign-off run of commit b3f8184); the ring testbench's 1.7 to 6.7%
        come from steps shorter than the varactors' 3 ns gate bias. Open after thirteen recorded
        attempts (ring failure note on the fine path).
    * - R14
@@ -358,8 +359,8 @@ R25, R29 and R30 are the next pieces of work, so their entries say that they are
        AC-coupled, and the rail and the fine path are designed together.
      - The varactors are biased from ``vring`` through high-value resistors and AC-coupled, with no
        level from the supply or a gate-source drop. The oscillator bench prints linearity, span and
-       overlap at every corner: linearity 11.6 to 30.4%, set by a knee of the settled path between 0.15
-       and 0.175 V, spans 1.51 to 1.78 steps, overlap 53.0% or more. Open (pending row
+       overlap at every corner: linearity 11.6 to 30.4% (sign-off run of commit eaa2a86), set by a knee of
+       the settled path between 0.15 and 0.175 V (R13), spans 1.51 to 1.78 steps, overlap 53.0% or more. Open (pending row
        repair-ring-fine-path).
    * - R28
      - With 15 mV offsets the bias core ran at 0.57 µA against 4.7 µA in one seed at tt, so 3 or 4
