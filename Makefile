@@ -5,7 +5,7 @@ CONFIG := signoff/lovsa.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/lovsa.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup test loop step-plot tuning-plot noise-plot blocks bringup signoff wires2x wires2x-report crossings clean rtl model
+.PHONY: all setup test kpd-table model-crossings loop step-plot tuning-plot noise-plot blocks bringup signoff wires2x wires2x-report crossings clean rtl model
 
 all: setup rtl model
 
@@ -54,6 +54,16 @@ blocks:
 JOBS ?= 1
 crossings:
 	benches/crossings.sh $(JOBS)
+
+# the model bench at the slow-cold and fast-hot crossings, which the detector-gain table was not fitted on
+model-crossings: setup model
+	benches/model_crossings.sh
+
+# the logic's detector-gain table from the sampler testbench at tt, ss and ff
+KPD_REFERENCE ?= 0.525
+kpd-table: setup
+	CORNERS="tt ss ff" DECKS=sspd benches/crossings.sh 3 build/kpd
+	$(PY) benches/kpd_table.py build/kpd --reference $(KPD_REFERENCE)
 
 # loop with the listed blocks behavioural, for example BEH=ring,pump
 BEH ?= none

@@ -1,4 +1,4 @@
-.subckt prescaler in s0 s1 s2 s3 vdd vss
+.subckt prescaler in s0 s1 s2 s3 sc1 sc2 sc3 vdd vss
 
 * level-matched input
 Ccouple in gate {4f*cscale} $ ring node load agreed with the ring
@@ -17,6 +17,32 @@ Cw_q0 q0 vss {cwire*wscale}
 Cw_q1 q1 vss {cwire*wscale}
 Cw_q2 q2 vss {cwire*wscale}
 Cw_q3 q3 vss {cwire*wscale}
+
+* stage bits copied on the edge where they hold
+Xcopy1 s0 q1 sc1 vdd vss prescaler_copy
+Xcopy2 s1 q2 sc2 vdd vss prescaler_copy
+Xcopy3 s2 q3 sc3 vdd vss prescaler_copy
+.ends
+
+* tspc flip-flop on the rising clock edge, s = d as sampled
+.subckt prescaler_copy clk d s vdd vss
+Npd p1 d vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on q, which settles half a clock period ahead
+Npa a clk p1 vdd pmos_lvt l=20n nfin=1 $ minimum load on the stage bit, clock runs at 7 GHz or less
+Nna a d vss vss nmos_lvt l=20n nfin=1 $ minimum load on q, which settles half a clock period ahead
+Npb b clk vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the stage bit, clock runs at 7 GHz or less
+Nnb b a x vss nmos_lvt l=20n nfin=1 $ minimum, clock runs at 7 GHz or less
+Nnx x clk vss vss nmos_lvt l=20n nfin=1 $ minimum load on the stage bit, clock runs at 7 GHz or less
+Npq q b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives only the buffer
+Nnq q clk y vss nmos_lvt l=20n nfin=1 $ minimum load on the stage bit, drives only the buffer
+Nny y b vss vss nmos_lvt l=20n nfin=1 $ minimum, drives only the buffer
+Nns s q vss vss nmos_lvt l=20n nfin=1 $ same buffer as the stage bit, same port load
+Nps s q vdd vdd pmos_lvt l=20n nfin=1 $ same buffer as the stage bit, same port load
+Cw_p1 p1 vss {cwire*wscale}
+Cw_a a vss {cwire*wscale}
+Cw_b b vss {cwire*wscale}
+Cw_x x vss {cwire*wscale}
+Cw_y y vss {cwire*wscale}
+Cw_q q vss {cwire*wscale}
 .ends
 
 * tspc toggle on the rising clock edge, q fed back as d

@@ -17,18 +17,23 @@ Rring vring vss 1k
 .ic v(ph)={phase0}
 .ends
 
-.subckt beh_prescaler in s0 s1 s2 s3 vdd vss vth=0.3
+.subckt beh_prescaler in s0 s1 s2 s3 sc1 sc2 sc3 vdd vss vth=0.3
 Ain [in] [d_in] beh_adc
 Aone d_one beh_high
 Ad0 d_one d_in null null d_0 d_0b beh_tff
 Ad1 d_one d_0b null null d_1 d_1b beh_tff
 Ad2 d_one d_1b null null d_2 d_2b beh_tff
 Ad3 d_one d_2b null null d_3 d_3b beh_tff
-Aout [d_0 d_1 d_2 d_3] [s0 s1 s2 s3] beh_dac
+* copies of stages 1 to 3 on the rising edge of the stage below
+Ac1 d_1b d_0 null null d_c1 null beh_dff
+Ac2 d_2b d_1 null null d_c2 null beh_dff
+Ac3 d_3b d_2 null null d_c3 null beh_dff
+Aout [d_0 d_1 d_2 d_3 d_c1 d_c2 d_c3] [s0 s1 s2 s3 sc1 sc2 sc3] beh_dac
 .model beh_adc adc_bridge(in_low={vth-0.01} in_high={vth+0.01} rise_delay=1e-13 fall_delay=1e-13)
 .model beh_dac dac_bridge(out_low=0 out_high=0.7 t_rise=10p t_fall=10p)
 .model beh_high d_pullup
-.model beh_tff d_tff(clk_delay=5p set_delay=5p reset_delay=5p ic=0)
+.model beh_tff d_tff(clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=5p fall_delay=5p)
+.model beh_dff d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=5p fall_delay=5p)
 .ends
 
 

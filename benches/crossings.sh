@@ -2,11 +2,19 @@
 # Runs every block testbench at tt, ss, ff and the four crossings, each in its own folder under
 # build/crossings/CORNER/BLOCK, then writes the report of their figures.
 # usage: benches/crossings.sh [JOBS] [FOLDER]
+# CORNERS and DECKS (names such as sspd) narrow the run, and a narrowed run writes no report.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 jobs=${1:-1}
 out=${2:-$root/build/crossings}
-corners="tt ss ff ss_cold ff_hot_low ss_passives_low ff_passives_high"
+all_corners="tt ss ff ss_cold ff_hot_low ss_passives_low ff_passives_high"
+corners=${CORNERS:-$all_corners}
+decks=""
+for name in ${DECKS:-}; do
+  [ -f "$root/benches/${name}_tb.sp" ] || { echo "no testbench benches/${name}_tb.sp" >&2; exit 1; }
+  decks="$decks $root/benches/${name}_tb.sp"
+done
+decks=${decks:-$(ls "$root"/benches/*_tb.sp)}
 
 case $jobs in
   '' | *[!0-9]* | 0) echo "JOBS must be a whole number of runs of at least 1, not '$jobs'" >&2; exit 1 ;;
@@ -51,7 +59,7 @@ run() {
 }
 
 for corner in $corners; do
-  for deck in "$root"/benches/*_tb.sp; do
+  for deck in $decks; do
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
       wait -n || true
     done
@@ -59,6 +67,12 @@ for corner in $corners; do
   done
 done
 wait
+failed=$(grep -L '^ok$' "$out"/*/*/status 2>/dev/null || true)
+if [ -n "${CORNERS:-}${DECKS:-}" ]; then
+  echo "narrowed run, no report written"
+  [ -z "$failed" ] || { echo "failed runs: $failed" >&2; exit 1; }
+  exit 0
+fi
 
 commit="commit $(git -C "$root" rev-parse --short HEAD 2>/dev/null)" || commit="an unknown commit"
 changes=$(GIT_OPTIONAL_LOCKS=0 git -C "$root" status --porcelain -- analog 'benches/*_tb.sp' benches/corner.sh \

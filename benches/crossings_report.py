@@ -21,8 +21,15 @@ LIMITS = "LOVSA specification limits"
 CRITERIA = (
     ("refbuf", "pulse_share", "Pulse share of the period", "", ("between", 0.441, 0.459),
      f"{PLAN}, Blocks (refbuf, 0.45 of the period) and Budgets (pulse share ±2%)"),
-    ("sspd", "kpd", "K_PD at 8 GHz, rising hold node", "V/rad", ("near tt", 0.04),
+    ("sspd", "kpd", "K_PD at 8 GHz, lock crossing", "V/rad", ("near tt", 0.04),
      f"{PLAN}, Blocks (sspd, K_PD within ±4% of its typical value)"),
+    ("sspd", "kpd_7g", "K_PD at 7 GHz, lock crossing", "V/rad", ("near tt", 0.04),
+     f"{PLAN}, Blocks (sspd, K_PD within ±4% of its typical value)"),
+    ("sspd", "kpd_6g", "K_PD at 6 GHz, lock crossing", "V/rad", ("near tt", 0.04),
+     f"{PLAN}, Blocks (sspd, K_PD within ±4% of its typical value)"),
+    ("sspd", "speed", "Ring at band 32 and 0.325 V, the speed index", "GHz", None, ""),
+    ("sspd", "switch_gain", "Held slope against n1's own slope at 8 GHz", "", None, ""),
+    ("sspd", "spur", "Reference spur from the switch edges' phase steps, estimate", "dBc", None, ""),
     ("pump", "gm_rscale", "g_m at code 128 times rscale", "µS", ("near tt", 0.01),
      f"{PLAN}, Budgets (g_m·R within 1% over corners)"),
     ("pump", "linearity", "Secant g_m over ±150 mV against g_m over ±50 mV", "", ("at least", 0.9),
@@ -44,6 +51,11 @@ CRITERIA = (
      f"{PLAN}, Blocks (prescaler, divides over the ring's whole range)"),
     ("prescaler", "highest", "Highest input divided by 16", "GHz", ("at least", ("ring", "f_high")),
      f"{PLAN}, Blocks (prescaler, divides over the ring's whole range)"),
+    ("prescaler", "decode_error", "Count decoded with the copies, largest error over the inputs divided",
+     "ring cycles", ("at most", 1),
+     f"{REVIEW}, R21 (stage bits that change together, read here as one ring cycle at an edge)"),
+    ("prescaler", "raw_error", "Count from the stage bits alone, largest error over the inputs divided",
+     "ring cycles", None, ""),
     ("bias", "vstab", "vstab", "V", ("near tt", 0.01),
      f"{PLAN}, Blocks (bias, vstab follows neither the supply nor the temperature, read here as within 1% of tt)"),
     ("bias", "power_up", "Every output within 1% of its settled value, from the end of the supply ramp", "µs",
@@ -139,13 +151,25 @@ def prescaler_edge(log, name):
     return value / 1e9
 
 
+def prescaler_error(log, name):
+    value = log.value(name)
+    if value < 0 or value != int(value):
+        raise Unread(f"{name} reads {value:g}, not a count of ring cycles")
+    return value
+
+
 def duty(log, case):
     return log.value(f"duty_{case}", ("tr1", "tf1", "tr2"))
 
 
 READERS = {
     ("refbuf", "pulse_share"): lambda log, run: log.value("pulse_share", ("t_pulse_rise", "t_pulse_fall")),
-    ("sspd", "kpd"): lambda log, run: log.value("kpd_rise_v_per_rad", ("vheld", "vref_level")),
+    ("sspd", "kpd"): lambda log, run: log.value("kpd_8g_v_per_rad", ("vheld", "vref_walk")),
+    ("sspd", "kpd_7g"): lambda log, run: log.value("kpd_7g_v_per_rad", ("vheld", "vref_walk")),
+    ("sspd", "kpd_6g"): lambda log, run: log.value("kpd_6g_v_per_rad", ("vheld", "vref_walk")),
+    ("sspd", "speed"): lambda log, run: log.value("speed_index_ghz", ("t_a", "t_b")),
+    ("sspd", "switch_gain"): lambda log, run: log.value("switch_gain_8g", ("vheld", "v_early", "v_late")),
+    ("sspd", "spur"): lambda log, run: log.value("spur_dbc", ("e_h0", "e_h4", "e_h7", "e_t0", "e_t4", "e_t7")),
     ("pump", "gm_rscale"): lambda log, run: log.value("gm_linear", ("i_p50", "i_m50")) * 1e6 * run.param("rscale"),
     ("pump", "linearity"): lambda log, run: log.value("linearity_150", ("i_p150", "i_m150", "i_p50", "i_m50")),
     ("lpf", "ron"): lambda log, run: max(log.value(f"ron_c1_{level}_ohm") for level in ("010", "035", "055")),
@@ -157,6 +181,8 @@ READERS = {
     ("ring", "f7"): lambda log, run: log.value("f7_ghz", ("period",)),
     ("prescaler", "lowest"): lambda log, run: prescaler_edge(log, "lowest_pass"),
     ("prescaler", "highest"): lambda log, run: prescaler_edge(log, "highest_pass"),
+    ("prescaler", "decode_error"): lambda log, run: prescaler_error(log, "decode_error_max"),
+    ("prescaler", "raw_error"): lambda log, run: prescaler_error(log, "raw_error_max"),
     ("bias", "vstab"): lambda log, run: log.value("vstab_v", first=True),
     ("bias", "power_up"): lambda log, run: log.value("settle_us", ("vstab_v", "vring_v", "ibias_final", "vforce_final")),
     ("bias", "start"): lambda log, run: log.value("start_us", ("t_ibias_90",)),
@@ -174,9 +200,10 @@ READERS = {
 }
 
 FORMATS = {
-    "pulse_share": "{:.4f}", "kpd": "{:.3f}", "gm_rscale": "{:.2f}", "linearity": "{:.3f}", "ron": "{:.0f}",
+    "pulse_share": "{:.4f}", "kpd": "{:.3f}", "kpd_7g": "{:.3f}", "kpd_6g": "{:.3f}", "speed": "{:.3f}",
+    "switch_gain": "{:.3f}", "spur": "{:.1f}", "gm_rscale": "{:.2f}", "linearity": "{:.3f}", "ron": "{:.0f}",
     "leak": "{:.3g}", "f_low": "{:.2f}", "f_high": "{:.2f}", "kpush": "{:.2f}", "f7": "{:.2f}",
-    "lowest": "{:.0f}", "highest": "{:.0f}", "start": "{:.3f}", "ibias": "{:.2f}", "vstab": "{:.4f}",
+    "lowest": "{:.0f}", "highest": "{:.0f}", "decode_error": "{:.0f}", "raw_error": "{:.0f}", "start": "{:.3f}", "ibias": "{:.2f}", "vstab": "{:.4f}",
     "power_up": "{:.3f}", "vring": "{:.4f}", "push": "{:.2f}", "dac_share": "{:.2f}", "linearity": "{:.1f}",
     "vref": "{:.3f}", "dac_low": "{:.4f}", "dac_high": "{:.4f}", "dac_error": "{:.3f}", "settle": "{:.1f}",
     "duty_8g": "{:.1f}", "duty_other": "{:.1f}",

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import sys
 import traceback
@@ -6,11 +7,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lovsa import modelrun, params  # noqa: E402
+from lovsa import kpdtable, modelrun, params  # noqa: E402
 from lovsa.modelrun import BAND, COUNT, CTRL, ENABLE, MANUAL, NDIV, RELOCK, STATUS, TRIM, Case, ModelError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+KPD_TABLE = ROOT / "rtl" / "lovsa_kpd_table.sv"
 MODEL = modelrun.BINARY
 F_REF = 250e6
 T_NS = 4.0
@@ -105,6 +107,15 @@ class Bench:
             self.sets[name] = (path, params.read(path))
         return self.sets[name]
 
+    def derive(self, name, base, **changes):
+        """A parameter set of the bench's own, made from a stored one with some values changed."""
+        _, parameter_set = self.parameters(base)
+        derived = dataclasses.replace(parameter_set, **changes)
+        path = self.folder / f"params_{name}.txt"
+        params.write(path, derived)
+        self.sets[name] = (path, params.read(path))
+        return self.sets[name][1]
+
     def run(self, case, set_name, f_ref=F_REF):
         folder = self.folder / case.name
         folder.mkdir(parents=True, exist_ok=True)
@@ -177,12 +188,23 @@ def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start"):
     if check.expect(rises.size > 0, f"{label}: trim_valid never set"):
         check.expect(restart + rises[0] >= trim[0] + 2 * LONG_STEP, f"{label}: trim_valid high before a whole trim ran")
     trim_band = int(trace.column("band")[trim[0]])
-    expected = modelrun.trim_code(parameter_set, trim_band, trace.f_ref)
+    codes = pump_codes(parameter_set, modelrun.trim_code(parameter_set, trim_band, trace.f_ref), n, trace.f_ref)
     final = int(trace.column("trim")[-1])
+    expected = min(codes, key=lambda code: abs(final - code))
     check.expect(abs(final - expected) <= 1,
-                 f"{label}: trim {final} on band {trim_band}, the formula gives {expected}")
+                 f"{label}: trim {final} on band {trim_band}, the formula gives {' or '.join(map(str, codes))}")
     settle = judge_lock(check, trace, n, start_ns, label)
     return {"band": trim_band, "trim": final, "expected": expected, "settle": settle}
+
+
+def pump_codes(parameter_set, trim, n, f_ref):
+    """Pump codes of the formula's trim scaled by the logic's detector-gain table. The speed index is a
+    64-cycle count, which reads either whole number next to the ring's own figure, so both are given."""
+    edges, entries = kpdtable.read(KPD_TABLE.read_text())
+    ring = parameter_set.ring_frequency(kpdtable.SEARCH_BAND, parameter_set.dac_voltage(kpdtable.SEARCH_CODE))
+    speed = ring * kpdtable.SPEED_WINDOW / f_ref
+    return sorted({kpdtable.pump_code(trim, kpdtable.lookup(edges, entries, count, n))
+                   for count in (int(np.floor(speed)), int(np.ceil(speed)))})
 
 
 def trim_counts(trace, parameter_set, band, n):
@@ -358,7 +380,8 @@ def walk_reads(check, trace, sweep, delays):
 def count_walk(bench):
     """Every COUNT read of a window without a delay change is exactly +1, at twelve capture delays
     over one ring period and, with 3 ps of stage jitter, at six capture offsets between the stage
-    toggles."""
+    toggles. The twelve delays are walked again with stage delays whose ripple is longer than a ring
+    period."""
     period_ps = 1e12 / (F_REF * (32 + 1 / WINDOW))
     _, parameter_set = bench.parameters("nominal")
     uniform = [period_ps * k / 12 for k in range(12)]
@@ -393,6 +416,17 @@ def count_walk(bench):
     _, clean = walk_reads(check, trace, sweep, delays)
     counts = [value for _, value in clean]
     check.expect(len(counts) >= len(delays), f"{len(counts)} clean windows read, expected {len(delays)}")
+    check.expect(all(value == 1 for value in counts), f"COUNT reads {counts}, every one must be +1")
+    bench.record(check, trace)
+
+    # each stage lags the one below by 55 ps, so stage 3 moves 210 ps after its ring edge
+    bench.derive("slow_stages", "nominal", **{f"t_stage{k}_s": (45 + 55 * k) * 1e-12 for k in range(4)})
+    case, sweep = walk_case("s2_walk_slow_stages", F_REF, delays=uniform)
+    trace = bench.run(case, "slow_stages")
+    check = Check("s2_walk_slow_stages")
+    _, clean = walk_reads(check, trace, sweep, uniform)
+    counts = [value for _, value in clean]
+    check.expect(len(counts) >= len(uniform), f"{len(counts)} clean windows read, expected {len(uniform)}")
     check.expect(all(value == 1 for value in counts), f"COUNT reads {counts}, every one must be +1")
     bench.record(check, trace)
 
@@ -633,8 +667,184 @@ def unreachable(bench):
     bench.record(check, trace)
 
 
+def mid_band(parameter_set, n, f_ref=F_REF):
+    """Highest band whose mid-range frequency lies at or below N times the reference, the band a search keeps."""
+    middle = parameter_set.dac_voltage(FCODE_MID)
+    bands = [band for band in range(64) if parameter_set.ring_frequency(band, middle) <= n * f_ref]
+    if not bands:
+        raise ModelError(f"no band reaches {n} times {f_ref / 1e6:.3f} MHz at mid-range")
+    return bands[-1]
+
+
+def handover_windows(trace, handover):
+    """(row, band, code) of every forced code of a handover that held for a whole count. The code a
+    handover starts on holds only while its first code is worked out, so it is left out."""
+    rows = slice(*handover)
+    keys = trace.column("band")[rows] * 512 + trace.column("fcode")[rows]
+    return [(handover[0] + first, key // 512, key % 512) for first, stop, key in modelrun.segments(keys)
+            if stop - first >= WINDOW]
+
+
+def window_count(trace, row):
+    """COUNT as read after the window of the code forced at a row closed and before the next one closed."""
+    begin = trace.time[row] + (LONG_STEP + 4) * trace.t_ns
+    reads = trace.reads(COUNT, begin, begin + (WINDOW - 8) * trace.t_ns)
+    return modelrun.signed_count(reads[0][1]) if reads else None
+
+
+def count_reads(case, start_ns, stop_ns, t_ns):
+    for k in range(int((stop_ns - start_ns) / (16 * t_ns))):
+        case.at(start_ns + 16 * k * t_ns, "read", COUNT)
+    return case
+
+
+def relock_mid_above(bench):
+    """A relock from N = 27 to 28 with N * f_ref 7.4 MHz above the mid-range frequency of the band it
+    finds, so that the search's 64-cycle count there lies 1.9 cycles below 64 N and reads -1 at some ring
+    phases, where a secant through it would be zero. Each of nine ring phases, set while the relock forces
+    mid-range, locks within 4 us of the write with at most two handover counts, and at least one phase
+    shows the count that read -1, known from a first handover count of -3 or -4 cycles."""
+    _, parameter_set = bench.parameters("nominal")
+    low, n, offset = 27, 28, 7.4e6
+    band = mid_band(parameter_set, n)
+    middle = parameter_set.ring_frequency(band, parameter_set.dac_voltage(FCODE_MID))
+    f_ref = (middle + offset) / n
+    t_ns = 1e9 / f_ref
+    exact = middle * 64 / f_ref - 64 * n
+    write = 9000.0
+    low_reads = []
+    for k in range(9):
+        # the phase set before enable is lost once the loop locks, so it is set in the relock's start
+        phase = -0.5 + k / 9
+        name = f"relock_mid_above_k{k}"
+        case = cold(name, low, (("f_ref_hz", f"{f_ref:.6e}"),)).at(write - 20.0, "read", STATUS)
+        case.write(NDIV, n, write).knob("ring_phase_init", round(phase, 6), write + 8 * t_ns)
+        count_reads(case, write + 10 * t_ns, write + 4000.0, t_ns)
+        trace = bench.run(case.at(write + 6000.0, "end"), "nominal", f_ref)
+        check = Check(name)
+        status = trace.status(write - 20.0)
+        check.expect(status is not None and status["lock"] == 1, f"not locked at N = {low} before the write")
+        check.expect(trace.value("state", write + 8 * t_ns) == START, "the ring phase was not set in the relock's start")
+        handover = trace.stretch(HANDOVER, write)
+        if check.expect(handover is not None, "no handover after the write"):
+            windows = handover_windows(trace, handover)
+            found = int(trace.column("band")[handover[0]])
+            check.expect(found == band, f"relock found band {found}, the ring table gives {band}")
+            check.expect(1 <= len(windows) <= 2, f"{len(windows)} handover counts, at most two allowed")
+            first = window_count(trace, windows[0][0]) if windows else None
+            if check.expect(first is not None, "no first handover count read"):
+                # a first count near 4 (exact - read) tells which whole number the 64-cycle count read
+                read = int(np.floor(exact - first / 4 + 0.5))
+                if read == int(np.ceil(exact)):
+                    low_reads.append(k)
+                print(f"  {name}: phase {phase:+.3f}, first code {windows[0][2]}, first count {first:+d}, "
+                      f"{len(windows)} counts, mid-range count read {read:+d} (ring table {exact:+.2f}, "
+                      f"first count {4 * (exact - read):+.2f} predicted)", file=sys.stderr)
+        settle = judge_lock(check, trace, n, write, "relock")
+        if settle is not None:
+            check.expect(settle <= 4.0, f"relock settled {settle:.2f} us after the write, not within 4 us")
+            print(f"  {name}: relock {settle:.2f} us", file=sys.stderr)
+        bench.record(check, trace)
+
+    check = Check("relock_mid_above_low_read")
+    check.expect(low_reads, f"no phase read the mid-range count as {int(np.ceil(exact)):+d}, so the case missed it")
+    bench.record(check)
+
+
+def handover_range_end(bench):
+    """N * f_ref 0.15 MHz above the frequency of the found band at code 455, at eight ring start phases.
+    A first handover code on 455 or beyond moves the band up before any count, since the loop could not
+    track at the end of the range. Every phase ends locked in the next band up with the handover code
+    inside 57 .. 455 within the cold start's 7 us, and at least one phase moves before counting in the
+    found band. A later count that meets both conditions on 455 also moves the band; no phase of this
+    case reaches that path."""
+    _, parameter_set = bench.parameters("nominal")
+    n = 30
+    band = mid_band(parameter_set, n)
+    top = parameter_set.ring_frequency(band, parameter_set.dac_voltage(FCODE_MAX))
+    f_ref = (top + 0.15e6) / n
+    t_ns = 1e9 / f_ref
+    found = mid_band(parameter_set, n, f_ref)
+    span = [parameter_set.dac_voltage(code) for code in (FCODE_MIN, FCODE_MAX)]
+    print(f"  handover_range_end: band {band}, reference {f_ref / 1e6:.4f} MHz, N * f_ref "
+          f"{(n * f_ref - top) / 1e6:+.2f} MHz from code 455", file=sys.stderr)
+    reached = []
+    for k in range(8):
+        phase = -0.5 + k / 8
+        name = f"handover_range_end_k{k}"
+        case = cold(name, n, (("f_ref_hz", f"{f_ref:.6e}"), ("ring_phase_init", phase)))
+        trace = bench.run(count_reads(case, 1500.0, 8500.0, t_ns).at(9000.0, "end"), "nominal", f_ref)
+        check = Check(name)
+        check.expect(found == band, f"the ring table puts the search on band {found}, not {band}")
+        figures = judge_cold(check, trace, parameter_set, n, ENABLE_NS)
+        handover = trace.stretch(HANDOVER, 0.0)
+        if check.expect(handover is not None, "no handover"):
+            windows = handover_windows(trace, handover)
+            counts = [window_count(trace, row) for row, _, _ in windows]
+            if windows and windows[0][1] == band + 1:
+                reached.append(k)
+            bands = [b for _, b, _ in windows]
+            check.expect(bands and set(bands) <= {band, band + 1} and bands[-1] == band + 1,
+                         f"handover counted in bands {bands}, not in {band} and then {band + 1}")
+            check.expect(windows and FCODE_MIN < windows[-1][2] < FCODE_MAX,
+                         f"released on code {windows[-1][2] if windows else None}, not inside the range")
+            print(f"  {name}: phase {phase:+.3f}, handover (band, code, count) "
+                  f"{[(b, c, count) for (_, b, c), count in zip(windows, counts)]}", file=sys.stderr)
+        final = int(trace.column("band")[-1])
+        check.expect(final == band + 1, f"locked in band {final}, not {band + 1}")
+        vtune = float(np.mean(trace.run["vtune_v"][-16:]))
+        check.expect(span[0] < vtune < span[1], f"vtune {vtune:.3f} V in lock, outside codes 57 .. 455")
+        if figures and figures["settle"] is not None:
+            check.expect(figures["settle"] <= 7.0, f"cold start {figures['settle']:.2f} us, not within 7 us")
+            print(f"  {name}: cold start {figures['settle']:.2f} us", file=sys.stderr)
+        bench.record(check, trace)
+
+    check = Check("handover_range_end_reached")
+    check.expect(reached, "no phase moved the band before a count in the found band")
+    bench.record(check)
+
+
+def relock_nearer_band(bench):
+    """A relock from N = 27 to 28 with N * f_ref 0.3 and 0.7 of a band step above the mid-range
+    frequency of the band the search keeps. The handover starts in the kept band at 0.3 and in the band
+    above at 0.7, whose mid-range lies nearer the target, and each relock locks in the band it started
+    in within 4 us of the write with at most two handover counts."""
+    _, parameter_set = bench.parameters("nominal")
+    low, n = 27, 28
+    band = mid_band(parameter_set, n)
+    middle = [parameter_set.ring_frequency(b, parameter_set.dac_voltage(FCODE_MID)) for b in (band, band + 1)]
+    write = 9000.0
+    for fraction, start in ((0.3, band), (0.7, band + 1)):
+        f_ref = (middle[0] + fraction * (middle[1] - middle[0])) / n
+        name = f"relock_nearer_band_{round(fraction * 10):02d}"
+        case = cold(name, low, (("f_ref_hz", f"{f_ref:.6e}"),)).at(write - 20.0, "read", STATUS)
+        case.write(NDIV, n, write)
+        trace = bench.run(case.at(write + 6000.0, "end"), "nominal", f_ref)
+        check = Check(name)
+        kept = mid_band(parameter_set, n, f_ref)
+        check.expect(kept == band, f"the ring table puts the search on band {kept}, not {band}")
+        status = trace.status(write - 20.0)
+        check.expect(status is not None and status["lock"] == 1, f"not locked at N = {low} before the write")
+        handover = trace.stretch(HANDOVER, write)
+        if check.expect(handover is not None, "no handover after the write"):
+            windows = handover_windows(trace, handover)
+            first = int(trace.column("band")[handover[0]])
+            check.expect(first == start, f"handover started in band {first}, not {start}")
+            check.expect(1 <= len(windows) <= 2, f"{len(windows)} handover counts, at most two allowed")
+            print(f"  {name}: band step {(middle[1] - middle[0]) / 1e6:.1f} MHz, handover (band, code) "
+                  f"{[(b, c) for _, b, c in windows]}", file=sys.stderr)
+        final = int(trace.column("band")[-1])
+        check.expect(final == start, f"locked in band {final}, not {start}")
+        settle = judge_lock(check, trace, n, write, "relock")
+        if settle is not None:
+            check.expect(settle <= 4.0, f"relock settled {settle:.2f} us after the write, not within 4 us")
+            print(f"  {name}: relock {settle:.2f} us", file=sys.stderr)
+        bench.record(check, trace)
+
+
 CASE_GROUPS = (cold_starts, ndiv_range, restarts, dropouts, reference_stops, count_walk, capture_dither,
-               supply_droop, trim_targets, handover_residual, reset_in_search, manual_mode, unreachable)
+               supply_droop, trim_targets, handover_residual, reset_in_search, manual_mode, unreachable,
+               relock_mid_above, handover_range_end, relock_nearer_band)
 
 
 def main(names):

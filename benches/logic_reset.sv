@@ -6,6 +6,7 @@ module logic_reset_tb;
   logic        rst_n = 1'b1;
   logic        ring = 1'b0;
   logic [3:0]  stage = 4'd0;
+  logic [3:1]  stage_copy = 3'd0;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -23,6 +24,11 @@ module logic_reset_tb;
   always #2000 refclk = ~refclk;
   always #71 ring = ~ring;
   always @(posedge ring) stage <= stage + 4'd1;
+
+  // each copy takes the complement of its stage on the rising edge of the stage below
+  always @(posedge stage[0]) stage_copy[1] <= ~stage[1];
+  always @(posedge stage[1]) stage_copy[2] <= ~stage[2];
+  always @(posedge stage[2]) stage_copy[3] <= ~stage[3];
 
   int unknown = 0;
 

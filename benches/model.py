@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lovsa import blocks, loopgain, loopnoise, modelrun, params, ringnoise  # noqa: E402
+from lovsa import blocks, gainterms, loopgain, loopnoise, modelrun, params, ringnoise  # noqa: E402
 from lovsa.measure import MeasurementError  # noqa: E402
 from lovsa.modelrun import CTRL, ENABLE, NDIV, Case, ModelError  # noqa: E402
 from noise import phase_noise, record  # noqa: E402
@@ -27,6 +27,7 @@ WINDOW_NS = 256 * modelrun.T_REF * 1e9
 COLD_LIMIT_US = COLD_NS * 1e-3
 RELOCK_LIMIT_US = (STEP_NS - 500.0) * 1e-3
 BW_LOW_MHZ, BW_HIGH_MHZ = 15.0, 25.0
+FCODE_MID = 256
 REFERENCE_HZ = 250e6
 
 # the jitter row is judged at the slow corner, so the budget's transistor runs are made there alone
@@ -121,6 +122,22 @@ class Bench:
                 times[f"relock_bow{label}_down_n{low}_us"] = modelrun.settle_time(
                     result, COLD_NS + STEP_NS, COLD_NS + 2 * STEP_NS)
         return times
+
+    def relock_above_mid(self, low=27, offset_hz=7.4e6):
+        """A one-step relock to low + 1 with the reference moved so that the target lies offset_hz above the
+        mid-range frequency of the band that the relock finds."""
+        n = low + 1
+        middle = self.parameter_set.dac_voltage(FCODE_MID)
+        codes = [code for code in range(64) if self.parameter_set.ring_frequency(code, middle) <= n * REFERENCE_HZ]
+        if not codes:
+            raise ModelError(f"no band reaches {n} times the reference at mid-range")
+        band = codes[-1]
+        f_ref = (self.parameter_set.ring_frequency(band, middle) + offset_hz) / n
+        case = Case(f"relock_mid_above_n{n}").knob("f_ref_hz", f"{f_ref:.6e}")
+        case.write(NDIV, low, ENABLE_NS - 4.0).write(CTRL, ENABLE, ENABLE_NS).write(NDIV, n, COLD_NS)
+        result = self.run(case.at(COLD_NS + STEP_NS, "end"))
+        print(f"note: relock_mid_above_n{n}: band {band}, reference {f_ref / 1e6:.4f} MHz")
+        return {f"relock_mid_above_n{n}_us": modelrun.settle_time(result, COLD_NS, COLD_NS + STEP_NS)}
 
     def dropouts(self):
         """2 us dropouts after lock, each starting a quarter of a count window later than the one before,
@@ -222,6 +239,10 @@ def main():
     params.write(parameter_file, parameter_set)
     parameter_set = params.read(parameter_file)
     print(f"cpu_blocks_s = {block_cpu:.1f}")
+    # the detector gain on the crossing the loop holds, from the whole-deck detector sweep
+    for frequency in parameter_set.held_freq_hz:
+        _, slope = loopgain.lock_point(parameter_set, frequency)
+        print(f"kpd_{frequency / 1e9:.0f}g_v_per_rad = {slope / (2 * np.pi):.4f}")
 
     bench = Bench(folder, parameter_file, parameter_set)
     report(bench)
@@ -238,9 +259,11 @@ def report(bench):
     cold = bench.cold_starts()
     show(cold, COLD_LIMIT_US)
     print(f"cold_start_us = {modelrun.worst_time(cold, COLD_LIMIT_US):.4f}")
+    gainterms.show(bench.parameter_set, bench.states)
 
     relock = bench.walk()
     relock.update(bench.bowed_relocks())
+    relock.update(bench.relock_above_mid())
     show(relock, RELOCK_LIMIT_US)
     print(f"relock_step_us = {modelrun.worst_time(relock, RELOCK_LIMIT_US):.4f}")
 

@@ -88,6 +88,10 @@ Analog macro ports
    * - ``stage[3:0]``
      - out
      - Prescaler outputs, f/2 to f/16, to the frequency counter.
+   * - ``stage_copy[3:1]``
+     - out
+     - Copies of stages 1 to 3, each taken on the rising edge of the stage below, so the counter
+       reads a settled count whatever the capture instant.
    * - ``refclk``
      - out
      - Buffered reference for the logic.
@@ -451,67 +455,73 @@ Calibration on the model
 
 The model bench measures every block at the corner, writes the model's parameter file and runs the
 real-number model with the real ``lovsa_ctrl``. Cold start runs at all nine channels and on a fine
-path bowed by ±4% at N = 24 and 32. Relock runs one-step N changes from 24 up to 32 and back, and on
-the bowed path at both ends of the range. The dropout cases stop the reference for 2 µs at four
-points of the lock detector's window, at N = 24 and 32. Bandwidth and peaking are taken from the
-closed-loop phase transfer at the state every cold start and every relock reached. Each time is
-counted to the first reference edge after which the phase error stays within 2 ps of its final
-value, and a case that had not settled by the end of its window counts as that window (16 µs for a
-cold start, 8.5 µs for a relock).
+path bowed by ±4% at N = 24 and 32. Relock runs one-step N changes from 24 up to 32 and back, on the
+bowed path at both ends of the range, and from N = 27 to 28 with the target 7.4 MHz above the new
+band's mid-range. The dropout cases stop the reference for 2 µs at four points of the lock
+detector's window, at N = 24 and 32. Bandwidth and peaking are taken from the closed-loop phase
+transfer at the state every cold start and every relock reached. Each time is counted to the first
+reference edge after which the phase error stays within 2 ps of its final value, and a case that
+had not settled by the end of its window counts as that window (16 µs for a cold start, 8.5 µs for
+a relock).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 24
+   :widths: 36 14 14 14 22
 
    * - Figure (model)
      - tt
      - ss
      - ff
      - Limit
-   * - Cold start, worst of nine channels (µs)
-     - 10.02
-     - 12.23
-     - 16.0 (N = 27 not settled)
+   * - Cold start, nine channels (µs)
+     - 5.29 to 5.49
+     - 5.26 to 6.56
+     - 5.25 to 6.43
      - at most 7
    * - Cold start, fine path bowed by ±4% (µs)
-     - 5.27 to 5.41
-     - 5.43 to 6.45
-     - 5.32 to 6.51 at N = 24, 15.8 and not settled at N = 32
+     - 5.30 to 5.43
+     - 5.29 to 5.45
+     - 5.25 to 5.45
      - at most 7
+   * - Relock after a one-step N change (µs)
+     - 2.09 to 3.39
+     - 2.07 to 3.35
+     - 2.06 to 3.36
+     - at most 4
    * - Relock, fine path bowed by ±4% (µs)
-     - 2.10 to 3.39
-     - 2.10 to 3.23
-     - 2.08 to 8.81
+     - 2.07 to 3.38
+     - 2.07 to 3.37
+     - 2.20 to 3.43
      - at most 4
-   * - Relock after a one-step N change, worst (µs)
-     - 8.5 (N = 30 not settled)
-     - 8.5 (N = 26 not settled)
-     - 8.81
+   * - Relock to N = 28, 7.4 MHz above mid-range (µs)
+     - 2.25
+     - 2.22
+     - 2.26
      - at most 4
-   * - Relock after a 2 µs dropout, worst (µs)
-     - 6.79
-     - 8.5 (not settled)
-     - 8.5 (not settled)
+   * - Relock after a 2 µs dropout (µs)
+     - 2.21 to 2.22
+     - 2.14 to 3.28
+     - 2.18 to 3.34
      - at most 4
    * - Bandwidth over the channels after cold start and relock (MHz)
-     - 1.95 to 41.6
-     - 2.03 to 21.5
-     - 6.51 to 125.5
+     - 16.50 to 18.62
+     - 18.66 to 21.80
+     - 19.85 to 22.64
      - 15 to 25
    * - Peaking, worst (dB)
-     - 4.21
-     - 2.81
-     - 2.12
+     - 0.69
+     - 0.47
+     - 0.88
      - at most 1.5
    * - Jitter for a 1 mV, 1 MHz supply sine, peak to peak (ps)
-     - 167 (lock lost)
-     - 168 (lock lost)
-     - 2.92
+     - 0.29
+     - 0.67
+     - 0.05
      - stretch, at most 5
    * - Trim code after cold start, N = 24 / 32
-     - 181 / 111
-     - 163 / 96
-     - 213 / 124
+     - 104 / 76
+     - 200 / 152
+     - 77 / 52
      - 33 to 255
    * - Assertion failures of the logic in every case
      - 0
@@ -519,17 +529,57 @@ cold start, 8.5 µs for a relock).
      - 0
      -
 
-Every column comes from ``signoff run signoff/lovsa.toml`` as ``.ci/run`` ran it on a clean clone of
-commit 7e68f5e, whose model and logic are unchanged since. The model meets
-none of its binding rows yet, and the causes are in the blocks, not in the calibration. The fine
-path is strongly concave, with a slope near 1.4 GHz/V at 0.15 V falling almost to zero above
-0.43 V, so the handover needs 3 to 5 counts where a linear path needs one, and the local K_VCO where
-the loop lands differs from the trim's secant by up to twenty times. On the fine path bowed to the
-±4% linearity limit the same logic cold-starts in 5.3 to 6.5 µs and relocks in 2.1 to 3.4 µs at tt
-and ss. K_PD spreads from 0.29 to
-1.05 V/rad over the corners and channels, and K_push is 6.6 to 12.1 MHz/mV, which makes a 1 mV supply
-sine at 1 MHz slip cycles at tt and ss. These are the repairs listed on the pending list (fine path,
-sampler, ring rail, force reference).
+Every column comes from ``signoff sim signoff/lovsa.toml model --corner C`` on the working tree of
+the commit that holds this page, one corner a run. Every binding row of the model is met at the three corners. The cold start takes one or
+two handover counts and the relock one to two (each count about 1.15 µs), with the handover
+tolerance at ±4 ring cycles (control logic reference, handover tolerance). At ss the table's scale
+asks for pump codes of 269 to 285, which the 8-bit code holds at 255, 5 to 11% under the scaled
+value; the bandwidth there still lies inside its row.
+
+Detector gain and its table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sampler is the isolated one: ``n1`` AC-coupled into a self-biased inverter whose output is
+sampled. Its K_PD follows the corner, and the logic scales the pump code for it with a table
+(``rtl/lovsa_kpd_table.sv``, generated by ``benches/kpd_table.py`` from the sampler testbench at tt,
+ss and ff with ``make kpd-table``). The table is addressed by the ring's speed index (the first
+band-search count, band 32 at mid-range, in eight bins) and by N; each entry is 64 · 0.525 V/rad /
+K_PD, and the pump code is min(255, round(trim · scale / 64)) once the trim is valid. Relock keeps
+the speed index with the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - K_PD at 6 / 7 / 8 GHz (V/rad)
+     - tt
+     - ss
+     - ff
+   * - Model bench, whole-deck detector sweep
+     - 0.633 / 0.574 / 0.509
+     - 0.389 / 0.336 / 0.281
+     - 0.985 / 0.880 / 0.813
+   * - Sampler testbench (table's source)
+     - 0.634 / 0.548 / 0.478
+     - 0.373 / 0.322 / 0.273
+     - 0.888 / 0.819 / 0.774
+   * - Speed index on the sampler testbench (GHz)
+     - 6.246
+     - 5.652
+     - 6.811
+   * - Detector term of the loop gain, nine channels (%)
+     - −6.2 to −3.1
+     - +0.2 to +7.7
+     - +5.8 to +11.3
+
+The model bench rows come from the runs of the table above (``kpd_6g_v_per_rad`` and on). The sampler
+testbench rows come from ``DECKS=sspd benches/crossings.sh 7 build/kpd`` on the same blocks. The
+detector term is K_PD times the table's scale against 0.525 V/rad, as the model bench prints it
+(``term_kpd_nNN``) with the other terms of the loop-gain budget. The spread of K_PD itself, −41% to
++49% of tt at 7 GHz, is far outside the ±4% the plan asks of the sampler, and at the slow-cold and
+fast-hot crossings, where the table was not fitted, the detector term reads −24% and −19% and the
+bandwidth 14.8 to 17.8 and 13.1 to 15.3 MHz (crossing runs, ``make model-crossings``). The sampler's
+repair stays open (pending row ``repair-sspd-kpd``, failure note on the detector gain spread).
 
 Noise budget
 ------------
@@ -725,19 +775,20 @@ Control logic
    * - Figure
      - Value
      - Run
-   * - Logic bench, failed cases of 24
-     - 3
-     - ``signoff run``, logic bench
+   * - Logic bench, failed cases of 46
+     - 0
+     - ``signoff sim signoff/lovsa.toml logic``
    * - Reset test, outputs unknown after reset
      - 0
      - ``signoff run``, logic bench (Icarus)
    * - Cells after generic synthesis
-     - 5688
+     - 6425
      - ``make rtl`` (Yosys)
 
-The three failed cases (s2_walk, s2_walk_jitter and nominal_n24) come from the prescaler's stage bits
-read mid-ripple, which the logic cannot correct when the capture stays in the ripple for many cycles.
-The register map, the sequence and the clock domains are in the control logic reference.
+The logic bench and the cell count come from the working tree of the commit that holds this page;
+the reset test from the same logic bench run. The cases s2_walk, s2_walk_jitter and nominal_n24, which
+missed while the stage bits rippled, pass with the prescaler's stage copies. The handover tolerance is
+±4 ring cycles, chosen on the model bench at tt, ss and ff (control logic reference). The register map, the sequence and the clock domains are in the control logic reference.
 
 Routed logic
 ------------

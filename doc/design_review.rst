@@ -39,7 +39,7 @@ First review
      - Stage outputs built and checked in the prescaler testbench (exact division by 16 from 3 to
        20 GHz at tt, ss and ff). The logic counts ring cycles from the Gray counts and stage bits.
        Model bench cold starts at all nine channels and the logic bench's cold starts at N = 24 and
-       32. The stage bits' own ripple is still open (R21).
+       32. The stage bits' ripple is fixed by the prescaler's stage copies (R21).
    * - R3
      - A zero prescaler count accepts up to 15.6 MHz of residual, which a weak pump takes over
        1100 cycles to acquire.
@@ -144,8 +144,8 @@ rules for the logic that they lead to are kept in the control logic description.
      - Serious
      - Gray counts are kept on both f/16 edges and the settled one is chosen by the stage bits.
      - Logic bench, cases s2_walk and s2_walk_jitter, with the measured stage delays and the capture
-       phase swept over a ring cycle. The Gray scheme holds, but the stage bits' ripple still reads
-       3 and 5 where 1 is expected (R21), so both cases miss and stand on the pending list.
+       phase swept over a ring cycle. Both pass with the prescaler's stage copies (R21) in the
+       logic bench run of the working tree of the commit that widened the handover tolerance.
    * - S3
      - With a force DAC over 0.15 to 0.50 V, trim points of a target half a step from mid-range
        clamp, so K_VCO reads 28% low and the bandwidth reaches about 29 MHz.
@@ -203,11 +203,14 @@ blocks.
      - Serious
      - The sampled edge is the ring's own, with ``vref`` from a replica of that stage, so K_PD
        stays within ±4% over corners and channels.
-     - Open after two attempts, each sampling ``n1`` directly with ``vref`` from an inverter on the
-       ring's rail: 0.42 to 0.69 V/rad over corners and channels against 0.27 to 0.83, still far
-       outside ±4%, because the ring's own edge changes shape with the corner (sampler failure note
-       on the detector gain spread). The model bench measures K_PD at 6, 7 and 8 GHz at every corner
-       and judges bandwidth at all nine channels, and the bandwidth row stands on the pending list.
+     - The sampler itself is open after five attempts on ``n1`` (sampler failure note on the detector
+       gain spread): the fifth held K_PD within −18% to +17% of tt and met the model rows, but lost
+       the transistor loop's lock and spur rows at ss, so the isolated sampler stays (K_PD 0.322,
+       0.548 and 0.819 V/rad at 7 GHz at ss, tt and ff on its testbench). The logic's detector-gain
+       table scales the pump code for it, and the bandwidth row is met at tt, ss and ff, 16.5 to
+       22.6 MHz over the nine channels after cold start and relock (model bench on the working tree
+       of the commit that widened the handover tolerance). Pending rows repair-sspd-kpd and
+       crossing-model-bandwidth.
    * - R12
      - The 6-bit trim ran out at ss (code 62 at 8 GHz, 110 needed at 6 GHz).
      - Serious
@@ -279,10 +282,13 @@ blocks.
        low. Near a whole number of ring cycles per reference cycle the capture stays in the ripple
        for many cycles, and COUNT reads 3 or 5 where 1 is right.
      - Serious
-     - The decode corrects isolated stale captures. Runs need stage bits that do not ripple
-       against each other, a change of the prescaler.
-     - Open. Logic bench, cases s2_walk, s2_walk_jitter and nominal_n24, which miss and stand on the
-       pending list.
+     - The prescaler brings out copies of stages 1 to 3 (``stage_copy[3:1]``), each taken on the
+       rising edge of the stage below, and the logic decodes each bit from the stage or its copy by
+       the bit below, so a capture never reads a stage mid-ripple.
+     - Fixed. The prescaler testbench reads a decode error of at most one ring cycle at all seven
+       corners and crossings from 3 to 20 GHz. Logic bench cases s2_walk, s2_walk_jitter and
+       nominal_n24 pass, with the other 43 cases (logic bench run of the working tree of the commit
+       that widened the handover tolerance).
    * - R22
      - On the measured, strongly concave fine path, the secant correction to the nearer trim point
        jumps to the bottom of the range, and the cold start at tt ends unreachable after four counts.
@@ -299,7 +305,7 @@ Review after the logic and the model
 R23 to R28 came from the sign-off run of a clean clone and from the failure notes of the block
 repairs. R29 to R33 came from a review of the plan revised after them. The bias block and the ring
 of the revised plan are now in the design, while the sampler, the prescaler and the relock slope of
-R25, R29 and R30 are the next pieces of work, so their entries say that they are not yet covered.
+R25, R29 and R30 followed, and their entries give what was built and measured.
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +335,10 @@ R25, R29 and R30 are the next pieces of work, so their entries say that they are
      - A block change that improves a row goes into the design at once, as long as no met row is
        lost.
      - The bias block and the ring of the revised plan are in the design, and the rows were rerun
-       with them: the duty, band and span rows hold, cold start meets 7 µs at ss, and bandwidth and peaking meet their rows at tt (sign-off run of commit eaa2a86). The sampler and the prescaler follow (pending rows repair-sspd-kpd and
-       repair-prescaler-ripple).
+       with them: the duty, band and span rows hold, cold start meets 7 µs at ss, and bandwidth and peaking meet their rows at tt (sign-off run of commit eaa2a86). The prescaler's stage copies then went in and the logic bench passes. The
+       sampler on the ring's node went into the deck and the rows were measured with it: it met the
+       model rows but lost the transistor loop's lock and spur rows at ss, so it is out (pending row
+       repair-sspd-kpd).
    * - R25
      - Sampling ``n1`` on a rail held at 0.50 V gave 0.42 to 0.69 V/rad over the corners, ±22%
        between corners, because the edge shape follows the corner and the switch's turn-off moves
@@ -339,8 +347,13 @@ R25, R29 and R30 are the next pieces of work, so their entries say that they are
      - The regulated rail fixes the swing, a switch whose turn-off does not follow the sampled
        voltage, and where the corner dependence left exceeds the budget a K_PD table in the RTL,
        indexed by the first band-search count and by N, generated by a committed script.
-     - Not yet covered (pending row repair-sspd-kpd). The model bench prints K_PD at 6, 7 and 8 GHz
-       at every corner.
+     - Partly fixed. The regulated rail and the table are in the design; the switch on the ring's
+       node (attempt 5) is not, since it lost the transistor loop's lock and spur rows at ss. The
+       table is generated by ``benches/kpd_table.py`` from the sampler testbench at tt, ss and ff.
+       The model bench prints K_PD at 6, 7 and 8 GHz and every loop-gain term at every corner, and
+       meets the bandwidth row at tt, ss and ff. At the slow-cold and fast-hot crossings the table
+       does not hold (bandwidth down to 14.8 and 13.1 MHz, Crossing runs, *Model bench at two crossings*). Pending rows
+       repair-sspd-kpd and crossing-model-bandwidth.
    * - R26
      - A stable reference settles 0.16 to 0.29 µs after the supply, while the decks run tens to
        hundreds of nanoseconds from a 200 ps supply ramp.
@@ -377,15 +390,20 @@ R25, R29 and R30 are the next pieces of work, so their entries say that they are
      - Serious
      - The correction takes the trim's secant rescaled by (N_trim/N)², never a secant through a
        64-cycle count, and the division is guarded.
-     - Not yet covered (pending row repair-relock-slope): a model bench relock case with the target
-       7.4 MHz above mid-range and a logic bench case whose correction slope would be zero come with
-       the change.
+     - Fixed. The relock's first correction takes the trim's secant rescaled by (N_trim/N)² and the
+       division is guarded. The model bench relock to N = 28 with the target 7.4 MHz above
+       mid-range takes 2.25, 2.22 and 2.26 µs at tt, ss and ff, and the logic bench case
+       relock_mid_above, whose mid-range count reads −1 at one of nine phases, relocks at every phase
+       in 2.08 to 2.39 µs with one count.
    * - R30
      - The loop-gain terms added to ±20.6%, a spread of 41.2% against a window 39.5% wide.
      - Serious
      - K_PD and the secant term at ±3% each, for a plain sum of ±17.6%.
-     - Not yet covered. The model bench's bandwidth at all nine channels judges it, and the bandwidth
-       row stands on the pending list.
+     - The bandwidth row is met at tt, ss and ff (16.5 to 18.6, 18.7 to 21.8 and 19.9 to 22.6 MHz).
+       The terms are not yet at ±3% each: the model bench prints them per channel, and the detector
+       term after the table reads −6.2 to +11.3% and the local secant term −5.6 to +7.5% over the
+       three corners. At the crossings the detector term reaches −24% (pending row
+       crossing-model-bandwidth).
    * - R31
      - A single input pair's 21 mV offset sigma moves the regulated rail by about 28 mV, which costs
        either 8 GHz or regulation at ss.

@@ -27,6 +27,10 @@ Ports
      - in
      - Prescaler outputs ``s0`` to ``s3``. Read as a binary number they count up once per ring
        cycle. ``stage[3]`` (f/16) clocks the prescaler domain.
+   * - ``stage_copy[3:1]``
+     - in
+     - Prescaler outputs ``sc1`` to ``sc3``, the copies of stages 1 to 3 taken on the rising edge
+       of the stage below (section *Frequency count*).
    * - ``reg_addr[2:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_re``, ``reg_rdata[15:0]``
      - in, out
      - Register port, synchronous to ``refclk``. ``reg_rdata`` follows ``reg_addr`` in the same
@@ -130,21 +134,25 @@ Counts are taken in ring cycles (section *Frequency count*). The force DAC gives
      - 50
    * - Band search
      - Binary over bits 5 to 0. Each trial settles 2 cycles and counts 64, and keeps its bit when
-       the count is at most 64·N.
+       the count is at most 64·N. The first count (band 32, mid-range) is kept as the ring's speed
+       index.
      - 6 × 69 = 414
    * - Trim
      - Forces code 85 (0.175 V), settles 16, counts 256, then code 426 (0.475 V) the same way.
-       With dR the difference of the two counts, the pump code is
-       round(13300 · 341 / (256 · dR)), which holds K_VCO·I_pump at the product that gives code
-       128 to a secant of 0.45 GHz/V. N_trim is stored and ``trim_valid`` set.
+       With dR the difference of the two counts, the trim is round(13300 · 341 / (256 · dR)),
+       which holds K_VCO·I_pump at the product that gives code 128 to a secant of 0.45 GHz/V.
+       The pump code is the trim times the detector-gain table's scale (section *Detector-gain
+       table*). N_trim is stored and ``trim_valid`` set.
      - 560
    * - Handover
      - The first code is the linear interpolation of the target between the two trim points. Each
        count settles 16 and counts 256. Both conditions release the force and enable the pump:
-       prescaler edges in the window exactly 16·N, and the ring count within ±2 of 256·N.
+       prescaler edges in the window exactly 16·N, and the ring count within ±4 of 256·N.
        Otherwise the next code comes from regula falsi with the Illinois rule inside the bracket of
-       the nearest points measured below and above the target. A code outside 57 to 455 (0.15 to
-       0.50 V) moves the handover to the neighbouring band once.
+       the nearest points measured below and above the target. A first code on or beyond 57 or 455
+       (0.15 or 0.50 V), a later code beyond them, and a count that meets both conditions on either
+       end each move the handover to the neighbouring band once, since the loop could not track at
+       the end of the range.
      - 287 a count, at most 8
    * - Settle
      - The sampling loop acquires the phase, then ``lock`` rises.
@@ -164,9 +172,51 @@ Relock keeps the trim and sets it to round(trim · N_trim² / N²), since K_VCO 
 linear fine path. It forces mid-range for 16 cycles, predicts the band as the last band plus
 round(64·ΔN / step), where the step is the 64-cycle count difference of the last two search trials,
 and searches the eight bands from the prediction less 4 to the prediction plus 3 in three binary
-steps. A search that ends on the window's edge widens to all 64 bands. The handover starts from
-mid-range on the rescaled trim slope and brackets the target as above. A relock with one handover
+steps. A search that ends on the window's edge widens to all 64 bands. The search ends on the
+highest band whose mid-range count lies at or below the target. Where the target lies more than half
+a band step above that count, the handover starts in the band above instead, from a mid-range count
+taken one band step up, so that its first code lies within half a band step of mid-range, where the
+trim slope holds best. The handover starts from mid-range on the rescaled trim slope and brackets the
+target as above. A relock with one handover
 count takes 630 cycles (2.5 µs) plus the acquisition.
+
+The handover tolerance is ±4 ring cycles, the plan's widest. A 256-cycle count carries its own
+quantisation of one cycle and the capture's decode error at each end, at most one cycle each on the
+prescaler testbench, so a count taken on the target can read up to ±3. With ±2, counts 0.5 to 0.6
+cycles off the target were refused: the model bench at ss took a third count in one of eight
+dropouts (4.37 µs) and at ff in one relock (4.37 µs). The model bench at tt, ss and ff on the same
+logic with each tolerance (``signoff sim signoff/lovsa.toml model --corner C``, with the
+detector-gain table and the relock's nearer-band start) gave these worst figures of the cold-start,
+relock and dropout rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Tolerance
+     - tt (µs)
+     - ss (µs)
+     - ff (µs)
+   * - ±2
+     - 6.56, 3.41, 2.33
+     - 6.65, 3.43, 4.37
+     - 5.43, 4.37, 3.37
+   * - ±3
+     - 6.47, 3.39, 2.22
+     - 6.67, 3.41, 3.28
+     - 6.43, 3.43, 3.34
+   * - ±4
+     - 5.49, 3.39, 2.22
+     - 6.56, 3.37, 3.28
+     - 6.43, 3.43, 3.34
+
+±4 keeps every row inside its limit at the three corners and gives the best worst case of each, so it
+was taken. The sampling loop then starts from up to 4 MHz of frequency error, and in these runs
+every case of the model, whose detector is the sampler's measured transfer, still settled within its
+row. The transistor loop bench starts near lock and does not test this acquisition.
+The bandwidth and peaking rows do not move with the tolerance. An earlier run at tt on commit
+6916a6e, before the prescaler's copies, gave two relocks to N = 30 that did not settle in 8.5 µs
+with ±4, because the stage bits' ripple then made counts read several cycles off.
 
 A relock starts on an accepted N write, a relock request, a loss of lock and a returned reference.
 While ``trim_valid`` is low each of these restarts the cold start instead. Leaving manual mode with
@@ -175,6 +225,18 @@ enable high starts a cold start. The sequence holds while ``ref_lost`` is high.
 The target is unreachable after 8 handover counts, when the bracket has closed to one code with the
 conditions still failing, when the handover code lies outside the usable range with no neighbouring
 band left, and when the trim code falls outside 33 to 255.
+
+Detector-gain table
+-------------------
+
+The trim holds K_VCO·I_pump, while the sampler's gain K_PD still follows the corner. The module
+``lovsa_kpd_table`` gives a scale in 64ths, addressed by the speed index (eight bins) and by N, and
+the pump code is min(255, round(trim · scale / 64)). Before ``trim_valid`` the pump code is the
+trim itself. The sequencer keeps the unscaled trim, because its handover slopes and the relock's
+rescaling come from it, and relock keeps the speed index with the trim. The module is generated by
+``make kpd-table`` (``benches/kpd_table.py``) from the sampler testbench at tt, ss and ff. Each entry
+is K_ref / K_PD, with K_PD interpolated linearly in ring frequency within a corner and in speed index
+between the corners, and held beyond them. K_ref = 0.525 V/rad centres the model's bandwidth.
 
 Clock domains
 -------------
@@ -203,19 +265,26 @@ Frequency count
 ---------------
 
 The ring count of a capture is 16·W + v, where v is the captured stage value and W the number of
-f/16 wraps. When the captured ``stage[3]`` is high the last f/16 edge was a rise, so W is taken from
+f/16 wraps. When the decoded bit 3 is high the last f/16 edge was a rise, so W is taken from
 the Gray counter of falling edges, which settled at least half an f/16 period earlier, and when it
 is low from the counter of rising edges. A Gray count read during its own update therefore never
 enters the count.
 
-The stage bits themselves ripple. Each higher bit toggles a stage delay after the bit below it
-falls, so a capture just after a carry can read 2, 4 or 8 ring cycles low. The decode corrects an
-isolated stale capture from its neighbours, since it makes one per-cycle delta low by the error and
-the next one high by the same amount. A run of stale captures is not corrected. It occurs when the
-ring runs nearly a whole number of cycles per reference cycle and the capture phase stays inside the
-ripple, which is the case in lock at even N at some corners. The logic bench shows it at N = 32
-(failure note *Stage bits read mid-ripple*), and the fix needs the prescaler to bring out stage
-bits that do not ripple against each other.
+The stage bits ripple. Each higher bit toggles a stage delay after the bit below it falls, so the
+raw bits read 2, 4 or 8 ring cycles low just after a carry. The prescaler therefore also brings
+out ``stage_copy[3:1]``. Copy k is a flip-flop clocked on the rising edge of stage k−1, the edge on
+which stage k does not move, and it takes the complement of stage k. The capture decodes
+
+* b0 = ``stage[0]``,
+* b_k = ``stage[k]`` when b_(k−1) is 1, else ``stage_copy[k]``.
+
+When b_(k−1) is 1, stage k last moved at least a whole period of stage k−1 earlier, and when it is
+0 the copy last moved half a period earlier, so the bit read has settled in either case. A capture
+that reads a stale ``stage[0]`` also reads the higher bits stale, because they move later still, so
+the decoded value is one consistent count, right to one ring cycle whatever the capture instant.
+The decoded b3, not the raw ``stage[3]``, picks the settled Gray counter. The prescaler testbench
+checks the decode at every instant of its transients from 3 to 20 GHz (failure note *Stage bits
+read mid-ripple*).
 
 Reference watchdog
 ------------------
@@ -234,5 +303,34 @@ The logic bench (``benches/logic.sh``) closes the logic's loops around the real-
 typed-in parameter sets under ``tests/cases/``, and runs the reset test in Icarus
 (``benches/logic_reset.sh``), which counts every output that is X or Z after reset. ``make
 logic-smoke`` runs a smaller testbench of the RTL around an ideal ring (``tests/logic/``), used while
-the RTL is written. Its seven misses are the stage-bit ripple cases above and stand on the pending
-list.
+the RTL is written. Its 40 ps-a-stage sweep reads 10 cycle counts more than one off 32 and one of
+its 16 windows other than +1, two misses whose cause is not found and which stand on the pending
+list. The other 130 checks pass.
+
+The relock case ``relock_mid_above`` locks at N = 27 and then writes N = 28, with the reference
+chosen so that 28 times it lies 7.4 MHz above the mid-range frequency of the band the relock finds.
+The search's 64-cycle count at mid-range then lies 1.9 cycles below 64·N and reads −1 instead of −2
+at some ring phases, where a secant through it would give a zero slope. The ring phase is set at nine
+points while the relock forces mid-range, because a phase set before enable is lost once the loop
+locks. Each run must settle within 4 µs of the write with at most two handover counts, and one phase
+must show the −1 reading, which a first handover count of −3 or −4 reveals. One phase in nine reads
+−1 (first count −3, relocking in 2.35 µs), and the others read −2; with the ±4 handover tolerance
+every phase takes one count and relocks in 2.08 to 2.39 µs (logic bench run of the working tree of
+the commit that widened the tolerance). With ±2 the phase that read −1 took two counts and 3.46 µs.
+
+The case ``handover_range_end`` places 30 times the reference 0.15 MHz above the frequency of band
+40 at code 455, and runs the cold start from eight ring start phases. A first handover code on 455 or
+beyond moves the band up before any count, because the loop would have no room to track there, and a
+count that meets both conditions on 455 after a correction moves it as well. Every run must lock in
+band 41 with the handover code inside 57 to 455 within 7 µs, and one run must have moved before
+counting in band 40. All eight move before counting, take one or two counts in band 41 and lock in
+5.38 to 6.74 µs (same run). When the first code on 455 was still counted, three of the eight runs took 7.6 to
+7.7 µs with a third count. No case reaches the move after a correction. The bottom end (code 57) has no case: a cold start keeps the band whose mid-range count lies at
+or below the target, and a relock starts at most half a band step above its target, so the target
+never sits near code 57.
+
+The case ``relock_nearer_band`` locks at N = 27 and writes N = 28, with 28 times the reference 0.3
+and 0.7 of a band step (88.6 MHz in the nominal set) above the mid-range frequency of band 35, the band
+the search keeps. The handover must start in band 35 at 0.3 and in band 36 at 0.7, lock in that band
+with at most two counts, and settle within 4 µs of the write. In the same run both took one count
+(code 333 in band 35, code 179 in band 36) and relocked in 2.12 and 2.13 µs.

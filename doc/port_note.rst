@@ -84,6 +84,10 @@ Port changes from the plan
    * - lpf
      - Drops the port ``in``.
      - The pump drives ``vtune`` directly, so ``in`` and ``vtune`` are one net.
+   * - prescaler
+     - Adds the outputs ``sc1`` to ``sc3`` (logic input ``stage_copy[3:1]``).
+     - The ripple stages read 2, 4 or 8 cycles low just after a carry, and the copies let the
+       counter read a settled bit at every capture instant.
    * - refbuf
      - The hold phase starts on the rising reference edge, and lasts half a period plus the guard.
      - The sampling edge then passes through no delay line. Only the start of tracking is delayed.

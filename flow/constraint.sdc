@@ -17,9 +17,9 @@ set_load 2 [all_outputs]
 # Reset is asserted asynchronously, and each domain releases it through its own two flip-flops.
 set_false_path -from [get_ports rst_n]
 
-# The lower stage bits have no phase relation to refclk. They are captured with the Gray counts, and
-# the capture's second flip-flop resolves them.
-set_false_path -from [get_ports {stage[0] stage[1] stage[2]}]
+# The lower stage bits and the stage copies have no phase relation to refclk. They are captured with
+# the Gray counts, and the capture's second flip-flop resolves them.
+set_false_path -from [get_ports {stage[0] stage[1] stage[2] stage_copy[*]}]
 
 # The reference toggle enters the first synchroniser flip-flop of each watchdog copy.
 set_false_path -from [get_clocks refclk] -to [get_clocks prescaler]

@@ -31,6 +31,7 @@ module lovsa_model;
   // logic
   logic        rst_n = 1;
   logic [3:0]  stage;
+  logic [3:1]  stage_copy;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 0;
@@ -50,7 +51,7 @@ module lovsa_model;
     .band, .vtune, .vdd, .fine_bow, .fixed_hz(ring_fixed_hz), .rises, .freq_hz, .edge_ps, .edges
   );
 
-  lovsa_prescaler prescaler (.rises, .slip_total, .jitter_ps(stage_jitter_ps), .stage);
+  lovsa_prescaler prescaler (.rises, .slip_total, .jitter_ps(stage_jitter_ps), .stage, .stage_copy);
 
   lovsa_sampler #(.EDGES(EDGES)) sampler (
     .sample, .rise_ps, .freq_hz, .edge_ps, .edges, .hold_v, .samples, .sampled_rise_ps
@@ -63,7 +64,7 @@ module lovsa_model;
   lovsa_dac dac (.ready, .fcode, .vforce);
 
   lovsa_ctrl ctrl (
-    .refclk, .rst_n, .stage, .reg_addr, .reg_wdata, .reg_we, .reg_re, .reg_rdata,
+    .refclk, .rst_n, .stage, .stage_copy, .reg_addr, .reg_wdata, .reg_we, .reg_re, .reg_rdata,
     .band, .trim, .fcode, .tune_force, .pump_en, .lock, .cycle_count
   );
 

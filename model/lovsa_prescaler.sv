@@ -4,7 +4,8 @@ module lovsa_prescaler (
   input  int         rises,
   input  int         slip_total,
   input  real        jitter_ps,
-  output logic [3:0] stage
+  output logic [3:0] stage,
+  output logic [3:1] stage_copy
 );
 
   import lovsa_params::*;
@@ -17,6 +18,7 @@ module lovsa_prescaler (
 
   initial begin
     stage = 4'd0;
+    stage_copy = 3'd0;
     reseed(1);
   end
 
@@ -34,40 +36,61 @@ module lovsa_prescaler (
     return real'(product >> 11) / 9007199254740992.0 - 0.5;
   endfunction
 
-  // the bits that change are set in time order by one process
+  function automatic real jittered(real delay_ps);
+    real value = delay_ps;
+    if (jitter_ps != 0.0) value += jitter_ps * uniform();
+    return value < 0.0 ? 0.0 : value;
+  endfunction
+
+  // The bits that change are set in time order by one process, outputs 0 to 3 being the stage bits
+  // and 4 to 6 the copies of stages 1 to 3. A copy follows the rising edge of the stage below it by
+  // that stage's own step of the ripple, taken as the delay of its flip-flop.
   task automatic count();
     logic [3:0] next_value = value + 4'd1;
-    real delay [4];
-    int order [4];
+    real delay [7];
+    int order [7];
+    logic level [7];
+    real stage_ps [4];
     int changed = 0;
     for (int k = 0; k < 4; k++)
       if (next_value[k] != value[k]) begin
-        delay[changed] = t_stage_s[k] * 1.0e12;
-        if (jitter_ps != 0.0) delay[changed] += jitter_ps * uniform();
-        if (delay[changed] < 0.0) delay[changed] = 0.0;
+        stage_ps[k] = jittered(t_stage_s[k] * 1.0e12);
+        delay[changed] = stage_ps[k];
         order[changed] = k;
-        for (int i = changed; i > 0 && delay[i] < delay[i - 1]; i--) begin
-          real d = delay[i];
-          int o = order[i];
-          delay[i] = delay[i - 1];
-          order[i] = order[i - 1];
-          delay[i - 1] = d;
-          order[i - 1] = o;
-        end
+        level[changed] = next_value[k];
         changed++;
+        if (k < 3 && next_value[k]) begin
+          delay[changed] = stage_ps[k] + jittered((t_stage_s[k + 1] - t_stage_s[k]) * 1.0e12);
+          order[changed] = k + 4;
+          level[changed] = !next_value[k + 1];
+          changed++;
+        end
+      end
+    for (int j = 1; j < changed; j++)
+      for (int i = j; i > 0 && delay[i] < delay[i - 1]; i--) begin
+        real d = delay[i];
+        int o = order[i];
+        logic l = level[i];
+        delay[i] = delay[i - 1];
+        order[i] = order[i - 1];
+        level[i] = level[i - 1];
+        delay[i - 1] = d;
+        order[i - 1] = o;
+        level[i - 1] = l;
       end
     value = next_value;
     fork
-      automatic real wait_ps [4] = delay;
-      automatic int bit_order [4] = order;
-      automatic int bits = changed;
-      automatic logic [3:0] target = next_value;
+      automatic real wait_ps [7] = delay;
+      automatic int outputs [7] = order;
+      automatic logic levels [7] = level;
+      automatic int total = changed;
       begin
         real elapsed = 0.0;
-        for (int i = 0; i < bits; i++) begin
+        for (int i = 0; i < total; i++) begin
           if (wait_ps[i] > elapsed) #(wait_ps[i] - elapsed);
           elapsed = wait_ps[i];
-          stage[bit_order[i]] = target[bit_order[i]];
+          if (outputs[i] < 4) stage[outputs[i]] = levels[i];
+          else                stage_copy[outputs[i] - 3] = levels[i];
         end
       end
     join_none

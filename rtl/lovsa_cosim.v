@@ -5,7 +5,7 @@
 // output bit with a shift of an int and misreads a port wider than 32 bits. Both halves are of one
 // C type, so they stay in this order and the deck lists all 34 bits, most significant first.
 module lovsa_cosim (
-  input  wire [26:0] din,
+  input  wire [29:0] din,
   output wire [16:0] dout_high,
   output wire [16:0] dout_low
 );
@@ -20,9 +20,10 @@ module lovsa_cosim (
   assign {dout_high, dout_low} = dout;
 
   lovsa_ctrl ctrl (
-    .refclk     (din[25]),
-    .rst_n      (din[26]),
-    .stage      (din[24:21]),
+    .refclk     (din[28]),
+    .rst_n      (din[29]),
+    .stage      (din[27:24]),
+    .stage_copy (din[23:21]),
     .reg_addr   (din[18:16]),
     .reg_wdata  (din[15:0]),
     .reg_we     (din[20]),

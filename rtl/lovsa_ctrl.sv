@@ -13,6 +13,7 @@ module lovsa_ctrl
   input  logic        refclk,
   input  logic        rst_n,
   input  logic [3:0]  stage,
+  input  logic [3:1]  stage_copy,
   input  logic [2:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
@@ -47,6 +48,13 @@ module lovsa_ctrl
   logic [5:0] sequence_band;
   logic [7:0] sequence_trim;
   logic [8:0] sequence_fcode;
+  logic [12:0] speed;
+  logic [7:0]  kpd_scale, sequence_code;
+  // the low six bits are the rounded-off fraction
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] scaled_code;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [9:0]  scaled_whole;
   logic       sequence_force, sequence_pump, sequence_lock;
 
   // resets, the prescaler domain released on a falling edge so that both Gray counters start in step
@@ -92,6 +100,7 @@ module lovsa_ctrl
     .gray_rise  (gray_rise),
     .gray_fall  (gray_fall),
     .stage      (stage),
+    .stage_copy (stage_copy),
     .ring_count (ring_count),
     .cycle_count(cycle_count)
   );
@@ -128,8 +137,23 @@ module lovsa_ctrl
     .relock_keep_trim (relock_keep_trim),
     .lol_event        (lol_event),
     .unreachable_event(unreachable_event),
-    .count_error      (count_error)
+    .count_error      (count_error),
+    .speed            (speed)
   );
+
+  // The pump code is the K_VCO trim scaled by the detector-gain table, which the ring's speed index
+  // and N address. The sequencer keeps the trim unscaled, since its handover slopes come from it.
+  lovsa_kpd_table kpd_table (
+    .speed(speed),
+    .ndiv (ndiv),
+    .scale(kpd_scale)
+  );
+
+  assign scaled_code   = sequence_trim * kpd_scale + 16'd32;
+  assign scaled_whole  = scaled_code[15:6];
+  // until a trim is valid the code stays at its reset value
+  assign sequence_code = !trim_valid ? sequence_trim :
+                         scaled_whole > 10'd255 ? 8'd255 : scaled_whole[7:0];
 
   lovsa_regs regs (
     .clock            (refclk),
@@ -159,7 +183,7 @@ module lovsa_ctrl
 
   // outputs, with the reference-loss gate acting while the reference clock is stopped
   assign band       = manual ? manual_band : sequence_band;
-  assign trim       = manual ? manual_trim : sequence_trim;
+  assign trim       = manual ? manual_trim : sequence_code;
   assign fcode      = manual ? 9'(FCODE_MID) : sequence_fcode;
   assign tune_force = !manual && sequence_force;
   assign pump_en    = (manual ? enable : sequence_pump) && !ref_lost;

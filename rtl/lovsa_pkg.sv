@@ -27,12 +27,12 @@ package lovsa_pkg;
   localparam int unsigned HANDOVER_COUNTS = 8;
 
   // ring-cycle tolerances of handover and lock
-  localparam int signed RING_TOLERANCE = 2;
+  localparam int signed RING_TOLERANCE = 4;
   localparam int signed LOCK_TOLERANCE = 2;
 
   // The capture keeps the sample of one reference edge in its second flip-flop for the whole of the
-  // next cycle, and the ripple correction of a sample waits for the one after it, so a sample taken
-  // at the edge that starts step cycle k is read in step cycle k + 2.
+  // next cycle and extends it to 16 bits in a third, so a sample taken at the edge that starts step
+  // cycle k is read in step cycle k + 2.
   localparam int unsigned COUNT_LAG = 2;
 
   // f/16 edges of one watchdog copy without a reference toggle before it flags

@@ -32,7 +32,8 @@ module lovsa_sequencer
   output logic        relock_keep_trim,
   output logic        lol_event,
   output logic        unreachable_event,
-  output logic [7:0]  count_error
+  output logic [7:0]  count_error,
+  output logic [12:0] speed
 );
 
   localparam logic [8:0]  CODE_LOW   = 9'(FCODE_LOW);
@@ -45,7 +46,7 @@ module lovsa_sequencer
 
   // Step cycles at which a window reads its first and its last sample. Cycle 0 of a step is the
   // first cycle with the step's band and code applied. The high trim code waits one cycle after the
-  // last low sample, because the ripple correction of that sample reads the ring over that cycle.
+  // last low sample, so that sample is taken with the low code still applied.
   localparam logic [9:0] START_END    = 10'(START_CYCLES - 1);
   localparam logic [9:0] FORCE_END    = 10'(FORCE_SETTLE - 1);
   localparam logic [9:0] SEARCH_OPEN  = 10'(BAND_SETTLE + COUNT_LAG);
@@ -79,8 +80,8 @@ module lovsa_sequencer
   logic [5:0]  search_base, search_bits, trial_bits, kept_bits, search_final;
   logic [2:0]  search_bit;
   logic        search_window, keep, widen;
-  logic [12:0] count_short, count_last, count_kept, count_mid;
-  logic        kept_last, kept_any;
+  logic [12:0] count_short, count_last, count_kept, count_mid, count_up;
+  logic        kept_last, kept_any, start_up;
   logic signed [13:0] step_measured;
   logic [7:0]  step, step_next;
   logic [5:0]  band_found, n_band, window_low, band_predicted;
@@ -101,7 +102,7 @@ module lovsa_sequencer
   logic        slope_scaled;
   logic        use_trim_slope, secant_ok;
   logic signed [11:0] code_offset, code_candidate;
-  logic        code_above, code_below, code_end, move_up, band_room;
+  logic        code_above, code_below, code_end, move_up, band_room, end_up, end_down, end_move;
   logic [8:0]  code_step, code_next;
 
   // nearest measured points below and above the target
@@ -182,6 +183,15 @@ module lovsa_sequencer
   assign count_mid = keep     ? count_short :
                      kept_any ? count_kept  :
                      count_short > {5'd0, step_next} ? count_short - {5'd0, step_next} : 13'd0;
+
+  // The search ends on the highest band whose mid-range count is at or below the target. A relock
+  // starts its handover in the band above instead where that band's mid-range count, estimated one
+  // band step up, lies nearer the target, so the first count stays within half a band step of
+  // mid-range, where the trim slope holds best.
+  assign count_up = count_mid + {5'd0, step_next};
+  assign start_up = search_final != 6'd63
+                    && {2'b00, ndiv, 6'd0} > {1'b0, count_mid}
+                    && {2'b00, ndiv, 6'd0} - {1'b0, count_mid} > {7'd0, step_next[7:1]};
 
   // handover judgement
   assign cond_ring_now      = window_error >= -18'(RING_TOLERANCE) && window_error <= 18'(RING_TOLERANCE);
@@ -295,16 +305,23 @@ module lovsa_sequencer
   // handover code from the divider
   assign code_offset    = code_negative ? -$signed({2'b00, quotient}) : $signed({2'b00, quotient});
   assign code_candidate = $signed({3'd0, base_code}) + code_offset;
-  assign code_above     = divide_overflow ? !code_negative : code_candidate > $signed({3'd0, CODE_MAX});
-  assign code_below     = divide_overflow ? code_negative : code_candidate < $signed({3'd0, CODE_MIN});
+  // A first code on an end of the range already moves the band, since the loop could not track there.
+  assign code_above     = divide_overflow ? !code_negative : code_candidate >= $signed({3'd0, CODE_MAX});
+  assign code_below     = divide_overflow ? code_negative : code_candidate <= $signed({3'd0, CODE_MIN});
   assign code_clamped   = code_above ? CODE_MAX : code_below ? CODE_MIN : code_candidate[8:0];
 
   // After a count, a code that rounds back onto the last one steps by one code instead, and one held
   // at the end of the range moves the band.
   assign code_end  = code_clamped == fcode && (code_negative ? fcode == CODE_MIN : fcode == CODE_MAX);
   assign code_step = code_clamped != fcode ? code_clamped : code_negative ? fcode - 9'd1 : fcode + 9'd1;
-  assign move_up   = !code_negative;
+  assign move_up   = closes ? end_up : !code_negative;
   assign band_room = move_up ? band != 6'd63 : band != 6'd0;
+
+  // A count that meets the handover at an end of the tune range leaves the loop no room to track, so
+  // the band moves once and the handover starts again in the next band.
+  assign end_up   = fcode == CODE_MAX;
+  assign end_down = fcode == CODE_MIN;
+  assign end_move = (end_up || end_down) && !band_moved && band_room;
 
   // Regula falsi is kept strictly inside the bracket, so every count narrows it. The ends are
   // measured codes, which lie inside FCODE_MIN..FCODE_MAX.
@@ -368,11 +385,14 @@ module lovsa_sequencer
             if (bracket_closed) entry = ENTER_UNREACHABLE;
             else                entry = ENTER_FORCE;
           end else if (divide_done && job == JOB_CODE) begin
-            if (handover_count == '0 ? !(code_above || code_below) : !code_end) entry = ENTER_FORCE;
-            else if (!band_moved && band_room)                                  entry = ENTER_MOVE;
-            else                                                                 entry = ENTER_UNREACHABLE;
+            // a count on the end of the range would move the band anyway, so the band moves at once
+            if (!(code_above || code_below))                 entry = ENTER_FORCE;
+            else if (!band_moved && band_room)               entry = ENTER_MOVE;
+            else if (handover_count != '0 && !code_end)      entry = ENTER_FORCE;
+            else                                             entry = ENTER_UNREACHABLE;
           end else if (closes) begin
-            if (cond_ring_now && cond_prescaler_now) entry = ENTER_SETTLE;
+            if (cond_ring_now && cond_prescaler_now && end_move) entry = ENTER_MOVE;
+            else if (cond_ring_now && cond_prescaler_now) entry = ENTER_SETTLE;
             else if (handover_count == LAST_COUNT)   entry = ENTER_UNREACHABLE;
             else                                     entry = ENTER_CORRECT;
           end
@@ -443,6 +463,7 @@ module lovsa_sequencer
       slope_count       <= '0;
       slope_scaled      <= 1'b0;
       lock_sum          <= '0;
+      speed             <= '0;
     end else begin
       handover_go       <= 1'b0;
       relock_keep_trim  <= 1'b0;
@@ -482,6 +503,7 @@ module lovsa_sequencer
               if (trim_fits) trim <= quotient[7:0];
             end
             if (closes) begin
+              if (!search_window && search_bit == 3'd5) speed <= count_short;
               count_last  <= count_short;
               kept_last   <= keep;
               search_bits <= kept_bits;
@@ -648,7 +670,13 @@ module lovsa_sequencer
               below_valid <= 1'b0;
               above_valid <= 1'b0;
               base_code   <= CODE_MID;
-              base_count  <= {1'b0, count_mid, 2'b00};
+              if (start_up) begin
+                band       <= search_final + 6'd1;
+                band_found <= search_final + 6'd1;
+                base_count <= {1'b0, count_up, 2'b00};
+              end else begin
+                base_count <= {1'b0, count_mid, 2'b00};
+              end
               slope_code   <= {3'd0, trim};
               slope_scaled <= 1'b1;
               slope_count  <= 18'(TRIM_PRODUCT);
@@ -675,12 +703,21 @@ module lovsa_sequencer
             above_valid   <= 1'b0;
             last_below    <= 1'b0;
             last_above    <= 1'b0;
-            if (handover_count != '0) begin
+            if (closes) begin
+              base_code    <= fcode;
+              base_count   <= move_up ? window_cycles + {6'd0, step, 2'b00} : window_cycles - {6'd0, step, 2'b00};
               slope_code   <= {3'd0, trim};
               slope_scaled <= 1'b1;
               slope_count  <= 18'(TRIM_PRODUCT);
+              job          <= JOB_CODE;
+            end else begin
+              if (handover_count != '0) begin
+                slope_code   <= {3'd0, trim};
+                slope_scaled <= 1'b1;
+                slope_count  <= 18'(TRIM_PRODUCT);
+              end
+              base_count <= move_up ? base_count + {6'd0, step, 2'b00} : base_count - {6'd0, step, 2'b00};
             end
-            base_count    <= move_up ? base_count + {6'd0, step, 2'b00} : base_count - {6'd0, step, 2'b00};
             divide_start  <= 1'b1;
           end
 

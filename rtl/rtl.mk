@@ -6,6 +6,7 @@ RTL_SOURCES := \
 	rtl/lovsa_watchdog.sv \
 	rtl/lovsa_capture.sv \
 	rtl/lovsa_divider.sv \
+	rtl/lovsa_kpd_table.sv \
 	rtl/lovsa_sequencer.sv \
 	rtl/lovsa_regs.sv \
 	rtl/lovsa_ctrl.sv

@@ -1,9 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from lovsa import cosim
 from lovsa.cosim import CosimError
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 
 
@@ -70,3 +74,31 @@ def test_host_sources_hold_each_write_around_its_edge():
     for name, expected in (("Vreg_a1", VDD), ("Vreg_a0", 0.0), ("Vreg_w5", VDD), ("Vreg_w0", 0.0)):
         times, levels = pwl_points(lines[name])
         assert np.interp(band_edge, times, levels) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def wrapper_ports(text):
+    """Wrapper port of lovsa_ctrl mapped to its bits of din, most significant first."""
+    ports = {}
+    for port, high, low in re.findall(r"\.(\w+)\s*\(din\[(\d+)(?::(\d+))?\]\)", text):
+        ports[port] = list(range(int(high), int(low or high) - 1, -1))
+    width = re.search(r"input\s+wire\s+\[(\d+):0\]\s+din", text)
+    if not ports or not width:
+        raise ValueError("no din port map in the wrapper")
+    return ports, int(width.group(1)) + 1
+
+
+def test_inputs_follow_the_wrapper_bit_for_bit():
+    ports, width = wrapper_ports((ROOT / "rtl" / "lovsa_cosim.v").read_text())
+    assert width == len(cosim.INPUTS) == 30
+    names = {"rst_n": ["rst_n"], "refclk": ["refclk"], "stage": ["s3", "s2", "s1", "s0"],
+             "stage_copy": ["sc3", "sc2", "sc1"], "reg_we": ["reg_we"], "reg_re": ["reg_re"],
+             "reg_addr": [f"reg_a{k}" for k in (2, 1, 0)], "reg_wdata": [f"reg_w{k}" for k in range(15, -1, -1)]}
+    assert set(ports) == set(names)
+    for port, bits in ports.items():
+        # INPUTS lists din from its most significant bit
+        assert [cosim.INPUTS[width - 1 - bit] for bit in bits] == names[port], port
+
+
+def test_wrapper_ports_reject_a_text_without_din():
+    with pytest.raises(ValueError):
+        wrapper_ports("module lovsa_cosim (input wire clock);")

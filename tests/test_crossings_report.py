@@ -61,11 +61,14 @@ def test_main_writes_the_table_and_exits_by_the_misses(tmp_path):
 def test_figures_are_read_in_their_units(tmp_path):
     result = Report(make_runs(tmp_path))
     expected = {
-        ("refbuf", "pulse_share"): 0.4513455, ("sspd", "kpd"): 0.4567261, ("pump", "gm_rscale"): 12.94967,
+        ("refbuf", "pulse_share"): 0.4513455, ("sspd", "kpd"): 0.4876543, ("sspd", "kpd_7g"): 0.5012345,
+        ("sspd", "kpd_6g"): 0.5143069, ("sspd", "speed"): 5.82228, ("sspd", "switch_gain"): 1.031234,
+        ("sspd", "spur"): -56.1234, ("pump", "gm_rscale"): 12.94967,
         ("pump", "linearity"): 0.9896238, ("lpf", "ron"): 141.493, ("lpf", "leak"): 6.52785,
         ("ring", "f_low"): 4.11127, ("ring", "f_high"): 12.1619, ("ring", "kpush"): -0.00506849,
         ("ring", "linearity"): 3.07207, ("ring", "f7"): 7.032, ("prescaler", "lowest"): 3.0,
-        ("prescaler", "highest"): 16.0, ("bias", "vstab"): 0.3493309, ("bias", "power_up"): 0.24683,
+        ("prescaler", "highest"): 16.0, ("prescaler", "decode_error"): 1.0, ("prescaler", "raw_error"): 8.0,
+        ("bias", "vstab"): 0.3493309, ("bias", "power_up"): 0.24683,
         ("bias", "start"): 0.0790759, ("bias", "vring"): 0.5450733, ("bias", "push"): 0.13275,
         ("bias", "ibias"): 4.94365, ("bias", "vref"): 0.3373809, ("bias", "dac_low"): 0.09997991,
         ("bias", "dac_high"): 0.5506463, ("bias", "dac_error"): 0.6463, ("bias", "dac_share"): 0.120931,
@@ -143,6 +146,37 @@ def test_prescaler_with_no_passing_point_is_unread(tmp_path):
     dead = case("prescaler").replace("lowest_pass = 3E+09", "lowest_pass = 0")
     result = Report(make_runs(tmp_path, logs={("ss", "prescaler"): dead}))
     assert cell(result, "ss", "prescaler", "lowest") == ("unread", None)
+
+
+@pytest.mark.parametrize("decode, expected", [("0", "pass"), ("1", "pass"), ("2", "miss"), ("8", "miss")])
+def test_decoded_count_is_held_to_one_cycle(tmp_path, decode, expected):
+    log = case("prescaler").replace("decode_error_max = 1\n", f"decode_error_max = {decode}\n")
+    result = Report(make_runs(tmp_path, logs={("ss_cold", "prescaler"): log}))
+    assert cell(result, "ss_cold", "prescaler", "decode_error") == ("read", float(decode))
+    assert verdict(result, "ss_cold", "prescaler", "decode_error") == expected
+    assert verdict(result, "tt", "prescaler", "decode_error") == "pass"
+
+
+def test_raw_stage_bits_are_shown_only(tmp_path):
+    log = case("prescaler").replace("raw_error_max = 8\n", "raw_error_max = 4\n")
+    result = Report(make_runs(tmp_path, logs={("ff", "prescaler"): log}))
+    text, misses = result.write("benches/crossings.sh 1", "commit abc1234")
+    assert cell(result, "ff", "prescaler", "raw_error") == ("read", 4.0)
+    assert verdict(result, "ff", "prescaler", "raw_error") is None
+    assert misses == 0
+
+
+@pytest.mark.parametrize("garbled", ["decode_error_max = none, no point divides", "decode_error_max = ",
+                                     "decode_error_max = -1", "decode_error_max = 0.5",
+                                     "decode_error_max = $decode_max", ""])
+def test_garbled_or_missing_decode_error_is_unread_and_a_miss(tmp_path, garbled):
+    log = case("prescaler").replace("decode_error_max = 1", garbled)
+    result = Report(make_runs(tmp_path, logs={("ss", "prescaler"): log}))
+    text, misses = result.write("benches/crossings.sh 1", "commit abc1234")
+    assert cell(result, "ss", "prescaler", "decode_error") == ("unread", None)
+    assert cell(result, "ss", "prescaler", "highest")[0] == "read"
+    assert misses == 1
+    assert "prescaler at ss, decode_error:" in text
 
 
 @pytest.mark.parametrize("first, last", [("89.1711", "141.493"), ("141.493", "89.1711")])
@@ -240,7 +274,7 @@ def test_missing_run_folder_or_log_is_failed(tmp_path):
 
 
 def test_unread_typical_leaves_the_others_unjudged(tmp_path):
-    sspd = case("sspd").replace("kpd_rise_v_per_rad = 4.567261e-01\n", "")
+    sspd = case("sspd").replace("kpd_8g_v_per_rad = 4.876543e-01\n", "")
     result = Report(make_runs(tmp_path, logs={("tt", "sspd"): sspd}))
     assert cell(result, "tt", "sspd", "kpd") == ("unread", None)
     assert verdict(result, "ss", "sspd", "kpd") == "miss"
@@ -297,3 +331,34 @@ def test_the_revised_bias_and_ring_rows_are_judged(tmp_path):
     assert misses == 3
     assert cell(result, "tt", "ring", "linearity")[1] == pytest.approx(3.07207, rel=1e-9, abs=0)
     assert cell(result, "ss_cold", "bias", "vstab")[1] == pytest.approx(0.3563309, rel=1e-9, abs=0)
+
+
+def test_detector_gains_are_read_per_channel_and_judged_against_tt(tmp_path):
+    slow = case("sspd").replace("kpd_6g_v_per_rad = 5.143069e-01", "kpd_6g_v_per_rad = 4.243069e-01")
+    result = Report(make_runs(tmp_path, logs={("ss", "sspd"): slow}))
+    assert cell(result, "ss", "sspd", "kpd_6g") == ("read", pytest.approx(0.4243069, rel=1e-6, abs=0))
+    assert cell(result, "ss", "sspd", "kpd_7g") == ("read", pytest.approx(0.5012345, rel=1e-6, abs=0))
+    assert verdict(result, "ss", "sspd", "kpd_6g") == "miss"
+    assert verdict(result, "ss", "sspd", "kpd_7g") == "pass"
+    assert verdict(result, "ss", "sspd", "kpd") == "pass"
+
+
+@pytest.mark.parametrize("old, new, unread", [
+    ("vheld               =  2.661234e-01\n", "Error: measure  vheld failed:\n", 4),
+    ("kpd_8g_v_per_rad = 4.876543e-01", "kpd_8g_v_per_rad = nan", 1),
+    ("kpd_8g_v_per_rad = 4.876543e-01", "kpd_8g_v_per_rad = 4.87x", 1),
+])
+def test_detector_gain_after_a_failed_or_garbled_measure_is_unread(tmp_path, old, new, unread):
+    sspd = case("sspd").replace(old, new)
+    assert sspd != case("sspd")
+    result = Report(make_runs(tmp_path, logs={("ff", "sspd"): sspd}))
+    assert cell(result, "ff", "sspd", "kpd") == ("unread", None)
+    assert verdict(result, "ff", "sspd", "kpd") == "unread"
+    assert result.write("benches/crossings.sh 1", "commit abc1234")[1] == unread
+
+
+def test_spur_needs_every_edge_of_both_steps(tmp_path):
+    sspd = case("sspd").replace("e_t7                =  8.3e-09\n", "")
+    result = Report(make_runs(tmp_path, logs={("tt", "sspd"): sspd}))
+    assert cell(result, "tt", "sspd", "spur") == ("unread", None)
+    assert cell(result, "tt", "sspd", "speed")[0] == "read"

@@ -1,10 +1,12 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lovsa import deck
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 PERIOD = 4e-9
 
@@ -34,3 +36,30 @@ def test_reference_step_moves_every_edge_from_its_own(shift):
 def test_reference_step_that_does_not_fit_is_refused(step):
     with pytest.raises(ValueError):
         deck.reference_source(VDD, 7e-9, PERIOD, 80e-9, phase_step=step)
+
+
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return [word for word in words[2:] if "=" not in word]
+    raise AssertionError(f"no subcircuit {name} in {path}")
+
+
+def test_prescaler_instance_brings_out_the_stage_copies_with_wire_loads():
+    line = deck.INSTANCES["prescaler"].format(cell="prescaler").split()
+    nodes = line[1:-1]
+    assert nodes == ["n2", "s0", "s1", "s2", "s3", "sc1", "sc2", "sc3", "vdd", "0"]
+    for cell, path in (("prescaler", ROOT / "analog" / "prescaler.sp"),
+                       ("beh_prescaler", ROOT / "benches" / "behavioural.sp")):
+        assert len(subckt_ports(path, cell)) == len(nodes)
+    for net in ("sc1", "sc2", "sc3", "s3"):
+        assert net in deck.NETS
+    assert deck.NETS.count("sc1") == 1
+
+
+def test_subckt_ports_reject_a_missing_cell(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(AssertionError):
+        subckt_ports(netlist, "prescaler")

@@ -718,7 +718,7 @@ class Blocks:
                   "Rrefsrc refsrc ref 50",
                   *refbuf_loads(vdd, NOMINAL_TRIM),
                   "",
-                  ".option method=trap",
+                  *deck.OP_OPTIONS.splitlines(),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                   "save v(ref) v(samp) v(pulse) v(refclk)",
                   f"tran 2p {stop:.6e} 0 2p",
@@ -807,7 +807,7 @@ class Blocks:
                   *self.filter_lines(),
                   f".ic v(vtune)={FILTER_START_V} v(vc1)={FILTER_START_V}",
                   "",
-                  ".option method=trap",
+                  *deck.OP_OPTIONS.splitlines(),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                   "save v(vtune)",
                   f"tran 2p {FILTER_STOP_S:.6e} 0 5p",
@@ -838,7 +838,7 @@ class Blocks:
         lines = self.includes("force path settling from the force DAC into the filter")
         lines += self.bias_lines(levels, force_at)
         lines += [f".ic v(vtune)={FORCE_START_V} v(vc1)={FORCE_START_V}", "",
-                  ".option method=trap",
+                  *deck.OP_OPTIONS.splitlines(),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                   "save v(vc1) v(vforce)",
                   f"tran 5p {stop:.6e} 0 50p",
@@ -864,7 +864,7 @@ class Blocks:
         lines += self.bias_lines(levels, force_at)
         # the filter starts at the DAC's nominal bottom, so that no step is larger than 64 codes
         lines += [".ic v(vtune)=0.1 v(vc1)=0.1", "",
-                  ".option method=trap",
+                  *deck.OP_OPTIONS.splitlines(),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                   "save v(vforce)",
                   f"tran 5p {stop:.6e} 0 100p",

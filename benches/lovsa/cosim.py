@@ -24,7 +24,7 @@ LOGIC_DELAY = 1e-12
 BRIDGE_DELAY = 1e-12
 DRIVER_EDGE = 10e-12
 
-INPUTS = (["rst_n", "refclk", "s3", "s2", "s1", "s0", "reg_we", "reg_re"] + [f"reg_a{k}" for k in (2, 1, 0)]
+INPUTS = (["rst_n", "refclk", "s3", "s2", "s1", "s0", "sc3", "sc2", "sc1", "reg_we", "reg_re"] + [f"reg_a{k}" for k in (2, 1, 0)]
           + [f"reg_w{k}" for k in range(15, -1, -1)])
 OUTPUTS = ([f"b{k}" for k in range(5, -1, -1)] + [f"t{k}" for k in range(7, -1, -1)]
            + [f"f{k}" for k in range(8, -1, -1)] + ["force", "pump_en", "lock"]

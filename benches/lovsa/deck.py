@@ -14,14 +14,14 @@ INSTANCES = {
     "pump": "Xpump vs vref pulse pump_en t0 t1 t2 t3 t4 t5 t6 t7 ibias vtune vdd 0 {cell}",
     "lpf": "Xlpf vtune vc1 force vforce vdd 0 {cell}",
     "ring": "Xring vtune b0 b1 b2 b3 b4 b5 vstab n1 n2 n3 vring vdd 0 {cell}",
-    "prescaler": "Xprescaler n2 s0 s1 s2 s3 vdd 0 {cell}",
+    "prescaler": "Xprescaler n2 s0 s1 s2 s3 sc1 sc2 sc3 vdd 0 {cell}",
     "bias": "Xbias en vstab vring vref ibias f0 f1 f2 f3 f4 f5 f6 f7 f8 force vforce vdd 0 {cell}",
     "outbuf": "Xoutbuf n3 clk_p clk_n vdd 0 {cell}",
 }
 
 # nets between blocks, each with its wire load
 NETS = ("ref samp samp_b pulse refclk n1 n2 n3 vring vstab vs vref ibias vtune vc1 vforce "
-        "s0 s1 s2 s3 clk_p clk_n").split()
+        "s0 s1 s2 s3 sc1 sc2 sc3 clk_p clk_n").split()
 
 SAVED = ("v(ref) v(samp) v(n1) v(n2) v(s3) v(vtune) v(vs) v(vref) v(clk_p) v(clk_n) i(vsupply)").split()
 SAVED_LOGIC = SAVED + ["v(vc1)", "v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({node})" for node in cosim.COUNT_NODES]

@@ -41,6 +41,9 @@ module lovsa_smoke_tb;
   localparam int BAND_32 = 37;
   localparam int BAND_24 = 12;
   localparam int BAND_28 = 25;
+  // At N = 24 the target (6144) lies 43 units above band 12's mid-range (6101) and 39 below band 13's
+  // (6183), against half a band step of 41, so the 64-cycle search counts decide whether a relock starts
+  // in band 12 or in the nearer band 13; either is right.
   localparam int TRIM_EXPECTED = 128;   // round(13300*341/(256*138))
   localparam int CODE_32 = 357;         // 85 + round((8192 - 8082)*341/138)
   localparam int CODE_24 = 362;         // 85 + round((6144 - 6032)*341/138)
@@ -51,6 +54,7 @@ module lovsa_smoke_tb;
   logic        refclk = 1'b0;
   logic        rst_n = 1'b0;
   logic [3:0]  stage;
+  logic [3:1]  stage_copy;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -104,6 +108,10 @@ module lovsa_smoke_tb;
   logic stage0 = 1'b0, stage1 = 1'b0, stage2 = 1'b0, stage3 = 1'b0;
   assign stage = {stage3, stage2, stage1, stage0};
 
+  // Copy k takes the complement of bit k on the rising edge of bit k - 1, one stage delay later.
+  logic copy1 = 1'b0, copy2 = 1'b0, copy3 = 1'b0;
+  assign stage_copy = {copy3, copy2, copy1};
+
   // count that the stage bits settle to, for telling stale captures
   int unsigned settled_cycles = 0;
 
@@ -113,6 +121,9 @@ module lovsa_smoke_tb;
     stage1 <= #(2.0 * stage_delay_ps) ring_cycles[1];
     stage2 <= #(3.0 * stage_delay_ps) ring_cycles[2];
     stage3 <= #(4.0 * stage_delay_ps) ring_cycles[3];
+    if (ring_cycles[0]) copy1 <= #(2.0 * stage_delay_ps) !ring_cycles[1];
+    if (ring_cycles[1:0] == 2'b10) copy2 <= #(3.0 * stage_delay_ps) !ring_cycles[2];
+    if (ring_cycles[2:0] == 3'b100) copy3 <= #(4.0 * stage_delay_ps) !ring_cycles[3];
   end
 
   // results
@@ -143,7 +154,7 @@ module lovsa_smoke_tb;
     if (dut.handover_go) begin
       handovers++;
       handover_band = int'(band);
-      handover_trim = int'(trim);
+      handover_trim = int'(dut.sequence_trim);
       handover_code = int'(fcode);
       handover_conditions = dut.cond_prescaler_ok && dut.cond_ring_ok;
     end
@@ -269,6 +280,10 @@ module lovsa_smoke_tb;
     check(handovers == 1 && handover_conditions, $sformatf("N=%0d handover with both conditions", n));
     check(handover_band == band_expected, $sformatf("N=%0d band %0d, expected %0d", n, handover_band, band_expected));
     check(handover_trim == TRIM_EXPECTED, $sformatf("N=%0d trim %0d, expected %0d", n, handover_trim, TRIM_EXPECTED));
+    // the pump code is the trim scaled by the detector-gain table
+    check(int'(trim) == ((handover_trim * int'(dut.kpd_scale) + 32) >> 6 > 255 ? 255 :
+                         (handover_trim * int'(dut.kpd_scale) + 32) >> 6),
+          $sformatf("N=%0d pump code %0d from trim %0d and scale %0d", n, trim, handover_trim, dut.kpd_scale));
     check(handover_code == code_expected, $sformatf("N=%0d handover code %0d, expected %0d", n, handover_code, code_expected));
     check(dut.trim_valid, $sformatf("N=%0d trim_valid after cold start", n));
   endtask
@@ -280,7 +295,7 @@ module lovsa_smoke_tb;
   endfunction
 
   // Lock on the concave path is judged on the stand-in's own frequency at the handover code, which a
-  // count within 2 of 256N puts within 3 grid units of the target.
+  // count within the handover tolerance of 256N puts within one grid unit more of the target.
   task automatic check_concave(input string what, input int n, input int cycles, input int band_expected);
     real error_units;
     error_units = (f0_hz - ring_offset_hz + step_hz * handover_band + fine_hz(vforce_of(handover_code))
@@ -292,7 +307,8 @@ module lovsa_smoke_tb;
     check(handover_codes.size() <= COUNTS_CONCAVE,
           $sformatf("%s within %0d handover counts (%0d)", what, COUNTS_CONCAVE, handover_codes.size()));
     check(handover_band == band_expected, $sformatf("%s band %0d, expected %0d", what, handover_band, band_expected));
-    check(error_units >= -3.0 && error_units <= 3.0, $sformatf("%s ring within 3 grid units at handover", what));
+    check(error_units >= -(lovsa_pkg::RING_TOLERANCE + 1.0) && error_units <= lovsa_pkg::RING_TOLERANCE + 1.0,
+          $sformatf("%s ring within %0d grid units at handover", what, lovsa_pkg::RING_TOLERANCE + 1));
   endtask
 
   // The ring is moved by offset_hz, so that the target sits at a chosen point of the band.
@@ -316,14 +332,13 @@ module lovsa_smoke_tb;
   bit sweeping = 1'b0;
   bit judge_window;
   int windows_closed, windows_judged, windows_missed;
-  int sweep_captures, sweep_stale, sweep_corrected, cycle_misses;
+  int sweep_captures, sweep_stale, cycle_misses;
 
   always @(posedge refclk)
     if (sweeping) begin
       if (windows_closed > 0) begin
         sweep_captures++;
         if (stage != settled_cycles[3:0]) sweep_stale++;
-        if (dut.capture.ripple_error != 4'd0) sweep_corrected++;
         if (cycle_count < 8'd31 || cycle_count > 8'd33) cycle_misses++;
       end
       if (dut.sequencer.closes) begin
@@ -357,15 +372,13 @@ module lovsa_smoke_tb;
     windows_missed  = 0;
     sweep_captures  = 0;
     sweep_stale     = 0;
-    sweep_corrected = 0;
     cycle_misses    = 0;
     sweeping = 1'b1;
     wait (windows_judged == SWEEP_WINDOWS);
     sweeping = 1'b0;
 
-    $display("ripple sweep at %.0f ps a stage: %.2f%% of captures stale, %.2f%% corrected, %0d of %0d windows off +1, %0d cycle counts off 32 by more than one",
-             delay_ps, 100.0 * sweep_stale / sweep_captures, 100.0 * sweep_corrected / sweep_captures,
-             windows_missed, windows_judged, cycle_misses);
+    $display("ripple sweep at %.0f ps a stage: %.2f%% of captures stale, %0d of %0d windows off +1, %0d cycle counts off 32 by more than one",
+             delay_ps, 100.0 * sweep_stale / sweep_captures, windows_missed, windows_judged, cycle_misses);
     check(windows_missed == 0, $sformatf("every window +1 at %.0f ps a stage", delay_ps));
     check(cycle_misses == 0, $sformatf("every cycle_count within one of 32 at %.0f ps a stage", delay_ps));
     ring_fixed_hz = 0.0;
@@ -411,11 +424,12 @@ module lovsa_smoke_tb;
     wait_lock(2000, cycles);
     $display("relock from N=32 to 24: lock after %0d cycles, band %0d, trim %0d, %0d handover counts",
              cycles, band, trim, dut.sequencer.handover_count);
-    check(cycles > 0 && band == 6'(BAND_24), "relock from N=32 to 24");
-    check(int'(trim) == 228, $sformatf("relock trim %0d, expected round(128*32*32/(24*24)) = 228", trim));
+    check(cycles > 0 && (band == 6'(BAND_24) || band == 6'(BAND_24 + 1)), "relock from N=32 to 24");
+    check(int'(dut.sequence_trim) == 228,
+          $sformatf("relock trim %0d, expected round(128*32*32/(24*24)) = 228", dut.sequence_trim));
 
     // relock request after lock
-    trim_before = int'(trim);
+    trim_before = int'(dut.sequence_trim);
     band_before = int'(band);
     relock_starts = 0;
     write_register(ADDR_CTRL, 16'h0003);
@@ -426,7 +440,7 @@ module lovsa_smoke_tb;
     wait_lock(2000, cycles);
     $display("relock on request: lock after %0d cycles, band %0d, trim %0d", cycles, band, trim);
     check(cycles > 0, "relock on request reaches lock");
-    check(int'(trim) == trim_before && int'(band) == band_before, "relock on request keeps band and trim");
+    check(int'(dut.sequence_trim) == trim_before && int'(band) == band_before, "relock on request keeps band and trim");
 
     // enable low
     write_register(ADDR_CTRL, 16'h0000);
@@ -531,6 +545,7 @@ module lovsa_smoke_tb;
     ripple_sweep(3.0);
     ripple_sweep(10.0);
     ripple_sweep(20.0);
+    ripple_sweep(40.0);
 
     check(idle_force_cycles == 0, $sformatf("no force or pump in reset or idle (%0d cycles)", idle_force_cycles));
     check(overlap_cycles == 0, $sformatf("pump_en and tune_force never together (%0d cycles)", overlap_cycles));

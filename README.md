@@ -14,7 +14,7 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
                            +--refclk--> CTRL (SV) --band[5:0]---------------------------> RING --> OUTBUF --> clk_p/clk_n
                                          ^   |  \--trim[7:0], fcode, force, pump_en        |
                                          |   +--lock, status, register port                |
-                                         +------- stage[3:0] (f/2 .. f/16) <-- PRESCALER <-+
+                                         +------- stage[3:0], copy[3:1]    <-- PRESCALER <-+
                            BIAS --> vstab, vring, vref, ibias, vforce (to RING, PUMP, LPF)
 ```
 
@@ -30,14 +30,15 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 | Settled within 2 ps after a 20 ps phase error (ns) | 151 | 191 | 115 | | schematic | loop |
 | Closed run, ended by count once settled (ns simulated) | 316 | 404, ended at 100 edges | 248 | | schematic | loop |
 | Model against transistors on a 3 ps step, largest difference (% of the step) | 6.7 | 5.8 | 3.3 | at most 20 | model and schematic | loop |
-| Cold start, worst of nine channels (µs) | 16.0, N = 27 not settled | 6.72 | 8.81 | at most 7 | model | model |
-| Relock after a one-step N change, worst (µs) | 8.5, N = 27 not settled | 4.48 | 5.61 | at most 4 | model | model |
-| Relock after a 2 µs dropout, worst (µs) | 3.25 | 5.55 | 3.22 | at most 4 | model | model |
-| Bandwidth over the channels (MHz) | 17.9 to 23.4 | 9.2 to 13.2 | 31.4 to 41.4 | 15 to 25 | model | model |
-| Peaking, worst (dB) | 0.65 | 0.78 | 0.66 | at most 1.5 | model | model |
+| Cold start, worst of nine channels and the bowed path (µs) | 5.49 | 6.56 | 6.43 | at most 7 | model | model |
+| Relock after a one-step N change, worst (µs) | 3.39 | 3.37 | 3.43 | at most 4 | model | model |
+| Relock after a 2 µs dropout, worst (µs) | 2.22 | 3.28 | 3.34 | at most 4 | model | model |
+| Bandwidth over the channels (MHz) | 16.5 to 18.6 | 18.7 to 21.8 | 19.9 to 22.6 | 15 to 25 | model | model |
+| Detector gain K_PD at 6 / 7 / 8 GHz, whole-deck sweep (V/rad) | 0.63 / 0.57 / 0.51 | 0.39 / 0.34 / 0.28 | 0.98 / 0.88 / 0.81 | | schematic | model |
+| Peaking, worst (dB) | 0.69 | 0.47 | 0.88 | at most 1.5 | model | model |
 | Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | not measured | | at most 4 at ss (stretch 3) | model | model |
-| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.23 | 0.99 | 0.03 | stretch, at most 5 | model | model |
-| Logic bench, failed cases of 24 | 3 | | | 0 | model | logic |
+| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.29 | 0.67 | 0.05 | stretch, at most 5 | model | model |
+| Logic bench, failed cases of 46 | 0 | | | 0 | model | logic |
 | Outputs unknown after reset | 0 | | | 0 | Icarus | logic |
 | Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.206 / 0.022 | | | 0 / at least 0 / at least 0 | layout | flow |
 | Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.33 | 3.88 to 10.31 | 4.37 to 15.20 | at most 6.0 to at least 8.0 | schematic | osc |
@@ -58,9 +59,14 @@ time-out is now 40 minutes. The ring runs from a rail that the bias block regula
 reference, so supply pushing is under 0.3 MHz/mV and every mismatch seed reaches 8 GHz with its duty
 inside the row. The loop locks on transistors at every corner, and the model follows the transistors
 on the 3 ps step within 6.7% of the step. The model meets bandwidth and peaking at tt. At ss and ff
-the bandwidth still follows the detector gain, which moves with the corner (the sampler is the next
-repair), and the cold start at N = 27 at tt and the relocks miss for the handover's relock slope and the
-fine path, whose settled curve bends 39% under its secant between 0.15 and 0.175 V. The noise budget
+the bandwidth followed the detector gain, which moves with the corner. The rows from cold start to
+the logic bench (model and logic benches) were since rerun, at one corner a run, with
+`signoff sim signoff/lovsa.toml model --corner C` and `... logic`, on the working tree of the commit
+that holds this page: the prescaler's stage copies, the detector-gain table in the logic, the relock's
+nearer-band start and a handover tolerance of ±4 ring cycles bring every model row and the logic bench
+inside their limits at tt, ss and ff. The detector gain itself still spreads from −41% to +49% of tt
+(the table scales the pump code for it), and at the slow-cold and fast-hot crossings, which the table
+was not fitted on, the bandwidth falls to 14.8 and 13.1 MHz (Crossing runs, *Model bench at two crossings*). The noise budget
 was not made in this run, because the ring source's kick plan left gaps in the ISF of a ring started
 from the operating point. The datasheet gives the figures behind each row, `doc/wires2x.rst` the rows
 with doubled wire loads, and the pending list (`signoff/pending`) the rows still open with their causes.
