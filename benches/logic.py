@@ -377,6 +377,19 @@ def walk_reads(check, trace, sweep, delays):
     return close, [(time, modelrun.signed_count(value)) for time, value in clean]
 
 
+def judge_walk(bench, name, set_name, delays, jitter=0.0):
+    """One walk over capture delays, every clean COUNT read of which must be +1; the check, the trace and
+    the first window close."""
+    case, sweep = walk_case(name, F_REF, jitter, delays)
+    trace = bench.run(case, set_name)
+    check = Check(name)
+    close, clean = walk_reads(check, trace, sweep, delays)
+    counts = [value for _, value in clean]
+    check.expect(len(counts) >= len(delays), f"{len(counts)} clean windows read, expected {len(delays)}")
+    check.expect(all(value == 1 for value in counts), f"COUNT reads {counts}, every one must be +1")
+    return check, trace, close
+
+
 def count_walk(bench):
     """Every COUNT read of a window without a delay change is exactly +1, at twelve capture delays
     over one ring period and, with 3 ps of stage jitter, at six capture offsets between the stage
@@ -385,19 +398,14 @@ def count_walk(bench):
     period_ps = 1e12 / (F_REF * (32 + 1 / WINDOW))
     _, parameter_set = bench.parameters("nominal")
     uniform = [period_ps * k / 12 for k in range(12)]
-    case, sweep = walk_case("s2_walk", F_REF, delays=uniform)
-    trace = bench.run(case, "nominal")
-    check = Check("s2_walk")
-    close, clean = walk_reads(check, trace, sweep, uniform)
-    counts = [value for _, value in clean]
-    check.expect(len(counts) >= len(uniform), f"{len(counts)} clean windows read, expected {len(uniform)}")
-    check.expect(all(value == 1 for value in counts), f"COUNT reads {counts}, every one must be +1")
+    check, trace, close = judge_walk(bench, "s2_walk", "nominal", uniform)
     bench.record(check, trace)
 
     # Capture offsets after the ring edge, placed between the stage toggles so that a few ps of jitter
     # cannot change what a correct decode reads.
-    check = Check("s2_walk_jitter")
-    if not check.expect(close is not None, "no window close found in s2_walk"):
+    if close is None:
+        check = Check("s2_walk_jitter")
+        check.expect(False, "no window close found in s2_walk")
         bench.record(check, trace)
         return
     toggles = [getattr(parameter_set, f"t_stage{k}_s") * 1e12 for k in range(4)]
@@ -410,24 +418,13 @@ def count_walk(bench):
     jitter = 3.0
     margin = min(abs((refclk_ps + delay - phase - toggle + period_ps / 2) % period_ps - period_ps / 2)
                  for delay in delays for toggle in toggles)
-    case, sweep = walk_case("s2_walk_jitter", F_REF, jitter, delays)
-    trace = bench.run(case, "nominal")
+    check, trace, _ = judge_walk(bench, "s2_walk_jitter", "nominal", delays, jitter)
     check.expect(margin >= jitter, f"capture offsets only {margin:.1f} ps from a stage toggle")
-    _, clean = walk_reads(check, trace, sweep, delays)
-    counts = [value for _, value in clean]
-    check.expect(len(counts) >= len(delays), f"{len(counts)} clean windows read, expected {len(delays)}")
-    check.expect(all(value == 1 for value in counts), f"COUNT reads {counts}, every one must be +1")
     bench.record(check, trace)
 
     # each stage lags the one below by 55 ps, so stage 3 moves 210 ps after its ring edge
     bench.derive("slow_stages", "nominal", **{f"t_stage{k}_s": (45 + 55 * k) * 1e-12 for k in range(4)})
-    case, sweep = walk_case("s2_walk_slow_stages", F_REF, delays=uniform)
-    trace = bench.run(case, "slow_stages")
-    check = Check("s2_walk_slow_stages")
-    _, clean = walk_reads(check, trace, sweep, uniform)
-    counts = [value for _, value in clean]
-    check.expect(len(counts) >= len(uniform), f"{len(counts)} clean windows read, expected {len(uniform)}")
-    check.expect(all(value == 1 for value in counts), f"COUNT reads {counts}, every one must be +1")
+    check, trace, _ = judge_walk(bench, "s2_walk_slow_stages", "slow_stages", uniform)
     bench.record(check, trace)
 
 

@@ -518,7 +518,7 @@ a relock).
      - 0.67
      - 0.05
      - stretch, at most 5
-   * - Trim code after cold start, N = 24 / 32
+   * - Pump code after cold start (trim times the table's scale), N = 24 / 32
      - 104 / 76
      - 200 / 152
      - 77 / 52
@@ -532,9 +532,9 @@ a relock).
 Every column comes from ``signoff sim signoff/lovsa.toml model --corner C`` on the working tree of
 the commit that holds this page, one corner a run. Every binding row of the model is met at the three corners. The cold start takes one or
 two handover counts and the relock one to two (each count about 1.15 µs), with the handover
-tolerance at ±4 ring cycles (control logic reference, handover tolerance). At ss the table's scale
-asks for pump codes of 269 to 285, which the 8-bit code holds at 255, 5 to 11% under the scaled
-value; the bandwidth there still lies inside its row.
+tolerance at ±4 ring cycles (control logic reference, handover tolerance). The pump code row is the
+code the pump receives, the trim already scaled by the detector-gain table; no corner reaches the
+top code of 255.
 
 Detector gain and its table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
