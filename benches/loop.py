@@ -1,5 +1,6 @@
-"""Closed-loop bench: presets the ring for 8 GHz at the corner, steps the phase, and measures the locked loop.
-A second run, started in lock, takes a small phase step, and the model takes the same step."""
+"""Closed-loop bench: presets the ring for 8 GHz at the corner at the model's band and pump code, steps the
+phase, measures the locked loop, and once it has settled takes a small phase step inside the same run, which
+the model takes too."""
 
 import argparse
 import os
@@ -12,13 +13,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lovsa import blocks, cosim, deck, measure, modelrun, params, piperun  # noqa: E402
+from lovsa import blocks, cosim, deck, loopgain, measure, modelrun, params, piperun, stepfit  # noqa: E402
 
 F_REF = 250e6
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
-TRIM = 128
-KVCO_NOMINAL = 0.45e9
 SAMPLING_EDGE = "rise"
 T_REF = 1 / F_REF
 STEP_PS = 20.0
@@ -26,18 +25,21 @@ STEP_PS = 20.0
 PRESET_TOLERANCE_HZ = 0.2e6
 SETTLED_CYCLES = 25
 LOCK_BOUND_PS = 2.0
-# the closed run ends once the errors of the last 30 reference edges lie within the lock bound of the phase at
-# which C1 stops moving, fitted over them, or after 100 edges; each edge is judged 1 ns after it, when its
-# ring edge has been simulated
+# the closed run takes its small step once the errors of the last 30 reference edges lie within the lock bound
+# of the phase at which C1 stops moving, fitted over them, or after 100 edges; each edge is judged 1 ns after
+# it, when its ring edge has been simulated
 STOP_CYCLES = 30
 MOST_CYCLES = 100
 JUDGE_AFTER = 1e-9
 PROGRESS_CYCLES = 5
-STEP = "1p"
+# decks with the logic run at 2 ps steps: at tt the whole loop bench at 1 and at 2 ps gave a lock error of
+# 0.467 and 0.474 ps, a spur of -65.94 and -65.84 dBc, a step error of 7.1 and 7.0 %, the same count and
+# power, and 889 and 636 s of CPU for the closed run
+STEP = "2p"
 # A deck with the logic can stop with a time step too small at a reference edge, beside the breakpoints of the
 # co-simulated logic's outputs (it did at tt with doubled wire loads, at the first falling edge of the regular
 # reference). Such a deck runs again with a 0.5 ps step, at about twice the CPU, and every later deck with the
-# logic keeps that step, so that the small step and its twin run alike.
+# logic keeps that step.
 FINE_STEP = "0.5p"
 TOO_SMALL = re.compile(r"timestep too small", re.I)
 MODEL_END_NS = 16000.0
@@ -45,18 +47,19 @@ TUNE_LEVELS = (0.15, 0.22, 0.29, 0.36, 0.43, 0.50)
 # the regular reference starts after the logic's programming burst, and the ring runs free until then
 FREE_START = cosim.BURST_END + 0.8e-9
 FREE_WINDOW = (FREE_START + 0.5e-9, FREE_START + 3.5e-9)
-# small step: inside the pump's linear range of about 6 ps. The deck starts from the operating point, where
-# the ring does not run; once it runs, the bias block's rail moves by about 0.2 mV over the first 10 ns and
-# more slowly after, which moves the phase error by 3 to 4 ps over some 50 ns with no step. So a twin run
-# without the step gives the baseline at every edge, and the edges ahead of the step show that the twins agree.
+# small step: inside the pump's linear range of about 6 ps, taken at the reference edge after the run has
+# settled, with the baseline fitted as a line over the settled edges before it
 SMALL_STEP_PS = 3.0
-STEP_LEAD = 2
-STEP_BEFORE = 4
+STEP_BEFORE = 6
 STEP_AFTER = 15
+# the rail's levels in the tune sweep's window nearest the preset serve as the whole deck's rail start; the
+# start must hold to within this at the deck's first time point, or the .ic did not take
+RAIL_START_TOLERANCE_V = 1e-6
 # the model settles from the preset in well under 3 us, and its reference rises at 2 + 4k ns
 MODEL_STEP_NS = 3000.0
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
 FAILED = measure.RUN_FAILED
+RAIL_SAVED = [f"v({node})" for node in deck.RAIL_NODES]
 
 
 class BenchError(RuntimeError):
@@ -97,28 +100,45 @@ def progress(text):
     print(f"progress: {text}", flush=True)
 
 
+def check_rail_start(name, time, columns, rail):
+    """The rail's nodes must start at the levels the deck set, which shows that its .ic took."""
+    for node, level in rail.items():
+        if f"v({node})" not in columns:
+            raise BenchError(f"run {name}: the waveform lacks v({node}), so its rail start cannot be checked")
+        first = float(columns[f"v({node})"][0])
+        if abs(first - level) > RAIL_START_TOLERANCE_V:
+            raise BenchError(f"run {name}: v({node}) starts at {first:.6f} V, not at the {level:.6f} V it was set to")
+
+
 class Loop:
     def __init__(self, folder, header, netlist, vdd, kinds, beh_params):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
         self.kinds, self.beh_params = kinds, beh_params
         self.cpu = {}
-        self.trim = TRIM
+        self.trim = None
+        self.rail = None
         self.logic_step = STEP
-        self.steps = {}
 
     def deck(self, **settings):
         settings.setdefault("trim", self.trim)
         return deck.loop_deck(self.header, self.netlist, self.kinds, vdd=self.vdd, beh_params=self.beh_params, **settings)
 
+    def saved(self, logic):
+        saved = list(deck.SAVED_LOGIC if logic else deck.SAVED)
+        return saved + RAIL_SAVED if self.rail else saved
+
     def run(self, name, **settings):
-        saved = deck.SAVED_LOGIC if settings.get("logic") else deck.SAVED
-        progress(f"run {name} starts, {settings['stop'] * 1e9:.1f} ns to simulate")
-        if settings.get("logic"):
+        logic = settings.get("logic", False)
+        if logic:
             settings["step"] = self.logic_step
+            settings["rail"] = self.rail
+            settings["saved"] = self.saved(True)
+        saved = settings.get("saved") or deck.SAVED
+        progress(f"run {name} starts, {settings['stop'] * 1e9:.1f} ns to simulate")
         try:
             time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
         except BenchError as error:
-            if not (settings.get("logic") and self.logic_step == STEP and TOO_SMALL.search(str(error))):
+            if not (logic and self.logic_step == STEP and TOO_SMALL.search(str(error))):
                 raise
             log = self.folder / f"{name}.log"
             if log.exists():
@@ -126,8 +146,9 @@ class Loop:
             self.finer(name, error)
             settings["step"] = self.logic_step
             time, columns, cpu = run_ngspice(self.deck(**settings), self.folder, name, saved)
+        if logic and self.rail:
+            check_rail_start(name, time, columns, self.rail)
         self.cpu[name] = cpu
-        self.steps[name] = settings.get("step", STEP)
         print(f"sim_{name}_ns = {time[-1] * 1e9:.2f}")
         return time, columns
 
@@ -157,20 +178,28 @@ class Loop:
         return np.array([measure.frequency(edges, t + dwell / 3, t + dwell) for t, _ in steps])
 
     def tune_sweep(self, band, levels, dwell=2e-9, start=1e-9):
+        """Ring frequency at each tune level, and where the bias block is the transistor one, the rail's mean
+        levels in each window."""
         points = []
         for i, level in enumerate(levels):
             t = start + i * dwell
             points += [f"{0 if i == 0 else t:.4e} {level}", f"{t + dwell - 20e-12:.4e} {level}"]
         stop = start + len(levels) * dwell
+        saved = deck.SAVED + (RAIL_SAVED if self.kinds["bias"] == "tx" else [])
         time, columns = self.run("tune_sweep", band=band, vtune=levels[0], ref_delay=stop, stop=stop,
-                                 pump_enable=False, tune_source=f"Vtune vtune 0 PWL({' '.join(points)})", reduced=True)
+                                 pump_enable=False, tune_source=f"Vtune vtune 0 PWL({' '.join(points)})", reduced=True,
+                                 saved=saved)
         edges = ring_edges(time, columns)
-        return np.array([measure.frequency(edges, start + i * dwell + dwell / 3, start + (i + 1) * dwell)
-                         for i in range(len(levels))])
+        windows = [(start + i * dwell + dwell / 3, start + (i + 1) * dwell) for i in range(len(levels))]
+        frequencies = np.array([measure.frequency(edges, low, high) for low, high in windows])
+        rails = {node: np.array([blocks.window_mean(time, columns[f"v({node})"], low, high) for low, high in windows])
+                 for node in deck.RAIL_NODES if f"v({node})" in columns}
+        return frequencies, rails
 
     def preset(self, band=None):
-        """Band and vtune that put the ring at 8 GHz with every block loading it. Given a band, only the tune
-        voltage is found, and the band moves only where 8 GHz lies outside its tune range."""
+        """Band and vtune that put the ring at 8 GHz with every block loading it, the local K_VCO there, and the
+        rail's levels at that point. Given a band, only the tune voltage is found, and the band moves only where
+        8 GHz lies outside its tune range."""
         band_freq = None
         if band is None:
             codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
@@ -183,7 +212,7 @@ class Loop:
             band = int(round(period))
         levels = np.array(TUNE_LEVELS)
         for attempt in range(3):
-            tune_freq = self.tune_sweep(band, levels)
+            tune_freq, rails = self.tune_sweep(band, levels)
             if np.any(np.diff(tune_freq) <= 0):
                 raise BenchError(f"ring frequency is not monotonic in vtune at band {band}")
             if tune_freq[0] > F_TARGET:
@@ -193,7 +222,8 @@ class Loop:
             else:
                 vtune = float(np.interp(F_TARGET, tune_freq, levels))
                 kvco = float(np.interp(vtune, (levels[1:] + levels[:-1]) / 2, np.diff(tune_freq) / np.diff(levels)))
-                return band, vtune, kvco, band_freq, tune_freq
+                rail = {node: float(np.interp(vtune, levels, values)) for node, values in rails.items()}
+                return band, vtune, kvco, rail
         raise BenchError("no band reaches 8 GHz inside the tune range")
 
     def free_edges(self, name, band, vtune):
@@ -211,13 +241,14 @@ class Loop:
         return edges, (np.max(node) + np.min(node)) / 2
 
     def closed(self, band, vtune, ref_delay, level, ring_period):
-        """The closed run, paused after each reference edge to measure its phase error, and ended by count once
-        settled. The final figures come from the whole waveform, as for any other run."""
-        stop = ref_delay + MOST_CYCLES * T_REF + JUDGE_AFTER + 1e-12
-        text = self.deck(band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True, piped=True)
-        progress(f"run closed_loop starts: ends once its phase error has stayed within {LOCK_BOUND_PS:g} ps of the "
-                 f"loop's rest point for {STOP_CYCLES} reference cycles, at most {MOST_CYCLES} cycles "
-                 f"({stop * 1e9:.0f} ns)")
+        """The closed run, paused after each reference edge to measure its phase error, with its small step
+        taken once it has settled. The final figures come from the whole waveform, as for any other run."""
+        stop = ref_delay + (MOST_CYCLES + STEP_AFTER) * T_REF + JUDGE_AFTER + 1e-12
+        text = self.deck(band=band, vtune=vtune, ref_delay=ref_delay, stop=stop, logic=True, piped=True,
+                         rail=self.rail, saved=self.saved(True))
+        progress(f"run closed_loop starts: takes a {SMALL_STEP_PS:g} ps step once its phase error has stayed "
+                 f"within {LOCK_BOUND_PS:g} ps of the loop's rest point for {STOP_CYCLES} reference cycles, or after "
+                 f"{MOST_CYCLES} cycles, and ends {STEP_AFTER} cycles after the step")
         for attempt in range(2):
             try:
                 return self.closed_run(text, ref_delay, stop, level, ring_period)
@@ -230,9 +261,11 @@ class Loop:
     def closed_run(self, text, ref_delay, stop, level, ring_period):
         run = piperun.PipeRun(self.folder, "closed_loop", text)
         errors, integrator = [], []
+        stepped = None
+        settled = False
         try:
-            for cycle in range(MOST_CYCLES):
-                edge = ref_delay + cycle * T_REF
+            for cycle in range(MOST_CYCLES + STEP_AFTER):
+                edge = ref_delay + cycle * T_REF + (SMALL_STEP_PS * 1e-12 if stepped is not None else 0.0)
                 run.run_until(edge + JUDGE_AFTER, self.logic_step, stop)
                 reference = run.measure("judge_reference", f"when v(ref)={self.vdd / 2:.4f} rise=1 "
                                         f"from={edge - 0.2e-9:.6e} to={edge + 0.5e-9:.6e}")
@@ -240,36 +273,40 @@ class Loop:
                                    f"from={reference - ring_period / 2:.6e}")
                 integrator.append(run.measure("judge_integrator", f"find v(vc1) at={reference:.6e}"))
                 errors.append(ring - reference)
-                settled = measure.settled_run(errors, integrator, STOP_CYCLES, LOCK_BOUND_PS * 1e-12)
-                if settled or (cycle + 1) % PROGRESS_CYCLES == 0:
+                if stepped is None:
+                    settled = measure.settled_run(errors, integrator, STOP_CYCLES, LOCK_BOUND_PS * 1e-12)
+                    if settled or cycle + 1 == MOST_CYCLES:
+                        # every later edge of the reference comes SMALL_STEP_PS late
+                        stepped = cycle + 1
+                        delay = ref_delay + SMALL_STEP_PS * 1e-12
+                        run.command(f"alter @vrefsrc[pulse] = [ 0 {self.vdd} {delay:.6e} 30p 30p "
+                                    f"{T_REF / 2 - 30e-12:.6e} {T_REF:.6e} ]")
+                        progress(f"closed_loop {'settled' if settled else 'not settled'} after {stepped} reference "
+                                 f"cycles, phase error {errors[-1] * 1e12:+.2f} ps; the reference steps "
+                                 f"{SMALL_STEP_PS:g} ps late from the next edge on")
+                if (cycle + 1) % PROGRESS_CYCLES == 0:
                     progress(f"closed_loop at {(edge + JUDGE_AFTER) * 1e9:.1f} ns, reference cycle {cycle + 1}, "
                              f"phase error {errors[-1] * 1e12:+.2f} ps")
-                if settled:
+                if stepped is not None and cycle + 1 == stepped + STEP_AFTER:
                     break
-            run.finish("waves.txt", deck.SAVED_LOGIC)
+            run.finish("waves.txt", self.saved(True))
         finally:
             run.close()
             self.cpu["closed_loop"] = self.cpu.get("closed_loop", 0.0) + run.cpu_s
-        print(f"closed_cycles = {len(errors)}")
+        print(f"closed_cycles = {stepped}")
         print(f"closed_settled_in_run = {int(settled)}")
-        time, columns = measure.read_wrdata(self.folder / "waves.txt", deck.SAVED_LOGIC)
+        print(f"closed_cycles_with_step = {len(errors)}")
+        time, columns = measure.read_wrdata(self.folder / "waves.txt", self.saved(True))
         (self.folder / "waves.txt").rename(self.folder / "closed_loop.txt")
+        if self.rail:
+            check_rail_start("closed_loop", time, columns, self.rail)
         print(f"sim_closed_loop_ns = {time[-1] * 1e9:.2f}")
-        return time, columns
-
-    def small_step(self, band, vtune, ref_delay, stepped=True):
-        """The run with the small step, or its twin without it (stepped=False)."""
-        stop = ref_delay + (STEP_LEAD + STEP_BEFORE + STEP_AFTER - 1) * T_REF + 1e-9
-        # the twin's reference is the same list of points with a step of nothing, so that both runs have the
-        # same source and the same time points up to the step
-        step = (STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12 if stepped else 0.0)
-        return self.run("step_run" if stepped else "step_twin_run", band=band, vtune=vtune, ref_delay=ref_delay,
-                        stop=stop, logic=True, phase_step=step)
+        return time, columns, stepped
 
 
 def model_cold_start(folder, header, netlist, vdd):
-    """Blocks measured at the corner, and the model's cold start at N = 32 with the real logic. Returns the band
-    it locked in, or None where it did not lock."""
+    """Blocks measured at the corner, and the model's cold start at N = 32 with the real logic. Returns the
+    parameter set and the state the cold start locked in, or None where it did not lock."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
     # a cold start at 8 GHz samples the ring only at 8 GHz once the loop is closed, so one detector sweep serves
@@ -284,13 +321,13 @@ def model_cold_start(folder, header, netlist, vdd):
     settled = modelrun.settle_time(result, 24.0, MODEL_END_NS)
     print(f"model_cold_start_locked = {int(settled is not None)}")
     if settled is None:
-        return None
+        return parameter_set, None
     state = modelrun.settled_state(result, MODEL_END_NS)
     print(f"model_cold_start_us = {settled:.3f}")
     print(f"model_band = {state['band']}")
     print(f"model_trim = {state['trim']}")
     print(f"model_vtune_v = {state['vtune']:.4f}")
-    return state["band"]
+    return parameter_set, state
 
 
 def model_small_step(folder, band, trim, vtune):
@@ -315,53 +352,41 @@ def model_small_step(folder, band, trim, vtune):
     return float(np.mean(errors[before])), response, spread, result.cpu_s
 
 
-def step_comparison(loop, band, time, columns, reference, errors, lock_phase, edge_delay, model_response,
-                    model_spread):
-    """The second run, started at the equilibrium that the first run's slow tail approaches, with the
-    filter at the first run's mean tune voltage and the first reference edge at the equilibrium's phase,
-    then the small step, compared with the model's response to it."""
-    tail = slice(-SETTLED_CYCLES - 1, None)
-    equilibrium, _ = measure.equilibrium(errors[tail], np.interp(reference[tail], time, columns["v(vc1)"]))
-    last = time >= reference[-1] - T_REF
-    locked_tune = float(np.trapezoid(columns["v(vtune)"][last], time[last]) / np.ptp(time[last]))
-    print(f"equilibrium_phase_ps = {equilibrium * 1e12:.2f}")
-    print(f"equilibrium_offset_ps = {(equilibrium - lock_phase) * 1e12:.2f}")
-    print(f"step_vtune_v = {locked_tune:.4f}")
-
-    free, _ = loop.free_edges("free_run_step", band, locked_tune)
-    ref_delay = free[0] - equilibrium - edge_delay
-    runs = []
-    for stepped in (True, False):
-        time, columns = loop.small_step(band, locked_tune, ref_delay, stepped)
-        sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
-        sampling = sampling[sampling > ref_delay - 0.1e-9]
-        runs.append(measure.phase_errors(sampling, ring_edges(time, columns)))
-    if loop.steps["step_run"] != loop.steps["step_twin_run"]:
-        # the twin needed the finer step after the stepped run had none, so the stepped run goes again at it
-        time, columns = loop.small_step(band, locked_tune, ref_delay, True)
-        sampling = measure.crossings(time, columns["v(ref)"], loop.vdd / 2, SAMPLING_EDGE)
-        sampling = sampling[sampling > ref_delay - 0.1e-9]
-        runs[0] = measure.phase_errors(sampling, ring_edges(time, columns))
-    (reference, errors), (twin_reference, twin_errors) = runs
-    # the twin's reference edges are the stepped run's, less the step from the step on
-    moved = np.where(np.arange(reference.size) >= STEP_LEAD + STEP_BEFORE, SMALL_STEP_PS * 1e-12, 0.0)
-    if reference.size != twin_reference.size or np.max(np.abs(reference - twin_reference - moved)) > 0.1e-12:
-        raise BenchError(f"the step run and its twin have {reference.size} and {twin_reference.size} reference "
-                         "edges that do not match")
-    response, spread = measure.step_response(reference, errors, ref_delay + (STEP_LEAD + STEP_BEFORE) * T_REF,
-                                             SMALL_STEP_PS * 1e-12, STEP_BEFORE, STEP_AFTER, twin_errors)
+def step_comparison(folder, reference, errors, step_time, model_response, model_spread):
+    """The closed run's own response to its small step, against the model's, with the baseline fitted over
+    the settled edges before the step."""
+    response, spread = measure.step_response(reference, errors, step_time, SMALL_STEP_PS * 1e-12, STEP_BEFORE,
+                                             STEP_AFTER)
     step_error, worst = measure.response_difference(response, model_response)
-    print(f"step_start_error_ps = {(errors[0] - equilibrium) * 1e12:.3f}")
     print(f"step_baseline_ps = {spread * 1e12:.3f}")
-    print(f"step_twin_excursion_ps = {np.ptp(twin_errors) * 1e12:.3f}")
     print(f"step_model_baseline_ps = {model_spread * 1e12:.4f}")
     print(f"step_undershoot_pct = {-100 * np.min(response):.1f}")
     print(f"step_model_undershoot_pct = {-100 * np.min(model_response):.1f}")
     print(f"step_error_edge = {worst}")
     print(f"step_error_pct = {step_error:.1f}")
     table = np.column_stack([np.arange(STEP_AFTER), response, model_response])
-    np.savetxt(loop.folder / "step.csv", table, delimiter=",", fmt=["%d", "%.5f", "%.5f"],
+    np.savetxt(folder / "step.csv", table, delimiter=",", fmt=["%d", "%.5f", "%.5f"],
                header="edge,transistors,model", comments="")
+    return response
+
+
+def implied_bandwidths(parameter_set, band, vtune, trim, response, model_response):
+    """Bandwidth of the model's loop at the deck's codes, and the bandwidths that the model's and the
+    transistors' step responses imply, each from the loop gain scale that fits it."""
+    terms, _, _, _ = loopgain.loop_parameters(parameter_set, band, vtune, trim, N_DIV)
+    direct = loopgain.response(terms.gain)
+    model_scale = stepfit.gain_scale(terms, T_REF, model_response)
+    transistor_scale = stepfit.gain_scale(terms, T_REF, response)
+    # the fitted linear loop approximates the sampled one, so the transistors' gain is taken against the
+    # model's fitted gain, which carries the same approximation
+    transistor_bw, transistor_peaking = stepfit.implied_bandwidth(terms, transistor_scale / model_scale)
+    print(f"model_bw_mhz = {direct.bandwidth_hz / 1e6:.3f}")
+    print(f"model_peaking_db = {direct.peaking_db:.3f}")
+    print(f"step_model_gain_scale = {model_scale:.4f}")
+    print(f"step_gain_scale = {transistor_scale:.4f}")
+    print(f"step_gain_against_model = {transistor_scale / model_scale:.4f}")
+    print(f"step_bw_mhz = {transistor_bw / 1e6:.3f}")
+    print(f"step_peaking_db = {transistor_peaking:.3f}")
 
 
 def main():
@@ -379,22 +404,25 @@ def main():
     unknown = beh - set(deck.BLOCKS)
     if unknown:
         raise BenchError(f"unknown blocks: {', '.join(sorted(unknown))}")
-    kinds = {block: "beh" if block in beh else "tx" for block in deck.BLOCKS}
+    kinds = {block: "tx" for block in deck.BLOCKS}
+    kinds.update({block: "beh" for block in beh})
     loop = Loop(folder, header, netlist, vdd, kinds, {})
 
-    # the model's band, and the tune voltage the whole deck needs for 8 GHz in it, because the model's ring
-    # table interpolates between tune points 70 mV apart while the closed run needs vtune to a millivolt.
-    # Behavioural stand-ins find their own band
-    model_band = model_cold_start(folder, header, netlist, vdd)
-    band, vtune, kvco, band_freq, tune_freq = loop.preset(None if beh else model_band)
+    # the band and pump code that the logic chose in the model's cold start, and the tune voltage the whole
+    # deck needs for 8 GHz in that band, because the model's ring table interpolates between tune points 70 mV
+    # apart while the closed run needs vtune to a millivolt. Behavioural stand-ins find their own band
+    parameter_set, state = model_cold_start(folder, header, netlist, vdd)
+    if state is None:
+        raise BenchError("the model's cold start at N = 32 did not lock, so the loop has no calibrated codes")
+    loop.trim = state["trim"]
+    band, vtune, kvco, rail = loop.preset(None if beh else state["band"])
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_preset_ghz_per_v = {kvco / 1e9:.4f}")
-
-    # the fine path is not yet linear, so the trim follows the local K_VCO with K_VCO times pump current at its
-    # nominal product, rather than the model's trim from the secant
-    loop.trim = int(min(255, max(1, round(TRIM * KVCO_NOMINAL / kvco))))
     print(f"preset_trim = {loop.trim}")
+    for node, value in rail.items():
+        print(f"rail_start_{node.replace('.', '_')}_v = {value:.6f}")
+    loop.rail = rail or None
 
     # the tune sweep runs the reduced deck, whose ring runs 0.9 to 2.3 MHz off the whole deck's, so the preset
     # is moved by the whole deck's own free-running frequency and the run starts with a phase error alone
@@ -417,21 +445,29 @@ def main():
         raise BenchError(f"the whole deck runs {left / 1e6:.3f} MHz off 8 GHz at the moved preset")
     first_sample = free[0] - model_lock - STEP_PS * 1e-12
     ref_delay = first_sample - 15e-12
-    time, columns = loop.closed(band, vtune, ref_delay, level, float(np.mean(np.diff(free))))
+    time, columns, stepped = loop.closed(band, vtune, ref_delay, level, float(np.mean(np.diff(free))))
 
     sampling = measure.crossings(time, columns["v(ref)"], vdd / 2, SAMPLING_EDGE)
     sampling = sampling[sampling > ref_delay - 0.1e-9]
-    edge_delay = sampling[0] - ref_delay
     edges = ring_edges(time, columns)
     reference, errors = measure.phase_errors(sampling, edges)
-    lock_phase, lock_error = measure.settled_error(errors, SETTLED_CYCLES)
-    settle = measure.settling_time(reference, errors, lock_phase, LOCK_BOUND_PS * 1e-12)
+    step_time = ref_delay + stepped * T_REF
+    before = int(np.searchsorted(reference, step_time))
+    if before != stepped:
+        raise BenchError(f"{before} reference edges lie ahead of the step, not the {stepped} the run counted")
+    lock_phase, lock_error = measure.settled_error(errors[:before], SETTLED_CYCLES)
+    settle = measure.settling_time(reference[:before], errors[:before], lock_phase, LOCK_BOUND_PS * 1e-12)
     print(f"initial_error_ps = {(errors[0] - lock_phase) * 1e12:.2f}")
     print(f"phase_offset_ps = {lock_phase * 1e12:.2f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
+    tail = slice(before - SETTLED_CYCLES - 1, before)
+    equilibrium, _ = measure.equilibrium(errors[tail], np.interp(reference[tail], time, columns["v(vc1)"]))
+    print(f"equilibrium_phase_ps = {equilibrium * 1e12:.2f}")
+    print(f"equilibrium_offset_ps = {(equilibrium - lock_phase) * 1e12:.2f}")
 
-    window = reference[-SETTLED_CYCLES - 1:]
+    # the settled cycles before the step
+    window = reference[before - SETTLED_CYCLES - 1:before]
     divider = measure.crossings(time, columns["v(s3)"], vdd / 2, "rise")
     count, _ = measure.count_error(window, divider, N_DIV)
     print(f"count_error = {count}")
@@ -445,11 +481,18 @@ def main():
     print(f"f_locked_ghz = {(settled_edges.size - 1) / (settled_edges[-1] - settled_edges[0]) / 1e9:.5f}")
     power = measure.power_mw(time, columns["i(vsupply)"], vdd, window[0], window[-1])
     print(f"power_mw = {power:.3f}")
-    table = np.column_stack([reference, (errors - lock_phase), np.interp(reference, time, columns["v(vtune)"])])
-    np.savetxt(folder / "lock.csv", table, delimiter=",", header="time_s,phase_error_s,vtune_v", comments="")
+    if loop.rail:
+        for node in deck.RAIL_NODES:
+            print(f"rail_settled_{node.replace('.', '_')}_v = "
+                  f"{blocks.window_mean(time, columns[f'v({node})'], window[0], window[-1]):.6f}")
+    stepped_edges = (np.arange(reference.size) >= before).astype(int)
+    table = np.column_stack([reference, (errors - lock_phase), np.interp(reference, time, columns["v(vtune)"]),
+                             stepped_edges])
+    np.savetxt(folder / "lock.csv", table, delimiter=",", header="time_s,phase_error_s,vtune_v,stepped",
+               comments="")
 
-    step_comparison(loop, band, time, columns, reference, errors, lock_phase, edge_delay,
-                    model_response, model_spread)
+    response = step_comparison(folder, reference, errors, step_time, model_response, model_spread)
+    implied_bandwidths(parameter_set, band, vtune, loop.trim, response, model_response)
 
     for name, seconds in loop.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
@@ -461,6 +504,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, measure.MeasurementError, modelrun.ModelError, blocks.BlockError, params.ParamsError,
-            cosim.CosimError) as error:
+            cosim.CosimError, loopgain.LoopError, stepfit.StepFitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,5 @@
-import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from lovsa import deck
@@ -11,31 +9,45 @@ VDD = 0.7
 PERIOD = 4e-9
 
 
-def rising_starts(source):
-    values = [float(word) for word in re.search(r"PWL\((.*)\)", source).group(1).split()]
-    points = np.array(values).reshape(-1, 2)
-    starts = [points[i, 0] for i in range(1, len(points) - 1) if points[i, 1] == 0 and points[i + 1, 1] == VDD]
-    return np.array(starts)
-
-
-def test_reference_without_a_step_is_a_pulse():
-    source = deck.reference_source(VDD, 7e-9, PERIOD, 100e-9)
+def test_reference_is_a_pulse_with_30_ps_edges():
+    source = deck.reference_source(VDD, 7e-9, PERIOD)
     assert source == f"PULSE(0 {VDD} 7.000000e-09 30p 30p 1.970000e-09 4.000000e-09)"
 
 
-@pytest.mark.parametrize("shift", [3e-12, -3e-12])
-def test_reference_step_moves_every_edge_from_its_own(shift):
-    starts = rising_starts(deck.reference_source(VDD, 7e-9, PERIOD, 80e-9, phase_step=(3, shift)))
-    expected = 7e-9 + PERIOD * np.arange(starts.size)
-    expected[3:] += shift
-    assert starts.size == 19
-    assert np.allclose(starts, expected, rtol=0, atol=1e-16)
+def loop_text(**settings):
+    kinds = {block: "tx" for block in deck.BLOCKS}
+    return deck.loop_deck("header.spice", "cells.spice", kinds, band=40, trim=128, vtune=0.33, ref_delay=20e-9,
+                          stop=40e-9, vdd=VDD, **settings)
 
 
-@pytest.mark.parametrize("step", [(0, 3e-12), (30, 3e-12), (3, 1.5e-9)])
-def test_reference_step_that_does_not_fit_is_refused(step):
+def test_rail_start_sets_both_nodes_once():
+    text = loop_text(rail={"vring": 0.5436, "xbias.rgate": 0.4926})
+    lines = [line for line in text.splitlines() if line.startswith(".ic") and "vring" in line]
+    assert lines == [".ic v(vring)=0.543600 v(xbias.rgate)=0.492600"]
+
+
+def test_a_deck_without_a_rail_start_has_none():
+    assert "v(xbias.rgate)" not in loop_text()
+
+
+@pytest.mark.parametrize("rail", [{"vring": 0.5436}, {"vring": 0.5436, "xbias.rgate": 0.49, "vstab": 0.35}])
+def test_a_rail_start_missing_a_node_or_with_another_is_refused(rail):
     with pytest.raises(ValueError):
-        deck.reference_source(VDD, 7e-9, PERIOD, 80e-9, phase_step=step)
+        loop_text(rail=rail)
+
+
+def test_a_rail_start_on_the_behavioural_bias_is_refused():
+    kinds = {block: "tx" for block in deck.BLOCKS}
+    kinds["bias"] = "beh"
+    with pytest.raises(ValueError):
+        deck.loop_deck("header.spice", "cells.spice", kinds, band=40, trim=128, vtune=0.33, ref_delay=20e-9,
+                       stop=40e-9, vdd=VDD, rail={"vring": 0.5436, "xbias.rgate": 0.4926})
+
+
+def test_saved_vectors_replace_the_default_in_save_and_wrdata():
+    text = loop_text(saved=["v(n1)", "v(vring)"])
+    assert "save v(n1) v(vring)\n" in text
+    assert "wrdata waves.txt v(n1) v(vring)\n" in text
 
 
 def subckt_ports(path, name):

@@ -23,11 +23,11 @@ def fake_loop(tmp_path, monkeypatch, fails):
 
 
 def test_a_logic_deck_stopped_by_the_time_step_runs_again_finer_and_later_ones_keep_it(tmp_path, monkeypatch):
-    bench, calls = fake_loop(tmp_path, monkeypatch, {"step_run": ("1p",)})
-    bench.run("step_run", stop=1e-9, logic=True)
-    bench.run("step_twin_run", stop=1e-9, logic=True)
-    assert calls == [("step_run", "1p"), ("step_run", "0.5p"), ("step_twin_run", "0.5p")]
-    assert bench.steps == {"step_run": "0.5p", "step_twin_run": "0.5p"}
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"free_run_preset": ("1p",)})
+    bench.run("free_run_preset", stop=1e-9, logic=True)
+    bench.run("free_run", stop=1e-9, logic=True)
+    assert calls == [("free_run_preset", "1p"), ("free_run_preset", "0.5p"), ("free_run", "0.5p")]
+    assert bench.logic_step == "0.5p"
 
 
 def test_a_deck_without_the_logic_is_not_run_again(tmp_path, monkeypatch):
@@ -38,7 +38,30 @@ def test_a_deck_without_the_logic_is_not_run_again(tmp_path, monkeypatch):
 
 
 def test_a_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
-    bench, calls = fake_loop(tmp_path, monkeypatch, {"step_run": ("1p", "0.5p")})
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"free_run": ("1p", "0.5p")})
     with pytest.raises(loop.BenchError, match="Timestep too small"):
-        bench.run("step_run", stop=1e-9, logic=True)
-    assert calls == [("step_run", "1p"), ("step_run", "0.5p")]
+        bench.run("free_run", stop=1e-9, logic=True)
+    assert calls == [("free_run", "1p"), ("free_run", "0.5p")]
+
+
+RAIL = {"vring": 0.5436, "xbias.rgate": 0.4926}
+
+
+def rail_columns(vring, rgate):
+    return {"v(vring)": np.array([vring, 0.5431]), "v(xbias.rgate)": np.array([rgate, 0.4921])}
+
+
+def test_a_rail_that_starts_where_it_was_set_passes():
+    loop.check_rail_start("free_run", np.array([0.0, 1e-12]), rail_columns(0.5436, 0.4926), RAIL)
+
+
+@pytest.mark.parametrize("columns", [rail_columns(0.5466, 0.4926), rail_columns(0.5436, 0.5443),
+                                     rail_columns(0.4926, 0.5436)])
+def test_a_rail_that_starts_elsewhere_fails(columns):
+    with pytest.raises(loop.BenchError, match="starts at"):
+        loop.check_rail_start("free_run", np.array([0.0, 1e-12]), columns, RAIL)
+
+
+def test_a_rail_start_without_its_vectors_fails():
+    with pytest.raises(loop.BenchError, match="lacks"):
+        loop.check_rail_start("free_run", np.array([0.0, 1e-12]), {"v(vring)": np.array([0.5436, 0.5])}, RAIL)

@@ -26,6 +26,12 @@ NETS = ("ref samp samp_b pulse refclk n1 n2 n3 vring vstab vs vref ibias vtune v
 SAVED = ("v(ref) v(samp) v(n1) v(n2) v(s3) v(vtune) v(vs) v(vref) v(clk_p) v(clk_n) i(vsupply)").split()
 SAVED_LOGIC = SAVED + ["v(vc1)", "v(refclk)", "v(lock)", "v(pump_en)"] + [f"v({node})" for node in cosim.COUNT_NODES]
 
+# The operating point is that of a ring resting at its balanced point, where the regulated rail sits about 3 mV
+# above its running level. The ring's start then steps the rail, which kicks the regulators' shared reference,
+# and the reference recovers through its low-pass over some 300 ns, moving the ring by a few megahertz. A deck
+# that starts the rail and the regulator's pass gate at their running levels starts without that kick.
+RAIL_NODES = ("vring", "xbias.rgate")
+
 
 KICK = "PWL(0 0 5p 50u 25p 50u 30p 0)"
 # The ring's balanced point is a steep operating point. ngspice's Newton iteration from the guesses, and gmin
@@ -52,26 +58,14 @@ def bits(value, width, prefix, vdd):
     return [f"V{prefix}{k} {prefix}{k} 0 {vdd if value >> k & 1 else 0}" for k in range(width)]
 
 
-def reference_source(vdd, ref_delay, period, stop, phase_step=None):
-    """The regular reference with 30 ps edges. phase_step, given as (edge, shift), moves that rising edge
-    and every edge after it late by shift, so the source becomes a list of points."""
-    if phase_step is None:
-        return f"PULSE(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
-    first, shift = phase_step
-    count = int((stop - ref_delay) // period) + 1
-    if not 0 < first < count or abs(shift) >= period / 4:
-        raise ValueError(f"a phase step of {shift * 1e12:.1f} ps at edge {first} of {count} does not fit")
-    points = ["0 0"]
-    for edge in range(count):
-        start = ref_delay + edge * period + (shift if edge >= first else 0.0)
-        points += [f"{start:.6e} 0", f"{start + 30e-12:.6e} {vdd}", f"{start + period / 2:.6e} {vdd}",
-                   f"{start + period / 2 + 30e-12:.6e} 0"]
-    return f"PWL({' '.join(points)})"
+def reference_source(vdd, ref_delay, period):
+    """The regular reference with 30 ps edges."""
+    return f"PULSE(0 {vdd} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
 
 
 def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
               pump_enable=True, tune_source=None, band_source=None, beh_params=None, step="1p", period=4e-9,
-              reduced=False, logic=False, phase_step=None, piped=False):
+              reduced=False, logic=False, piped=False, rail=None, saved=None):
     """Text of one deck. kinds maps each block to 'tx' or 'beh'; tune_source, if given, drives vtune from an ideal source.
     With logic, lovsa_ctrl drives the codes and enables through d_cosim in manual mode, programmed by a burst of
     reference edges ahead of the regular reference, and pump_enable becomes its CTRL enable bit. A piped deck
@@ -79,13 +73,15 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
     beh_params = beh_params or {}
     if logic and (reduced or band_source or ref_delay < cosim.BURST_END + 0.5e-9):
         raise ValueError("the logic needs the whole deck and a regular reference after its programming burst")
-    saved = SAVED_LOGIC if logic else SAVED
+    if rail is not None and (set(rail) != set(RAIL_NODES) or kinds["bias"] != "tx"):
+        raise ValueError(f"a rail start needs the transistor bias block and a level for each of {RAIL_NODES}")
+    saved = saved or (SAVED_LOGIC if logic else SAVED)
     lines = ["* lovsa loop", f".include {header}"]
     if any(kind == "tx" for kind in kinds.values()):
         lines.append(f".include {netlist}")
     if any(kind == "beh" for kind in kinds.values()):
         lines.append(f".include {ROOT / 'benches' / 'behavioural.sp'}")
-    regular = reference_source(vdd, ref_delay, period, stop, phase_step)
+    regular = reference_source(vdd, ref_delay, period)
     lines += ["", "* supply and reference", f"Vsupply vdd 0 {vdd}"]
     if logic:
         lines += [cosim.burst_source("refsrc", "refregular", vdd), f"Vrefsrc refregular 0 {regular}"]
@@ -125,6 +121,8 @@ def loop_deck(header, netlist, kinds, band, trim, vtune, ref_delay, stop, vdd,
         lines += ["", "* open loop: vtune held by the bench", tune_source]
     else:
         lines += ["", "* preset filter state", f".ic v(vtune)={vtune:.6f} v(vc1)={vtune:.6f}"]
+    if rail is not None:
+        lines += ["", "* rail at its running level", ".ic " + " ".join(f"v({node})={rail[node]:.6f}" for node in RAIL_NODES)]
     # The prescaler's dynamic stages, clocked at the self-biased mid-level, leave the operating point singular
     # or unfound, so its clock is held low until the transient starts, 1 Gohm from every node to ground (0.5 nA
     # at 0.5 V) keeps its floating nodes defined, and the bias and the ring get guesses.

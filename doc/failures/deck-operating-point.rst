@@ -57,6 +57,9 @@ are deterministic, so the twins agree to 0.000 ps ahead of the step; the twin it
 at tt and 4.39 ps at ff over its 21 edges. The step error fell to 6.7% at tt and 3.3% at ff (loop bench,
 ``signoff sim signoff/lovsa.toml loop --corner tt`` and the same at ff, commit b3f8184). The twin adds
 about 400 s of CPU at each corner.
+The twin and the separate step run have since been replaced: the whole-deck runs start their rail at its
+running level, so the closed run settles and takes the step itself (failure note on the closed run
+following the reference after the ring's start).
 
 Second start for the operating point
 ------------------------------------
