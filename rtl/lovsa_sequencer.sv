@@ -94,7 +94,7 @@ module lovsa_sequencer
 
   // handover
   logic [HANDOVER_BITS-1:0] handover_count;
-  logic        band_moved, first_in_band, cond_ring_now, cond_prescaler_now;
+  logic        band_moved, first_in_band, cond_ring_now, cond_prescaler_now, edge_miss;
   logic [8:0]  base_code, code_previous, partner_code, code_clamped;
   logic [15:0] base_count, count_previous, partner_count;
   logic signed [10:0] slope_code;
@@ -130,7 +130,8 @@ module lovsa_sequencer
   logic [8:0]  slope_code_magnitude;
   logic [16:0] slope_count_magnitude;
   logic        code_negative;
-  logic [5:0]  n_step;
+  logic [3:0]  n_step;
+  logic [9:0]  band_jump;
 
   // windows
   assign window_cycles = ring_count - window_start;
@@ -184,10 +185,10 @@ module lovsa_sequencer
                      kept_any ? count_kept  :
                      count_short > {5'd0, step_next} ? count_short - {5'd0, step_next} : 13'd0;
 
-  // The search ends on the highest band whose mid-range count is at or below the target. A relock
-  // starts its handover in the band above instead where that band's mid-range count, estimated one
-  // band step up, lies nearer the target, so the first count stays within half a band step of
-  // mid-range, where the trim slope holds best.
+  // The search ends on the highest band whose mid-range count is at or below the target. The trim
+  // of a cold start and the handover of a relock take the band above instead where that band's
+  // mid-range count, estimated one band step up, lies nearer the target, so the loop locks within
+  // half a band step of mid-range and keeps room for drift at either end of the tune range.
   assign count_up = count_mid + {5'd0, step_next};
   assign start_up = search_final != 6'd63
                     && {2'b00, ndiv, 6'd0} > {1'b0, count_mid}
@@ -196,6 +197,13 @@ module lovsa_sequencer
   // handover judgement
   assign cond_ring_now      = window_error >= -18'(RING_TOLERANCE) && window_error <= 18'(RING_TOLERANCE);
   assign cond_prescaler_now = window_edges == {2'b00, ndiv, 4'd0};
+
+  // A window that opens next to an f/16 edge counts one edge more or fewer for a ring count a few
+  // cycles off 256N. Its last sample lies on the far side of that edge, so a window opened there at
+  // the same code clears it: at N = 32 always, since the ring then keeps its place against the
+  // reference. Such a count is taken again rather than corrected, because a correction would aim at
+  // the same edge.
+  assign edge_miss = cond_ring_now && !cond_prescaler_now;
 
   // A judged point replaces the bracket end on its side. With both ends known the next code comes from
   // regula falsi on their distances from the target, else from the slope below.
@@ -238,7 +246,9 @@ module lovsa_sequencer
   // divider work
   assign n_squared      = {6'd0, ndiv} * {6'd0, ndiv};
   assign n_trim_squared = {6'd0, n_trim} * {6'd0, n_trim};
-  assign n_step         = ndiv > n_band ? ndiv - n_band : n_band - ndiv;
+  // both channels lie in 24 to 32
+  assign n_step         = ndiv > n_band ? 4'(ndiv - n_band) : 4'(n_band - ndiv);
+  assign band_jump      = n_step * n_band;
 
   assign distance = $signed({4'd0, ndiv, 8'd0}) - $signed({2'b00, base_count});
   assign distance_magnitude = distance[17] ? (-distance > 18'sd16383 ? 14'd16383 : 14'(-distance))
@@ -265,9 +275,13 @@ module lovsa_sequencer
         numerator    = {7'd0, product};
         denominator  = {12'd0, n_squared};
       end
+      // The period, not the frequency, is linear in the band code, so the band step measured at
+      // N_band is scaled by N_band / N for the new channel.
       JOB_BAND: begin
-        numerator   = {18'd0, n_step, 6'd0};
-        denominator = {16'd0, step};
+        multiplicand = {6'd0, step};
+        multiplier   = {3'd0, ndiv};
+        numerator    = {14'd0, band_jump, 6'd0};
+        denominator  = {10'd0, product[13:0]};
       end
       JOB_CODE: begin
         multiplicand = distance_magnitude;
@@ -394,6 +408,7 @@ module lovsa_sequencer
             if (cond_ring_now && cond_prescaler_now && end_move) entry = ENTER_MOVE;
             else if (cond_ring_now && cond_prescaler_now) entry = ENTER_SETTLE;
             else if (handover_count == LAST_COUNT)   entry = ENTER_UNREACHABLE;
+            else if (edge_miss)                      entry = ENTER_RECOUNT;
             else                                     entry = ENTER_CORRECT;
           end
         STATE_SETTLE:
@@ -516,8 +531,8 @@ module lovsa_sequencer
                 band       <= search_base + (kept_bits | (6'd1 << (search_bit - 3'd1)));
                 cycle      <= '0;
               end else begin
-                band       <= search_final;
-                band_found <= search_final;
+                band       <= search_final + {5'd0, start_up};
+                band_found <= search_final + {5'd0, start_up};
                 n_band     <= ndiv;
                 step       <= step_next;
               end
@@ -670,13 +685,7 @@ module lovsa_sequencer
               below_valid <= 1'b0;
               above_valid <= 1'b0;
               base_code   <= CODE_MID;
-              if (start_up) begin
-                band       <= search_final + 6'd1;
-                band_found <= search_final + 6'd1;
-                base_count <= {1'b0, count_up, 2'b00};
-              end else begin
-                base_count <= {1'b0, count_mid, 2'b00};
-              end
+              base_count  <= {1'b0, start_up ? count_up : count_mid, 2'b00};
               slope_code   <= {3'd0, trim};
               slope_scaled <= 1'b1;
               slope_count  <= 18'(TRIM_PRODUCT);
@@ -726,6 +735,9 @@ module lovsa_sequencer
             job   <= JOB_NONE;
             cycle <= '0;
           end
+
+          // the code has settled already, so the next window opens after the capture lag
+          ENTER_RECOUNT: cycle <= 10'(FORCE_SETTLE);
 
           ENTER_CORRECT: begin
             first_in_band  <= 1'b0;

@@ -42,11 +42,13 @@ module lovsa_smoke_tb;
   localparam int BAND_24 = 12;
   localparam int BAND_28 = 25;
   // At N = 24 the target (6144) lies 43 units above band 12's mid-range (6101) and 39 below band 13's
-  // (6183), against half a band step of 41, so the 64-cycle search counts decide whether a relock starts
-  // in band 12 or in the nearer band 13; either is right.
+  // (6183), against half a band step of 41, so a cold start ends in band 13, and the 64-cycle search
+  // counts decide whether a relock starts in band 12 or in the nearer band 13; either is right. At N = 32
+  // the target (8192) lies 41 units from the mid-ranges of bands 37 and 38, so either is right there.
   localparam int TRIM_EXPECTED = 128;   // round(13300*341/(256*138))
   localparam int CODE_32 = 357;         // 85 + round((8192 - 8082)*341/138)
-  localparam int CODE_24 = 362;         // 85 + round((6144 - 6032)*341/138)
+  localparam int CODE_32_UP = 154;      // 85 + round((8192 - 8164)*341/138), band 38
+  localparam int CODE_24 = 159;         // 85 + round((6144 - 6114)*341/138), band 13
   localparam int CODE_28 = 258;         // 85 + round((7168 - 7098)*341/138)
   localparam int TRIM_CONCAVE = 107;    // round(13300*341/(256*166)), 162.2 MHz between the trim points
   localparam int COUNTS_CONCAVE = 8;
@@ -270,7 +272,9 @@ module lovsa_smoke_tb;
     check(data[2] && data[5], $sformatf("ref_lost sticky and trim_valid after the dropout, STATUS %h", data));
   endtask
 
-  task automatic cold_start(input int n, input int band_expected, input int code_expected);
+  task automatic cold_start(input int n, input int band_expected, input int code_expected,
+                            input int band_other = -1, input int code_other = -1);
+    bit other;
     int cycles;
     reset_and_start(n);
     wait_lock(2400, cycles);
@@ -278,13 +282,17 @@ module lovsa_smoke_tb;
              n, stage_delay_ps, cycles, handover_band, handover_trim, handover_code, dut.sequencer.handover_count);
     check(cycles > 0, $sformatf("N=%0d cold start reaches lock", n));
     check(handovers == 1 && handover_conditions, $sformatf("N=%0d handover with both conditions", n));
-    check(handover_band == band_expected, $sformatf("N=%0d band %0d, expected %0d", n, handover_band, band_expected));
+    other = handover_band == band_other;
+    check(handover_band == band_expected || other,
+          $sformatf("N=%0d band %0d, expected %0d", n, handover_band, band_expected));
     check(handover_trim == TRIM_EXPECTED, $sformatf("N=%0d trim %0d, expected %0d", n, handover_trim, TRIM_EXPECTED));
     // the pump code is the trim scaled by the detector-gain table
     check(int'(trim) == ((handover_trim * int'(dut.kpd_scale) + 32) >> 6 > 255 ? 255 :
                          (handover_trim * int'(dut.kpd_scale) + 32) >> 6),
           $sformatf("N=%0d pump code %0d from trim %0d and scale %0d", n, trim, handover_trim, dut.kpd_scale));
-    check(handover_code == code_expected, $sformatf("N=%0d handover code %0d, expected %0d", n, handover_code, code_expected));
+    check(handover_code == (other ? code_other : code_expected),
+          $sformatf("N=%0d handover code %0d in band %0d, expected %0d", n, handover_code, handover_band,
+                    other ? code_other : code_expected));
     check(dut.trim_valid, $sformatf("N=%0d trim_valid after cold start", n));
   endtask
 
@@ -390,7 +398,7 @@ module lovsa_smoke_tb;
     int cycles, trim_before, band_before;
 
     // cold start at N = 32
-    cold_start(32, BAND_32, CODE_32);
+    cold_start(32, BAND_32, CODE_32, BAND_32 + 1, CODE_32_UP);
 
     // lock held over a few windows with vtune frozen
     wait_cycles(4 * 256);
@@ -416,7 +424,7 @@ module lovsa_smoke_tb;
     check(data == 16'd32, $sformatf("NDIV write of 32 accepted, reads %0d", data));
     wait_lock(2000, cycles);
     $display("relock after a write of 32: lock after %0d cycles, band %0d", cycles, band);
-    check(cycles > 0 && band == 6'(BAND_32), "relock after a write of 32");
+    check(cycles > 0 && (band == 6'(BAND_32) || band == 6'(BAND_32 + 1)), "relock after a write of 32");
 
     write_register(ADDR_NDIV, 16'd24);
     read_register(ADDR_NDIV, data);
@@ -455,7 +463,7 @@ module lovsa_smoke_tb;
     stage_delay_ps = stage_delay_base_ps;
 
     // cold start at N = 24
-    cold_start(24, BAND_24, CODE_24);
+    cold_start(24, BAND_24 + 1, CODE_24);
 
     // a 3 MHz step of the ring after lock is lost and found again
     ring_offset_hz = 3.0e6;
