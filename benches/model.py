@@ -21,14 +21,19 @@ BOW = 0.04
 ENABLE_NS = 24.0
 COLD_NS = 16000.0
 STEP_NS = 9000.0
+# A cold start's figure is decided 2 us after the row's 7 us, so the cold-start cases end there and the range
+# and supply cases start there. The last relock of a case ends 2 us after the row's 4 us.
+COLD_STOP_NS = 9000.0
+LAST_NS = 6000.0
 DROPOUT_NS = 2000.0
 DROPOUT_GAP_NS = 11000.0
 WINDOW_NS = 256 * modelrun.T_REF * 1e9
-COLD_LIMIT_US = COLD_NS * 1e-3
+COLD_LIMIT_US = COLD_STOP_NS * 1e-3
 RELOCK_LIMIT_US = (STEP_NS - 500.0) * 1e-3
 BW_LOW_MHZ, BW_HIGH_MHZ = 15.0, 25.0
 FCODE_MID = 256
 REFERENCE_HZ = 250e6
+TUNE_RANGE_V = (0.15, 0.50)
 
 # the jitter row is judged at the slow corner, so the budget's transistor runs are made there alone
 NOISE_CORNERS = ("ss",)
@@ -77,19 +82,39 @@ class Bench:
     def cold_starts(self):
         times = {}
         for n in CHANNELS:
-            case = cold_case(f"cold_n{n}", n, COLD_NS).at(COLD_NS, "end")
+            case = cold_case(f"cold_n{n}", n, COLD_STOP_NS).at(COLD_STOP_NS, "end")
             result = self.run(case)
-            times[f"cold_start_n{n}_us"] = modelrun.settle_time(result, ENABLE_NS, COLD_NS)
+            times[f"cold_start_n{n}_us"] = modelrun.settle_time(result, ENABLE_NS, COLD_STOP_NS)
             if times[f"cold_start_n{n}_us"] is not None:
-                state = self.loop_after(result, f"cold_n{n}", n, COLD_NS)
+                state = self.loop_after(result, f"cold_n{n}", n, COLD_STOP_NS)
                 self.states[n] = state
                 print(f"trim_cold_n{n} = {state['trim']}")
                 print(f"band_cold_n{n} = {state['band']}")
         for n in (24, 32):
             for sign, label in ((1, "p"), (-1, "m")):
-                case = cold_case(f"cold_bow{label}_n{n}", n, COLD_NS, sign * BOW).at(COLD_NS, "end")
-                times[f"cold_start_bow{label}_n{n}_us"] = modelrun.settle_time(self.run(case), ENABLE_NS, COLD_NS)
+                case = cold_case(f"cold_bow{label}_n{n}", n, COLD_STOP_NS, sign * BOW).at(COLD_STOP_NS, "end")
+                times[f"cold_start_bow{label}_n{n}_us"] = modelrun.settle_time(self.run(case), ENABLE_NS,
+                                                                              COLD_STOP_NS)
         return times
+
+    def lock_points(self):
+        """Tune voltage of each channel's cold-start lock, its headroom to either end of the usable range and its
+        distance from mid-range in band steps."""
+        points = {}
+        for n, state in sorted(self.states.items()):
+            point = modelrun.lock_point(self.parameter_set, state, self.parameter_set.dac_voltage(FCODE_MID),
+                                        TUNE_RANGE_V)
+            print(f"lock_vtune_n{n}_v = {point['vtune']:.4f}")
+            print(f"lock_headroom_low_n{n}_mv = {point['headroom_low_mv']:.1f}")
+            print(f"lock_headroom_high_n{n}_mv = {point['headroom_high_mv']:.1f}")
+            print(f"lock_offset_n{n}_steps = {point['offset_steps']:+.3f}")
+            points[n] = point
+        if len(points) < len(CHANNELS):
+            print(f"note: lock points of {len(points)} of {len(CHANNELS)} channels, the others did not settle")
+        if points:
+            print(f"lock_headroom_mv = {modelrun.least_headroom(points.values()):.1f}")
+            print(f"lock_offset_steps = {modelrun.widest_offset(points.values()):+.3f}")
+        return points
 
     def walk(self):
         """Cold start at N = 24, then one-step N changes up to 32 and back down to 24."""
@@ -98,16 +123,17 @@ class Bench:
         case = cold_case("walk", 24, COLD_NS)
         for index, n in enumerate(sequence):
             case.write(NDIV, n, COLD_NS + index * STEP_NS)
-        stop = COLD_NS + len(sequence) * STEP_NS
+        stop = COLD_NS + (len(sequence) - 1) * STEP_NS + LAST_NS
         result = self.run(case.at(stop, "end"))
         previous = 24
         for index, n in enumerate(sequence):
             start = COLD_NS + index * STEP_NS
+            end = min(start + STEP_NS, stop)
             direction = "up" if n > previous else "down"
             label = f"relock_{direction}_n{n}_us"
-            times[label] = modelrun.settle_time(result, start, start + STEP_NS)
+            times[label] = modelrun.settle_time(result, start, end)
             if times[label] is not None:
-                self.loop_after(result, f"relock_{direction}_n{n}", n, start + STEP_NS)
+                self.loop_after(result, f"relock_{direction}_n{n}", n, end)
             previous = n
         return times
 
@@ -117,10 +143,29 @@ class Bench:
             for sign, label in ((1, "p"), (-1, "m")):
                 case = cold_case(f"relock_bow{label}_n{low}", low, COLD_NS, sign * BOW)
                 case.write(NDIV, low + 1, COLD_NS).write(NDIV, low, COLD_NS + STEP_NS)
-                result = self.run(case.at(COLD_NS + 2 * STEP_NS, "end"))
+                result = self.run(case.at(COLD_NS + STEP_NS + LAST_NS, "end"))
                 times[f"relock_bow{label}_up_n{low + 1}_us"] = modelrun.settle_time(result, COLD_NS, COLD_NS + STEP_NS)
                 times[f"relock_bow{label}_down_n{low}_us"] = modelrun.settle_time(
-                    result, COLD_NS + STEP_NS, COLD_NS + 2 * STEP_NS)
+                    result, COLD_NS + STEP_NS, COLD_NS + STEP_NS + LAST_NS)
+        return times
+
+    def range_relocks(self):
+        """Single writes across the whole range, 24 to 32 and 32 to 24, each from a cold start at its first
+        channel and then back again, so that the trim of either end is rescaled over eight channels."""
+        times = {}
+        for first, last in ((24, 32), (32, 24)):
+            case = cold_case(f"range_n{first}", first, COLD_STOP_NS)
+            case.write(NDIV, last, COLD_STOP_NS).write(NDIV, first, COLD_STOP_NS + STEP_NS)
+            stop = COLD_STOP_NS + STEP_NS + LAST_NS
+            result = self.run(case.at(stop, "end"))
+            for index, (n, before) in enumerate(((last, first), (first, last))):
+                start = COLD_STOP_NS + index * STEP_NS
+                end = min(start + STEP_NS, stop)
+                direction = "up" if n > before else "down"
+                label = f"relock_range_{direction}_n{n}_trim{first}"
+                times[f"{label}_us"] = modelrun.settle_time(result, start, end)
+                if times[f"{label}_us"] is not None:
+                    self.loop_after(result, label, n, end)
         return times
 
     def relock_above_mid(self, low=27, offset_hz=7.4e6):
@@ -135,9 +180,9 @@ class Bench:
         f_ref = (self.parameter_set.ring_frequency(band, middle) + offset_hz) / n
         case = Case(f"relock_mid_above_n{n}").knob("f_ref_hz", f"{f_ref:.6e}")
         case.write(NDIV, low, ENABLE_NS - 4.0).write(CTRL, ENABLE, ENABLE_NS).write(NDIV, n, COLD_NS)
-        result = self.run(case.at(COLD_NS + STEP_NS, "end"))
+        result = self.run(case.at(COLD_NS + LAST_NS, "end"))
         print(f"note: relock_mid_above_n{n}: band {band}, reference {f_ref / 1e6:.4f} MHz")
-        return {f"relock_mid_above_n{n}_us": modelrun.settle_time(result, COLD_NS, COLD_NS + STEP_NS)}
+        return {f"relock_mid_above_n{n}_us": modelrun.settle_time(result, COLD_NS, COLD_NS + LAST_NS)}
 
     def dropouts(self):
         """2 us dropouts after lock, each starting a quarter of a count window later than the one before,
@@ -151,17 +196,19 @@ class Bench:
                 case.at(stop, "ref", "stop", "low" if index % 2 == 0 else "high")
                 case.at(stop + DROPOUT_NS, "ref", "start")
                 returns.append(stop + DROPOUT_NS)
-            result = self.run(case.at(returns[-1] + STEP_NS, "end"))
+            stop = returns[-1] + LAST_NS
+            result = self.run(case.at(stop, "end"))
             for index, back in enumerate(returns):
-                times[f"relock_dropout_n{n}_{index}_us"] = modelrun.settle_time(result, back, back + STEP_NS - 500.0)
+                times[f"relock_dropout_n{n}_{index}_us"] = modelrun.settle_time(result, back,
+                                                                              min(back + STEP_NS - 500.0, stop))
         return times
 
     def supply_sine(self):
         figures = {}
         for n in (24, 32):
-            case = cold_case(f"supply_n{n}", n, COLD_NS).at(COLD_NS, "vdd_sine", 1e-3, 1e6)
-            result = self.run(case.at(COLD_NS + 5000.0, "end"))
-            spread, held = modelrun.peak_to_peak(result, COLD_NS + 1000.0, COLD_NS + 5000.0)
+            case = cold_case(f"supply_n{n}", n, COLD_STOP_NS).at(COLD_STOP_NS, "vdd_sine", 1e-3, 1e6)
+            result = self.run(case.at(COLD_STOP_NS + 5000.0, "end"))
+            spread, held = modelrun.peak_to_peak(result, COLD_STOP_NS + 1000.0, COLD_STOP_NS + 5000.0)
             figures[f"supply_pp_n{n}_ps"] = spread
             print(f"supply_lock_held_n{n} = {int(held)}")
         return figures
@@ -259,6 +306,7 @@ def report(bench):
     cold = bench.cold_starts()
     show(cold, COLD_LIMIT_US)
     print(f"cold_start_us = {modelrun.worst_time(cold, COLD_LIMIT_US):.4f}")
+    bench.lock_points()
     gainterms.show(bench.parameter_set, bench.states)
 
     relock = bench.walk()
@@ -266,6 +314,11 @@ def report(bench):
     relock.update(bench.relock_above_mid())
     show(relock, RELOCK_LIMIT_US)
     print(f"relock_step_us = {modelrun.worst_time(relock, RELOCK_LIMIT_US):.4f}")
+
+    # not the one-step row: an N change across the whole range, judged against the same 4 us
+    across = bench.range_relocks()
+    show(across, RELOCK_LIMIT_US)
+    print(f"relock_range_us = {modelrun.worst_time(across, RELOCK_LIMIT_US):.4f}")
 
     dropout = bench.dropouts()
     show(dropout, RELOCK_LIMIT_US)

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from lovsa import modelrun
+from lovsa import modelrun, params
 from lovsa.modelrun import Case, ModelError
 
 
@@ -230,3 +232,66 @@ def test_clean_reads_drop_windows_that_hold_a_change():
     assert kept == [(4537.0, 1), (6585.0, 1)]
     # a change just after a window's end still spoils it through the guard
     assert modelrun.clean_reads([(4537.0, 1)], 1050.0, 1024.0, [4124.0], 4.0) == []
+
+NOMINAL = Path(__file__).resolve().parent / "cases" / "params_nominal.txt"
+
+
+def nominal_row(code_row, vtune):
+    """Frequency of one measured row of the nominal set, linear in tune voltage between its columns."""
+    columns = [0.10, 0.325, 0.55]
+    rows = {16: [5.535183e9, 5.593116e9, 5.652274e9], 32: [6.598329e9, 6.680819e9, 6.765399e9]}
+    return float(np.interp(vtune, columns, rows[code_row]))
+
+
+def test_lock_point_known_answer():
+    parameter_set = params.read(NOMINAL)
+    middle = 0.10 + 0.45 * 256 / 511
+    point = modelrun.lock_point(parameter_set, {"band": 16, "vtune": 0.40}, middle, (0.15, 0.50))
+    assert point["headroom_low_mv"] == pytest.approx(250.0)
+    assert point["headroom_high_mv"] == pytest.approx(100.0)
+    # band 17 lies a sixteenth of the way from row 16 to row 32, with the period linear in code
+    f16, f32 = nominal_row(16, middle), nominal_row(32, middle)
+    f17 = 1 / ((15 / 16) / f16 + (1 / 16) / f32)
+    expected = (nominal_row(16, 0.40) - f16) / (f17 - f16)
+    assert point["offset_steps"] == pytest.approx(expected, rel=1e-6)
+    assert 0.2 < expected < 0.4
+
+
+def test_lock_point_below_mid_range_is_negative():
+    parameter_set = params.read(NOMINAL)
+    middle = 0.10 + 0.45 * 256 / 511
+    point = modelrun.lock_point(parameter_set, {"band": 16, "vtune": 0.20}, middle, (0.15, 0.50))
+    f16, f32 = nominal_row(16, middle), nominal_row(32, middle)
+    f17 = 1 / ((15 / 16) / f16 + (1 / 16) / f32)
+    assert point["offset_steps"] == pytest.approx((nominal_row(16, 0.20) - f16) / (f17 - f16), rel=1e-6)
+    assert point["offset_steps"] < -0.3
+    assert point["headroom_low_mv"] == pytest.approx(50.0)
+    assert point["headroom_high_mv"] == pytest.approx(300.0)
+
+
+def test_lock_point_on_the_top_band_takes_the_step_below():
+    parameter_set = params.read(NOMINAL)
+    middle = 0.10 + 0.45 * 256 / 511
+    point = modelrun.lock_point(parameter_set, {"band": 63, "vtune": 0.40}, middle, (0.15, 0.50))
+    step = parameter_set.ring_frequency(63, middle) - parameter_set.ring_frequency(62, middle)
+    expected = (parameter_set.ring_frequency(63, 0.40) - parameter_set.ring_frequency(63, middle)) / step
+    assert point["offset_steps"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("state", [{"vtune": 0.3}, {"band": 16}, {"band": 16, "vtune": float("nan")},
+                                   {"band": 64, "vtune": 0.3}, None])
+def test_lock_point_rejects_a_bad_state(state):
+    with pytest.raises(ModelError):
+        modelrun.lock_point(params.read(NOMINAL), state, 0.325, (0.15, 0.50))
+
+
+def test_least_headroom_and_widest_offset_in_either_order():
+    near_low = {"headroom_low_mv": 40.0, "headroom_high_mv": 310.0, "offset_steps": 0.3}
+    near_high = {"headroom_low_mv": 280.0, "headroom_high_mv": 70.0, "offset_steps": -0.45}
+    for points in ([near_low, near_high], [near_high, near_low]):
+        assert modelrun.least_headroom(points) == 40.0
+        assert modelrun.widest_offset(points) == -0.45
+    with pytest.raises(ModelError):
+        modelrun.least_headroom([])
+    with pytest.raises(ModelError):
+        modelrun.widest_offset([])

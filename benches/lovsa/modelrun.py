@@ -150,6 +150,42 @@ def settled_state(run, stop_ns, final=16):
             "freq": float(np.mean(run["freq_hz"][index]))}
 
 
+def lock_point(parameter_set, state, middle_v, tune_range_v):
+    """Where a settled state sits on the fine path: its tune voltage, its headroom in mV to either end of the
+    usable range, and its distance from the band's frequency at mid-range in steps between neighbouring bands
+    there (positive above mid-range)."""
+    try:
+        band, vtune = int(state["band"]), float(state["vtune"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"state {state!r} has no band and tune voltage") from error
+    low, high = tune_range_v
+    if not (np.isfinite(vtune) and 0 <= band <= 63 and low < high):
+        raise ModelError(f"state at band {band}, vtune {vtune} V, range {low} to {high} V is not a lock point")
+    below, above = (band - 1, band) if band == 63 else (band, band + 1)
+    step = parameter_set.ring_frequency(above, middle_v) - parameter_set.ring_frequency(below, middle_v)
+    if not step > 0:
+        raise ModelError(f"bands {below} and {above} do not rise at mid-range, so there is no band step")
+    offset = (parameter_set.ring_frequency(band, vtune) - parameter_set.ring_frequency(band, middle_v)) / step
+    return {"vtune": vtune, "headroom_low_mv": (vtune - low) * 1e3, "headroom_high_mv": (high - vtune) * 1e3,
+            "offset_steps": float(offset)}
+
+
+def least_headroom(points):
+    """Smallest headroom to either end over a set of lock points."""
+    values = [value for point in points for value in (point["headroom_low_mv"], point["headroom_high_mv"])]
+    if not values:
+        raise ModelError("no lock points to take the least headroom of")
+    return min(values)
+
+
+def widest_offset(points):
+    """The signed offset from mid-range of largest magnitude over a set of lock points."""
+    values = [point["offset_steps"] for point in points]
+    if not values:
+        raise ModelError("no lock points to take the widest offset of")
+    return max(values, key=abs)
+
+
 def peak_to_peak(run, start_ns, stop_ns):
     """Peak-to-peak phase error between start_ns and stop_ns, and whether lock stayed high all that time."""
     time = run["time_ns"]
