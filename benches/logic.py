@@ -27,6 +27,10 @@ LONG_STEP = 16 + WINDOW
 SEARCH_BITS = (16, 8, 4, 2, 1)
 START, SEARCH, TRIM_STATE, HANDOVER, SETTLE, LOCKED, UNREACHABLE = 1, 2, 3, 4, 5, 6, 7
 
+# a cold start locks within about half a band step of mid-range, and the margin covers the quantisation of
+# the 64-cycle counts that give the band step and the mid-range count
+MIDDLE_STEPS = 0.6
+
 # the window's last sample is taken three reference edges before the edge that loads COUNT; an error of
 # a few edges here moves the capture phase of the S2 walk by under 0.5 ps an edge
 COUNT_SAMPLE_LAG = 3
@@ -162,9 +166,10 @@ def judge_lock(check, trace, n, start_ns, label="final lock"):
     return settle
 
 
-def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start"):
+def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start", middle=True):
     """A full cold start from start_ns: six search steps, a whole trim with trim_valid low until it
-    ends, the trim code of the logic's formula, then lock."""
+    ends, the trim code of the logic's formula, then lock, with the tune voltage within about half a
+    band step of mid-range unless middle is False."""
     start = trace.stretch(START, start_ns)
     search = start and trace.stretch(SEARCH, trace.time[start[0]])
     if not check.expect(search is not None and search[0] == start[1],
@@ -191,10 +196,38 @@ def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start"):
     codes = pump_codes(parameter_set, modelrun.trim_code(parameter_set, trim_band, trace.f_ref), n, trace.f_ref)
     final = int(trace.column("trim")[-1])
     expected = min(codes, key=lambda code: abs(final - code))
-    check.expect(abs(final - expected) <= 1,
-                 f"{label}: trim {final} on band {trim_band}, the formula gives {' or '.join(map(str, codes))}")
+    readable = {code for trim_value in readable_trims(parameter_set, trim_band, trace.f_ref)
+                for code in pump_codes(parameter_set, trim_value, n, trace.f_ref)}
+    check.expect(abs(final - expected) <= 1 or final in readable,
+                 f"{label}: trim {final} on band {trim_band}, the formula gives {' or '.join(map(str, codes))}, "
+                 f"and whole counts within a cycle of the ring table's give {sorted(readable)}")
     settle = judge_lock(check, trace, n, start_ns, label)
+    if middle and settle is not None:
+        state = {"band": int(trace.column("band")[-1]), "vtune": float(np.mean(trace.run["vtune_v"][-16:]))}
+        offset = lock_offset(parameter_set, state)
+        check.expect(abs(offset) <= MIDDLE_STEPS,
+                     f"{label}: locked {offset:+.2f} band steps from mid-range in band {state['band']}, "
+                     f"not within {MIDDLE_STEPS}")
     return {"band": trim_band, "trim": final, "expected": expected, "settle": settle}
+
+
+def lock_offset(parameter_set, state):
+    """Distance of a settled state from its band's mid-range frequency, in band steps."""
+    middle = parameter_set.dac_voltage(FCODE_MID)
+    return modelrun.lock_point(parameter_set, state, middle, (0.15, 0.50))["offset_steps"]
+
+
+def readable_trims(parameter_set, band, f_ref):
+    """Trim codes of the formula for every pair of trim counts that the logic can read, each a whole number
+    within one ring cycle of the ring table's count. Where the two trim points lie close in frequency one
+    cycle of difference moves the trim by more than a code."""
+    def counts(code):
+        exact = parameter_set.ring_frequency(band, parameter_set.dac_voltage(code)) * WINDOW / f_ref
+        return range(int(np.ceil(exact - 1)), int(np.floor(exact + 1)) + 1)
+
+    differences = {high - low for low in counts(FCODE_LOW) for high in counts(FCODE_HIGH)}
+    return sorted({int(np.floor(13300 * (FCODE_HIGH - FCODE_LOW) / (WINDOW * difference) + 0.5))
+                   for difference in differences if difference > 0})
 
 
 def pump_codes(parameter_set, trim, n, f_ref):
@@ -498,23 +531,26 @@ def supply_droop(bench):
 
 
 def trim_targets(bench):
-    """N * f_ref half a band step above and below the mid-range frequency of band 36 at N = 28: the
-    search finds band 36 and 35 (the lower target lies half a step above the mid-range of band 35), the
-    trim code is within one of the formula and inside 33 .. 255, the handover code is not clamped, and
-    the loop locks."""
+    """N * f_ref 0.4 of a band step above and below the mid-range frequency of band 36 at N = 28: the
+    search keeps band 36 for the upper target and band 35 for the lower one, which lies 0.6 of a step
+    above band 35's mid-range, so both trim and lock in band 36, whose mid-range is nearer. The trim
+    code is within one of the formula and inside 33 .. 255, the handover code is not clamped, and the
+    loop locks."""
     _, parameter_set = bench.parameters("nominal")
     n, band = 28, 36
     middle = parameter_set.dac_voltage(FCODE_MID)
     mid = [parameter_set.ring_frequency(b, middle) for b in (band - 1, band, band + 1)]
-    for name, target, found in (("s3_above", mid[1] + (mid[2] - mid[1]) / 2, band),
-                                ("s3_below", mid[1] - (mid[1] - mid[0]) / 2, band - 1)):
+    for name, target, kept in (("s3_above", mid[1] + 0.4 * (mid[2] - mid[1]), band),
+                               ("s3_below", mid[1] - 0.4 * (mid[1] - mid[0]), band - 1)):
         f_ref = target / n
         case = cold(name, n, (("f_ref_hz", f"{f_ref:.6e}"),)).at(8500.0, "end")
         trace = bench.run(case, "nominal", f_ref)
         check = Check(name)
+        check.expect(mid_band(parameter_set, n, f_ref) == kept,
+                     f"the ring table puts the search on band {mid_band(parameter_set, n, f_ref)}, not {kept}")
         figures = judge_cold(check, trace, parameter_set, n, ENABLE_NS)
         if figures:
-            check.expect(figures["band"] == found, f"search found band {figures['band']}, expected {found}")
+            check.expect(figures["band"] == band, f"trim in band {figures['band']}, expected {band}")
             check.expect(TRIM_MIN < figures["trim"] < TRIM_MAX, f"trim {figures['trim']} at the end of its range")
             settle = trace.stretch(SETTLE, 0.0)
             if check.expect(settle is not None, "no release"):
@@ -673,6 +709,19 @@ def mid_band(parameter_set, n, f_ref=F_REF):
     return bands[-1]
 
 
+def nearer_band(parameter_set, n, f_ref=F_REF):
+    """The band a cold start keeps: the search's band, or the one above where its mid-range frequency lies
+    nearer N times the reference; band 0 for a target below band 0's mid-range."""
+    middle = parameter_set.dac_voltage(FCODE_MID)
+    if parameter_set.ring_frequency(0, middle) > n * f_ref:
+        return 0
+    band = mid_band(parameter_set, n, f_ref)
+    if band == 63:
+        return band
+    low, high = (parameter_set.ring_frequency(b, middle) for b in (band, band + 1))
+    return band + 1 if high - n * f_ref < n * f_ref - low else band
+
+
 def handover_windows(trace, handover):
     """(row, band, code) of every forced code of a handover that held for a whole count. The code a
     handover starts on holds only while its first code is worked out, so it is left out."""
@@ -748,57 +797,85 @@ def relock_mid_above(bench):
     bench.record(check)
 
 
-def handover_range_end(bench):
-    """N * f_ref 0.15 MHz above the frequency of the found band at code 455, at eight ring start phases.
-    A first handover code on 455 or beyond moves the band up before any count, since the loop could not
-    track at the end of the range. Every phase ends locked in the next band up with the handover code
-    inside 57 .. 455 within the cold start's 7 us, and at least one phase moves before counting in the
-    found band. A later count that meets both conditions on 455 also moves the band; no phase of this
-    case reaches that path."""
-    _, parameter_set = bench.parameters("nominal")
-    n = 30
-    band = mid_band(parameter_set, n)
-    top = parameter_set.ring_frequency(band, parameter_set.dac_voltage(FCODE_MAX))
-    f_ref = (top + 0.15e6) / n
-    t_ns = 1e9 / f_ref
-    found = mid_band(parameter_set, n, f_ref)
-    span = [parameter_set.dac_voltage(code) for code in (FCODE_MIN, FCODE_MAX)]
-    print(f"  handover_range_end: band {band}, reference {f_ref / 1e6:.4f} MHz, N * f_ref "
-          f"{(n * f_ref - top) / 1e6:+.2f} MHz from code 455", file=sys.stderr)
-    reached = []
-    for k in range(8):
-        phase = -0.5 + k / 8
-        name = f"handover_range_end_k{k}"
-        case = cold(name, n, (("f_ref_hz", f"{f_ref:.6e}"), ("ring_phase_init", phase)))
-        trace = bench.run(count_reads(case, 1500.0, 8500.0, t_ns).at(9000.0, "end"), "nominal", f_ref)
-        check = Check(name)
-        check.expect(found == band, f"the ring table puts the search on band {found}, not {band}")
-        figures = judge_cold(check, trace, parameter_set, n, ENABLE_NS)
-        handover = trace.stretch(HANDOVER, 0.0)
-        if check.expect(handover is not None, "no handover"):
-            windows = handover_windows(trace, handover)
-            counts = [window_count(trace, row) for row, _, _ in windows]
-            if windows and windows[0][1] == band + 1:
-                reached.append(k)
-            bands = [b for _, b, _ in windows]
-            check.expect(bands and set(bands) <= {band, band + 1} and bands[-1] == band + 1,
-                         f"handover counted in bands {bands}, not in {band} and then {band + 1}")
-            check.expect(windows and FCODE_MIN < windows[-1][2] < FCODE_MAX,
-                         f"released on code {windows[-1][2] if windows else None}, not inside the range")
-            print(f"  {name}: phase {phase:+.3f}, handover (band, code, count) "
-                  f"{[(b, c, count) for (_, b, c), count in zip(windows, counts)]}", file=sys.stderr)
-        final = int(trace.column("band")[-1])
-        check.expect(final == band + 1, f"locked in band {final}, not {band + 1}")
-        vtune = float(np.mean(trace.run["vtune_v"][-16:]))
-        check.expect(span[0] < vtune < span[1], f"vtune {vtune:.3f} V in lock, outside codes 57 .. 455")
-        if figures and figures["settle"] is not None:
-            check.expect(figures["settle"] <= 7.0, f"cold start {figures['settle']:.2f} us, not within 7 us")
-            print(f"  {name}: cold start {figures['settle']:.2f} us", file=sys.stderr)
-        bench.record(check, trace)
+def bent_ring(parameter_set, below, above, centre_v=0.325):
+    """Ring table whose tune slope is scaled by below under centre_v and by above over it, with the
+    frequency at centre_v kept, so that mid-range stays where it was."""
+    columns = np.nonzero(np.isclose(parameter_set.ring_vtune, centre_v))[0]
+    if columns.size != 1:
+        raise ModelError(f"the ring table has no tune column at {centre_v} V to bend the fine path about")
+    table = np.array(parameter_set.ring_freq_hz, dtype=float)
+    centre = table[:, columns[0]:columns[0] + 1]
+    scale = np.where(np.asarray(parameter_set.ring_vtune) < centre_v, below, above)
+    return centre + (table - centre) * scale
 
-    check = Check("handover_range_end_reached")
-    check.expect(reached, "no phase moved the band before a count in the found band")
-    bench.record(check)
+
+def handover_range_end(bench):
+    """On fine paths bent so that the half of the range beyond mid-range spans 0.4 of its nominal width,
+    N = 30 and N * f_ref 0.4 of a band step beyond the mid-range of the band the cold start keeps, at eight
+    ring start phases each: above mid-range with the top half narrowed, below it with the bottom half
+    narrowed. The target lies beyond code 455 (57) there, so the
+    first handover code moves the band before any count, since the loop could not track at the end of
+    the range. Every phase ends locked in the next band up (down) with the handover code inside
+    57 .. 455 within the cold start's 7 us, and at least one phase of each end moves before counting in
+    the kept band. A later count that meets both conditions on an end also moves the band; no phase of
+    this case reaches that path."""
+    n = 30
+    for end, below, above, name_root in ((+1, 1.0, 0.4, "handover_range_end"),
+                                         (-1, 0.4, 1.0, "handover_range_bottom")):
+        set_name = "bent_top" if end > 0 else "bent_bottom"
+        _, nominal = bench.parameters("nominal")
+        parameter_set = bench.derive(set_name, "nominal", ring_freq_hz=bent_ring(nominal, below, above))
+        middle = parameter_set.dac_voltage(FCODE_MID)
+        band = mid_band(parameter_set, n) + (1 if end < 0 else 0)
+        mids = [parameter_set.ring_frequency(b, middle) for b in (band - 1, band, band + 1)]
+        step = mids[2] - mids[1] if end > 0 else mids[1] - mids[0]
+        f_ref = (mids[1] + end * 0.4 * step) / n
+        t_ns = 1e9 / f_ref
+        edge_code, other_code = (FCODE_MAX, FCODE_MIN) if end > 0 else (FCODE_MIN, FCODE_MAX)
+        edge = parameter_set.ring_frequency(band, parameter_set.dac_voltage(edge_code))
+        beyond = parameter_set.ring_frequency(band + end, parameter_set.dac_voltage(other_code))
+        span = [parameter_set.dac_voltage(code) for code in (FCODE_MIN, FCODE_MAX)]
+        print(f"  {name_root}: band {band}, reference {f_ref / 1e6:.4f} MHz, N * f_ref "
+              f"{(n * f_ref - edge) / 1e6:+.2f} MHz from code {edge_code}", file=sys.stderr)
+        reached = []
+        for k in range(8):
+            phase = -0.5 + k / 8
+            name = f"{name_root}_k{k}"
+            case = cold(name, n, (("f_ref_hz", f"{f_ref:.6e}"), ("ring_phase_init", phase)))
+            trace = bench.run(count_reads(case, 1500.0, 8500.0, t_ns).at(9000.0, "end"), set_name, f_ref)
+            check = Check(name)
+            kept = nearer_band(parameter_set, n, f_ref)
+            check.expect(kept == band, f"the ring table puts the cold start on band {kept}, not {band}")
+            check.expect(end * (n * f_ref - edge) > 0 and end * (n * f_ref - beyond) > 0,
+                         f"the target does not lie beyond code {edge_code} of band {band} and inside "
+                         f"band {band + end}")
+            # the lock lies 0.6 of a band step from mid-range on this path, by design of the case
+            figures = judge_cold(check, trace, parameter_set, n, ENABLE_NS, middle=False)
+            handover = trace.stretch(HANDOVER, 0.0)
+            if check.expect(handover is not None, "no handover"):
+                windows = handover_windows(trace, handover)
+                counts = [window_count(trace, row) for row, _, _ in windows]
+                if windows and windows[0][1] == band + end:
+                    reached.append(k)
+                bands = [b for _, b, _ in windows]
+                check.expect(bands and set(bands) <= {band, band + end} and bands[-1] == band + end,
+                             f"handover counted in bands {bands}, not in {band} and then {band + end}")
+                check.expect(windows and FCODE_MIN < windows[-1][2] < FCODE_MAX,
+                             f"released on code {windows[-1][2] if windows else None}, not inside the range")
+                print(f"  {name}: phase {phase:+.3f}, handover (band, code, count) "
+                      f"{[(b, c, count) for (_, b, c), count in zip(windows, counts)]}", file=sys.stderr)
+            final = int(trace.column("band")[-1])
+            check.expect(final == band + end, f"locked in band {final}, not {band + end}")
+            vtune = float(np.mean(trace.run["vtune_v"][-16:]))
+            check.expect(span[0] < vtune < span[1], f"vtune {vtune:.3f} V in lock, outside codes 57 .. 455")
+            if figures and figures["settle"] is not None:
+                check.expect(figures["settle"] <= 7.0, f"cold start {figures['settle']:.2f} us, not within 7 us")
+                print(f"  {name}: cold start {figures['settle']:.2f} us", file=sys.stderr)
+            bench.record(check, trace)
+
+        check = Check(f"{name_root}_reached")
+        check.expect(reached, "no phase moved the band before a count in the kept band")
+        bench.record(check)
 
 
 def relock_nearer_band(bench):
@@ -839,9 +916,85 @@ def relock_nearer_band(bench):
         bench.record(check, trace)
 
 
+def search_counts(parameter_set, n, f_ref):
+    """Band a cold start keeps and its band step in 64-cycle counts, from whole counts of the ring table."""
+    middle = parameter_set.dac_voltage(FCODE_MID)
+
+    def count(band):
+        return int(np.floor(parameter_set.ring_frequency(band, middle) * 64 / f_ref))
+
+    band, trials = 0, []
+    for bit in (32, 16, 8, 4, 2, 1):
+        trials.append(count(band + bit))
+        if trials[-1] <= 64 * n:
+            band += bit
+    step = abs(trials[-1] - trials[-2])
+    mid = trials[-1] if trials[-1] <= 64 * n else trials[-1] - step
+    if band != 63 and 64 * n - mid > step // 2:
+        band += 1
+    return band, step
+
+
+def raw_prediction(parameter_set, first, last, f_ref):
+    """Relock band that the period law gives from the cold start at the first channel, before the logic
+    clamps it to 0 .. 63."""
+    band, step = search_counts(parameter_set, first, f_ref)
+    return band + np.sign(last - first) * 64 * abs(last - first) * first / (step * last)
+
+
+def relock_band_ends(bench):
+    """On a fine path twice the nominal width, so that a target 1.4 band steps beyond the mid-range of band
+    63 or 0 is still inside the tune range, a relock from N = 24 to 32 with 32 * f_ref 1.4 steps above band
+    63's mid-range, and one from 32 to 24 with 24 * f_ref 1.4 steps below band 0's. The band predicted from
+    the cold start's counts lies beyond band 63 (below band 0) and is clamped there, the three-step search
+    runs over bands 56 to 63 (0 to 7) without widening, and the loop locks in band 63 (0) within 4 us of
+    the write."""
+    _, nominal = bench.parameters("nominal")
+    parameter_set = bench.derive("wide_fine", "nominal", ring_freq_hz=bent_ring(nominal, 2.0, 2.0))
+    middle = parameter_set.dac_voltage(FCODE_MID)
+    write = 9000.0
+    for name, first, last, end, neighbour, window in (("relock_band_top", 24, 32, 63, 62, range(56, 64)),
+                                                       ("relock_band_bottom", 32, 24, 0, 1, range(0, 8))):
+        mids = [parameter_set.ring_frequency(band, middle) for band in (end, neighbour)]
+        f_ref = (mids[0] + 1.4 * (mids[0] - mids[1])) / last
+        raw = raw_prediction(parameter_set, first, last, f_ref)
+        case = cold(name, first, (("f_ref_hz", f"{f_ref:.6e}"),)).at(write - 20.0, "read", STATUS)
+        trace = bench.run(case.write(NDIV, last, write).at(write + 6000.0, "end"), "wide_fine", f_ref)
+        check = Check(name)
+        check.expect(nearer_band(parameter_set, last, f_ref) == end,
+                     f"the ring table puts N = {last} in band {nearer_band(parameter_set, last, f_ref)}, not {end}")
+        check.expect(raw > 63.5 if end == 63 else raw < -0.5,
+                     f"the ring table's counts predict band {raw:.2f}, which the logic would not clamp")
+        status = trace.status(write - 20.0)
+        check.expect(status is not None and status["lock"] == 1, f"not locked at N = {first} before the write")
+        search = trace.stretch(SEARCH, write)
+        handover = trace.stretch(HANDOVER, write)
+        if check.expect(search is not None and handover is not None, "no search and handover after the write"):
+            trials = [value for _, _, value in modelrun.segments(trace.column("band")[search[0]:search[1]])]
+            check.expect(len(trials) == 3 and set(trials) <= set(window) and trials[0] == window[4],
+                         f"the relock searched bands {trials}, not three steps from {window[4]} inside "
+                         f"{window[0]} .. {window[-1]}")
+            check.expect(trace.stretch(SEARCH, trace.time[search[1]]) is None, "the relock widened its search")
+            started = int(trace.column("band")[handover[0]])
+            check.expect(started == end, f"handover started in band {started}, not {end}")
+            print(f"  {name}: reference {f_ref / 1e6:.4f} MHz, prediction {raw:.2f} from the table, searched "
+                  f"{trials}, handover (band, code) {[(b, c) for _, b, c in handover_windows(trace, handover)]}",
+                  file=sys.stderr)
+        final = int(trace.column("band")[-1])
+        check.expect(final == end, f"locked in band {final}, not {end}")
+        vtune = float(np.mean(trace.run["vtune_v"][-16:]))
+        span = [parameter_set.dac_voltage(code) for code in (FCODE_MIN, FCODE_MAX)]
+        check.expect(span[0] < vtune < span[1], f"vtune {vtune:.3f} V in lock, outside codes 57 .. 455")
+        settle = judge_lock(check, trace, last, write, "relock")
+        if settle is not None:
+            check.expect(settle <= 4.0, f"relock settled {settle:.2f} us after the write, not within 4 us")
+            print(f"  {name}: relock {settle:.2f} us", file=sys.stderr)
+        bench.record(check, trace)
+
+
 CASE_GROUPS = (cold_starts, ndiv_range, restarts, dropouts, reference_stops, count_walk, capture_dither,
                supply_droop, trim_targets, handover_residual, reset_in_search, manual_mode, unreachable,
-               relock_mid_above, handover_range_end, relock_nearer_band)
+               relock_mid_above, handover_range_end, relock_nearer_band, relock_band_ends)
 
 
 def main(names):

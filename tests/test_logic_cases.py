@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -56,3 +58,62 @@ def test_window_count_takes_the_first_read_after_the_close():
 def test_window_count_without_a_read_is_none():
     trace = fake_trace([35] * 700, [278] * 700, [f"{4.0:.1f} read 5 0x0002"])
     assert logic.window_count(trace, 10) is None
+
+
+def test_nearer_band_takes_the_band_whose_mid_range_is_nearer():
+    parameter_set = params.read(NOMINAL)
+    middle = parameter_set.dac_voltage(logic.FCODE_MID)
+    low, high = (parameter_set.ring_frequency(band, middle) for band in (35, 36))
+    assert logic.nearer_band(parameter_set, 28, (low + 0.3 * (high - low)) / 28) == 35
+    assert logic.nearer_band(parameter_set, 28, (low + 0.7 * (high - low)) / 28) == 36
+    assert logic.nearer_band(parameter_set, 28, high / 28) == 36
+
+
+def test_nearer_band_at_the_ends_of_the_bank():
+    parameter_set = params.read(NOMINAL)
+    middle = parameter_set.dac_voltage(logic.FCODE_MID)
+    assert logic.nearer_band(parameter_set, 24, parameter_set.ring_frequency(0, middle) * 0.99 / 24) == 0
+    assert logic.nearer_band(parameter_set, 32, parameter_set.ring_frequency(63, middle) * 1.01 / 32) == 63
+
+
+def test_bent_ring_scales_each_half_about_mid_range():
+    parameter_set = params.read(NOMINAL)
+    table = logic.bent_ring(parameter_set, 1.0, 0.4)
+    rows = np.asarray(parameter_set.ring_freq_hz)
+    assert np.allclose(table[:, 1], rows[:, 1])
+    assert np.allclose(table[:, 0], rows[:, 0])
+    assert np.allclose(table[:, 2] - table[:, 1], 0.4 * (rows[:, 2] - rows[:, 1]))
+    bottom = logic.bent_ring(parameter_set, 0.4, 1.0)
+    assert np.allclose(bottom[:, 1] - bottom[:, 0], 0.4 * (rows[:, 1] - rows[:, 0]))
+    assert np.allclose(bottom[:, 2], rows[:, 2])
+
+
+def test_bent_ring_needs_a_column_at_mid_range():
+    with pytest.raises(ModelError):
+        logic.bent_ring(params.read(NOMINAL), 1.0, 0.4, centre_v=0.3)
+
+
+def test_raw_prediction_follows_the_period_law_in_both_directions():
+    parameter_set = params.read(NOMINAL)
+    # whole 64-cycle counts of the table: N = 24 keeps band 23 with a step of 17, N = 32 band 46 with 30
+    assert logic.search_counts(parameter_set, 24, logic.F_REF) == (23, 17)
+    assert logic.search_counts(parameter_set, 32, logic.F_REF) == (46, 30)
+    up = logic.raw_prediction(parameter_set, 24, 32, logic.F_REF)
+    down = logic.raw_prediction(parameter_set, 32, 24, logic.F_REF)
+    assert up == pytest.approx(23 + 64 * 8 * 24 / (17 * 32))
+    assert down == pytest.approx(46 - 64 * 8 * 32 / (30 * 24))
+    assert abs(up - logic.nearer_band(parameter_set, 32)) < 1
+    assert abs(down - logic.nearer_band(parameter_set, 24)) < 1
+
+
+def test_readable_trims_come_from_whole_counts_and_widen_on_a_narrow_trim_span():
+    parameter_set = params.read(NOMINAL)
+    # the counts lie 7128.52 and 7254.66 cycles, so the differences 125 to 127 can be read
+    assert logic.readable_trims(parameter_set, 36, logic.F_REF) == [139, 141, 142]
+    exact = modelrun.trim_code(parameter_set, 36, logic.F_REF)
+    assert exact == 140
+    narrow = dataclasses.replace(parameter_set, ring_freq_hz=logic.bent_ring(parameter_set, 0.5, 0.5))
+    wide = logic.readable_trims(narrow, 36, logic.F_REF)
+    assert min(wide) <= modelrun.trim_code(narrow, 36, logic.F_REF) <= max(wide)
+    assert max(wide) - min(wide) > 4
+    assert 1.9 * exact < min(wide) < 2.1 * exact
