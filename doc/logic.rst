@@ -5,7 +5,7 @@ Control logic
 the lock. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with the shared constants
 in ``lovsa_pkg``. The transistor deck runs it through d_cosim behind ``rtl/lovsa_cosim.v``, the
 real-number model instantiates it unchanged, and ``make rtl`` lints it with Verilator and synthesises
-it with Yosys (5688 cells in the generic library, no latch).
+it with Yosys (6500 cells in the generic library, no latch).
 
 Ports
 -----
@@ -135,7 +135,10 @@ Counts are taken in ring cycles (section *Frequency count*). The force DAC gives
    * - Band search
      - Binary over bits 5 to 0. Each trial settles 2 cycles and counts 64, and keeps its bit when
        the count is at most 64·N. The first count (band 32, mid-range) is kept as the ring's speed
-       index.
+       index. The search ends on the highest band whose mid-range count is at most 64·N. Where
+       64·N lies more than half a band step above that count, the trim and the handover take the
+       band above, whose mid-range lies nearer the target. The band step is the count difference
+       of the last two trials, which are neighbouring bands.
      - 6 × 69 = 414
    * - Trim
      - Forces code 85 (0.175 V), settles 16, counts 256, then code 426 (0.475 V) the same way.
@@ -149,7 +152,9 @@ Counts are taken in ring cycles (section *Frequency count*). The force DAC gives
        count settles 16 and counts 256. Both conditions release the force and enable the pump:
        prescaler edges in the window exactly 16·N, and the ring count within ±4 of 256·N.
        Otherwise the next code comes from regula falsi with the Illinois rule inside the bracket of
-       the nearest points measured below and above the target. A first code on or beyond 57 or 455
+       the nearest points measured below and above the target. A count that meets the ring-count
+       tolerance but reads one f/16 edge more or fewer than 16·N is taken again at the same code
+       (see below). A first code on or beyond 57 or 455
        (0.15 or 0.50 V), a later code beyond them, and a count that meets both conditions on either
        end each move the handover to the neighbouring band once, since the loop could not track at
        the end of the range.
@@ -169,16 +174,34 @@ corner (failure note *Handover stalled on the concave fine path*), so the cold s
 10 µs until the fine path is linearised.
 
 Relock keeps the trim and sets it to round(trim · N_trim² / N²), since K_VCO follows f² on a
-linear fine path. It forces mid-range for 16 cycles, predicts the band as the last band plus
-round(64·ΔN / step), where the step is the 64-cycle count difference of the last two search trials,
-and searches the eight bands from the prediction less 4 to the prediction plus 3 in three binary
-steps. A search that ends on the window's edge widens to all 64 bands. The search ends on the
-highest band whose mid-range count lies at or below the target. Where the target lies more than half
-a band step above that count, the handover starts in the band above instead, from a mid-range count
-taken one band step up, so that its first code lies within half a band step of mid-range, where the
-trim slope holds best. The handover starts from mid-range on the rescaled trim slope and brackets the
-target as above. A relock with one handover
-count takes 630 cycles (2.5 µs) plus the acquisition.
+linear fine path. It forces mid-range for 16 cycles and predicts the band from the last band, the
+channel N_band it was found for and the band step measured there. Because the bank's capacitance is
+linear in the band code, the period and not the frequency is close to linear in it, so the step
+found at N_band shrinks as N_band/N at the new channel, and the prediction is the last band plus
+round(64·ΔN·N_band / (step·N)), clamped to 0 to 63. A prediction linear in frequency, the last band
+plus round(64·ΔN / step), put a jump from N = 24 to 32 four to six bands too high and one from 32
+to 24 five bands too low (failure note *Relock across the whole range*). The relock then searches
+the eight bands from the prediction less 4 to the prediction plus 3 in three binary steps, the
+window held inside 0 to 63. A search that ends on the window's edge, other than band 0 or 63,
+widens to all 64 bands. The search ends on the highest band whose mid-range count lies at or below
+the target. Where the target lies more than half a band step above that count, the handover starts
+in the band above instead, from a mid-range count taken one band step up, so that its first code
+lies within half a band step of mid-range, where the trim slope holds best. The handover starts
+from mid-range on the rescaled trim slope and brackets the target as above. A relock with one
+handover count takes 630 cycles (2.5 µs) plus the acquisition.
+
+The prescaler condition counts the f/16 edges between the window's first and last capture. For a
+ring count a few cycles off 256·N that count is one more or one fewer than 16·N whenever the first
+capture lies within those few cycles of an f/16 edge. With the ring near N times the reference,
+every capture at N = 32 lands at nearly the same place in the f/16 cycle, so a correction aimed at
+256·N can leave the next window on the same edge. A count that meets the ring-count tolerance but
+misses the edge count by one is therefore taken again at the same code, in a window that opens two
+cycles after the last one closed. That window starts on the far side of the edge, where the same
+frequency error no longer crosses it, so at N = 32 the second count meets both conditions. At other
+channels the place in the f/16 cycle moves by N modulo 16 every reference cycle, and a second miss
+is about as likely as a first, one in 16 for each cycle of error. Before this rule a relock from N =
+24 to 32 at ff took four handover counts: −8 cycles, then −1 and +1 with the edge count 511 and 513,
+then 0.
 
 The handover tolerance is ±4 ring cycles, the plan's widest. A 256-cycle count carries its own
 quantisation of one cycle and the capture's decode error at each end, at most one cycle each on the
@@ -305,9 +328,16 @@ The logic bench (``benches/logic.sh``) closes the logic's loops around the real-
 typed-in parameter sets under ``tests/cases/``, and runs the reset test in Icarus
 (``benches/logic_reset.sh``), which counts every output that is X or Z after reset. ``make
 logic-smoke`` runs a smaller testbench of the RTL around an ideal ring (``tests/logic/``), used while
-the RTL is written. Its 40 ps-a-stage sweep reads 10 cycle counts more than one off 32 and one of
-its 16 windows other than +1, two misses whose cause is not found and which stand on the pending
-list. The other 130 checks pass.
+the RTL is written. In its 40 ps-a-stage sweep 8 cycle counts read more than one off 32, a miss
+whose cause is not found and which stands on the pending list, and the other 131 checks pass
+(``make logic-smoke`` on the working tree of the commit that holds this page). On commit 34f7d9d the
+same sweep also read one of its 16 windows other than +1.
+
+Every full cold start of the logic bench must end with the trim within one code of the formula's,
+or at a code that the two trim counts give when each reads a whole number within one cycle of the
+ring table's, and must lock within 0.6 of a band step of mid-range. The second trim code matters
+where the trim points lie close in frequency, since one cycle of difference then moves the trim by
+more than a code.
 
 The relock case ``relock_mid_above`` locks at N = 27 and then writes N = 28, with the reference
 chosen so that 28 times it lies 7.4 MHz above the mid-range frequency of the band the relock finds.
@@ -320,19 +350,33 @@ must show the −1 reading, which a first handover count of −3 or −4 reveals
 every phase takes one count and relocks in 2.08 to 2.39 µs (logic bench run of the working tree of
 the commit that widened the tolerance). With ±2 the phase that read −1 took two counts and 3.46 µs.
 
-The case ``handover_range_end`` places 30 times the reference 0.15 MHz above the frequency of band
-40 at code 455, and runs the cold start from eight ring start phases. A first handover code on 455 or
-beyond moves the band up before any count, because the loop would have no room to track there, and a
-count that meets both conditions on 455 after a correction moves it as well. Every run must lock in
-band 41 with the handover code inside 57 to 455 within 7 µs, and one run must have moved before
-counting in band 40. All eight move before counting, take one or two counts in band 41 and lock in
-5.38 to 6.74 µs (same run). When the first code on 455 was still counted, three of the eight runs took 7.6 to
-7.7 µs with a third count. No case reaches the move after a correction. The bottom end (code 57) has no case: a cold start keeps the band whose mid-range count lies at
-or below the target, and a relock starts at most half a band step above its target, so the target
-never sits near code 57.
+The case ``handover_range_end`` runs on a fine path whose half above mid-range is narrowed to 0.4 of
+its nominal span (``bent_ring`` on the nominal set), so that the top of the range lies about 0.32 of
+a band step above mid-range. 30 times the reference lies 0.4 of a band step above the mid-range of
+band 40, the band the cold start keeps, and beyond its code 455. The cold start runs from eight ring
+start phases. A first handover code on 455 or beyond moves the band up before any count, because the
+loop would have no room to track there, and a count that meets both conditions on 455 after a
+correction moves it as well. Every run must lock in band 41 with the handover code inside 57 to 455
+within 7 µs, and one run must have moved before counting in band 40. ``handover_range_bottom`` does
+the same at the bottom end, with the half below mid-range narrowed, the target 0.4 of a step below
+the mid-range of band 41 and beyond its code 57, and the lock in band 40. In the logic bench run of
+the working tree of the commit that holds this page, every run of both cases moved before counting,
+took one or two counts in the next band and locked in 5.34 to 6.74 µs. No case reaches the move
+after a correction. With the nominal fine path neither end can be reached, because a cold start and
+a relock both start within half a band step of the target, and the fine path spans 1.6 band steps.
 
 The case ``relock_nearer_band`` locks at N = 27 and writes N = 28, with 28 times the reference 0.3
 and 0.7 of a band step (88.6 MHz in the nominal set) above the mid-range frequency of band 35, the band
 the search keeps. The handover must start in band 35 at 0.3 and in band 36 at 0.7, lock in that band
 with at most two counts, and settle within 4 µs of the write. In the same run both took one count
-(code 333 in band 35, code 179 in band 36) and relocked in 2.12 and 2.13 µs.
+(code 333 in band 35, code 192 in band 36) and relocked in 2.12 and 2.33 µs.
+
+The cases ``relock_band_top`` and ``relock_band_bottom`` run on a fine path twice the nominal width,
+so that a target 1.4 band steps beyond the mid-range of band 63 or band 0 still lies inside the tune
+range. The first locks at N = 24 and writes 32, with 32 times the reference 1.4 steps above band 63's
+mid-range, and the second locks at 32 and writes 24, with 24 times the reference 1.4 steps below band
+0's. The ring table's whole counts must predict band 64.7 and −1.7, beyond the ends, so that the logic
+clamps the prediction. The search must run three steps inside bands 56 to 63 (0 to 7) without
+widening, and the relock must lock in band 63 (0) and settle within 4 µs of the write. In the same run
+the searches tried bands 60, 62, 63 and 4, 2, 1, and the relocks settled in 2.33 and 2.77 µs, with
+references of 344.0 and 197.9 MHz.

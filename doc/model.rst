@@ -124,6 +124,50 @@ The loop bench checks the model against the transistor loop on the response to a
 phase step from lock, at the band and pump code of the transistor run. The largest difference was
 2.5%, 8.2% and 3.9% of the step at tt, ss and ff (datasheet, model against transistors).
 
+Cases
+-----
+
+The model bench (``benches/model.py``) runs these cases at its corner, each with the real logic and
+the parameter file it has just measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Content and figures
+   * - Cold starts
+     - One a channel, 24 to 32, and at N = 24 and 32 on the fine path bowed by ±4%. Each ends
+       9 µs after enable, 2 µs after the row's 7 µs. Prints ``cold_start_nN_us``, the trim and band
+       reached, and each channel's lock point: ``lock_vtune_nN_v``, the headroom in mV to 0.15 and
+       0.50 V (``lock_headroom_low_nN_mv``, ``lock_headroom_high_nN_mv``) and the distance from the
+       band's mid-range frequency in band steps (``lock_offset_nN_steps``), with the least headroom
+       and the widest offset over the channels (``lock_headroom_mv``, ``lock_offset_steps``).
+   * - One-step relocks
+     - A cold start at N = 24, then N written one step at a time up to 32 and back to 24, the first
+       write 16 µs after enable and the others 9 µs apart, and one-step relocks on the bowed fine
+       paths. With the relock to 7.4 MHz above a band's
+       mid-range, they make the ``relock_step`` row.
+   * - Range relocks
+     - A cold start at N = 24, N = 32 written 9 µs after enable and N = 24 again 9 µs later, and
+       the same from a cold start at N = 32. Printed as ``relock_range_up_n32_trim24_us``,
+       ``relock_range_down_n24_trim24_us``, ``relock_range_down_n24_trim32_us`` and
+       ``relock_range_up_n32_trim32_us``, where trimN names the channel of the cold start, with the
+       worst as ``relock_range_us``. They are judged against the relock limit of 4 µs but are not
+       part of the ``relock_step`` row.
+   * - Dropouts
+     - Four 2 µs reference dropouts at N = 24 and at 32 (``relock_dropout`` row).
+   * - Supply sine
+     - 1 mV at 1 MHz on the supply from 9 µs after enable, at N = 24 and 32.
+
+A relock's figure is taken over 9 µs from its write, and the last relock of a case ends 6 µs after
+its write, 2 µs after the row's 4 µs. Bandwidth and peaking are taken at every settled cold start
+and relock. Ending the cold starts at 9 µs instead of 16, starting the supply sine at 9 µs and ending
+each case's last relock at 6 µs changed no printed figure: the cold-start, relock and dropout times
+and the bandwidth and peaking read from the logs of the model bench at tt, ss and ff cut at the
+shorter ends were those of the whole logs, and the supply sine gave the same peak-to-peak phase at
+both starts (working tree of the commit that holds this page).
+
 Runner
 ------
 
