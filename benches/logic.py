@@ -166,10 +166,12 @@ def judge_lock(check, trace, n, start_ns, label="final lock"):
     return settle
 
 
-def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start", middle=True):
+def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start", middle=True, whole_counts=False):
     """A full cold start from start_ns: six search steps, a whole trim with trim_valid low until it
     ends, the trim code of the logic's formula, then lock, with the tune voltage within about half a
-    band step of mid-range unless middle is False."""
+    band step of mid-range unless middle is False. With whole_counts, the trim may also be any code that
+    whole trim counts within a cycle of the ring table's give, for a path on which one cycle moves the trim
+    by more than a code."""
     start = trace.stretch(START, start_ns)
     search = start and trace.stretch(SEARCH, trace.time[start[0]])
     if not check.expect(search is not None and search[0] == start[1],
@@ -196,8 +198,10 @@ def judge_cold(check, trace, parameter_set, n, start_ns, label="cold start", mid
     codes = pump_codes(parameter_set, modelrun.trim_code(parameter_set, trim_band, trace.f_ref), n, trace.f_ref)
     final = int(trace.column("trim")[-1])
     expected = min(codes, key=lambda code: abs(final - code))
-    readable = {code for trim_value in readable_trims(parameter_set, trim_band, trace.f_ref)
-                for code in pump_codes(parameter_set, trim_value, n, trace.f_ref)}
+    readable = set()
+    if whole_counts:
+        readable = {code for trim_value in readable_trims(parameter_set, trim_band, trace.f_ref)
+                    for code in pump_codes(parameter_set, trim_value, n, trace.f_ref)}
     check.expect(abs(final - expected) <= 1 or final in readable,
                  f"{label}: trim {final} on band {trim_band}, the formula gives {' or '.join(map(str, codes))}, "
                  f"and whole counts within a cycle of the ring table's give {sorted(readable)}")
@@ -850,7 +854,7 @@ def handover_range_end(bench):
                          f"the target does not lie beyond code {edge_code} of band {band} and inside "
                          f"band {band + end}")
             # the lock lies 0.6 of a band step from mid-range on this path, by design of the case
-            figures = judge_cold(check, trace, parameter_set, n, ENABLE_NS, middle=False)
+            figures = judge_cold(check, trace, parameter_set, n, ENABLE_NS, middle=False, whole_counts=True)
             handover = trace.stretch(HANDOVER, 0.0)
             if check.expect(handover is not None, "no handover"):
                 windows = handover_windows(trace, handover)

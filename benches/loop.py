@@ -48,9 +48,12 @@ TUNE_LEVELS = (0.15, 0.22, 0.29, 0.36, 0.43, 0.50)
 FREE_START = cosim.BURST_END + 0.8e-9
 FREE_WINDOW = (FREE_START + 0.5e-9, FREE_START + 3.5e-9)
 # small step: inside the pump's linear range of about 6 ps, taken at the reference edge after the run has
-# settled, with the baseline fitted as a line over the settled edges before it
+# settled. The run is then still on the loop's slow tail, within a picosecond of its rest point, so the
+# baseline is that tail fitted over the 20 edges before the step and carried on over the 15 after it. At ff a
+# straight line through the last 6 edges put the largest difference from the model at the last edge (7.8%),
+# where the tail fitted over 20 put it at the third (6.1%)
 SMALL_STEP_PS = 3.0
-STEP_BEFORE = 6
+STEP_BEFORE = 20
 STEP_AFTER = 15
 # the rail's levels in the tune sweep's window nearest the preset serve as the whole deck's rail start; the
 # start must hold to within this at the deck's first time point, or the .ic did not take
@@ -347,7 +350,7 @@ def model_small_step(folder, band, trim, vtune):
         raise BenchError(f"the model did not hold band {band}, trim {trim} and its pump in manual mode")
     times, errors = result["time_ns"] * 1e-9, result["phase_error_ps"] * 1e-12
     response, spread = measure.step_response(times, errors, MODEL_STEP_NS * 1e-9, SMALL_STEP_PS * 1e-12,
-                                             STEP_BEFORE, STEP_AFTER)
+                                             STEP_BEFORE, STEP_AFTER, curved=True)
     before = np.nonzero(times < MODEL_STEP_NS * 1e-9)[0][-STEP_BEFORE:]
     return float(np.mean(errors[before])), response, spread, result.cpu_s
 
@@ -356,7 +359,7 @@ def step_comparison(folder, reference, errors, step_time, model_response, model_
     """The closed run's own response to its small step, against the model's, with the baseline fitted over
     the settled edges before the step."""
     response, spread = measure.step_response(reference, errors, step_time, SMALL_STEP_PS * 1e-12, STEP_BEFORE,
-                                             STEP_AFTER)
+                                             STEP_AFTER, curved=True)
     step_error, worst = measure.response_difference(response, model_response)
     print(f"step_baseline_ps = {spread * 1e12:.3f}")
     print(f"step_model_baseline_ps = {model_spread * 1e12:.4f}")

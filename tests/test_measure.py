@@ -320,40 +320,36 @@ def test_step_response_leaves_out_a_drift_of_the_run():
         0.6 ** 10 - 0.05 * 10 / 3, rel=1e-6, abs=0)
 
 
-def test_step_response_about_a_twin_run_removes_what_the_run_does_by_itself():
-    times, errors, step_time = stepped_errors(3e-12, before=4)
-    # a run that rises by 3 ps and falls back slowly by itself, as after an operating-point start
-    bump = 3e-12 * (1 - np.exp(-np.arange(errors.size) / 3.0)) * np.exp(-np.arange(errors.size) / 12.0)
-    twin = 10e-12 + bump
-    response, spread = measure.step_response(times, errors + bump, step_time, 3e-12, before=4, unstepped=twin)
-    assert response == pytest.approx(0.6 ** np.arange(15), abs=1e-9)
-    assert spread == pytest.approx(0.0, abs=1e-18)
-    # the line fitted ahead of the step reads the bump as response
-    fitted, _ = measure.step_response(times, errors + bump, step_time, 3e-12, before=4)
-    assert np.max(np.abs(fitted - 0.6 ** np.arange(15))) > 0.5
-    # the runs given the wrong way round turn the response over
-    swapped, _ = measure.step_response(times, twin, step_time, 3e-12, before=4, unstepped=errors + bump)
-    assert swapped == pytest.approx(-(0.6 ** np.arange(15)), abs=1e-9)
+def settling_tail(times, offset, size, tau):
+    """Errors of a type-II loop's slow tail, settling by offset towards 10 ps with time constant tau."""
+    return 10e-12 + offset * np.exp(-(times - times[0]) / tau)
 
 
-def test_step_response_twin_disagreeing_ahead_of_the_step_shows_in_the_spread():
-    times, errors, step_time = stepped_errors(3e-12, before=4)
-    twin = np.full(errors.size, 10e-12)
-    twin[1] += 0.2e-12
-    assert measure.step_response(times, errors, step_time, 3e-12, before=4, unstepped=twin)[1] == pytest.approx(
-        0.2e-12, rel=1e-6, abs=0)
+@pytest.mark.parametrize("offset", [0.6e-12, -0.6e-12])
+def test_curved_baseline_carries_a_settling_tail_over_the_step(offset):
+    times, errors, step_time = stepped_errors(3e-12, lock=0.0, before=20)
+    tail = settling_tail(times, offset, errors.size, 80e-9)
+    response, spread = measure.step_response(times, errors + tail, step_time, 3e-12, before=20, curved=True)
+    assert response == pytest.approx(0.6 ** np.arange(15), abs=2e-3)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    # a straight line through the same edges reads the tail's bend as response
+    straight, _ = measure.step_response(times, errors + tail, step_time, 3e-12, before=20)
+    assert np.max(np.abs(straight - 0.6 ** np.arange(15))) > 0.03
 
 
-@pytest.mark.parametrize("garble", ["short", "nan"])
-def test_step_response_refuses_a_garbled_twin(garble):
-    times, errors, step_time = stepped_errors(3e-12, before=4)
-    twin = np.full(errors.size, 10e-12)
-    if garble == "short":
-        twin = twin[:-1]
-    else:
-        twin[7] = math.nan
+def test_curved_baseline_of_a_flat_or_straight_run_is_a_line():
+    times, errors, step_time = stepped_errors(3e-12, before=8)
+    drifting = errors + 0.05e-12 * np.arange(errors.size)
+    response, _ = measure.step_response(times, drifting, step_time, 3e-12, before=8, curved=True)
+    assert response == pytest.approx(0.6 ** np.arange(15), abs=2e-3)
+    flat, _ = measure.step_response(times, errors, step_time, 3e-12, before=8, curved=True)
+    assert flat == pytest.approx(0.6 ** np.arange(15), abs=1e-9)
+
+
+def test_curved_baseline_needs_four_edges():
+    times, errors, step_time = stepped_errors(3e-12, before=3)
     with pytest.raises(MeasurementError):
-        measure.step_response(times, errors, step_time, 3e-12, before=4, unstepped=twin)
+        measure.step_response(times, errors, step_time, 3e-12, before=3, curved=True)
 
 
 @pytest.mark.parametrize("arguments", [

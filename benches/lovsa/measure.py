@@ -139,30 +139,46 @@ def settling_time(times, errors, offset, bound):
     return float(times[outside[-1] + 1])
 
 
-def step_response(times, errors, step_time, step, before=3, after=15, unstepped=None):
+TAIL_TIME_CONSTANTS_S = np.geomspace(10e-9, 10e-6, 121)
+
+
+def tail_baseline(times, errors, later):
+    """The curve a + b exp(-(t - t0) / tau) that lies nearest the errors in least squares, with tau taken
+    from a grid of 10 ns to 10 us (the longest is a straight line to within its length's curvature) and t0
+    the last time, evaluated at the times given and at the later times."""
+    times, errors, later = (np.asarray(value, dtype=float) for value in (times, errors, later))
+    best = None
+    for tau in TAIL_TIME_CONSTANTS_S:
+        basis = np.column_stack([np.ones(times.size), np.exp(-(times - times[-1]) / tau)])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, errors, rcond=None)
+        residual = float(np.sum((basis @ coefficients - errors) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+    _, tau, (a, b) = best
+    return a + b * np.exp(-(times - times[-1]) / tau), a + b * np.exp(-(later - times[-1]) / tau)
+
+
+def step_response(times, errors, step_time, step, before=3, after=15, curved=False):
     """Phase error after a reference phase step, as a share of the step. A reference moved late by step lowers
     the error (ring edge less reference edge) by step at once, so the response starts at 1 and the loop pulls
-    it back to 0. The response is taken about a baseline: the errors of a twin run without the step at the same
-    reference edges (unstepped), which removes whatever the run does by itself, or else the straight line
-    fitted to the `before` edges ahead of the step and carried on over the edges after it. Returns the
-    response at the first `after` edges from step_time on, and the spread of the errors ahead of the step
-    about the baseline."""
+    it back to 0. The response is taken about a baseline fitted to the `before` edges ahead of the step and
+    carried on over the edges after it: a straight line, or with curved, the settling tail of a type-II loop,
+    an exponential towards a constant (tail_baseline). Returns the response at the first `after` edges from
+    step_time on, and the spread of the errors ahead of the step about the baseline."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.ndim != 1 or not np.all(np.isfinite(errors)):
         raise MeasurementError("a step response needs one finite error for each reference edge")
-    if not math.isfinite(step) or step == 0 or before < 1 or after < 2:
+    if not math.isfinite(step) or step == 0 or before < 1 or after < 2 or (curved and before < 4):
         raise MeasurementError(f"a step of {step} with {before} edges before and {after} after cannot be judged")
     index = int(np.searchsorted(times, step_time))
     if index < before or index + after > times.size:
         raise MeasurementError(f"the step at {step_time * 1e9:.2f} ns has {index} edges before it and "
                                f"{times.size - index} from it, fewer than {before} and {after}")
     ahead = errors[index - before:index]
-    if unstepped is not None:
-        unstepped = np.asarray(unstepped, dtype=float)
-        if unstepped.shape != errors.shape or not np.all(np.isfinite(unstepped)):
-            raise MeasurementError("the run without the step needs one finite error for each reference edge")
-        line = unstepped[index - before:index + after]
+    if curved:
+        fitted, carried = tail_baseline(times[index - before:index], ahead, times[index:index + after])
+        line = np.concatenate([fitted, carried])
     elif before < 3:
         line = np.full(before + after, np.mean(ahead))
     else:
