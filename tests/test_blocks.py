@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 
 import numpy as np
@@ -129,15 +130,33 @@ def test_detector_rejects_a_flat_detector_a_missing_pulse_and_a_short_walk():
         blocks.detector_table(phases, values, 16)
 
 
-def test_targeted_references_land_on_their_phases():
+def test_walk_period_steps_a_fraction_of_a_ring_period():
+    assert blocks.walk_period(1e-9, T_RING, 12) == pytest.approx(8 * T_RING + T_RING / 12, rel=1e-12, abs=0)
+    assert blocks.walk_period(0.7e-9, 1 / 6e9, 8) == pytest.approx(4 / 6e9 + 1 / 48e9, rel=1e-12, abs=0)
+    assert blocks.walk_period(0.1e-9, T_RING, 12) == pytest.approx(T_RING + T_RING / 12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("phases", [[0.04, 0.064, 0.088, 0.112], [-0.112, -0.088, -0.064, -0.04]])
+def test_near_reference_lands_on_its_phases(phases):
+    # the ring runs 0.3% fast early on and steadies, so only its last edges tell the period ahead
+    early = 0.5e-9 + T_RING / 1.003 * np.arange(40)
+    edges = np.concatenate([early, early[-1] + T_RING * np.arange(1, 40)])
+    earliest = edges[-1] + 0.6e-9
+    first, period = blocks.near_reference(edges, earliest, 1e-9, phases)
+    crossings = first + blocks.REFERENCE_EDGE_S / 2 + period * np.arange(4)
+    assert earliest <= crossings[0] < earliest + T_RING
+    ahead = edges[-1] + T_RING * np.arange(1, 200)
+    nearest = np.array([ahead[np.argmin(np.abs(ahead - c))] for c in crossings])
+    assert (nearest - crossings) / T_RING == pytest.approx(phases, rel=0, abs=1e-9)
+    assert period == pytest.approx((8 - 0.024) * T_RING, rel=1e-9, abs=0)
+
+
+def test_near_reference_needs_even_phases_and_enough_edges():
     edges = 0.5e-9 + T_RING * np.arange(60)
-    starts = blocks.targeted_references(edges, 1.05e-9, 1e-9, T_RING, [0.07, 0.1])
-    crossings = starts + blocks.REFERENCE_EDGE_S / 2
-    nearest = [edges[np.argmin(np.abs(edges - c))] for c in crossings]
-    assert (np.array(nearest) - crossings) / T_RING == pytest.approx([0.07, 0.1], rel=1e-6, abs=0)
-    assert abs(crossings[1] - crossings[0] - 1e-9) < T_RING
-    with pytest.raises(BlockError, match="no ring edge"):
-        blocks.targeted_references(edges, 9e-9, 1e-9, T_RING, [0.07])
+    with pytest.raises(BlockError, match="evenly"):
+        blocks.near_reference(edges, 9e-9, 1e-9, [0.04, 0.064, 0.1])
+    with pytest.raises(BlockError, match="needs four"):
+        blocks.near_reference(edges[:3], 9e-9, 1e-9, [0.04, 0.064])
 
 
 def test_near_samples_replace_the_coarse_ones_among_them():
@@ -454,3 +473,150 @@ def test_band_sweep_alternates_its_tune_voltages():
     # windows in rising tune voltage within each code, whatever order they ran in
     assert windows == [(1.5, 5.5), (7.75, 11.75), (19.75, 24.75), (12.5, 17.5), (25.5, 31.5), (33.75, 39.75)]
     assert end == 40.0
+
+
+class FakeDetectorRun:
+    """Stands in for a piped detector deck: a ring at RING_HZ, the reference of the deck's pulse and of each
+    alter from the time it is sent, and a held voltage of AMPLITUDE * sin(2 pi (phase - LOCK)) over each pump
+    pulse, where phase is that of the nearest ring edge after the reference crossing."""
+    RING_HZ = 8e9
+    LOCK = 0.1
+    AMPLITUDE = 0.3
+    STEP = 1e-12
+    runs = []
+
+    def __init__(self, folder, name, text):
+        self.folder, self.name, self.log, self.cpu_s, self.now = folder, name, [], None, 0.0
+        found = re.search(r"Vrefsrc refsrc 0 PULSE\(([^)]*)\)", text).group(1).split()
+        self.pulses = [(0.0, float(found[2]), float(found[6]))]
+        self.commands = []
+        FakeDetectorRun.runs.append(self)
+
+    def run_until(self, pause, step, stop):
+        assert step == blocks.LOOP_STEP and pause < stop
+        self.now = pause + 1e-12
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alter @vrefsrc[pulse]"):
+            words = text.split("[", 2)[2].strip(" ]").split()
+            self.pulses.append((self.now, float(words[2]), float(words[6])))
+        elif text.startswith("wrdata waves.txt"):
+            self.write(self.folder / "waves.txt")
+        return ""
+
+    def ramps(self):
+        starts = []
+        for i, (since, delay, period) in enumerate(self.pulses):
+            until = self.pulses[i + 1][0] if i + 1 < len(self.pulses) else self.now
+            k = max(0, math.ceil((since - delay) / period))
+            while delay + k * period < until:
+                starts.append((delay + k * period, period))
+                k += 1
+        return starts
+
+    def write(self, path):
+        time = np.arange(0, self.now, self.STEP)
+        ring_period = 1 / self.RING_HZ
+        ring = 0.3 + 0.3 * np.sin(2 * np.pi * time / ring_period)
+        ref, pulse, held = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+        for start, period in self.ramps():
+            ref += VDD * (np.clip((time - start) / 30e-12, 0, 1) - np.clip((time - start - period / 2) / 30e-12, 0, 1))
+            on = (time >= start + 0.22 * period) & (time < start + period / 2 + 28e-12)
+            pulse[on] = VDD
+            crossing = start + 15e-12
+            phase = (math.ceil(crossing / ring_period) * ring_period - crossing) / ring_period
+            phase -= math.floor(phase + 0.5)
+            held[time >= crossing] = self.AMPLITUDE * math.sin(2 * math.pi * (phase - self.LOCK))
+        columns = np.column_stack([time, ref, ring, pulse, held, np.zeros_like(time)])
+        header = "time v(ref) v(n1) v(pulse) v(vs) v(vref)"
+        np.savetxt(path, columns, header=header, comments="")
+
+    def close(self):
+        self.cpu_s = 0.0
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+
+
+@pytest.mark.parametrize("planned_hz", [8e9, 8.016e9])
+def test_detector_sweep_walks_and_lands_near_the_lock_point(tmp_path, monkeypatch, planned_hz):
+    FakeDetectorRun.runs = []
+    monkeypatch.setattr(blocks.piperun, "PipeRun", FakeDetectorRun)
+    runner = blocks.Blocks(tmp_path, "header.spice", "cells.spice", VDD)
+    frequency, phases, held = runner.detector_sweep(40, 0.3, planned_hz)
+    assert frequency == pytest.approx(8e9, rel=1e-6, abs=0)
+    notes = runner.detector_notes["detector_80"]
+    # a walk planned 0.2% off the ring leaves a gap and is walked once more in the same run
+    assert (notes["walked_again_from"] > 0) == (planned_hz != 8e9)
+    assert len(FakeDetectorRun.runs) == 1
+    assert notes["lock_estimate"] == pytest.approx(0.1, abs=0.01)
+    assert notes["near"] == pytest.approx(notes["targets"], abs=2e-3)
+    crossings = blocks.loopgain.rising_crossings(phases, held)
+    assert len(crossings) == 1
+    lock, slope = crossings[0]
+    assert lock == pytest.approx(0.1, abs=1e-3)
+    assert slope / (2 * math.pi) == pytest.approx(0.3, rel=5e-3, abs=0)
+    assert held == pytest.approx(0.3 * np.sin(2 * np.pi * (phases - 0.1)), abs=2e-3)
+    assert runner.cpu == {"detector_80": 0.0}
+
+
+def test_a_detector_record_that_is_not_written_fails(tmp_path, monkeypatch):
+    class Silent(FakeDetectorRun):
+        """Writes the first record only, so a later one would find the stale file."""
+        def write(self, path):
+            if not any("alter" in text for text in self.commands):
+                super().write(path)
+
+    monkeypatch.setattr(blocks.piperun, "PipeRun", Silent)
+    runner = blocks.Blocks(tmp_path, "header.spice", "cells.spice", VDD)
+    with pytest.raises(BlockError, match="cannot read"):
+        runner.detector_sweep(40, 0.3, 8e9)
+
+
+class FailingRun:
+    """A piped run whose first command fails with the given log until the deck asks for the other start."""
+    texts = []
+
+    def __init__(self, folder, name, text):
+        self.folder, self.name, self.text, self.cpu_s = folder, name, text, None
+        self.log = []
+        FailingRun.texts.append(text)
+
+    def command(self, text):
+        if "noopiter" in self.text and FailingRun.second_found:
+            return ""
+        self.log.append(FailingRun.message)
+        raise blocks.piperun.PipeError(f"ngspice run {self.name}: {FailingRun.message.strip()}")
+
+    def close(self):
+        self.cpu_s = 1.5
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+
+
+@pytest.mark.parametrize("message, second_found, runs", [
+    (OP_LOG, True, 2),
+    (OP_LOG, False, 2),
+    ("doAnalyses: TRAN:  Timestep too small\n", True, 1),
+])
+def test_a_piped_run_retries_only_an_unfound_operating_point(tmp_path, monkeypatch, message, second_found, runs):
+    FailingRun.texts, FailingRun.message, FailingRun.second_found = [], message, second_found
+    monkeypatch.setattr(blocks.piperun, "PipeRun", FailingRun)
+    runner = blocks.Blocks(tmp_path, "header.spice", "cells.spice", VDD)
+    drive = lambda run: run.command("tran 2p 1n") or "done"  # noqa: E731
+    if runs == 2 and second_found:
+        assert runner.run_piped("deck", OP_DECK, drive) == "done"
+        assert (tmp_path / "deck" / "deck_first_start.log").read_text() == OP_LOG
+    else:
+        with pytest.raises(BlockError, match="failed"):
+            runner.run_piped("deck", OP_DECK, drive)
+    assert len(FailingRun.texts) == runs
+    assert runner.cpu["deck"] == pytest.approx(1.5 * runs, rel=1e-9, abs=0)
+    assert (tmp_path / "deck" / ".spiceinit").read_text().startswith("osdi ")
+
+
+def test_a_piped_run_without_a_simulator_fails(tmp_path, monkeypatch):
+    def missing(folder, name, text):
+        raise blocks.piperun.PipeError("ngspice cannot be started: no such file")
+
+    monkeypatch.setattr(blocks.piperun, "PipeRun", missing)
+    with pytest.raises(BlockError, match="cannot be started"):
+        blocks.Blocks(tmp_path, "h", "n", VDD).run_piped("deck", OP_DECK, lambda run: None)

@@ -15,7 +15,7 @@ from scipy import optimize
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lovsa import deck, loopgain, measure, params  # noqa: E402
+from lovsa import deck, loopgain, measure, params, piperun  # noqa: E402
 
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
 FAILED = measure.RUN_FAILED
@@ -52,17 +52,21 @@ PUSH_STEP_V = 0.01
 PUSH_SEGMENT_S = 1.2e-9
 PUSH_SETTLE_S = 0.5e-9
 
-# the detector runs on a 1 ns reference to save CPU, and at tt and 8 GHz its held voltage came within a few
-# mV of the 4 ns reference
+# The detector runs on a 1 ns reference to save CPU, and at tt and 8 GHz its held voltage came within a few
+# mV of the 4 ns reference. A shorter one is not used: the held voltage droops at ss, so at 0.75 ns the shorter
+# pump pulse moved the held curve by up to 130 mV there.
 DETECTOR_PERIOD_S = 1e-9
 DETECTOR_POINTS = 12
 DETECTOR_SKIP = 1
 DETECTOR_START_S = 0.8e-9
-# a coarse walk finds the lock point and a second run of the same deck puts four reference edges around it,
-# timed on the ring edges of the first run, because a uniform 1/16 walk read the slope at the tt lock point
-# up to 15% low
+# a coarse walk finds the lock point and the same run then goes on to put four reference edges around it,
+# because a uniform 1/16 walk read the slope at the tt lock point up to 15% low
 DETECTOR_NEAR = (-0.036, -0.012, 0.012, 0.036)
 REFERENCE_EDGE_S = 30e-12
+# the ring drifts by about 100 ppm a nanosecond early in the run, so its edges ahead are extrapolated from the
+# last ones only
+NEAR_FIT_S = 2e-9
+DETECTOR_SAVED = ["v(ref)", "v(n1)", "v(pulse)", "v(vs)", "v(vref)"]
 # samples closer than this are the same phase visited twice and are averaged
 DETECTOR_CLOSEST = 1e-3
 
@@ -290,19 +294,28 @@ def lock_estimate(phases, values):
     return crossings[0][0]
 
 
-def targeted_references(ring_edges, first, spacing, ring_period, phases):
-    """Start times of reference ramps that put each 50% crossing phases[j] ring periods before a ring edge
-    taken near first + j * spacing."""
-    ring_edges = np.asarray(ring_edges, dtype=float)
-    starts = []
-    for j, u in enumerate(phases):
-        near = ring_edges[np.argmin(np.abs(ring_edges - (first + j * spacing)))]
-        if abs(near - (first + j * spacing)) > ring_period:
-            raise BlockError(f"no ring edge near {(first + j * spacing) * 1e9:.3f} ns to place a reference edge on")
-        starts.append(near - u * ring_period - REFERENCE_EDGE_S / 2)
-    if np.any(np.diff(starts) < spacing / 2):
-        raise BlockError("targeted reference edges come closer than half a reference period")
-    return np.array(starts)
+def walk_period(period, ring_period, points):
+    """A reference period of a whole number of ring periods, near period, and 1/points of one more."""
+    return max(1, round(period / ring_period)) * ring_period + ring_period / points
+
+
+def near_reference(ring_edges, earliest, spacing, phases):
+    """Start and period of reference ramps whose 50% crossings fall phases[0], phases[1], ... ring periods before
+    ring edges, about spacing apart, the first at or after earliest. The phases must step evenly. The ring
+    edges ahead are extrapolated from the last NEAR_FIT_S of the given ones."""
+    ring_edges = np.sort(np.asarray(ring_edges, dtype=float))
+    phases = np.asarray(phases, dtype=float)
+    recent = ring_edges[ring_edges >= ring_edges[-1] - NEAR_FIT_S]
+    if recent.size < 4:
+        raise BlockError(f"{recent.size} ring edges in the last {NEAR_FIT_S * 1e9:.1f} ns, needs four to extrapolate")
+    ring_period = float(np.polyfit(np.arange(recent.size), recent, 1)[0])
+    step = float(phases[1] - phases[0]) if phases.size > 1 else 0.0
+    if np.any(np.abs(np.diff(phases) - step) > 1e-9):
+        raise BlockError(f"near phases {np.round(phases, 4)} do not step evenly")
+    ahead = max(1, math.ceil((earliest + phases[0] * ring_period - recent[-1]) / ring_period))
+    crossing = recent[-1] + ahead * ring_period - phases[0] * ring_period
+    period = (max(1, round(spacing / ring_period)) - step) * ring_period
+    return crossing - REFERENCE_EDGE_S / 2, period
 
 
 def merge_phases(phases, values, closest):
@@ -591,7 +604,8 @@ class Blocks:
         settings.setdefault("trim", NOMINAL_TRIM)
         text = deck.loop_deck(self.header, self.netlist, kinds, vdd=self.vdd, step=LOOP_STEP, **settings)
         text = replace_once(text, "save " + " ".join(deck.SAVED), "save " + " ".join(saved))
-        text = replace_once(text, "wrdata waves.txt " + " ".join(deck.SAVED), "wrdata waves.txt " + " ".join(saved))
+        if not settings.get("piped"):
+            text = replace_once(text, "wrdata waves.txt " + " ".join(deck.SAVED), "wrdata waves.txt " + " ".join(saved))
         if supply:
             text = replace_once(text, f"Vsupply vdd 0 {self.vdd}", supply)
         if loads:
@@ -655,58 +669,96 @@ class Blocks:
 
     @named("detector sweep")
     def detector_sweep(self, band, vtune, ring_hz, period=DETECTOR_PERIOD_S, points=DETECTOR_POINTS, name=None):
-        """Whole loop with the pump off and vtune held. The coarse run steps the reference period by 1/points
-        of a ring period on a whole number of them, so that the samples walk once over the ring cycle."""
+        """Whole loop with the pump off and vtune held, in one run that pauses after each walk. The coarse walk
+        steps the reference by 1/points of a ring period on a whole number of them, so that the samples walk
+        once over the ring cycle, and the near walk then puts four reference edges around the lock point."""
         name = name or f"detector_{round(ring_hz / 1e8)}"
         start = DETECTOR_START_S
+        reference = walk_period(period, 1 / ring_hz, points)
+        # a bound that the run never reaches, since it ends at the pause after its last walk
+        bound = start + (DETECTOR_SKIP + 2 * points + 2 * len(DETECTOR_NEAR) + 4) * (period + 1 / ring_hz)
+        text = self.loop_text(DETECTOR_SAVED, band=band, vtune=vtune, ref_delay=start, stop=bound,
+                              pump_enable=False, tune_source=f"Vtune vtune 0 {vtune}", period=reference, piped=True)
 
-        def walk(label, ring_hz):
-            ring_period = 1 / ring_hz
-            reference = max(1, round(period / ring_period)) * ring_period + ring_period / points
-            # the record ends once the pump pulse of the last reference edge is over
-            stop = start + (DETECTOR_SKIP + points - 0.4) * reference
-            columns = self.detector_run(label, band, vtune, stop, ref_delay=start, period=reference)
-            return detector_points(*columns, self.vdd, DETECTOR_SKIP)
+        def drive(run):
+            ramp = start + (DETECTOR_SKIP + points - 1) * reference
+            pause = ramp + 0.6 * reference
+            run.run_until(pause, LOOP_STEP, bound)
+            frequency, edges, phases, values = self.detector_record(run, 0.0, DETECTOR_SKIP)
+            walked = 0.0
+            # A ring 0.1% off the table's frequency already walks the samples off one cycle, so a walk that
+            # leaves a gap is walked once more, planned on the frequency that this run goes at.
+            try:
+                coarse = detector_table(phases, values, points)
+            except BlockError:
+                if abs(frequency / ring_hz - 1) < 1e-5:
+                    raise
+                again = walk_period(period, 1 / frequency, points)
+                walked = pause
+                self.move_reference(run, ramp + again, again)
+                ramp += points * again
+                pause = ramp + 0.6 * again
+                run.run_until(pause, LOOP_STEP, bound)
+                frequency, edges, phases, values = self.detector_record(run, walked, 0)
+                coarse = detector_table(phases, values, points)
+            lock = lock_estimate(*coarse)
 
-        # A ring 0.1% off the table's frequency already walks the samples off one cycle, so a walk that
-        # leaves a gap is planned again once on the frequency that this deck ran at.
-        frequency, edges, phases, values = walk(name, ring_hz)
-        try:
-            coarse_phases, coarse_values = detector_table(phases, values, points)
-        except BlockError:
-            if abs(frequency / ring_hz - 1) < 1e-5:
-                raise
-            frequency, edges, phases, values = walk(f"{name}_again", frequency)
-            coarse_phases, coarse_values = detector_table(phases, values, points)
-        lock = lock_estimate(coarse_phases, coarse_values)
+            targets = [lock + offset for offset in DETECTOR_NEAR]
+            first, spacing = near_reference(edges, ramp + period + REFERENCE_EDGE_S / 2, period, targets)
+            self.move_reference(run, first, spacing)
+            near_from = pause
+            pause = first + (len(targets) - 0.4) * spacing
+            run.run_until(pause, LOOP_STEP, bound)
+            _, _, near_phases, near_values = self.detector_record(run, near_from, 0)
+            self.detector_notes[name] = {"lock_estimate": lock, "targets": targets, "near": list(near_phases),
+                                         "walked_again_from": walked}
+            table = detector_table(*combine_near(phases, values, near_phases, near_values), points)
+            return (frequency, *table)
 
-        # the second run also begins with an edge that is not used, because a first sample read 25 mV off at ss
-        targets = [lock + offset for offset in DETECTOR_NEAR]
-        starts = targeted_references(edges, start + 1.25 * period, period, 1 / frequency, targets)
-        stop = starts[-1] + 0.6 * period
-        ramps = [(0.0, 0.0)]
-        for ramp in [start, *starts]:
-            ramps += [(ramp, 0.0), (ramp + REFERENCE_EDGE_S, self.vdd), (ramp + period / 2, self.vdd),
-                      (ramp + period / 2 + REFERENCE_EDGE_S, 0.0)]
-        columns = self.detector_run(f"{name}_near", band, vtune, stop, reference_source=pwl(ramps))
-        _, _, near_phases, near_values = detector_points(*columns, self.vdd, DETECTOR_SKIP)
-        self.detector_notes[name] = {"lock_estimate": lock, "targets": targets, "near": list(near_phases)}
-        table = detector_table(*combine_near(phases, values, near_phases, near_values), points)
-        return (frequency, *table)
+        return self.run_piped(name, text, drive)
 
-    def detector_run(self, name, band, vtune, stop, ref_delay=None, period=DETECTOR_PERIOD_S,
-                     reference_source=None):
-        saved = ["v(ref)", "v(n1)", "v(pulse)", "v(vs)", "v(vref)"]
-        delay = stop if reference_source else ref_delay
-        text = self.loop_text(saved, band=band, vtune=vtune, ref_delay=delay, stop=stop, pump_enable=False,
-                              tune_source=f"Vtune vtune 0 {vtune}", period=period)
-        if reference_source:
-            pulse = (f"Vrefsrc refsrc 0 PULSE(0 {self.vdd} {delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} "
-                     f"{period:.6e})")
-            text = replace_once(text, pulse, f"Vrefsrc refsrc 0 {reference_source}")
-        (time, columns), = self.run(name, text, {"waves.txt": saved})
+    def move_reference(self, run, first, period):
+        """Reference pulses from the rising ramp at first, period apart."""
+        run.command(f"alter @vrefsrc[pulse] = [ 0 {self.vdd} {first:.9e} 30p 30p {period / 2 - 30e-12:.9e} "
+                    f"{period:.9e} ]")
+
+    def detector_record(self, run, after, skip):
+        """Detector points of the reference edges after the given time, from the record so far."""
+        (run.folder / "waves.txt").unlink(missing_ok=True)
+        run.command("wrdata waves.txt " + " ".join(DETECTOR_SAVED))
+        time, columns = measure.read_wrdata(run.folder / "waves.txt", DETECTOR_SAVED)
+        late = time >= after
         held = columns["v(vs)"] - columns["v(vref)"]
-        return time, columns["v(ref)"], columns["v(n1)"], columns["v(pulse)"], held
+        return detector_points(time[late], columns["v(ref)"][late], columns["v(n1)"][late], columns["v(pulse)"][late],
+                               held[late], self.vdd, skip)
+
+    def run_piped(self, name, text, drive):
+        """Run one deck through ngspice's pipe in its own folder; drive(run) pauses and resumes it and returns
+        the results. An unfound operating point runs the deck once more from the other start, as run does."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(OSDI.format(os.environ.get("PDK_ROOT", "/opt/pdk")))
+        self.cpu[name] = 0.0
+        for start in ("first", "other"):
+            try:
+                run = piperun.PipeRun(folder, name, text)
+            except piperun.PipeError as error:
+                raise BlockError(str(error)) from error
+            failure = None
+            try:
+                return drive(run)
+            except piperun.PipeError as error:
+                failure = error
+            finally:
+                run.close()
+                self.cpu[name] += run.cpu_s
+            log = "".join(run.log)
+            if start == "other" or not deck.OP_UNFOUND.search(log) or deck.OP_OPTIONS not in text:
+                raise BlockError(f"ngspice run {name} failed: {failure}")
+            (folder / f"{name}.log").rename(folder / f"{name}_first_start.log")
+            print(f"progress: {name}: operating point unfound, run again with gmin stepping from the start",
+                  flush=True)
+            text = deck.other_op_start(text)
 
     @named("reference timing")
     def reference_timing(self, period=4e-9, cycles=2):
