@@ -35,7 +35,8 @@ DAC_BITS = 9
 NOMINAL_TRIM = 128
 NOMINAL_N = 32
 
-# reduced and whole loop decks run at 2 ps, 50 steps a cycle at 10 GHz
+# Reduced and whole loop decks run at 2 ps, 50 steps a cycle at 10 GHz. At 4 ps the ring ran 0.07% slow at
+# 4 GHz and 0.46% slow at 12 GHz, and the detector slope at 8 GHz read 2.4% high, so the step stays.
 LOOP_STEP = "2p"
 
 # ring table: a ceiling on the ring period, linear in code between codes 0 and 63, sets each window so that
@@ -47,6 +48,9 @@ EDGE_GUARD_S = 30e-12
 # the fine path's channel resistors lag vtune by about 0.3 ns, so a tune step settles for four of them
 TUNE_SETTLE_S = 1.2e-9
 SWEEP_START_S = 1e-9
+# The entries still follow the sweep's timing: a start 30 ps later moved them by up to 150 ppm at tt, and
+# a 0.8 ns tune settle by up to 0.1%. Either is enough to change a count decision in the model's cold start
+# or relock, so the timing above is kept whole.
 
 PUSH_STEP_V = 0.01
 PUSH_SEGMENT_S = 1.2e-9
