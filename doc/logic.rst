@@ -333,11 +333,11 @@ whose cause is not found and which stands on the pending list, and the other 131
 (``make logic-smoke`` on the working tree of the commit that holds this page). On commit 34f7d9d the
 same sweep also read one of its 16 windows other than +1.
 
-Every full cold start of the logic bench must end with the trim within one code of the formula's,
-or at a code that the two trim counts give when each reads a whole number within one cycle of the
-ring table's, and must lock within 0.6 of a band step of mid-range. The second trim code matters
-where the trim points lie close in frequency, since one cycle of difference then moves the trim by
-more than a code.
+Every full cold start of the logic bench must end with the trim within one code of the formula's
+and must lock within 0.6 of a band step of mid-range. On the bent fine paths of the range-end cases
+(below) the trim points lie close in frequency, so one cycle of difference moves the trim by more than a
+code, and there the trim may also be a code that the two trim counts give when each reads a whole number
+within one cycle of the ring table's.
 
 The relock case ``relock_mid_above`` locks at N = 27 and then writes N = 28, with the reference
 chosen so that 28 times it lies 7.4 MHz above the mid-range frequency of the band the relock finds.

@@ -23,11 +23,12 @@ def fake_loop(tmp_path, monkeypatch, fails):
 
 
 def test_a_logic_deck_stopped_by_the_time_step_runs_again_finer_and_later_ones_keep_it(tmp_path, monkeypatch):
-    bench, calls = fake_loop(tmp_path, monkeypatch, {"free_run_preset": ("1p",)})
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"free_run_preset": (loop.STEP,)})
     bench.run("free_run_preset", stop=1e-9, logic=True)
     bench.run("free_run", stop=1e-9, logic=True)
-    assert calls == [("free_run_preset", "1p"), ("free_run_preset", "0.5p"), ("free_run", "0.5p")]
-    assert bench.logic_step == "0.5p"
+    assert calls == [("free_run_preset", loop.STEP), ("free_run_preset", loop.FINE_STEP),
+                     ("free_run", loop.FINE_STEP)]
+    assert bench.logic_step == loop.FINE_STEP
 
 
 def test_a_deck_without_the_logic_is_not_run_again(tmp_path, monkeypatch):
@@ -38,10 +39,10 @@ def test_a_deck_without_the_logic_is_not_run_again(tmp_path, monkeypatch):
 
 
 def test_a_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
-    bench, calls = fake_loop(tmp_path, monkeypatch, {"free_run": ("1p", "0.5p")})
+    bench, calls = fake_loop(tmp_path, monkeypatch, {"free_run": (loop.STEP, loop.FINE_STEP)})
     with pytest.raises(loop.BenchError, match="Timestep too small"):
         bench.run("free_run", stop=1e-9, logic=True)
-    assert calls == [("free_run", "1p"), ("free_run", "0.5p")]
+    assert calls == [("free_run", loop.STEP), ("free_run", loop.FINE_STEP)]
 
 
 RAIL = {"vring": 0.5436, "xbias.rgate": 0.4926}
