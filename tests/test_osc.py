@@ -1,11 +1,13 @@
 import os
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
+import osc as bench
 from lovsa import osc
-from lovsa.measure import MeasurementError
+from lovsa.measure import RUN_FAILED, MeasurementError
 
 VTUNES = (0.15, 0.325, 0.50)
 STEP = 100e6
@@ -35,18 +37,21 @@ def test_edge_frequency_fits_the_window():
         osc.edge_frequency(edges, 0, edges[1] + 1e-13)
 
 
-def test_band_table_keeps_codes_as_rows():
-    codes, vtunes = range(3), (0.15, 0.5)
+def test_point_table_keeps_codes_as_rows():
+    codes, vtunes = [15, 16, 31], (0.15, 0.5)
     frequencies = [5.0e9, 5.2e9, 6.0e9, 6.3e9, 7.0e9, 7.5e9]
     windows = [(1e-9 * (i + 1), 1e-9 * (i + 1) + 0.9e-9) for i in range(6)]
-    table = osc.band_table(edges_in(frequencies, windows), windows, codes, vtunes)
+    edges = edges_in(frequencies, windows)
+    table = osc.point_table(edges, windows, codes, vtunes)
     assert table == pytest.approx(np.array(frequencies).reshape(3, 2), rel=1e-9, abs=0)
     with pytest.raises(MeasurementError, match="windows"):
-        osc.band_table(edges_in(frequencies, windows), windows[:5], codes, vtunes)
-    with pytest.raises(MeasurementError, match="consecutive"):
-        osc.band_table(edges_in(frequencies, windows), windows, [0, 2, 4], vtunes)
+        osc.point_table(edges, windows[:5], codes, vtunes)
+    with pytest.raises(MeasurementError, match="repeat"):
+        osc.point_table(edges, windows, [15, 16, 15], vtunes)
     with pytest.raises(MeasurementError, match="do not rise"):
-        osc.band_table(edges_in(frequencies, windows), windows, codes, (0.5, 0.15))
+        osc.point_table(edges, windows, codes, (0.5, 0.15))
+    with pytest.raises(MeasurementError, match="needs 3"):
+        osc.point_table(edges[:-12], windows, codes, vtunes)
 
 
 # overlap and span
@@ -302,3 +307,173 @@ def test_ngspice_draws_each_device_and_seed_apart_and_repeats_a_seed(tmp_path):
     assert np.array_equal(first, again)
     assert not np.any(np.isclose(first, other, rtol=0, atol=1e-9))
     assert np.all(np.abs(np.concatenate([first, other])) < 0.1)
+
+
+# pass sweep plan
+
+def test_pass_plan_steps_band_and_tune_in_passes():
+    ns = 1e-9
+    bands, tunes, windows, stop = osc.pass_plan([0, 1, 2, 3], (0.15, 0.5), 1 * ns, 3 * ns,
+                                                lambda code: 0.1 * ns * (osc.cleared_bits(code) + 1),
+                                                lambda code: 0.2 * ns, 0.0)
+    assert [code for _, code in bands] == [0, 1, 2, 3, 0, 1, 2, 3]
+    assert [round(t / ns, 9) for t, _ in bands] == [1, 4.2, 4.5, 4.9, 5.2, 8.4, 8.7, 9.1]
+    assert [(round(t / ns, 9), v) for t, v in tunes] == [(1, 0.15), (5.2, 0.5)]
+    # code 0 at both tune voltages, then code 1, in rising tune voltage
+    assert [tuple(round(t / ns, 9) for t in window) for window in windows[:4]] == [(4, 4.2), (8.2, 8.4), (4.3, 4.5),
+                                                                                   (8.5, 8.7)]
+    assert stop == pytest.approx(9.4 * ns, rel=1e-12, abs=0)
+
+
+def test_pass_plan_waits_longer_after_a_jump():
+    ns = 1e-9
+    bands, _, windows, _ = osc.pass_plan([14, 15, 30, 31], (0.15,), 0.0, 2 * ns, lambda code: 0.5 * ns,
+                                         lambda code: 1 * ns, 0.0)
+    assert [round(t / ns, 9) for t, _ in bands] == [0, 3, 4.5, 7.5]
+    assert [round(start / ns, 9) for start, _ in windows] == [2, 3.5, 6.5, 8]
+    with pytest.raises(MeasurementError, match="codes and tune"):
+        osc.pass_plan([], (0.15,), 0.0, ns, lambda code: ns, lambda code: ns, 0.0)
+
+
+@pytest.mark.parametrize("code, cleared", [(1, 0), (2, 1), (3, 0), (16, 4), (32, 5), (48, 4), (63, 0)])
+def test_cleared_bits(code, cleared):
+    assert osc.cleared_bits(code) == cleared
+
+
+@pytest.mark.parametrize("code", [0, -3, 2.0])
+def test_cleared_bits_needs_a_code_below(code):
+    with pytest.raises(MeasurementError):
+        osc.cleared_bits(code)
+
+
+# overlap of chosen pairs
+
+def test_pair_overlaps_of_a_regular_bank_in_the_order_asked():
+    table = regular_table()
+    codes = [14, 15, 16, 17, 46, 47]
+    shares = osc.pair_overlaps(table[codes], codes, VTUNES, 0.325, [(15, 16), (46, 47), (14, 15)])
+    assert shares == pytest.approx(np.full(3, (SPAN - STEP) / STEP), rel=1e-9, abs=0)
+
+
+def test_pair_overlaps_of_a_halved_bit():
+    # bit 4 of half its weight: 15 to 16 steps down by 7 steps, 31 to 32 up by 9
+    bank = np.array([code - 8 * (code >> 4 & 1) for code in range(64)], dtype=float)
+    table = np.column_stack([5.0e9 + STEP * bank + SPAN * (v - 0.15) / 0.35 for v in VTUNES])
+    codes = [15, 16, 31, 32]
+    low, high = osc.pair_overlaps(table[codes], codes, VTUNES, 0.325, [(15, 16), (31, 32)])
+    assert low == pytest.approx((SPAN + 7 * STEP) / (-7 * STEP), rel=1e-9, abs=0)
+    assert high == pytest.approx((SPAN - 9 * STEP) / (9 * STEP), rel=1e-9, abs=0)
+
+
+def test_pair_overlaps_refuses_pairs_it_does_not_hold():
+    table = regular_table()[[14, 15, 16]]
+    for pairs in ([(15, 17)], [(16, 17)], []):
+        with pytest.raises(MeasurementError):
+            osc.pair_overlaps(table, [14, 15, 16], VTUNES, 0.325, pairs)
+    with pytest.raises(MeasurementError, match="rows"):
+        osc.pair_overlaps(table, [14, 15], VTUNES, 0.325, [(14, 15)])
+    flat = table.copy()
+    flat[1, 1] = flat[0, 1]
+    with pytest.raises(MeasurementError, match="same frequency"):
+        osc.pair_overlaps(flat, [14, 15, 16], VTUNES, 0.325, [(14, 15)])
+
+
+# decks at the bench's time step
+
+DECK = """* deck
+Vsupply vdd 0 0.7
+Vrefsrc refsrc 0 PULSE(0 0.7 1e-9 30p 30p 2e-9 4e-9)
+Vb0 b0 0 PWL(0 0 1e-9 0 1.01e-9 0.7)
+Vforce force 0 0
+Rload b0 0 1meg
+.control
+tran 2p 5.000000e-09 0 2p
+.endc
+"""
+
+
+def test_deck_at_the_time_step():
+    lines = bench.with_step(DECK, "4p").splitlines()
+    assert lines == DECK.replace("tran 2p 5.000000e-09 0 2p", "tran 4p 5.000000e-09 0 4p").splitlines()
+    with pytest.raises(bench.BenchError, match="no transient"):
+        bench.with_step(DECK.replace("tran 2p", "tran 1p"), "4p")
+
+
+def test_deck_with_current_sources_drives_gates_through_one_ohm():
+    lines = bench.with_current_sources(DECK).splitlines()
+    assert lines[1:3] == DECK.splitlines()[1:3]
+    assert lines[3:5] == ["Ib0 0 b0 PWL(0 0 1e-9 0 1.01e-9 0.7)", "Rb0 b0 0 1"]
+    assert lines[5:7] == ["Iforce 0 force 0", "Rforce force 0 1"]
+    assert lines[7:] == DECK.splitlines()[5:]
+    with pytest.raises(bench.BenchError, match="named after"):
+        bench.with_current_sources(DECK.replace("Rload", "Rforce"))
+
+
+class FakeBench:
+    """Stands in for the simulator: each run writes the next log of logs and fails if it holds a failure."""
+
+    def __init__(self, folder, logs):
+        self.folder, self.logs, self.runs = folder, list(logs), []
+
+    def run(self, name, text, waves):
+        log = self.logs.pop(0)
+        self.runs.append((name, re.search(r"(?m)^tran (\S+) ", text).group(1), "gminsteps=0" in text))
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        (self.folder / name / f"{name}.log").write_text(log)
+        if RUN_FAILED.search(log):
+            raise bench.BlockError(f"ngspice run {name} failed: {log}")
+        return ["waves"]
+
+
+COLLAPSE = "doAnalyses: TRAN:  Timestep too small; time = 2.07e-09"
+UNFOUND = ("Error: Transient op failed, timestep too small\n"
+           "Error: The operating point could not be simulated successfully.")
+LOOP_DECK = DECK.replace("Rload b0 0 1meg", "Rload b0 0 1meg\n.option method=trap\n.option rshunt=1e9")
+
+
+@pytest.fixture
+def first_step(monkeypatch):
+    monkeypatch.setattr(bench, "step_index", 0)
+    monkeypatch.setattr(bench, "sources_first", False)
+
+
+def test_run_deck_moves_to_a_smaller_step_after_a_collapse_and_keeps_it(tmp_path, first_step):
+    fake = FakeBench(tmp_path, [COLLAPSE, "", ""])
+    assert bench.run_deck(fake, "bands", LOOP_DECK, {}) == (["waves"], "bands_3p")
+    assert bench.run_deck(fake, "tune", LOOP_DECK, {}) == (["waves"], "tune")
+    assert fake.runs == [("bands", "4p", False), ("bands_3p", "3p", False), ("tune", "3p", False)]
+
+
+def test_run_deck_goes_to_source_stepping_once_a_run_needed_it(tmp_path, first_step):
+    fake = FakeBench(tmp_path, ["Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed", ""])
+    bench.run_deck(fake, "bands", LOOP_DECK, {})
+    bench.run_deck(fake, "tune", LOOP_DECK, {})
+    assert [sources for _, _, sources in fake.runs] == [False, False]
+    fake = FakeBench(tmp_path, ["Note: Starting true gmin stepping\nNote: Source stepping completed", ""])
+    bench.run_deck(fake, "bands", LOOP_DECK, {})
+    bench.run_deck(fake, "tune", LOOP_DECK, {})
+    assert [sources for _, _, sources in fake.runs] == [False, True]
+
+
+def test_run_deck_finds_an_unfound_point_with_gmin_stepping(tmp_path, first_step, monkeypatch):
+    monkeypatch.setattr(bench, "sources_first", True)
+    fake = FakeBench(tmp_path, [UNFOUND, ""])
+    assert bench.run_deck(fake, "duty", LOOP_DECK, {}) == (["waves"], "duty_gmin")
+    assert fake.runs == [("duty", "4p", True), ("duty_gmin", "4p", False)]
+    fake = FakeBench(tmp_path, [UNFOUND, UNFOUND])
+    with pytest.raises(bench.BlockError):
+        bench.run_deck(fake, "duty", LOOP_DECK, {})
+    assert bench.step_index == 0
+
+
+def test_run_deck_gives_up_at_the_smallest_step_and_at_a_set_step(tmp_path, first_step):
+    fake = FakeBench(tmp_path, [COLLAPSE, COLLAPSE, COLLAPSE])
+    with pytest.raises(bench.BlockError, match="Timestep too small"):
+        bench.run_deck(fake, "bands", LOOP_DECK, {})
+    assert [step for _, step, _ in fake.runs] == ["4p", "3p", "2p"]
+    fake = FakeBench(tmp_path, [COLLAPSE])
+    with pytest.raises(bench.BlockError):
+        bench.run_deck(fake, "tune_7g", LOOP_DECK, {}, step="2p")
+    fake = FakeBench(tmp_path, ["Error: no such vector v(n1)"])
+    with pytest.raises(bench.BlockError, match="no such vector"):
+        bench.run_deck(fake, "top", LOOP_DECK, {})

@@ -25,18 +25,46 @@ def edge_frequency(edges, start, stop, least=3):
     return float(1 / period)
 
 
-def band_table(edges, windows, codes, vtunes, least=3):
-    """Frequencies of the band sweep as a table of codes by tune voltages. The windows run through the
-    tune voltages of the first code, then those of the next."""
+def point_table(edges, windows, codes, vtunes, least=3):
+    """Frequencies of a sweep as a table of codes by tune voltages. The windows run through the tune voltages
+    of the first code, then those of the next."""
     codes, vtunes = list(codes), list(vtunes)
     if len(windows) != len(codes) * len(vtunes):
         raise MeasurementError(f"{len(windows)} windows for {len(codes)} codes at {len(vtunes)} tune voltages")
-    if codes != list(range(codes[0], codes[0] + len(codes))):
-        raise MeasurementError("the band sweep must step through consecutive codes")
+    if len(set(codes)) != len(codes):
+        raise MeasurementError(f"codes {codes} repeat")
     if len(vtunes) < 2 or np.any(np.diff(vtunes) <= 0):
         raise MeasurementError(f"tune voltages {vtunes} do not rise")
     frequencies = [edge_frequency(edges, start, stop, least) for start, stop in windows]
     return np.array(frequencies).reshape(len(codes), len(vtunes))
+
+
+def pass_plan(codes, vtunes, start, jump_settle, settle, dwell, guard):
+    """Band and tune steps of a sweep through the codes in their order, once at each tune voltage in turn, so
+    that only the first point of a pass follows a tune step. settle(code) is the wait after a band change from
+    code - 1 to code, jump_settle the wait after any other change and at the start of a pass, and dwell(code)
+    the measured time. Returns the band levels, the tune levels, the windows in code order and in rising tune
+    voltage within a code, and the end of the sweep."""
+    codes, vtunes = list(codes), list(vtunes)
+    if not codes or not vtunes:
+        raise MeasurementError("a sweep needs codes and tune voltages")
+    band_levels, tune_levels, spans = [], [], {}
+    t = start
+    for vtune in vtunes:
+        tune_levels.append((t, vtune))
+        for i, code in enumerate(codes):
+            band_levels.append((t, code))
+            wait = settle(code) if i > 0 and code == codes[i - 1] + 1 else jump_settle
+            spans[code, vtune] = (t + wait, t + wait + dwell(code))
+            t = spans[code, vtune][1] + guard
+    return band_levels, tune_levels, [spans[code, vtune] for code in codes for vtune in vtunes], t
+
+
+def cleared_bits(code):
+    """Number of bits that the band change from code - 1 to code clears."""
+    if not isinstance(code, int) or code < 1:
+        raise MeasurementError(f"code {code!r} has no code below it")
+    return (code & -code).bit_length() - 1
 
 
 def check_table(table, vtunes, mid):
@@ -69,10 +97,33 @@ def overlaps(table, vtunes, mid, low=TARGET_LOW_HZ, high=TARGET_HIGH_HZ):
     if not pairs:
         raise MeasurementError(f"no band reaches into {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
     pairs = np.array(pairs)
-    step = table[pairs + 1, column] - table[pairs, column]
+    return pairs, shares(table[pairs], table[pairs + 1], column, pairs)
+
+
+def shares(lower, upper, column, labels):
+    """Overlap of rows lower and upper, band by band, as a share of their step in column."""
+    step = upper[:, column] - lower[:, column]
     if np.any(step == 0):
-        raise MeasurementError(f"bands {pairs[step == 0][0]} and {pairs[step == 0][0] + 1} have the same frequency")
-    return pairs, (table[pairs, -1] - table[pairs + 1, 0]) / step
+        raise MeasurementError(f"bands {labels[step == 0][0]} and {labels[step == 0][0] + 1} have the same frequency")
+    return (lower[:, -1] - upper[:, 0]) / step
+
+
+def pair_overlaps(table, codes, vtunes, mid, pairs):
+    """Overlap of each pair of codes (k, k + 1) in pairs, with the table's rows in the order of codes, as a
+    share of the step between them at mid tune, as in overlaps but for any pairs the table holds."""
+    table, column = check_table(table, vtunes, mid)
+    codes = list(codes)
+    if table.shape[0] != len(codes):
+        raise MeasurementError(f"a table of {table.shape[0]} rows for {len(codes)} codes")
+    rows = []
+    for low, high in pairs:
+        if high != low + 1 or low not in codes or high not in codes:
+            raise MeasurementError(f"the table holds no adjacent codes {low} and {high}")
+        rows.append((codes.index(low), codes.index(high)))
+    if not rows:
+        raise MeasurementError("no pair of codes to judge")
+    lower, upper = (np.array(index) for index in zip(*rows))
+    return shares(table[lower], table[upper], column, np.array([low for low, _ in pairs]))
 
 
 def spans(table, vtunes, mid, low=TARGET_LOW_HZ, high=TARGET_HIGH_HZ):
