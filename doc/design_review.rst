@@ -429,3 +429,96 @@ R25, R29 and R30 followed, and their entries give what was built and measured.
      - Minor
      - The table gives the times measured on an idle machine.
      - The datasheet's simulation cost table, from the runs it names.
+
+Review of the cost of CI and the last open row
+----------------------------------------------
+
+R34 to R39 came from the sign-off run of a clean clone of commit 34f7d9d, the bias testbench's rail
+noise at ss and model cases that no bench ran then. R40 to R43 came from a review of the plan revised
+after them. R34, R35, R40 and R41 concern the rail's noise and the noise budget, and are not yet
+covered: they stay on the pending list under the jitter row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The rail carries the reference's noise into the loop's band: 114, 88, 19 and 9 nV/√Hz on
+       ``vring`` at 0.1, 1, 10 and 30 MHz at ss, about 6 ps of jitter against 4.
+     - Serious
+     - The rail carries about 20 nV/√Hz or less from 10 kHz to 1 MHz and falls at least as 1/f above
+       it.
+     - Not yet covered: the bias block is unchanged (pending row lovsa:spec:jitter).
+   * - R35
+     - The ring source's kick plan, taken from a short probe run, leaves gaps of 0.28 and 0.22 of a
+       cycle in the sampled ISF of a ring started from the operating point, so no budget is made.
+     - Serious
+     - The plan comes from the settled ring's own edges and is checked before the kicks run.
+     - Not yet covered: the model bench still prints no ``rj_ps`` (pending row lovsa:spec:jitter).
+   * - R36
+     - A single write from N = 24 to 32 relocked in 3.72, 5.0 and 7.3 µs at tt, ss and ff, because the
+       predicted band missed the eight-band window and the search widened to all 64 bands; at ff the
+       handover then took four counts.
+     - Serious
+     - Relock predicts its band from the period's law on the cold start's band step. A handover count
+       that meets the ring tolerance but misses the f/16 edge count by one is taken again at the
+       same code, because at N = 32 each capture lands near the same point of the f/16 cycle.
+     - Model bench relocks from 24 to 32 and from 32 to 24 at tt, ss and ff, and the logic bench's
+       cases relock_band_top and relock_band_bottom with the prediction clamped at either end
+       (failure note on the relock across the whole range).
+   * - R37
+     - CI took 446 CPU-minutes and 112 minutes on eight idle cores, so it cannot land on two cores.
+     - Serious
+     - The closed run starts its rail at its running level, settles sooner and takes the small step
+       inside itself; decks with the logic run at 2 ps; the oscillator bench measures each point to
+       the resolution its figure needs; the bank fault is a short own check.
+     - The CPU of every bench and of ``.ci/run`` in the datasheet's simulation cost section, and the
+       pending row budget-ci-cpu while the budget is missed.
+   * - R38
+     - The loop bench set the pump code from its own local K_VCO against a nominal, so the transistor
+       loop ran at codes the logic never chose (78 against 152 at ss).
+     - Serious
+     - The closed run takes the band and pump code of the model's cold start, and the tune voltage
+       for 8 GHz in that band.
+     - Loop bench at tt, ss and ff: the model's and the deck's codes, and the bandwidth that the
+       transistor step implies beside the model's.
+   * - R39
+     - Cold starts locked with ``vtune`` between 0.29 and 0.49 V, at ss 8 mV from the top of the
+       usable range at N = 25.
+     - Serious
+     - Cold start trims and locks in the band whose mid-range lies nearer the target.
+     - Model bench lock points with their headroom at every channel and corner, and the logic bench's
+       check that every full cold start locks within 0.6 of a band step of mid-range (failure note on
+       the cold start locked at the end of the tune range).
+   * - R40
+     - With the tune line forced, 100 nV/√Hz on the rail makes a 256-cycle count wander 2.1 MHz rms,
+       which the noiseless model does not show.
+     - Serious
+     - A quiet rail, the count noise in the budget, and the rail's noise as a seeded source in the
+       model's cold starts and relocks.
+     - Not yet covered (pending row lovsa:spec:jitter).
+   * - R41
+     - A start-up bypass of the reference's filter would leave a tail that the band search and trim
+       counts see.
+     - Serious
+     - The bypass opens once, at power-on, and the rail is within 30 µV of its final value before the
+       trim's first count.
+     - Not yet covered: there is no bypass in the present bias block.
+   * - R42
+     - Splitting the oscillator bench would orphan the locked rows that read its figures, and a layout
+       fault caught before placement is a constraint slip.
+     - Serious
+     - The oscillator bench stays whole, the bank fault is a short own check of the bank's steps
+       near bit 4, and the layout fault is planted in the flow's settings.
+     - The faults' entries in ``signoff/lovsa.toml``.
+   * - R43
+     - The per-bench targets summed to 192 CPU-minutes against 180, before the builds.
+     - Serious
+     - About 150 CPU-minutes on an idle machine and 75 minutes pinned to two cores, budgeted from
+       measured rates and kept on the pending list while missed.
+     - ``.ci/run``'s printed times and the two-core run in the datasheet.
