@@ -19,6 +19,32 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def keep(paths):
+    record = os.environ.get("SIGNOFF_DIR")
+    if record:
+        for path in paths:
+            shutil.copy(path, Path(record) / path.name)
+
+
+def stopped(code, log_path, logs_dir, wall):
+    """A flow that the global router stopped for congestion gives its overflow as violations and no
+    slack. Any other stop fails the bench."""
+    try:
+        overflow = flow_reports.stopped_at_global_route(logs_dir)
+    except ReportError as error:
+        tail = log_path.read_text(errors="replace").splitlines()[-30:]
+        print("\n".join(tail), file=sys.stderr)
+        print(f"flow: run.sh exited with {code}, log in {log_path} ({error})", file=sys.stderr)
+        return 1
+    keep([logs_dir / "5_1_grt.log", log_path])
+    print(f"flow: global routing stopped for congestion, total overflow {overflow}; nothing was routed "
+          "or timed after it", file=sys.stderr)
+    print(f"cpu_flow_s = {cpu_seconds():.1f}")
+    print(f"wall_flow_s = {wall:.1f}")
+    print(f"violations = {overflow}")
+    return 0
+
+
 def main():
     log_path = WORK.parent / "flow.log"
     log_path.parent.mkdir(parents=True, exist_ok=True)
@@ -27,14 +53,11 @@ def main():
         result = subprocess.run([str(ROOT / "flow" / "run.sh")], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=ROOT)
     wall = time.monotonic() - start
-    if result.returncode != 0:
-        tail = log_path.read_text(errors="replace").splitlines()[-30:]
-        print("\n".join(tail), file=sys.stderr)
-        print(f"flow: run.sh exited with {result.returncode}, log in {log_path}", file=sys.stderr)
-        return 1
-
     reports_dir = WORK / "reports" / RUN
     logs_dir = WORK / "logs" / RUN
+    if result.returncode != 0:
+        return stopped(result.returncode, log_path, logs_dir, wall)
+
     try:
         figures = flow_reports.flow_figures(reports_dir, logs_dir)
         final = flow_reports.read_metrics(logs_dir / "6_report.json")
@@ -43,11 +66,8 @@ def main():
         return 1
 
     # kept beside the sign-off run's own record
-    record = os.environ.get("SIGNOFF_DIR")
-    if record:
-        for path in (reports_dir / "6_finish.rpt", logs_dir / "2_1_floorplan.json",
-                     logs_dir / "5_2_route.json", logs_dir / "6_report.json", log_path):
-            shutil.copy(path, Path(record) / path.name)
+    keep([reports_dir / "6_finish.rpt", logs_dir / "2_1_floorplan.json", logs_dir / "5_2_route.json",
+          logs_dir / "6_report.json", log_path])
 
     try:
         cells = flow_reports.metric_count(final, "finish__design__instance__count__stdcell", "6_report.json")

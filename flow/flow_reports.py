@@ -7,6 +7,10 @@ HOLD_SECTION = "finish report_checks -path_delay min"
 
 UNIT_IN_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 
+CONGESTION_TITLE = "[INFO GRT-0096] Final congestion report:"
+CONGESTION_STOP = "[ERROR GRT-0116]"
+CONGESTION_TOTAL = re.compile(r"^Total\s+(\d+)\s+(\d+)\s+(\d+(?:\.\d+)?)%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)\s*$")
+
 SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$")
 CORNER_LINE = re.compile(r"^Corner:\s*(\S+)\s*$")
 RULE_LINE = re.compile(r"^=+\s*$")
@@ -52,6 +56,28 @@ def violations(route_metrics, source="route metrics"):
     drc = metric_count(route_metrics, "detailedroute__route__drc_errors", source)
     antenna = metric_count(route_metrics, "detailedroute__antenna__violating__nets", source)
     return drc + antenna
+
+
+def congestion_overflow(log_text, source="global route log"):
+    """Total overflow of the global router's last congestion report in a run that it stopped for
+    congestion. Overflow is the routing demand that found no track, so it counts as violations."""
+    lines = log_text.splitlines()
+    stops = [i for i, line in enumerate(lines) if line.startswith(CONGESTION_STOP)]
+    if not stops:
+        raise ReportError(f"{source}: the global router did not stop for congestion")
+    reports = [i for i, line in enumerate(lines[:stops[-1]]) if line.strip() == CONGESTION_TITLE]
+    if not reports:
+        raise ReportError(f"{source}: no congestion report before the router stopped")
+    for line in lines[reports[-1] + 1:stops[-1]]:
+        if line.startswith("Total"):
+            total = CONGESTION_TOTAL.match(line.strip())
+            if not total:
+                raise ReportError(f"{source}: congestion total not understood: {line.strip()!r}")
+            overflow = int(total.group(6))
+            if overflow <= 0:
+                raise ReportError(f"{source}: the router stopped for congestion with no overflow")
+            return overflow
+    raise ReportError(f"{source}: the congestion report has no Total line")
 
 
 def report_section(text, title):
@@ -141,3 +167,17 @@ def flow_figures(reports_dir, logs_dir):
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
     }
+
+
+def stopped_at_global_route(logs_dir):
+    """Overflow of a flow that the global router stopped for congestion, with no later stage begun."""
+    logs_dir = Path(logs_dir)
+    later = sorted(path.name for path in logs_dir.glob("5_2_*") if path.suffix == ".log")
+    if later:
+        raise ReportError(f"the flow went on past global routing ({', '.join(later)})")
+    log = logs_dir / "5_1_grt.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise ReportError(f"{log}: {error.strerror}") from None
+    return congestion_overflow(text, log.name)

@@ -118,3 +118,75 @@ def test_count_must_be_a_count():
         with pytest.raises(ReportError, match="not a count"):
             reports.violations({"detailedroute__route__drc_errors": value,
                                 "detailedroute__antenna__violating__nets": 0})
+
+
+# global routing stopped for congestion
+
+STOP = CASES / "grt_stop"
+TOTAL = "Total            55691         64531          115.87%            19 / 19 / 16297"
+
+
+def stop_log():
+    return (STOP / "5_1_grt.log").read_text()
+
+
+def test_congested_run_gives_its_overflow():
+    assert reports.stopped_at_global_route(STOP) == 16297
+
+
+def test_routed_log_is_no_stop():
+    with pytest.raises(ReportError, match="did not stop"):
+        reports.congestion_overflow((CASES / "grt_routed" / "5_1_grt.log").read_text())
+
+
+def two_reports(earlier, later):
+    head, rest = stop_log().split("[INFO GRT-0096]", 1)
+    table, tail = rest.split(TOTAL, 1)
+    report = "[INFO GRT-0096]" + table
+    return head + report + earlier + "\n" + report + later + tail
+
+
+def test_last_report_before_the_stop_in_either_order():
+    smaller = TOTAL.replace("16297", "500")
+    assert reports.congestion_overflow(two_reports(smaller, TOTAL)) == 16297
+    assert reports.congestion_overflow(two_reports(TOTAL, smaller)) == 500
+
+
+@pytest.mark.parametrize("change, message", [
+    ((TOTAL, "Total            55691         64531          115.87%            19 / 19 / many"), "not understood"),
+    ((TOTAL, ""), "no Total line"),
+    ((TOTAL, TOTAL.replace("16297", "0")), "no overflow"),
+    (("[INFO GRT-0096] Final congestion report:", "[INFO GRT-0096] congestion"), "no congestion report"),
+    (("[ERROR GRT-0116]", "[ERROR GRT-0115]"), "did not stop"),
+])
+def test_bad_congestion_log_fails(change, message):
+    text = stop_log()
+    assert change[0] in text
+    with pytest.raises(ReportError, match=message):
+        reports.congestion_overflow(text.replace(*change))
+
+
+def test_stop_with_a_later_stage_fails(tmp_path):
+    shutil.copy(STOP / "5_1_grt.log", tmp_path / "5_1_grt.log")
+    (tmp_path / "5_2_route.tmp.log").write_text("detailed_route\n")
+    with pytest.raises(ReportError, match="past global routing"):
+        reports.stopped_at_global_route(tmp_path)
+
+
+def test_stop_without_a_log_fails(tmp_path):
+    with pytest.raises(ReportError):
+        reports.stopped_at_global_route(tmp_path)
+
+
+def test_bench_prints_overflow_only_for_a_congestion_stop(tmp_path, capsys):
+    import bench
+    log = tmp_path / "flow.log"
+    log.write_text("make: *** [Makefile] Error 1\n")
+    assert bench.stopped(2, log, STOP, 1.0) == 0
+    assert "violations = 16297" in capsys.readouterr().out.splitlines()
+
+    crashed = tmp_path / "crashed"
+    crashed.mkdir()
+    (crashed / "5_1_grt.log").write_text(stop_log().replace("[ERROR GRT-0116]", "Segmentation fault"))
+    assert bench.stopped(139, log, crashed, 1.0) == 1
+    assert "violations" not in capsys.readouterr().out
