@@ -27,3 +27,14 @@ export PLACE_DENSITY     = 0.45
 # routing step, measured on this design.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# global routing
+# The platform's script holds the layer adjustment at 0.25. With half of each layer withheld the
+# guides spread onto metal 4 and 5, and the detailed router reaches zero violations in four
+# iterations rather than six, measured on this design.
+export FASTROUTE_TCL            = $(LOVSA_ROOT)/flow/fastroute.tcl
+export ROUTING_LAYER_ADJUSTMENT = 0.5
+# Ten rounds of overflow repair rather than the flow's thirty. The block's routing uses about a sixth
+# of the tracks and has no overflow after the first pass, so a run still congested after ten rounds
+# has a fault in its floorplan or routing settings and stops sooner.
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 10 -congestion_report_iter_step 5 -verbose

@@ -1,5 +1,5 @@
 FLOW_GDS := build/flow/results/asap7/lovsa_ctrl/base/6_final.gds
-FLOW_INPUTS := $(RTL_SOURCES) rtl/rtl.mk flow/config.mk flow/constraint.sdc flow/synth_canonicalize.tcl flow/run.sh
+FLOW_INPUTS := $(RTL_SOURCES) rtl/rtl.mk flow/config.mk flow/fastroute.tcl flow/constraint.sdc flow/synth_canonicalize.tcl flow/run.sh
 FLOW_PLOT := doc/plots/flow_layout.png
 
 # the klayout module lives in the EDA tools' own Python
