@@ -104,8 +104,10 @@ Oscillator
 
 The oscillator bench runs the ring with the sampler, prescaler, output buffer and bias block on its
 nodes and rail, as in the loop, with the pump and the reference buffer left out and the sampler
-tracking. One transient steps through all 64 bands at 0.15, 0.325 and 0.50 V of ``vtune``, upwards
-in one band and downwards in the next, so that no band change comes with a tune step. A band step is
+tracking. One transient makes one pass through all 64 bands at each of 0.15, 0.325 and 0.50 V of
+``vtune``, with a wait after each band change that grows with the number of bits it clears, since
+their gate nets draw their charge from the ring's rail (failure note on the oscillator bench's band
+points read before the rail settled), and the deck runs at 4 ps steps. A band step is
 the difference of adjacent bands at 0.325 V. The overlap of bands k and k+1 is f(k, 0.50 V) less
 f(k+1, 0.15 V) in steps, and the fine span of a band is f(k, 0.50 V) less f(k, 0.15 V) in the mean of
 its two neighbouring steps. Both are judged on every band that reaches into 6.0 to 8.0 GHz, and the
@@ -131,43 +133,38 @@ frequency and the seed's ``vstab`` and ``vring``.
      - Limit
    * - Lowest frequency, code 0 at 0.15 V (GHz)
      - 4.16
-     - 3.88
-     - 4.37
+     - 3.87
+     - 4.36
      - 6.0 or less
    * - Highest frequency, code 63 at 0.50 V (GHz)
-     - 12.33
-     - 10.31
-     - 15.20
+     - 12.27
+     - 10.27
+     - 15.16
      - 8.0 or more
-   * - Bands reaching into 6.0 to 8.0 GHz
-     - 29 to 47
-     - 36 to 53
-     - 24 to 41
-     -
-   * - Smallest band overlap (% of a step)
-     - 59.2
-     - 53.0
-     - 64.9
+   * - Smallest band overlap (% of a step), at band
+     - 63.6, 47
+     - 55.0, 51
+     - 66.8, 41
      - 25 or more
    * - Fine span, least and most (band steps)
-     - 1.63, 1.69
-     - 1.51, 1.62
-     - 1.68, 1.78
+     - 1.67, 1.72
+     - 1.57, 1.65
+     - 1.71, 1.78
      - 1.25 to 2.0
    * - Step from code 31 to 32 against its neighbours
-     - 1.002
-     - 1.015
-     - 1.002
+     - 0.996
+     - 0.993
+     - 1.009
      -
-   * - K_VCO near 7 GHz, secant (GHz/V)
-     - 0.574
-     - 0.559
-     - 0.618
+   * - K_VCO near 7 GHz, secant (GHz/V), band
+     - 0.573, 39
+     - 0.559, 46
+     - 0.618, 34
      -
    * - Fine path linearity at 6 / 7 / 8 GHz, 1.2 ns after each tune step (%)
-     - 19.8 / 19.8 / 20.5
-     - 24.8 / 28.4 / 30.4
-     - 15.7 / 12.2 / 11.6
+     - 20.2 / 19.8 / 20.7
+     - 24.7 / 28.4 / 29.9
+     - 15.5 / 11.8 / 11.8
      - ±4 (plan)
    * - K_push at 7 GHz (MHz/mV)
      - −0.11
@@ -180,37 +177,38 @@ frequency and the seed's ``vstab`` and ``vring``.
      - 49.1
      -
    * - Duty over the ten seeds, least to most, and its sigma (%)
-     - 47.2 to 50.7, 1.23
-     - 45.4 to 49.9, 1.55
-     - 47.6 to 50.9, 1.12
+     - 46.6 to 52.2, 1.54
+     - 45.5 to 52.2, 1.82
+     - 46.8 to 51.9, 1.43
      - 45 to 55, every seed
    * - Fastest band at 0.50 V, slowest of the ten seeds (GHz)
-     - 10.15
-     - 8.90
-     - 12.17
+     - 9.59
+     - 8.54
+     - 11.16
      - 8.0 or more (plan)
    * - vstab over the seeds, least to most, and its sigma
-     - 0.333 to 0.372 V, 3.1%
-     - 0.336 to 0.374 V, 3.0%
-     - 0.333 to 0.371 V, 3.1%
+     - 0.331 to 0.376 V, 3.4%
+     - 0.334 to 0.375 V, 3.1%
+     - 0.329 to 0.375 V, 3.5%
      -
    * - vring over the seeds, least to most, and its sigma
-     - 0.500 to 0.577 V, 25 mV
-     - 0.510 to 0.585 V, 25 mV
-     - 0.496 to 0.573 V, 25 mV
+     - 0.481 to 0.589 V, 27 mV
+     - 0.490 to 0.590 V, 26 mV
+     - 0.474 to 0.588 V, 28 mV
      - about 7 mV (plan)
    * - CPU of the bench, of it the band sweep (s)
-     - 818, 494
-     - 774, 462
-     - 881, 527
+     - 532, 252
+     - 452, 214
+     - 561, 338
      -
 
-These figures come from the sign-off run of ``.ci/run`` on a clean clone of commit eaa2a86. The band,
-overlap, span and duty rows hold at every corner, the duty with 0.4% to spare at ss, and every seed
+These figures come from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to two
+cores. The band, overlap, span and duty rows hold at every corner, the duty with 0.5% to spare at ss, and every seed
 reaches 8 GHz with margin, because the ring now runs from the bias block's regulated rail and no
 offset can starve it. K_push is under 0.3 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the
 first ring's header. The rail's offset over the seeds (25 mV sigma) is larger than planned, because
-the bias block was cut to 121 transistors to keep the whole-deck transients affordable.
+the bias block was cut to 121 transistors to keep the whole-deck transients affordable. At ff the
+band sweep stopped on its time step at 4 ps and ran again at 3 ps, which its CPU includes.
 
 The linearity figure of this bench is that of the settled fine path, or near it. Run again at tt in
 band 39 with 1.2, 4 and 12 ns of settling after each tune step (scratch runs of the bench's tune sweep
@@ -233,38 +231,25 @@ Closed loop on transistors
 --------------------------
 
 The loop bench measures the blocks at the corner and runs the model's cold start at N = 32 with the
-real logic. It takes the band that the model locked in, finds the tune voltage for 8 GHz in that
-band from a tune sweep of the ring with its loads, and sets the pump code from the local K_VCO there,
-because the model's trim comes from the secant of a fine path that is not yet linear (both codes are
-printed). A free run of the whole deck at that voltage gives the ring's frequency with every block
-and the logic in place, and the preset moves by its offset from 8 GHz over the local K_VCO, so the
-closed run starts at 8 GHz with the phase error alone (failure note on the closed run started off
-frequency). The frequency residual that a handover leaves is acquired in the model's cold starts and
-relocks.
-``lovsa_ctrl`` then runs in the deck through d_cosim in manual mode. A burst of six short reference
-pulses ahead of the regular reference programs its registers (manual mode, band, trim and last the
-enable), and the pulses are shorter than the reference buffer's guard delay, so no pump window opens
-in them. A short run of the same deck gives the ring's free-running edges before the regular
-reference starts, and the first reference edge is placed 20 ps early of the lock point that the
-model reaches at the same band and codes. The deck then runs at 1 ps steps until it has settled.
-ngspice is driven through its pipe and pauses 1 ns after each reference edge, and the bench measures
-that edge's phase error and C1. The run ends once the errors of the last 30 reference edges all lie
-within 2 ps of the equilibrium fitted over them (see below), or after 100 reference edges (408 ns),
-and the figures then come from the whole waveform. The lock error is the largest deviation of the
-phase error (ring edge against reference edge) from its value at the end of the run over the last 25
-reference cycles. The spur is the largest sideband at a
-harmonic of the reference, from the periodic part of the ring's edge times in the same cycles. The
-logic's count is its own ring count per reference cycle, read from its outputs, against N. The count
-error compares the prescaler's edges with N/16 a reference cycle over windows of the fewest cycles in
-which N·k/16 is whole (one cycle at N = 32, two at 24, sixteen at 27), one window from each reference
-edge of the settled part.
+real logic. The closed run takes the band and the pump code that the logic chose in that cold start,
+and the tune voltage for 8 GHz in that band from a tune sweep of the ring with its loads. The sweep
+also gives the levels of the bias block's rail at that voltage, and every deck with the logic starts
+its rail there with an ``.ic``, checked at the deck's first time point, so that the ring does not
+drag the rail after the operating point (failure note on the loop's start kicked by its rail). A free
+run of the whole deck moves the preset by its offset from 8 GHz over the local K_VCO, so the closed
+run starts at 8 GHz with the phase error alone.
 
-The response has a slow tail, whose time constant is R·C1. A straight line through C1's change per
-reference cycle against the phase error gives the equilibrium that the tail approaches, the phase at
-which C1 stops moving. The run's end is judged against it, so that a tail still drifting by less than
-2 ps within the window does not end the run (failure note on the closed run ending on a drifting
-tail), and the distance of the end of the run from the equilibrium over the last 25 cycles is
-printed.
+``lovsa_ctrl`` runs in the deck through d_cosim in manual mode, programmed by a burst of six short
+reference pulses (manual mode, band, pump code and last the enable). The first reference edge is
+placed 20 ps early of the lock point that the model reaches at the same band and code. The deck runs
+at 2 ps steps; at tt the whole bench at 1 and 2 ps gave a lock error of 0.467 and 0.474 ps, a spur of
+−65.94 and −65.84 dBc and a step error of 7.1 and 7.0 %. ngspice is driven through its pipe and
+pauses 1 ns after each reference edge to measure its phase error and C1. Once the errors of the last
+30 edges lie within 2 ps of the equilibrium fitted over them (the phase at which C1 stops moving), or
+after 100 edges, every later reference edge is made 3 ps late by altering the reference source inside
+the same run, and the run ends 15 edges later. The lock error is the largest deviation of the phase
+error from its mean over the 25 edges before the step; the spur, the counts and the power come from
+the same 25 edges.
 
 .. list-table::
    :header-rows: 1
@@ -275,124 +260,91 @@ printed.
      - ss
      - ff
      - Limit
-   * - Model's cold start: band, trim, vtune (V)
-     - 46, 77, 0.371
-     - 52, 82, 0.487
-     - 40, 76, 0.450
+   * - Model's cold start: time (µs), band, pump code, vtune (V)
+     - 5.290, 46, 76, 0.371
+     - 6.594, 53, 146, 0.269
+     - 5.442, 41, 50, 0.241
      -
-   * - Tune sweep's preset: band, vtune (V), pump code
-     - 46, 0.368, 77
-     - 52, 0.484, 78
-     - 40, 0.448, 73
+   * - Closed run: band, pump code, vtune moved for the whole deck (V)
+     - 46, 76, 0.369
+     - 53, 146, 0.269
+     - 41, 50, 0.244
      -
-   * - Whole deck at that preset, off 8 GHz (MHz), and the moved preset (V)
-     - 0.67, 0.367
-     - 2.09, 0.482
-     - 1.00, 0.447
+   * - Whole deck at the swept preset, off 8 GHz (MHz); after the move (MHz)
+     - −0.57; −0.02
+     - −4.13; +0.04
+     - +1.80; −0.02
      -
-   * - K_VCO at the preset (GHz/V)
-     - 0.748
-     - 0.735
-     - 0.787
+   * - Initial phase error (ps); settled within 2 ps after (ns)
+     - 19.68; 39
+     - 18.43; 35
+     - 20.22; 43
      -
-   * - Lock point: model, end of the run, fitted equilibrium (ps)
-     - 10.47, 10.29, 11.12
-     - 12.63, 16.58, 17.62
-     - 11.38, 11.50, 11.97
-     -
-   * - Initial phase error (ps)
-     - 20.18
-     - 16.03
-     - 19.94
-     -
-   * - Settled within 2 ps after (ns)
-     - 151
-     - 191
-     - 115
-     -
-   * - Run length: reference edges, simulated time (ns)
-     - 78, 316
-     - 100, 404
-     - 61, 248
+   * - Edges to the step (settled); edges in the run; simulated time (ns)
+     - 38 (yes); 53; 216
+     - 37 (yes); 52; 212
+     - 38 (yes); 53; 216
      -
    * - Lock error (ps)
-     - 0.896
-     - 0.711
-     - 1.071
+     - 0.473
+     - 0.125
+     - 1.127
      - at most 2
-   * - End of the run from the equilibrium (ps)
-     - 0.83
-     - 1.04
-     - 0.47
-     -
-   * - Count error (counts)
+   * - Count error (counts); the logic's count against N
+     - 0; 0
+     - 0; 0
+     - 0; 0
      - 0
-     - 0
-     - 0
-     - 0
-   * - The logic's count against N (counts)
-     - 0
-     - 0
-     - 0
-     -
    * - Reference spur (dBc)
-     - −62.21
-     - −62.40
-     - −58.51
+     - −65.84
+     - −59.28
+     - −60.40
      - at most −32
    * - Locked frequency (GHz)
+     - 7.99997
+     - 7.99999
      - 7.99992
-     - 7.99994
-     - 7.99990
      -
    * - Power (mW)
-     - 1.224
-     - 1.025
-     - 1.555
+     - 1.228
+     - 1.029
+     - 1.560
      - at most 20 at tt
    * - CPU: blocks, tune sweep, two free runs, closed run (s)
-     - 228, 39, 46 + 46, 1359
-     - 216, 38, 50 + 47, 1715
-     - 274, 39, 49 + 48, 1130
+     - 320, 62, 46 + 41, 897
+     - 349, 61, 50 + 49, 681
+     - 345, 57, 36 + 35, 740
      -
 
-Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit b3f8184, with every
-bench and corner side by side, on a machine that ran a second sign-off at the same time (CPU figures
-count each process's own time). The loop is a noiseless transient, so the lock error is a settling
-figure and not random jitter. The model's trim and the code from the local slope now agree within 5
-codes at every corner (77 and 77, 82 and 78, 76 and 73), where the first fine path's concavity put
-them 96 and 249 apart at ss. The runs are longer than with the first ring and bias: the deck starts
-from the operating point, and once the ring runs the bias block's rail moves its frequency by a few
-megahertz over some tens of nanoseconds, which the loop follows (failure note on decks started from
-the operating point). At ss the run ends after 100 edges, 1.04 ps from its equilibrium, with the lock
-error within its row. The detector gain is not trimmed and spreads over the corners (see the block
-figures).
+Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to
+two cores, with the benches side by side (CPU figures count each process's own time). The pump code
+of the closed run is now the logic's at every corner; the bench of commit 34f7d9d set 78 at ss from
+its own local K_VCO against the logic's 152, so the transistor loop ran at about half the calibrated
+gain there. The loop is a noiseless transient, so the lock error is a settling figure and not random
+jitter. Each run settled within 37 or 38 edges, where the runs of commit b3f8184, started with the
+rail at its operating point, took 61 to 100.
 
 .. image:: plots/lock_transient_tt.png
 
-The lock transient above is the tt run of the same sign-off run: the phase error of each reference cycle
-against its value at the end of the run, and ``vtune`` at each reference edge, drawn by
+The lock transient above is the tt run of the same sign-off run: the phase error of each reference
+cycle against its settled value, and ``vtune`` at each reference edge, drawn by
 ``benches/plot_lock.py``.
 
-Power at 8 GHz is 1.22 mW at tt, far under the 20 mW row. The bias block draws about 0.68 mW of it
+Power at 8 GHz is 1.23 mW at tt, far under the 20 mW row. The bias block draws about 0.68 mW of it
 at tt (its testbench's idle power), the ring about 0.21 mW and the output buffer about 0.25 mW on
 their testbenches.
 
 Model against transistors
 -------------------------
 
-The loop bench's second transistor run starts in lock, at the equilibrium fitted to the first run's
-tail, with both filter nodes at the mean ``vtune`` of the first run's last cycle. After six reference
-edges every later edge comes 3 ps late, a step inside the pump's linear range of about 6 ps, and the
-run continues for 15 edges. A twin of that run, the same deck with a step of nothing, gives the
-baseline: the deck starts from the operating point, and once the ring runs the bias block's rail moves,
-so the phase error rises by 3 to 4 ps over the first 20 ns and falls back over the next 50 ns with no
-step at all (failure note on decks started from the operating point). The transistor response is the
-twin's phase error less the stepped run's at each edge, divided by the step, so that it starts at 1
-and returns to 0 with the undershoot that the filter's zero gives. The model runs in manual mode at the
-same band and pump code, settles into its own lock for 3 µs and takes the same step; its baseline is
-the straight line fitted to the four edges before the step, which in its settled lock is flat. The step error is the largest
-difference of the two responses over the 15 edges.
+The model runs in manual mode at the closed run's band and pump code, settles into its own lock for
+3 µs and takes the same 3 ps step. Each response is the phase error after the step less its baseline,
+divided by the step, so that it starts at 1 and returns to 0 with the undershoot that the filter's zero
+gives. The baseline of each is the loop's slow tail, fitted over the 20 edges before the step and
+carried on over the 15 after it. The step error is the largest difference of the two responses over
+the 15 edges. The loop gain scale that fits each response in the linear loop of the model's terms
+gives the bandwidth that the step implies; the transistors' is taken against the model's fitted
+scale, which carries the same approximation of the sampled loop.
 
 .. list-table::
    :header-rows: 1
@@ -403,52 +355,46 @@ difference of the two responses over the 15 edges.
      - ss
      - ff
      - Limit
-   * - Response one edge after the step, transistors / model
-     - 0.766 / 0.699
-     - 0.895 / 0.850
-     - 0.542 / 0.512
-     -
-   * - Response four edges after the step, transistors / model
-     - 0.147 / 0.143
-     - 0.474 / 0.438
-     - −0.057 / −0.025
+   * - Baseline spread before the step, transistors (ps)
+     - 0.004
+     - 0.003
+     - 0.010
      -
    * - Undershoot, transistors / model (% of the step)
-     - 8.0 / 7.4
-     - 4.2 / 3.2
-     - 8.3 / 7.6
-     -
-   * - Twin run without the step: its own excursion over 21 edges (ps)
-     - 3.35
-     - 0.99
-     - 4.39
-     -
-   * - Stepped run against its twin over the four edges before the step (ps)
-     - 0.000
-     - 0.000
-     - 0.000
+     - 7.2 / 7.5
+     - 6.9 / 5.7
+     - 9.4 / 9.9
      -
    * - Step error, largest over 15 edges (% of the step)
-     - 6.7 (edge 1)
-     - 5.8 (edge 2)
-     - 3.3 (edge 3)
+     - 7.3 (edge 1)
+     - 7.3 (edge 1)
+     - 4.5 (edge 4)
      - at most 20
-   * - CPU: second free run, step run, twin run (s)
-     - 44, 375, 381
-     - 49, 390, 386
-     - 48, 412, 403
+   * - Transistors' loop gain against the model's
+     - 0.951
+     - 0.979
+     - 1.076
      -
+   * - Bandwidth: model's loop at these codes / implied by the transistor step (MHz)
+     - 18.24 / 17.21
+     - 18.03 / 17.57
+     - 20.29 / 22.04
+     - 15 to 25
+   * - Peaking: model / transistor step (dB)
+     - 0.65 / 0.67
+     - 0.48 / 0.49
+     - 0.87 / 0.82
+     - at most 1.5
 
-The figures come from the same runs as the table above. The stepped run and its twin agree to the
-printed 0.001 ps ahead of the step, since the two decks are the same up to it. The transistors respond
-a little more slowly than the model at every corner (0.03 to 0.07 of the step one edge after it), and
-the largest difference lies in the first three edges. In the sign-off run of commit eaa2a86, with the
-baseline fitted as a line over six edges after a six-edge lead-in, the step error was 56.1% at tt and
-170.5% at ff, because the line carried the run's own excursion on over fifteen edges.
+The figures come from the same runs as the table above. The transistor loop runs within 5 % of the
+model's loop gain at tt and ss and 8 % above it at ff, and the bandwidth that its step implies lies
+within the row at every corner. The step run and its twin of commit 34f7d9d, which started a second
+deck in lock and took a second deck without the step as the baseline, are gone.
 
 .. image:: plots/step_response.png
 
-The plot is drawn by ``benches/plot_step.py`` (``make step-plot``) from the same three runs.
+The plot is drawn by ``benches/plot_step.py`` (``make step-plot``) from the step tables of the same
+three runs.
 
 Calibration on the model
 ------------------------
@@ -474,43 +420,53 @@ a relock).
      - ff
      - Limit
    * - Cold start, nine channels (µs)
-     - 5.29 to 5.49
-     - 5.26 to 6.56
-     - 5.25 to 6.43
+     - 5.29 to 5.54
+     - 5.33 to 6.59
+     - 5.34 to 6.37
      - at most 7
    * - Cold start, fine path bowed by ±4% (µs)
      - 5.30 to 5.43
-     - 5.29 to 5.45
-     - 5.25 to 5.45
+     - 5.29 to 5.44
+     - 5.33 to 5.45
      - at most 7
    * - Relock after a one-step N change (µs)
      - 2.09 to 3.39
      - 2.07 to 3.35
-     - 2.06 to 3.36
+     - 2.06 to 3.33
      - at most 4
    * - Relock, fine path bowed by ±4% (µs)
-     - 2.07 to 3.38
+     - 2.07 to 3.30
      - 2.07 to 3.37
-     - 2.20 to 3.43
+     - 2.09 to 3.37
+     - at most 4
+   * - Relock by a single write from 24 to 32 and from 32 to 24, each after a cold start at either end (µs)
+     - 2.07 to 2.27
+     - 3.21 to 3.33
+     - 2.12 to 3.10
      - at most 4
    * - Relock to N = 28, 7.4 MHz above mid-range (µs)
-     - 2.25
-     - 2.22
-     - 2.26
+     - 2.11
+     - 3.13
+     - 2.09
      - at most 4
    * - Relock after a 2 µs dropout (µs)
      - 2.21 to 2.22
-     - 2.14 to 3.28
+     - 2.14 to 3.34
      - 2.18 to 3.34
      - at most 4
+   * - Lock point's least headroom to the ends of the tune range over the nine channels (mV)
+     - 75.5
+     - 71.2
+     - 70.1
+     -
    * - Bandwidth over the channels after cold start and relock (MHz)
-     - 16.50 to 18.62
-     - 18.66 to 21.80
-     - 19.85 to 22.64
+     - 16.60 to 18.23
+     - 18.03 to 21.66
+     - 19.83 to 22.57
      - 15 to 25
    * - Peaking, worst (dB)
      - 0.69
-     - 0.47
+     - 0.48
      - 0.88
      - at most 1.5
    * - Jitter for a 1 mV, 1 MHz supply sine, peak to peak (ps)
@@ -520,8 +476,8 @@ a relock).
      - stretch, at most 5
    * - Pump code after cold start (trim times the table's scale), N = 24 / 32
      - 104 / 76
-     - 200 / 152
-     - 77 / 52
+     - 200 / 146
+     - 77 / 50
      - 33 to 255
    * - Assertion failures of the logic in every case
      - 0
@@ -529,12 +485,24 @@ a relock).
      - 0
      -
 
-Every column comes from ``signoff sim signoff/lovsa.toml model --corner C`` on the working tree of
-the commit that holds this page, one corner a run. Every binding row of the model is met at the three corners. The cold start takes one or
+Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to
+two cores. Every binding row of the model is met at the three corners. The cold start takes one or
 two handover counts and the relock one to two (each count about 1.15 µs), with the handover
 tolerance at ±4 ring cycles (control logic reference, handover tolerance). The pump code row is the
 code the pump receives, the trim already scaled by the detector-gain table; no corner reaches the
 top code of 255.
+
+A single write across the whole range relocked from 24 to 32 in 3.72, 5.0 and 7.3 µs at tt, ss and ff
+on commit 34f7d9d, because the predicted band missed the eight-band window and the search widened to
+all 64 bands. Relock now predicts its band from the period's law on the cold start's band step, and
+a handover count that meets the ring tolerance but misses the f/16 edge count by one is taken again
+at the same code (failure note on the relock across the whole range); the worst of the four range
+cases is 2.27, 3.33 and 3.10 µs, under the 5.54, 6.59 and 6.37 µs of the cold start at the same
+corners. Cold start locks in the band whose mid-range lies nearer its target, so the lock points keep
+at least 70 mV from either end of the usable tune range, where commit 34f7d9d kept 51.5, 7.9 and 24.4
+mV (failure note on the cold start locked at the end of the tune range). The model's count decisions
+are knife-edged: a handover count that lands one cycle either side of its gate takes one more count,
+about 1.15 µs, so a small change of a block's figure can move a case by that much.
 
 Detector gain and its table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -821,25 +789,27 @@ clear, which ``DFFASRHQNx1`` has. ASAP7 has no flip-flop with a reset alone, so 
      - 0
      - 0
    * - Worst setup slack, slow corner, 5% derate (ns)
-     - 0.206
+     - 0.761
      - at least 0
    * - Worst hold slack, fast corner, 5% derate (ns)
-     - 0.022
+     - 0.024
      - at least 0
    * - Cells placed, tie and tap cells included (count)
-     - 6892
+     - 7684
      -
    * - Die (µm)
-     - 53.1 × 53.1
+     - 55.4 × 55.4
      -
    * - CPU of the flow, one core (min)
-     - 15.7
+     - 16.3
      -
 
-The figures come from ``signoff sim signoff/lovsa.toml flow --corner tt`` on the code of commit
-f442a7c, and the sign-off run of ``.ci/run`` on commit 5666b80 gave the same in 15.9 CPU-minutes. The worst setup path runs from the capture's held count through the count arithmetic
-into the sequencer, about 3.8 ns at the slow corner against the 4 ns reference period. The detailed
-router takes about 11 of the 15.7 CPU-minutes. The flow's KLayout DRC and its ``make lvs`` are not
+The figures come from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to two
+cores; ``signoff sim signoff/lovsa.toml flow --corner tt`` on the same code gave the same cells,
+violations and slacks in 19.2 CPU-minutes beside other runs. The global router runs through
+``flow/fastroute.tcl``, which withholds half of each layer's tracks (the platform's script holds a
+quarter whatever the flow's setting) and stops after ten rounds of overflow repair. The worst setup
+path runs from the capture's held count through the count arithmetic into the sequencer. The flow's KLayout DRC and its ``make lvs`` are not
 run: the violations come from the router's own check, and the flow's LVS fails as installed.
 
 .. image:: plots/flow_layout.png
@@ -847,10 +817,11 @@ run: the violations come from the router's own check, and the flow's LVS fails a
 The layout shows metal 1 to metal 7 of the routed block, drawn by ``flow/plot_layout.py`` (``make
 flow-plot``) from the flow's final layout with KLayout.
 
-The layout fault ``tests/faults/prescaler_period_in_ns.patch`` writes the prescaler clock's period in
-ns (2) in the SDC, which the flow reads in ps. Run by hand on a patched copy of the same code, the flow
-finished with a setup slack of −0.519 ns at the slow corner, so the flow bench's setup row fails, in
-18.9 CPU-minutes, and the sign-off run caught it with the same slack.
+The layout fault ``tests/faults/routing_adjustment_inverted.patch`` writes the global router's layer
+adjustment, the share of each layer's tracks that it withholds, as 0.95, as if it were the share left
+for routing. The global router then stops for congestion, and the flow bench prints the total
+overflow as violations: 10145 in the sign-off run of ``.ci/run`` on commit e816542, in 3.6
+CPU-minutes, where the layout fault of commit 34f7d9d ran the whole flow again in 22.
 
 Simulation cost
 ---------------
@@ -863,46 +834,53 @@ Simulation cost
      - tt
      - ss
      - ff
-   * - Loop (blocks, model, sweep, free runs, closed run, step run and its twin)
-     - 38.2
-     - 44.6
-     - 35.5
+   * - Loop (blocks, model, tune sweep, two free runs, closed run with its step)
+     - 22.8
+     - 19.8
+     - 20.2
    * - Model (blocks and every model case; the noise budget was not made)
-     - 6.2
-     - 6.0
-     - 7.3
+     - 7.9
+     - 7.6
+     - 9.1
    * - Oscillator (bands, fine path at 6, 7 and 8 GHz, pushing, top and duty over ten seeds)
-     - 12.1
-     - 11.5
-     - 14.7
+     - 8.9
+     - 7.5
+     - 9.3
    * - Flow (synthesis, place, route and reports, one core, no corner)
-     - 14.6
+     - 16.3
+     -
+     -
+   * - Pump fault (the model bench again, in a patched copy)
+     - 7.2
+     - 8.3
+     - 6.3
+   * - Layout fault (the flow again, stopped by its global router)
+     - 3.6
      -
      -
 
 The figures are those that each bench prints for its own ngspice runs, the model runs and the flow,
-from the sign-off run of ``.ci/run`` on a clean clone of commit b3f8184 on a machine with eight cores
-that ran a second sign-off at the same time, except the oscillator bench at ff, which passed its
-time-out of wall time in that run; its figure is from the sign-off run of commit eaa2a86, with the
-same blocks and bench. The logic bench prints no CPU figure. The faults rerun their rows' benches in
-patched copies: the bank fault the oscillator bench at three corners, the pump fault the model bench
-at three corners, the layout fault the flow and the logic fault the logic bench. The whole of
-``.ci/run`` on a clean clone of commit cf30ace, with the build, the tests, every bench and every fault,
-took 4828 s of wall time and 302 CPU-minutes (user and system time of every process it waited for),
-against the 150 planned (pending row budget-ci-cpu), on eight cores with one doubled-load loop bench
-running beside it. Its loop bench took 39.2, 46.3 and 36.7 CPU-minutes and its oscillator bench 12.2,
-11.6 and 13.2 at tt, ss and ff.
+from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 with an empty HOME, pinned to
+two cores (``CI=true taskset -c 0,1 bash .ci/run``), on an otherwise idle machine with eight. The
+whole of ``.ci/run``, with the build, the 734 tests, every bench and every fault, took 6059 s (101
+minutes) of wall time and 179 CPU-minutes (user and system time of every process it waited for),
+against the 75 minutes and about 150 CPU-minutes of the plan (pending row budget-ci-cpu). The
+sign-off's rows took 4224 s of its wall time and its faults 1744 s. The clean clone of commit 34f7d9d
+took 446 CPU-minutes and 112 minutes on eight idle cores. No eight-core run of the present code was
+made. The logic bench and the bank fault's own check print no CPU figure; the bank fault simulates
+codes 14 to 17, 30 to 33 and 46 to 49 at tt only, about 50 CPU-seconds when run by hand.
 
-The closed transistor run took 22.7, 28.6 and 18.8 minutes of CPU at tt, ss and ff, under the 30
-minutes above which the specification allows a settling run on a behavioural ring and prescaler
-with ten cycles on transistors in its place, so that split run is not built; at ss it is near that
-bound. The runs are about twice as long as with the first ring and bias, because the bias block's
-rail moves once the ring starts from the operating point and the loop follows it. The step run and
-its twin add 12.7 to 13.6 minutes a corner and the three short free runs about 2. The flow's detailed
-router takes about 11 of its minutes, against the 10 minutes planned for the whole flow; utilisation
-from 25 to 50%, routing capped at metal 5, clock routing down to metal 2, global routing spread off
-metal 2 and 3, and one or two cores each left it at 15.5 to 24 CPU-minutes, and one site of cell
-padding cut its pin access from about 70 to 13 CPU-seconds a routing step.
+The closed transistor run took 14.9, 11.4 and 12.3 minutes of CPU at tt, ss and ff with its step
+inside it, under the 30 minutes above which the specification allows a settling run on a
+behavioural ring and prescaler with ten cycles on transistors in its place, so that split run is not
+built. Of the cut from the 60.4, 70.2 and 58.4 CPU-minutes of the loop bench at commit 34f7d9d, the
+rail's start at its running level took the closed run from 61 to 100 edges to 37 or 38, the step
+inside the same run replaced the step run and its twin (21.1 to 22.9 CPU-minutes a corner), and the
+2 ps step of the decks with the logic cut the closed run's CPU by about 28% at tt. The oscillator bench
+sweeps its bands in one pass a tune voltage, with a wait after each band change set by the bits it
+clears, and measures at 4 ps steps (failure note on the oscillator bench's band points read before
+the rail settled). The flow's detailed router takes most of its minutes, against the 10 planned for
+the whole flow (pending row budget-flow-cpu).
 
 Block figures
 -------------

@@ -22,54 +22,55 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 | Figure | tt | ss | ff | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.90 | 0.71 | 1.07 | at most 2 | schematic | loop |
+| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.47 | 0.13 | 1.13 | at most 2 | schematic | loop |
 | Prescaler edges against N/16 a reference cycle, over whole windows (counts) | 0 | 0 | 0 | 0 | schematic | loop |
 | The logic's ring count per reference cycle against N (counts) | 0 | 0 | 0 | | schematic | loop |
-| Reference spur (dBc) | −62.2 | −62.4 | −58.5 | at most −32 | schematic | loop |
-| Power at 8 GHz, locked (mW) | 1.22 | 1.03 | 1.56 | at most 20 at tt | schematic | loop |
-| Settled within 2 ps after a 20 ps phase error (ns) | 151 | 191 | 115 | | schematic | loop |
-| Closed run, ended by count once settled (ns simulated) | 316 | 404, ended at 100 edges | 248 | | schematic | loop |
-| Model against transistors on a 3 ps step, largest difference (% of the step) | 6.7 | 5.8 | 3.3 | at most 20 | model and schematic | loop |
-| Cold start, worst of nine channels and the bowed path (µs) | 5.49 | 6.56 | 6.43 | at most 7 | model | model |
-| Relock after a one-step N change, worst (µs) | 3.39 | 3.37 | 3.43 | at most 4 | model | model |
-| Relock after a 2 µs dropout, worst (µs) | 2.22 | 3.28 | 3.34 | at most 4 | model | model |
-| Bandwidth over the channels (MHz) | 16.5 to 18.6 | 18.7 to 21.8 | 19.9 to 22.6 | 15 to 25 | model | model |
-| Detector gain K_PD at 6 / 7 / 8 GHz, whole-deck sweep (V/rad) | 0.63 / 0.57 / 0.51 | 0.39 / 0.34 / 0.28 | 0.98 / 0.88 / 0.81 | | schematic | model |
-| Peaking, worst (dB) | 0.69 | 0.47 | 0.88 | at most 1.5 | model | model |
+| Reference spur (dBc) | −65.8 | −59.3 | −60.4 | at most −32 | schematic | loop |
+| Power at 8 GHz, locked (mW) | 1.23 | 1.03 | 1.56 | at most 20 at tt | schematic | loop |
+| Pump code of the closed run, the logic's from the model's cold start | 76 | 146 | 50 | | model and schematic | loop |
+| Settled within 2 ps after a 20 ps phase error (ns) | 39 | 35 | 43 | | schematic | loop |
+| Closed run: edges to the step (settled), in all (ns simulated) | 38; 216 | 37; 212 | 38; 216 | | schematic | loop |
+| Model against transistors on a 3 ps step inside the closed run, largest difference (% of the step) | 7.3 | 7.3 | 4.5 | at most 20 | model and schematic | loop |
+| Bandwidth: model's loop at the run's codes / implied by the transistor step (MHz) | 18.2 / 17.2 | 18.0 / 17.6 | 20.3 / 22.0 | 15 to 25 | model and schematic | loop |
+| Cold start, worst of nine channels and the bowed path (µs) | 5.54 | 6.59 | 6.37 | at most 7 | model | model |
+| Relock after a one-step N change, worst (µs) | 3.39 | 3.37 | 3.37 | at most 4 | model | model |
+| Relock by a single write from 24 to 32 or 32 to 24, worst (µs) | 2.27 | 3.33 | 3.10 | at most 4 | model | model |
+| Relock after a 2 µs dropout, worst (µs) | 2.22 | 3.34 | 3.34 | at most 4 | model | model |
+| Bandwidth over the channels (MHz) | 16.6 to 18.2 | 18.0 to 21.7 | 19.8 to 22.6 | 15 to 25 | model | model |
+| Detector gain K_PD at 6 / 7 / 8 GHz, whole-deck sweep (V/rad) | 0.64 / 0.58 / 0.51 | 0.39 / 0.33 / 0.28 | 0.99 / 0.87 / 0.81 | | schematic | model |
+| Peaking, worst (dB) | 0.69 | 0.48 | 0.88 | at most 1.5 | model | model |
 | Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | not measured | | at most 4 at ss (stretch 3) | model | model |
 | Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.29 | 0.67 | 0.05 | stretch, at most 5 | model | model |
-| Logic bench, failed cases of 46 | 0 | | | 0 | model | logic |
+| Logic bench, failed cases of 57 | 0 | | | 0 | model | logic |
 | Outputs unknown after reset | 0 | | | 0 | Icarus | logic |
-| Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.206 / 0.022 | | | 0 / at least 0 / at least 0 | layout | flow |
-| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.33 | 3.88 to 10.31 | 4.37 to 15.20 | at most 6.0 to at least 8.0 | schematic | osc |
-| Smallest band overlap in 6 to 8 GHz (% of a step) | 59.2 | 53.0 | 64.9 | at least 25 | schematic | osc |
-| Fine span in 6 to 8 GHz (band steps) | 1.63 to 1.69 | 1.51 to 1.62 | 1.68 to 1.78 | 1.25 to 2.0 | schematic | osc |
-| Duty at 8 GHz over ten mismatch seeds (%) | 47.2 to 50.7 | 45.4 to 49.9 | 47.6 to 50.9 | 45 to 55 | schematic | osc |
+| Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.761 / 0.024 | | | 0 / at least 0 / at least 0 | layout | flow |
+| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.27 | 3.87 to 10.27 | 4.36 to 15.16 | at most 6.0 to at least 8.0 | schematic | osc |
+| Smallest band overlap in 6 to 8 GHz (% of a step) | 63.6 | 55.0 | 66.8 | at least 25 | schematic | osc |
+| Fine span in 6 to 8 GHz (band steps) | 1.67 to 1.72 | 1.57 to 1.65 | 1.71 to 1.78 | 1.25 to 2.0 | schematic | osc |
+| Duty at 8 GHz over ten mismatch seeds (%) | 46.6 to 52.2 | 45.5 to 52.2 | 46.8 to 51.9 | 45 to 55 | schematic | osc |
 | K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.57 | 0.56 | 0.62 | stretch | schematic | osc |
 | Supply pushing near 7 GHz (MHz/mV) | −0.11 | 0.23 | 0.03 | stretch | schematic | osc |
-| CPU of the loop / model / oscillator bench (min) | 38.2 / 6.2 / 12.1 | 44.6 / 6.0 / 11.5 | 35.5 / 7.3 / 14.7 | | | |
-| CPU of the flow bench; of the whole of `.ci/run` (min) | 14.6; 302 (commit cf30ace) | | | | | |
+| CPU of the loop / model / oscillator bench (min) | 22.8 / 7.9 / 8.9 | 19.8 / 7.6 / 7.5 | 20.2 / 9.1 / 9.3 | | | |
+| CPU of the flow bench (min) | 16.3 | | | | | |
+| Whole of `.ci/run` pinned to two cores: wall time; CPU (min) | 101; 179 | | | at most 75; about 150 (plan) | | |
 
 The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
-b3f8184, with an empty HOME, on eight cores shared with a second sign-off run. In that run the
-oscillator bench at ff passed its 20-minute time-out of wall time at its ninth mismatch seed, so its
-ff figures (band, overlap, span, duty, K_VCO, pushing and its CPU) are those of the sign-off run of
-commit eaa2a86, whose blocks and oscillator bench are the same but for one printed line; the bench's
-time-out is now 40 minutes. The ring runs from a rail that the bias block regulates from a threshold-gap
-reference, so supply pushing is under 0.3 MHz/mV and every mismatch seed reaches 8 GHz with its duty
-inside the row. The loop locks on transistors at every corner, and the model follows the transistors
-on the 3 ps step within 6.7% of the step. The model meets bandwidth and peaking at tt. At ss and ff
-the bandwidth followed the detector gain, which moves with the corner. The rows from cold start to
-the logic bench (model and logic benches) were since rerun, at one corner a run, with
-`signoff sim signoff/lovsa.toml model --corner C` and `... logic`, on the working tree of the commit
-that holds this page: the prescaler's stage copies, the detector-gain table in the logic, the relock's
-nearer-band start and a handover tolerance of ±4 ring cycles bring every model row and the logic bench
-inside their limits at tt, ss and ff. The detector gain itself still spreads from −41% to +49% of tt
-(the table scales the pump code for it), and at the slow-cold and fast-hot crossings, which the table
-was not fitted on, the bandwidth falls to 14.8 and 13.1 MHz (Crossing runs, *Model bench at two crossings*). The noise budget
-was not made in this run, because the ring source's kick plan left gaps in the ISF of a ring started
-from the operating point. The datasheet gives the figures behind each row, `doc/wires2x.rst` the rows
-with doubled wire loads, and the pending list (`signoff/pending`) the rows still open with their causes.
+e816542 with an empty HOME, pinned to two cores (`CI=true taskset -c 0,1 bash .ci/run`) on an
+otherwise idle machine; that run ended SIGNOFF OPEN with 21 of 22 rows and 4 of 4 faults, 734 tests
+passed. The ring runs from a rail that the bias block regulates from a threshold-gap reference, so
+supply pushing is under 0.3 MHz/mV and every mismatch seed reaches 8 GHz with its duty inside the row.
+The closed transistor run takes the band and pump code that the logic chose in the model's cold
+start, starts its rail at its running level, settles within 38 reference cycles and takes its 3 ps
+step inside the same run; its step implies a bandwidth within 6% of the model's loop at tt and ss
+and 9% above it at ff. The detector gain itself still spreads from −41% to +49% of tt (the logic's
+table scales the pump code for it), and at the slow-cold and fast-hot crossings, which the table was
+not fitted on, the bandwidth falls to 14.8 and 13.1 MHz (Crossing runs, *Model bench at two
+crossings*). The noise budget was not made in this run, because the ring source's kick plan left
+gaps in the ISF of a ring started from the operating point. The whole of `.ci/run` took 101 minutes
+and 179 CPU-minutes against the plan's 75 and about 150 (pending row budget-ci-cpu); the clean clone
+of commit 34f7d9d took 446 CPU-minutes. The datasheet gives the figures behind each row,
+`doc/wires2x.rst` the rows with doubled wire loads, and the pending list (`signoff/pending`) the rows
+still open with their causes.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -94,8 +95,8 @@ targets. `make all` builds the Python environment, lints and synthesises the log
 library and builds the model.
 
 Run the main job, the locked loop on transistors at the typical corner. It builds what it needs,
-says where its log is, shows the simulated time of the closed run as it goes (about 25 minutes on one
-core in all), prints the bench's verdict and writes the lock transient to
+says where its log is, shows the simulated time of the closed run as it goes (about 15 to 23 minutes
+on one core in all), prints the bench's verdict and writes the lock transient to
 `doc/plots/lock_transient_tt.png`:
 
     make loop
