@@ -242,8 +242,9 @@ run starts at 8 GHz with the phase error alone.
 ``lovsa_ctrl`` runs in the deck through d_cosim in manual mode, programmed by a burst of six short
 reference pulses (manual mode, band, pump code and last the enable). The first reference edge is
 placed 20 ps early of the lock point that the model reaches at the same band and code. The deck runs
-at 2 ps steps; at tt the whole bench at 1 and 2 ps gave a lock error of 0.467 and 0.474 ps, a spur of
-−65.94 and −65.84 dBc and a step error of 7.1 and 7.0 %. ngspice is driven through its pipe and
+at 2 ps steps; two runs of the whole bench at tt on the logic and blocks of commit e816542, at 1 and
+2 ps and otherwise the same (``signoff sim`` runs, not kept), gave a lock error of 0.467 and 0.474 ps,
+a spur of −65.94 and −65.84 dBc and a step error of 7.1 and 7.0 %. ngspice is driven through its pipe and
 pauses 1 ns after each reference edge to measure its phase error and C1. Once the errors of the last
 30 edges lie within 2 ps of the equilibrium fitted over them (the phase at which C1 stops moving), or
 after 100 edges, every later reference edge is made 3 ps late by altering the reference source inside
@@ -868,7 +869,8 @@ against the 75 minutes and about 150 CPU-minutes of the plan (pending row budget
 sign-off's rows took 4224 s of its wall time and its faults 1744 s. The clean clone of commit 34f7d9d
 took 446 CPU-minutes and 112 minutes on eight idle cores. No eight-core run of the present code was
 made. The logic bench and the bank fault's own check print no CPU figure; the bank fault simulates
-codes 14 to 17, 30 to 33 and 46 to 49 at tt only, about 50 CPU-seconds when run by hand.
+codes 14 to 17, 30 to 33 and 46 to 49 at tt only, about 50 CPU-seconds in a run of the check on the
+code of commit 91527f6.
 
 The closed transistor run took 14.9, 11.4 and 12.3 minutes of CPU at tt, ss and ff with its step
 inside it, under the 30 minutes above which the specification allows a settling run on a
