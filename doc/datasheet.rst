@@ -242,8 +242,8 @@ run starts at 8 GHz with the phase error alone.
 ``lovsa_ctrl`` runs in the deck through d_cosim in manual mode, programmed by a burst of six short
 reference pulses (manual mode, band, pump code and last the enable). The first reference edge is
 placed 20 ps early of the lock point that the model reaches at the same band and code. The deck runs
-at 2 ps steps; two runs of the whole bench at tt on the logic and blocks of commit e816542, at 1 and
-2 ps and otherwise the same (``signoff sim`` runs, not kept), gave a lock error of 0.467 and 0.474 ps,
+at 2 ps steps; two runs of the whole bench at tt, made while the bench was reworked for this
+commit's closed run, at 1 and 2 ps and otherwise the same (``signoff sim`` runs, not kept), gave a lock error of 0.467 and 0.474 ps,
 a spur of −65.94 and −65.84 dBc and a step error of 7.1 and 7.0 %. ngspice is driven through its pipe and
 pauses 1 ns after each reference edge to measure its phase error and C1. Once the errors of the last
 30 edges lie within 2 ps of the equilibrium fitted over them (the phase at which C1 stops moving), or
