@@ -859,6 +859,10 @@ Simulation cost
      - 3.6
      -
      -
+   * - Bank fault (its own check of the bank near bit 4, patched and clean copies)
+     - 2.3
+     -
+     -
 
 The figures are those that each bench prints for its own ngspice runs, the model runs and the flow,
 from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 with an empty HOME, pinned to
@@ -868,9 +872,9 @@ minutes) of wall time and 179 CPU-minutes (user and system time of every process
 against the 75 minutes and about 150 CPU-minutes of the plan (pending row budget-ci-cpu). The
 sign-off's rows took 4224 s of its wall time and its faults 1744 s. The clean clone of commit 34f7d9d
 took 446 CPU-minutes and 112 minutes on eight idle cores. No eight-core run of the present code was
-made. The logic bench and the bank fault's own check print no CPU figure; the bank fault simulates
-codes 14 to 17, 30 to 33 and 46 to 49 at tt only, about 50 CPU-seconds in a run of the check on the
-code of commit 91527f6.
+made. The logic bench prints no CPU figure. The bank fault's own check simulates codes 14 to 17, 30
+to 33 and 46 to 49 at tt only and took 69.0 CPU-seconds on the patched copy and 69.5 on the clean one
+in the same run.
 
 The closed transistor run took 14.9, 11.4 and 12.3 minutes of CPU at tt, ss and ff with its step
 inside it, under the 30 minutes above which the specification allows a settling run on a
