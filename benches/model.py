@@ -255,6 +255,7 @@ def noise_budget(bench, header, netlist, vdd, temp):
             print(f"noise_n{n}_{prefix}_{figure_name(name)} = {value:.6g}")
         for name, seconds in budget.jitter_s.items():
             print(f"rj_n{n}_{figure_name(name)}_ps = {seconds * 1e12:.4f}")
+            print(f"rj_n{n}_{figure_name(name)}_share_pct = {100 * (seconds / budget.total_jitter_s) ** 2:.2f}")
         print(f"rj_n{n}_ps = {budget.total_jitter_s * 1e12:.4f}")
         print(f"cpu_noise_n{n}_s = {ring_figures['cpu_s'] + other_figures['cpu_noise_s']:.1f}")
         jitters[n] = budget.total_jitter_s

@@ -285,3 +285,113 @@ def test_bad_arguments_fail_before_any_simulation(tmp_path, change):
     with pytest.raises((LoopNoiseError, NoiseError)):
         loopnoise.loop_sources(**arguments)
     assert not any(tmp_path.iterdir())
+
+
+# the rail's parts
+
+RAIL_FREQUENCIES = np.logspace(3, 8, 6)
+
+
+def rail_vectors(**change):
+    """Per-device noise vectors (V/sqrt(Hz)) of a made-up rail, one device or two a part, each with the vectors
+    of its separate sources that must not be counted again, and the bench's own load outside the instance."""
+    flat = np.ones(RAIL_FREQUENCIES.size)
+    devices = {"onoise_n.xbias.xgap1.nhigh": 80e-9 * flat, "onoise_n.xbias.nextra": 60e-9 * flat,
+               "onoise_r.xbias.rvstab": 30e-9 * flat, "onoise_n.xbias.xra2.nfb": 9e-9 * flat,
+               "onoise_r.xbias.rrtop": 5e-9 * flat, "onoise_n.xbias.nl3p": 2e-9 * flat,
+               "onoise_n.nload_ibias": 1e-9 * flat}
+    devices.update(change)
+    vectors = dict(devices)
+    for name, value in devices.items():
+        vectors[name + "_id"] = 0.8 * value
+        vectors[name + "_1overf"] = 0.6 * value
+    vectors["onoise_spectrum"] = np.sqrt(sum(value ** 2 for value in devices.values()))
+    vectors["inoise_spectrum"] = vectors["onoise_spectrum"] / 3
+    return vectors
+
+
+def test_device_totals_leave_out_each_device_source_and_the_run_totals():
+    totals = loopnoise.device_totals(rail_vectors())
+    assert sorted(totals) == sorted(["onoise_n.xbias.xgap1.nhigh", "onoise_n.xbias.nextra", "onoise_r.xbias.rvstab",
+                                     "onoise_n.xbias.xra2.nfb", "onoise_r.xbias.rrtop", "onoise_n.xbias.nl3p",
+                                     "onoise_n.nload_ibias"])
+
+
+def test_rail_parts_known_answer():
+    parts, total = loopnoise.rail_parts(rail_vectors())
+    assert list(parts) == ["reference", "filter resistor", "amplifier", "divider", "other"]
+    assert parts["reference"] == pytest.approx(np.full(6, 1e-14), rel=1e-9, abs=0)
+    assert parts["filter resistor"] == pytest.approx(np.full(6, 9e-16), rel=1e-9, abs=0)
+    assert parts["amplifier"] == pytest.approx(np.full(6, 81e-18), rel=1e-9, abs=0)
+    assert parts["divider"] == pytest.approx(np.full(6, 25e-18), rel=1e-9, abs=0)
+    # a device of the DAC and the bench's own load
+    assert parts["other"] == pytest.approx(np.full(6, 5e-18), rel=1e-9, abs=0)
+    assert total == pytest.approx(np.full(6, 1.1011e-14), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("scale", [1.012, 0.988])
+def test_rail_parts_that_miss_the_total_fail(scale):
+    vectors = rail_vectors()
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"].copy()
+    vectors["onoise_spectrum"][3] *= math.sqrt(scale)
+    with pytest.raises(LoopNoiseError, match="point 3"):
+        loopnoise.rail_parts(vectors)
+    vectors["onoise_spectrum"][3] /= math.sqrt(scale) ** 0.5
+    loopnoise.rail_parts(vectors)
+
+
+@pytest.mark.parametrize("change", ["no spectrum", "no divider", "nan", "zero", "no instance"])
+def test_garbled_rail_vectors_fail(change):
+    vectors = rail_vectors()
+    if change == "no spectrum":
+        del vectors["onoise_spectrum"]
+    elif change == "no divider":
+        vectors = rail_vectors(**{"onoise_r.xbias.rrtop": np.zeros(6)})
+        for name in [name for name in vectors if name.startswith("onoise_r.xbias.rrtop")]:
+            del vectors[name]
+    elif change == "nan":
+        vectors["onoise_n.xbias.nextra"] = np.full(6, np.nan)
+    elif change == "zero":
+        vectors["onoise_spectrum"] = np.zeros(6)
+    elif change == "no instance":
+        vectors = {name.replace("xbias", "xother"): value for name, value in vectors.items()}
+    with pytest.raises(LoopNoiseError):
+        loopnoise.rail_parts(vectors)
+
+
+def test_rail_sources_are_named_by_part_and_add_up_to_the_whole_rail():
+    parts, total = loopnoise.rail_parts(rail_vectors())
+    krail = 30e9
+    sources = loopnoise.rail_sources(krail, RAIL_FREQUENCIES, parts, np.array([1e5, 1e6]))
+    assert [source.name for source in sources] == ["rail: reference", "rail: filter resistor", "rail: amplifier",
+                                                   "rail: divider", "rail: other"]
+    assert all(source.path == "vco" for source in sources)
+    # 30 MHz/mV on 100 nV/sqrt(Hz) is 3 kHz/sqrt(Hz), 9e-6 rad^2/Hz at 1 MHz
+    assert sources[0].s_phi[1] == pytest.approx(9e-6, rel=1e-9, abs=0)
+    whole = loopnoise.rail_source(krail, RAIL_FREQUENCIES, total, np.array([1e5, 1e6]))
+    assert sum(source.s_phi for source in sources) == pytest.approx(whole.s_phi, rel=1e-9, abs=0)
+
+
+def test_rail_figures_by_part_at_the_report_frequencies():
+    frequency = np.logspace(3, 9, 61)
+    parts = {"reference": 1e-14 * (1 + 1e5 / frequency), "divider": np.full(61, 4e-16)}
+    figures = loopnoise.rail_figures(frequency, parts, parts["reference"] + parts["divider"])
+    assert figures["rail_noise_reference_100khz_nv_per_rthz"] == pytest.approx(math.sqrt(2) * 100, rel=1e-6, abs=0)
+    assert figures["rail_noise_divider_30mhz_nv_per_rthz"] == pytest.approx(20, rel=1e-9, abs=0)
+    assert figures["rail_noise_total_10khz_nv_per_rthz"] == pytest.approx(math.sqrt(11e-14 + 4e-16) * 1e9, rel=1e-6,
+                                                                          abs=0)
+    assert len(figures) == 3 * 5
+
+
+def test_every_column_of_a_wrdata_file(tmp_path):
+    path = tmp_path / "rail_noise.txt"
+    path.write_text(" frequency frequency onoise_spectrum onoise_n.xbias.nextra\n"
+                    " 1e3 1e3 2e-9 1e-9\n 1e4 1e4 3e-9 2e-9\n")
+    frequency, columns = loopnoise.every_column(path)
+    assert frequency == pytest.approx([1e3, 1e4])
+    assert columns["onoise_n.xbias.nextra"] == pytest.approx([1e-9, 2e-9])
+    path.write_text(" frequency frequency onoise_spectrum\n 1e3 1e3\n")
+    with pytest.raises(LoopNoiseError):
+        loopnoise.every_column(path)
+    with pytest.raises(LoopNoiseError):
+        loopnoise.every_column(tmp_path / "none.txt")

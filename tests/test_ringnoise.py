@@ -206,7 +206,7 @@ def densities(white, flicker, exponent=1.0):
 def test_flicker_is_split_from_the_white_density():
     white = np.linspace(2e-23, 6e-23, 8)
     flicker = np.linspace(1e-21, 3e-21, 8)[::-1]
-    found_white, found_flicker, exponent = rn.split_flicker(FREQUENCIES, densities(white, flicker, 0.9))
+    found_white, found_flicker, exponent = rn.split_flicker(FREQUENCIES, densities(white, flicker, 0.9), 1e9)
     assert found_white == pytest.approx(white + flicker * 1e-5 ** 0.9, rel=1e-9, abs=0)
     assert found_flicker == pytest.approx(flicker, rel=1e-4, abs=0)
     assert exponent == pytest.approx(0.9, abs=1e-3)
@@ -214,17 +214,35 @@ def test_flicker_is_split_from_the_white_density():
 
 def test_no_flicker_is_reported_as_none():
     white = np.full(8, 3e-23)
-    found_white, found_flicker, exponent = rn.split_flicker(FREQUENCIES, densities(white, np.zeros(8)))
+    found_white, found_flicker, exponent = rn.split_flicker(FREQUENCIES, densities(white, np.zeros(8)), 1e9)
     assert found_white == pytest.approx(white, rel=1e-9, abs=0)
     assert np.all(found_flicker == 0) and exponent == 0.0
 
 
-@pytest.mark.parametrize("change", ["dip", "steep", "rows", "columns", "zero", "frequencies"])
+def test_white_is_read_at_the_ring_frequency_over_a_rising_density():
+    # a capacitively coupled resistor adds up to half the white level above 300 MHz
+    frequencies = np.logspace(4, 10.2, 32)
+    rise = 1.5e-23 * (frequencies / 3e8) ** 2 / (1 + (frequencies / 3e8) ** 2)
+    white = np.linspace(2e-23, 6e-23, 8)
+    flicker = np.linspace(1e-21, 3e-21, 8)
+    table = np.array([w + k * 1e4 / frequencies + rise for w, k in zip(white, flicker)])
+    found_white, found_flicker, exponent = rn.split_flicker(frequencies, table, 6e9)
+    assert found_white == pytest.approx(white + 1.5e-23 * 400 / 401, rel=2e-3, abs=0)
+    assert found_flicker == pytest.approx(flicker, rel=0.01, abs=0)
+    assert exponent == pytest.approx(1.0, abs=0.02)
+    lower, _, _ = rn.split_flicker(frequencies, table, 3e8)
+    assert lower == pytest.approx(white + 0.75e-23, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("change", ["falls", "steep", "rows", "columns", "zero", "frequencies", "short"])
 def test_bad_noise_densities_fail(change):
     frequencies = FREQUENCIES
+    white_hz = 1e9
     table = densities(np.full(8, 3e-23), np.full(8, 1e-21))
-    if change == "dip":
-        table[3, 20] = 0.9 * table[3, -1]
+    if change == "falls":
+        table[3, -1] = 0.97 * table[3, -2]
+    elif change == "short":
+        white_hz = 2e9
     elif change == "steep":
         table = densities(np.full(8, 3e-23), np.full(8, 1e-21), 3.0)
     elif change == "rows":
@@ -236,7 +254,7 @@ def test_bad_noise_densities_fail(change):
     elif change == "frequencies":
         frequencies = FREQUENCIES[::-1]
     with pytest.raises(RingNoiseError):
-        rn.split_flicker(frequencies, table)
+        rn.split_flicker(frequencies, table, white_hz)
 
 
 SINE = 0.3 + np.sin(2 * math.pi * np.arange(24) / 24)
@@ -314,19 +332,126 @@ def test_bad_node_noise_fails(call):
 
 # kick plan and sources
 
+def drifting_rises(first, period, count, drift=0.0):
+    """Rising crossings whose period grows by the share drift over the count of cycles."""
+    periods = period * (1 + drift * np.arange(count) / count)
+    return first + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def ring_rises(period=T, count=240, drift=0.0):
+    return {node: drifting_rises(0.9e-9 + k * period / 3, period, count, drift) for node, k in
+            zip(("n1", "n2", "n3"), (0, 2, 1))}
+
+
 def test_kicks_land_on_their_target_phases_in_turn():
-    rises = {"n1": 0.90e-9, "n2": 0.90e-9 + 2 * T / 3, "n3": 0.90e-9 + T / 3}
+    rises = ring_rises()
     times, nodes, targets = rn.kick_plan(rises, T, 1.0e-9, per_node=8, slot=3.25)
     assert nodes[:6] == ["n1", "n2", "n3", "n1", "n2", "n3"]
     assert list(targets[:6]) == [0, 0, 0, 0.5, 0.5, 0.5]
     assert sorted(targets[nodes.index("n2")::3]) == [k / 8 for k in range(8)]
     centres = times + rn.KICK_WIDTH_S / 2
     for centre, node, target in zip(centres, nodes, targets):
-        assert ((centre - rises[node]) / T - target + 0.5) % 1 == pytest.approx(0.5, abs=1e-6)
+        assert ((centre - rises[node][0]) / T - target + 0.5) % 1 == pytest.approx(0.5, abs=1e-6)
     slots = 1.0e-9 + np.arange(24) * 3.25 * T
     assert np.all(centres >= slots) and np.all(centres < slots + T)
     with pytest.raises(RingNoiseError):
         rn.kick_plan(rises, T, 1.0e-9, per_node=7)
+
+
+def test_a_plan_on_a_drifting_period_keeps_its_phases():
+    # the period grows by 3% over the run, so a plan extrapolated on the first period would slip by over a
+    # quarter of a cycle by its last kick
+    rises = ring_rises(count=240, drift=0.03)
+    times, nodes, targets = rn.kick_plan(rises, T, 1.0e-9)
+    assert rn.check_plan(times, nodes, rises) < 1e-9
+    for node in ("n1", "n2", "n3"):
+        mine = np.array(nodes) == node
+        phases = rn.node_phases(times[mine] + rn.KICK_WIDTH_S / 2, rises[node])
+        assert phases == pytest.approx(targets[mine], abs=1e-9)
+    extrapolated = rises["n1"][0] + np.round((times[-3] - rises["n1"][0]) / T) * T + targets[-3] * T
+    assert abs(extrapolated - times[-3] - rn.KICK_WIDTH_S / 2) > 0.25 * T
+
+
+def test_a_plan_that_cannot_cover_the_cycle_fails_and_names_the_node():
+    rises = ring_rises()
+    times, nodes, _ = rn.kick_plan(rises, T, 1.0e-9)
+    crowded = times.copy()
+    mine = np.nonzero(np.array(nodes) == "n2")[0]
+    # n2's kicks squeezed into the first half of its cycle
+    crowded[mine] = times[mine] - (rn.node_phases(times[mine] + rn.KICK_WIDTH_S / 2, rises["n2"]) / 2) * T
+    with pytest.raises(RingNoiseError, match=r"gap of 0\.5\d* of a cycle on n2, more than 0\.125"):
+        rn.check_plan(crowded, nodes, rises)
+    with pytest.raises(RingNoiseError, match="on n1"):
+        rn.check_plan(times[3:], nodes[3:], rises, per_node=32)
+
+
+@pytest.mark.parametrize("change", ["unsorted", "nan", "short", "missing", "ends", "period"])
+def test_a_plan_on_garbled_crossings_fails(change):
+    rises = ring_rises(count=40)
+    period = T
+    if change == "unsorted":
+        rises["n2"] = rises["n2"][::-1]
+    elif change == "nan":
+        rises["n3"][5] = np.nan
+    elif change == "short":
+        rises["n1"] = rises["n1"][:2]
+    elif change == "missing":
+        del rises["n3"]
+    elif change == "ends":
+        # 48 kicks need about 156 periods, and the crossings hold 40
+        pass
+    elif change == "period":
+        period = 0.0
+    with pytest.raises(RingNoiseError):
+        rn.kick_plan(rises, period, 1.0e-9, per_node=16 if change == "ends" else 4, slot=3.25)
+
+
+def test_a_plan_check_of_mismatched_kicks_fails():
+    rises = ring_rises()
+    times, nodes, _ = rn.kick_plan(rises, T, 1.0e-9)
+    with pytest.raises(RingNoiseError):
+        rn.check_plan(times[:-1], nodes, rises)
+    with pytest.raises(RingNoiseError):
+        rn.check_plan(times, ["n1"] * times.size, rises)
+
+
+def test_node_phases_on_the_cycle_before_follow_a_drifting_period():
+    rises = drifting_rises(0.2e-9, T, 40, drift=0.2)
+    cycle = rises[21] - rises[20]
+    times = rises[21] + np.array([0.0, 0.25, 0.5, 0.9]) * cycle
+    assert rn.node_phases(times, rises) == pytest.approx([0.0, 0.25, 0.5, 0.9], abs=1e-9)
+    with pytest.raises(RingNoiseError):
+        rn.node_phases(rises[0] + 0.5 * T, rises)
+
+
+def test_a_settled_period_is_the_mean_and_a_drifting_one_fails():
+    rises = drifting_rises(1e-9, T, 100)
+    mean, departure = rn.settled_period(rises, 1e-9, rises[-1])
+    assert mean == pytest.approx(T, rel=1e-12, abs=0)
+    assert departure < 1e-12
+    # a 0.4% period step in the first or in the last stretch
+    for where in (5, 90):
+        late = rises.copy()
+        late[where:] += np.arange(1, late.size - where + 1) * 0.004 * T
+        late[where + 8:] -= np.arange(1, late.size - where - 7) * 0.004 * T
+        with pytest.raises(RingNoiseError, match="has not settled"):
+            rn.settled_period(late, 1e-9, late[-1])
+        _, near = rn.settled_period(late, 1e-9, late[-1], tolerance=0.01)
+        assert near == pytest.approx(0.002, rel=0.3, abs=0)
+
+
+@pytest.mark.parametrize("change", ["few", "unsorted", "nan"])
+def test_a_settling_check_on_garbled_crossings_fails(change):
+    rises = drifting_rises(1e-9, T, 100)
+    stop = rises[-1]
+    if change == "few":
+        stop = rises[20]
+    elif change == "unsorted":
+        rises = rises[::-1]
+    elif change == "nan":
+        rises[50] = np.nan
+    with pytest.raises(RingNoiseError):
+        rn.settled_period(rises, 1e-9, stop)
 
 
 def test_kick_sources_carry_the_charge_and_keep_their_times_at_zero():

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 for folder in (ROOT, ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
-from lovsa import blocks, loopgain, measure, params  # noqa: E402
+from lovsa import blocks, loopgain, measure, params, railparts  # noqa: E402
 from noise import phase_noise as pn  # noqa: E402
 from noise.phase_noise import BOLTZMANN_J_PER_K, NoiseError  # noqa: E402
 
@@ -45,6 +45,10 @@ MID_TOLERANCE_V = 5e-3
 
 HOLD_FREQUENCIES_HZ = (1e9, 4e9)
 HOLD_SPREAD = 0.05
+
+RAIL_INSTANCE = "xbias"
+RAIL_SUM_TOLERANCE = 0.01
+RAIL_REPORT_HZ = ((10e3, "10khz"), (100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz"), (30e6, "30mhz"))
 
 NOT_COVERED = (
     "ring: its own source is built elsewhere",
@@ -202,6 +206,67 @@ def flicker_corner_hz(frequency_hz, density, white):
                                     np.log(frequency[[i, i - 1]]))))
 
 
+def every_column(path):
+    """Scale and every column of a wrdata file by name."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+    except OSError as error:
+        raise LoopNoiseError(f"cannot read {path}: {error}") from error
+    try:
+        return measure.read_wrdata(path, names[1:])
+    except measure.MeasurementError as error:
+        raise LoopNoiseError(str(error)) from error
+
+
+def device_totals(columns):
+    """Each device's own output noise vector (onoise_<device>), without the vectors of its separate sources,
+    which carry the device's name and a suffix, and without the run's totals."""
+    names = [name.lower() for name in columns if name.lower().startswith("onoise_")]
+    kept = {}
+    for name in names:
+        if name in ("onoise_spectrum", "onoise_total"):
+            continue
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        kept[name] = np.asarray(columns[name], dtype=float)
+    return kept
+
+
+def rail_parts(columns, instance=RAIL_INSTANCE, tolerance=RAIL_SUM_TOLERANCE):
+    """Rail noise density (V^2/Hz) of each part of railparts.NAMES, and the total. The bench's own devices
+    outside the bias instance count as other. Every part must be present, and the parts must sum to the
+    square of onoise_spectrum within tolerance at every frequency."""
+    columns = {name.lower(): value for name, value in columns.items()}
+    if "onoise_spectrum" not in columns:
+        raise LoopNoiseError("the rail noise run wrote no onoise_spectrum")
+    total = np.asarray(columns["onoise_spectrum"], dtype=float) ** 2
+    if not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise LoopNoiseError("the rail's total noise is not positive and finite")
+    devices = device_totals(columns)
+    inside = {name: value for name, value in devices.items()
+              if name[len("onoise_"):].partition(".")[2].startswith(instance.lower() + ".")}
+    try:
+        parts = railparts.split(inside, instance)
+    except railparts.RailPartsError as error:
+        raise LoopNoiseError(str(error)) from error
+    outside = [value ** 2 for name, value in devices.items() if name not in inside]
+    if outside:
+        parts[railparts.OTHER] = parts.get(railparts.OTHER, 0.0) + sum(outside)
+    missing = [name for name in railparts.NAMES if name not in parts]
+    if missing:
+        raise LoopNoiseError(f"no device of the rail falls in {', '.join(missing)}")
+    for name, value in parts.items():
+        if value.shape != total.shape or not np.all(np.isfinite(value)) or np.any(value <= 0):
+            raise LoopNoiseError(f"the rail's part {name} is not positive and finite at every frequency")
+    ratio = sum(parts.values()) / total
+    worst = int(np.argmax(np.abs(ratio - 1)))
+    if abs(ratio[worst] - 1) > tolerance:
+        raise LoopNoiseError(f"the rail's parts sum to {ratio[worst]:.4f} of its total noise at point {worst}, "
+                             f"outside {tolerance:.0%}")
+    return {name: parts[name] for name in railparts.NAMES}, total
+
+
 # netlist
 
 def refbuf_node(node):
@@ -354,11 +419,12 @@ class Measurements:
         return frequency, columns["onoise_spectrum"] ** 2, float(offset.group(1))
 
     def rail_noise(self, start_hz, stop_hz):
-        """Noise density (V^2/Hz) of the ring's rail from the bias block: its reference, error amplifier,
-        divider and pass device. The ring's mean current is drawn by a noiseless source."""
+        """Noise density (V^2/Hz) of the ring's rail, and every vector of the noise run by name. The ring's
+        mean current is drawn by a noiseless source."""
         vdd = self.vdd
         lines = self.blocks.includes("rail noise of the bias block")
-        lines += [f"Vsupply vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vforce force 0 0",
+        # the noise analysis needs an AC value on its input source, and the supply is that source
+        lines += [f"Vsupply vdd 0 dc {vdd} ac 1", f"Ven en 0 {vdd}", "Vforce force 0 0",
                   *blocks.bit_sources("f", 0, blocks.DAC_BITS, vdd),
                   "Xbias en vstab vring vref ibias " + " ".join(f"f{k}" for k in range(blocks.DAC_BITS))
                   + " force vforce vdd 0 bias",
@@ -366,9 +432,9 @@ class Measurements:
                   f"Iload_vring vring 0 {blocks.RAIL_LOAD_A:g}",
                   *[f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in ("en", "vstab", "vring", "vref", "ibias")],
                   ""]
-        lines += noise_lines("vring", "Vsupply", start_hz, stop_hz, "rail_noise.txt", ["onoise_spectrum"])
-        (frequency, columns), = self.run("rail_noise", "\n".join(lines), {"rail_noise.txt": ["onoise_spectrum"]})
-        return frequency, columns["onoise_spectrum"] ** 2
+        lines += noise_lines("vring", "Vsupply", start_hz, stop_hz, "rail_noise.txt", ["all"])
+        self.run("rail_noise", "\n".join(lines), {"rail_noise.txt": ["onoise_spectrum"]})
+        return every_column(self.blocks.folder / "rail_noise" / "rail_noise.txt")
 
     def rail_pushing(self, band, vtune):
         try:
@@ -548,11 +614,28 @@ def supply_source(kpush_hz_per_v, offset_hz, density=SUPPLY_NOISE_V_PER_RTHZ):
     return pn.Source("supply", offset, pn.tune_line(kpush_hz_per_v, sv, offset), "vco")
 
 
-def rail_source(krail_hz_per_v, frequency_hz, density, offset_hz):
+def rail_source(krail_hz_per_v, frequency_hz, density, offset_hz, name="rail"):
     """Rail: S_phi = K_rail^2 S_vring / f^2, with S_vring the bias block's own noise on the rail."""
     offset = pn.offsets_grid(offset_hz)
     sv = log_interpolate(frequency_hz, density, offset)
-    return pn.Source("rail", offset, pn.tune_line(krail_hz_per_v, sv, offset), "vco")
+    return pn.Source(name, offset, pn.tune_line(krail_hz_per_v, sv, offset), "vco")
+
+
+def rail_sources(krail_hz_per_v, frequency_hz, parts, offset_hz):
+    """One rail source a part, named 'rail: <part>'."""
+    return [rail_source(krail_hz_per_v, frequency_hz, density, offset_hz, f"rail: {name}")
+            for name, density in parts.items()]
+
+
+def rail_figures(frequency_hz, parts, total):
+    """The rail's noise by part and in all at the report frequencies, in nV/sqrt(Hz)."""
+    figures = {}
+    for name, density in {**parts, "total": total}.items():
+        label = name.replace(" ", "_")
+        for at, at_label in RAIL_REPORT_HZ:
+            figures[f"rail_noise_{label}_{at_label}_nv_per_rthz"] = math.sqrt(
+                log_interpolate(frequency_hz, density, at)[0]) * 1e9
+    return figures
 
 
 def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_hz, kpush_hz_per_v, offset_hz,
@@ -576,7 +659,8 @@ def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_
     white = float(log_interpolate(frequency, current, reference_hz)[0])
     c_hold = bench.hold_capacitance(trim)
     rb_frequency, timing, rb_figures = bench.refbuf_timing_noise(trim, start, stop)
-    rail_frequency, rail_density = bench.rail_noise(start, stop)
+    rail_frequency, rail_columns = bench.rail_noise(start, stop)
+    parts, rail_total = rail_parts(rail_columns)
     krail = bench.rail_pushing(band, vtune)
 
     sources = [resistor_source(terms, temp_c, offset),
@@ -584,7 +668,7 @@ def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_
                detector_source(c_hold, temp_c, terms, reference_hz, offset),
                refbuf_source(rb_frequency, timing, ring_hz, reference_hz, offset),
                supply_source(kpush_hz_per_v, offset),
-               rail_source(krail, rail_frequency, rail_density, offset)]
+               *rail_sources(krail, rail_frequency, parts, offset)]
 
     figures = {"pump_noise_1khz_pa_per_rthz": math.sqrt(log_interpolate(frequency, current, 1e3)[0]) * 1e12,
                "pump_noise_white_pa_per_rthz": math.sqrt(white) * 1e12,
@@ -599,8 +683,7 @@ def loop_sources(folder, header, netlist, vdd, temp_c, terms, trim, vtune, ring_
                "supply_noise_nv_per_rthz": SUPPLY_NOISE_V_PER_RTHZ * 1e9,
                "kpush_mhz_per_mv": kpush_hz_per_v / 1e9,
                "krail_mhz_per_mv": krail / 1e9,
-               **{f"rail_noise_{label}_nv_per_rthz": math.sqrt(log_interpolate(rail_frequency, rail_density, at)[0])
-                  * 1e9 for label, at in (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7))},
+               **rail_figures(rail_frequency, parts, rail_total),
                "filter_r_kohm": terms.r_filter_ohm / 1e3}
     figures.update({f"cpu_{name}_s": seconds for name, seconds in bench.cpu.items()})
     figures["cpu_noise_s"] = sum(bench.cpu.values())
@@ -650,7 +733,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for source in sources:
-        print(f"jitter_{source.name.replace(' ', '_')}_fs = {result.jitter_s[source.name] * 1e15:.2f}")
+        label = re.sub(r"[^a-z0-9]+", "_", source.name.lower()).strip("_")
+        print(f"jitter_{label}_fs = {result.jitter_s[source.name] * 1e15:.2f}")
     for line in NOT_COVERED:
         print(f"note: not covered: {line}")
 

@@ -19,10 +19,18 @@ NODES = ("n1", "n2", "n3")
 RAIL = "vring"
 SAVED = [f"v({node})" for node in (*NODES, RAIL)]
 
-# the ring starts from the supply ramp and runs steady within 0.4 ns at ss
+# the probe's period sizes the free run, whose own crossings place the kicks
 PROBE_S = 1.6e-9
 PROBE_FROM_S = 0.8e-9
-FIRST_KICK_S = 1.0e-9
+SPAN_MARGIN = 1.05
+# Every run starts from the operating point, and the kicks begin once the period has settled. At ss and 6 GHz
+# the period was 5e-4 short of its final value at 3 ns and 1.3e-4 at 8 ns, and with the rail and its pass gate
+# started at their running levels by .ic it was 6.6e-4 and 2.0e-4 short, so the rail is left to the operating point.
+SETTLE_S = 3.0e-9
+# each stretch of this many periods from SETTLE_S to the last kick must lie within the tolerance of their mean.
+# A drift of that share scales the shifts by as much, while the phases are taken on each cycle's own period.
+SETTLE_STRETCH_PERIODS = 16
+SETTLE_TOLERANCE = 1e-3
 
 KICKS_PER_NODE = 16
 # each kick sits in a slot this many periods long, at its target phase, so consecutive kicks lie 2.25 to
@@ -50,12 +58,12 @@ SETTLE_SHARE_LIMIT = 0.02
 
 BIAS_POINTS = 24
 NOISE_START_HZ = 1e4
-NOISE_STOP_HZ = 1e9
+NOISE_STOP_HZ = 2e10
 NOISE_PER_DECADE = 5
-# the top point of the sweep is the white density, and it must lie above the 100 MHz offsets
-WHITE_LEAST_HZ = 2e8
-# at ss the held nodes' density dips by up to 0.5% between 100 MHz and 1 GHz and rises by 4% towards 10 GHz,
-# so a lower point may lie a little under the white level
+# The white density is read at the ring frequency, because the varactors' 10 kohm feeds and the bank switches
+# reach the held nodes through their capacitors, so the density rises by about 8% from 60 MHz to 1 GHz and by
+# 22% to 10 GHz (ss, 6 GHz). The flicker is the excess over the density's lowest point below the ring
+# frequency, and a density that falls towards the ring frequency is not of that form.
 WHITE_DIP = 0.02
 # flicker below this share of the white density at the first point counts as none
 FLICKER_FLOOR = 1e-4
@@ -151,19 +159,26 @@ def phase_shifts(reference, kicked, kicks, period, start, stop, settle=SETTLE_PE
     return np.array(shifts), np.array(errors), np.array(residues), first
 
 
-def node_phases(times, rises, period):
+def node_phases(times, rises, period=None):
     """Phase in cycles of each time (a kick's centre or a bias point) after the node's last rising crossing
-    before it. The crossing after a kick has moved with the kick, so the phase is taken on the steady
-    period, and a time more than a period after the last crossing has no phase."""
+    before it. The crossing after a kick has moved with the kick, so the phase is taken on the given period,
+    or without one on the cycle before that crossing, and a time more than a period after the last crossing
+    has no phase."""
     times = np.asarray(times, dtype=float)
     rises = np.asarray(rises, dtype=float)
-    if rises.size < 1 or np.any(np.diff(rises) <= 0):
-        raise RingNoiseError("a node needs rising crossings in rising order")
-    if not period > 0:
+    if rises.ndim != 1 or rises.size < 2 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise RingNoiseError("a node needs two or more finite rising crossings in rising order")
+    if period is not None and not period > 0:
         raise RingNoiseError(f"a period of {period} s gives no phase")
+    if not np.all(np.isfinite(times)):
+        raise RingNoiseError("a time to take the phase of is not finite")
     before = np.searchsorted(rises, times, side="right") - 1
     if np.any(before < 0):
         raise RingNoiseError("a time lies before the node's first rising crossing")
+    if period is None:
+        if np.any(before < 1):
+            raise RingNoiseError("a time lies in the node's first cycle, which has no cycle before it")
+        period = rises[before] - rises[before - 1]
     phases = (times - rises[before]) / period
     if np.any(phases >= 1.05):
         raise RingNoiseError("a time lies more than a period after the node's last rising crossing before it")
@@ -224,11 +239,11 @@ def charge_swing(time, voltage, start, period, bias_phases, capacitance):
 
 # device noise
 
-def split_flicker(frequencies, densities, floor=FLICKER_FLOOR, decades=FLICKER_FIT_DECADES):
-    """White density and flicker density at the first frequency, for each bias point, and the flicker
-    exponent. densities holds one row of current densities (A^2/Hz) for each bias point; the last
-    frequency gives the white density. A flicker below floor times the white density is returned as none,
-    with a zero exponent."""
+def split_flicker(frequencies, densities, white_hz, floor=FLICKER_FLOOR, decades=FLICKER_FIT_DECADES):
+    """White density at white_hz and flicker density at the first frequency, for each bias point, and the
+    flicker exponent. densities holds one row of current densities (A^2/Hz) for each bias point. The flicker
+    is the excess over each row's lowest density below white_hz. A flicker below floor times the white
+    density is returned as none, with a zero exponent."""
     frequencies = np.asarray(frequencies, dtype=float)
     densities = np.asarray(densities, dtype=float)
     if frequencies.ndim != 1 or frequencies.size < 3 or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
@@ -237,12 +252,17 @@ def split_flicker(frequencies, densities, floor=FLICKER_FLOOR, decades=FLICKER_F
         raise RingNoiseError(f"noise densities of {densities.shape} do not match {frequencies.size} frequencies")
     if not np.all(np.isfinite(densities)) or np.any(densities <= 0):
         raise RingNoiseError("a noise density is not positive and finite")
-    white = densities[:, -1]
-    excess = densities - white[:, None]
-    if np.any(excess < -WHITE_DIP * white[:, None]):
-        raise RingNoiseError(f"the noise density falls more than {WHITE_DIP:.0%} below its white level at a lower "
-                             f"frequency")
-    excess = np.maximum(excess, 0.0)
+    below = frequencies < white_hz * (1 - 1e-9)
+    if not frequencies[-1] >= white_hz * (1 - 1e-9) or np.count_nonzero(below) < 3:
+        raise RingNoiseError(f"the noise sweep from {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz does not reach "
+                             f"the white point at {white_hz:.3g} Hz with three points below it")
+    white = np.exp(np.array([np.interp(math.log(white_hz), np.log(frequencies), np.log(row)) for row in densities]))
+    lowest = np.min(densities[:, below], axis=1)
+    if np.any(white < (1 - WHITE_DIP) * lowest):
+        raise RingNoiseError(f"the noise density at {white_hz:.3g} Hz lies more than {WHITE_DIP:.0%} below its lowest "
+                             f"point at lower frequencies")
+    excess = densities[:, below] - lowest[:, None]
+    frequencies = frequencies[below]
     flicker = excess[:, 0]
     if np.max(flicker) <= floor * np.max(white):
         return white, np.zeros_like(white), 0.0
@@ -316,23 +336,82 @@ def cubic_corner(offset_hz, white, flicker):
 
 def kick_plan(rises, period, start, per_node=KICKS_PER_NODE, slot=SLOT_PERIODS):
     """Kick times (start of each pulse), nodes and target phases. Kicks go to n1, n2 and n3 in turn, each
-    at the first time in its slot where its node sits at the target phase, taken from rising crossings
-    extrapolated on the period. Each node's targets are its rising crossing, its falling crossing, and then
-    the rest of a uniform walk over the cycle."""
+    at the first time in its slot where its node sits at the target phase, counted from one of the node's
+    own rising crossings in the free run on the cycle before it. rises maps each node to those crossings,
+    and period sets only the slots. Each node's targets are its rising crossing, its falling crossing, and
+    then the rest of a uniform walk over the cycle."""
     if per_node < 4 or per_node % 2:
         raise RingNoiseError("the kicks per node must be an even number, four or more")
+    if not period > 0:
+        raise RingNoiseError(f"a period of {period} s sets no slots")
     order = [0, per_node // 2] + [m for m in range(1, per_node) if m != per_node // 2]
+    own = {}
+    for node in NODES:
+        crossings = np.asarray(rises.get(node, []), dtype=float)
+        if crossings.ndim != 1 or crossings.size < 3 or not np.all(np.isfinite(crossings)) \
+                or np.any(np.diff(crossings) <= 0):
+            raise RingNoiseError(f"{node} needs three or more finite rising crossings in rising order")
+        own[node] = crossings
     times, nodes, targets = [], [], []
     for j in range(per_node * len(NODES)):
         node = NODES[j % len(NODES)]
         target = order[j // len(NODES)] / per_node
         begin = start + j * slot * period
-        centre = rises[node] + target * period
-        centre += math.ceil((begin - centre) / period) * period
-        times.append(centre - KICK_WIDTH_S / 2)
+        crossings = own[node]
+        # the last crossing is left out, so that the node's next crossing bounds every centre
+        centres = crossings[1:-1] + target * np.diff(crossings)[:-1]
+        later = np.nonzero(centres >= begin)[0]
+        if later.size == 0:
+            raise RingNoiseError(f"the free run ends before kick {j} on {node} at {begin * 1e9:.4f} ns")
+        times.append(centres[later[0]] - KICK_WIDTH_S / 2)
         nodes.append(node)
         targets.append(target)
     return np.array(times), nodes, np.array(targets)
+
+
+def check_plan(times, nodes, rises, per_node=KICKS_PER_NODE):
+    """Phases of the planned kicks on each node's own rising crossings, which must leave no gap over the cycle
+    wider than 2/per_node. Returns the largest departure of a phase from its slot's target grid."""
+    times = np.asarray(times, dtype=float)
+    owners = np.asarray(nodes)
+    if times.ndim != 1 or times.size != owners.size or times.size == 0:
+        raise RingNoiseError(f"{times.size} kick times for {owners.size} nodes")
+    limit = 2.0 / per_node
+    worst = 0.0
+    for node in NODES:
+        mine = owners == node
+        if np.count_nonzero(mine) < 2:
+            raise RingNoiseError(f"{node} has {np.count_nonzero(mine)} planned kicks")
+        phases = np.sort(node_phases(times[mine] + KICK_WIDTH_S / 2, rises[node]))
+        gaps = np.diff(np.append(phases, phases[0] + 1))
+        if np.max(gaps) > limit:
+            raise RingNoiseError(f"the kick plan leaves a gap of {np.max(gaps):.3f} of a cycle on {node}, more "
+                                 f"than {limit:.3f}")
+        grid = np.round(phases * per_node) / per_node
+        worst = max(worst, float(np.max(np.abs(phases - grid))))
+    return worst
+
+
+def settled_period(rises, start, stop, stretch=SETTLE_STRETCH_PERIODS, tolerance=SETTLE_TOLERANCE):
+    """Mean period of rising crossings between start and stop, each stretch of that many periods within the
+    tolerance of it, and the largest departure of a stretch as a share of the mean."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise RingNoiseError("the crossings to settle on are not finite and rising")
+    inside = rises[(rises >= start) & (rises <= stop)]
+    count = (inside.size - 1) // stretch
+    if count < 2:
+        raise RingNoiseError(f"{inside.size} rising crossings between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                             f"too few for two stretches of {stretch} periods")
+    ends = inside[::stretch][:count + 1]
+    periods = np.diff(ends) / stretch
+    mean = float((ends[-1] - ends[0]) / (count * stretch))
+    departure = float(np.max(np.abs(periods / mean - 1)))
+    if departure > tolerance:
+        where = int(np.argmax(np.abs(periods / mean - 1)))
+        raise RingNoiseError(f"the ring's period has not settled: the stretch from {ends[where] * 1e9:.3f} ns is "
+                             f"{departure:.2e} off the mean of {mean * 1e12:.3f} ps, more than {tolerance:.0e}")
+    return mean, departure
 
 
 def kick_sources(times, nodes, charges, scale=1.0):
@@ -445,22 +524,33 @@ def ring_source(folder, header, netlist, vdd, temp_c, band, vtune, offset_hz):
     offset = pn.offsets_grid(offset_hz)
     runs = RingRuns(folder, header, netlist, vdd, temp_c, band, vtune)
 
-    # period and node phases from a short run
+    # period from a short run
     time, columns = runs.transient("probe", PROBE_S, 1e-12)
     levels = node_levels(time, columns, PROBE_FROM_S)
-    probe_rises = {node: measure.crossings(time, columns[f"v({node})"], levels[node], "rise") for node in NODES}
-    period = steady_period(probe_rises["n1"], PROBE_FROM_S, PROBE_S)
-    last = {node: probe_rises[node][-1] for node in NODES}
-    step = period / STEPS_PER_PERIOD
+    guess = steady_period(measure.crossings(time, columns["v(n1)"], levels["n1"], "rise"), PROBE_FROM_S, PROBE_S)
+    step = guess / STEPS_PER_PERIOD
 
-    times, owners, _ = kick_plan(last, period, FIRST_KICK_S)
-    stop = times[-1] + SLOT_PERIODS * period + period
+    # kick plan on the free run's own crossings, once its period has settled
+    count = KICKS_PER_NODE * len(NODES)
+    free_stop = SETTLE_S + (count * SLOT_PERIODS + 2) * guess * SPAN_MARGIN
+    # the free run takes the kicked runs' time step: at half of it, its edges drifted from theirs by up to a tenth
+    # of a cycle over the kicks (ss, 6 GHz)
+    time, columns = runs.transient("free", free_stop, step)
+    levels = node_levels(time, columns, SETTLE_S)
+    free_rises = {node: measure.crossings(time, columns[f"v({node})"], levels[node], "rise") for node in NODES}
+    first = SETTLE_S + (SLOT_PERIODS - SETTLE_PERIODS) * guess
+    times, owners, targets = kick_plan(free_rises, guess, first)
+    plan_departure = check_plan(times, owners, free_rises)
+    stop = times[-1] + SLOT_PERIODS * guess + guess
+    if stop > free_stop:
+        raise RingNoiseError(f"the kicks run to {stop * 1e9:.3f} ns, past the free run's {free_stop * 1e9:.3f} ns")
+    _, drift = settled_period(free_rises["n1"], SETTLE_S, stop)
+
     zero = {node: 0.0 for node in NODES}
     reference = runs.transient("isf_reference", stop, step, kick_sources(times, owners, zero, 0.0))
     time, columns = reference
-    levels = node_levels(time, columns, PROBE_FROM_S)
     rises = {node: measure.crossings(time, columns[f"v({node})"], levels[node], "rise") for node in NODES}
-    period = steady_period(rises["n1"], FIRST_KICK_S, stop)
+    period = steady_period(rises["n1"], times[0], stop)
     ring_hz = 1 / period
 
     # bias points over a cycle near the end of the run without kicks, inside the rising crossings of every node
@@ -468,8 +558,6 @@ def ring_source(folder, header, netlist, vdd, temp_c, band, vtune, offset_hz):
     bias_times = cycle + np.arange(BIAS_POINTS) * period / BIAS_POINTS
     points = [{node: float(np.interp(t, time, columns[f"v({node})"])) for node in (*NODES, RAIL)} for t in bias_times]
     frequencies, densities, capacitance = runs.held_noise("held_noise", points, ring_hz)
-    if frequencies[-1] < WHITE_LEAST_HZ:
-        raise RingNoiseError(f"the noise sweep ends at {frequencies[-1]:.3g} Hz, below the white point")
     grid = np.arange(BIAS_POINTS) / BIAS_POINTS
     q_max, swing = {}, {}
     for node in NODES:
@@ -485,7 +573,7 @@ def ring_source(folder, header, netlist, vdd, temp_c, band, vtune, offset_hz):
     def edges(run):
         return ring_edges(run[0], run[1], levels)
 
-    measured_from = FIRST_KICK_S - (SLOT_PERIODS - SETTLE_PERIODS) * period
+    measured_from = SETTLE_S
     base = edges(reference)
     base = base[base <= stop - 0.5 * period]
     shifted = edges(kicked)[:base.size]
@@ -509,21 +597,24 @@ def ring_source(folder, header, netlist, vdd, temp_c, band, vtune, offset_hz):
     kicked_rises = {node: measure.crossings(kicked[0], kicked[1][f"v({node})"], levels[node], "rise") for node in NODES}
     figures = {"ring_hz": ring_hz, "temp_c": runs.temp_c, "band": band, "vtune_v": vtune,
                "kick_share": KICK_SHARE, "isf_linearity_error": checks["linearity"][0],
-               "isf_shift_noise": checks["shift noise"][0], "isf_settling": checks["settling"][0]}
+               "isf_shift_noise": checks["shift noise"][0], "isf_settling": checks["settling"][0],
+               "period_drift": drift, "plan_phase_departure": plan_departure}
     owners = np.array(owners)
-    nodes = {}
+    nodes, departures = {}, []
     for node in NODES:
         mine = owners == node
-        phases = node_phases(times[mine] + KICK_WIDTH_S / 2, kicked_rises[node], period)
+        phases = node_phases(times[mine] + KICK_WIDTH_S / 2, kicked_rises[node])
+        departures.append(np.max(np.abs((phases - targets[mine] + 0.5) % 1.0 - 0.5)))
         isf = shifts[mine] * q_max[node] / charges[node]
         gamma_rms, gamma_dc = isf_moments(phases, isf)
-        isf_at_bias = periodic_samples(phases, isf, node_phases(bias_times, rises[node], period),
+        isf_at_bias = periodic_samples(phases, isf, node_phases(bias_times, rises[node]),
                                        widest=2.0 / KICKS_PER_NODE)
-        white, flicker, exponent = split_flicker(frequencies, densities[node])
+        white, flicker, exponent = split_flicker(frequencies, densities[node], ring_hz)
         nodes[node] = (isf_at_bias, white, flicker, exponent, frequencies[0], q_max[node])
         figures.update({f"{node}_c_node_f": q_max[node] / swing[node], f"{node}_swing_v": swing[node],
                         f"{node}_q_max_c": q_max[node], f"{node}_gamma_rms": gamma_rms, f"{node}_gamma_dc": gamma_dc,
                         f"{node}_isf_peak": float(np.max(isf)), f"{node}_isf_trough": float(np.min(isf))})
+    figures["kick_phase_departure"] = float(max(departures))
     total, white_total, flicker_total, node_figures = ring_noise(nodes, offset)
     figures.update(node_figures)
     figures["corner_hz"] = cubic_corner(offset, white_total, flicker_total)
