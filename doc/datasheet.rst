@@ -10,8 +10,8 @@ rail that the bias block regulates from a threshold-gap reference, so its supply
 0.3 MHz/mV, and every one of ten mismatch seeds reaches 8 GHz with its output duty within 45 to 55%.
 The ring covers 6.0 to 8.0 GHz with bands that overlap by 53% of a step or more at every corner. The
 model's bandwidth and peaking now meet their rows at tt, while the detector gain still follows the
-corner at ss and ff, and the cold start and relock times miss at some channels. The noise budget was
-not made in the last sign-off run. The control logic routes with no violation and positive slack at
+corner at ss and ff, and the cold start and relock times miss at some channels. The noise budget at
+ss estimates 4.79 ps of random jitter against 4, most of it the rail's reference noise. The control logic routes with no violation and positive slack at
 the slow and fast corners. Every figure is tagged *schematic* (ngspice on the hand-written netlists
 with estimated wire loads, no layout), *layout* (the routed logic) or *model* (the real-number model
 fitted to block simulations at the corner), and names the run that made it.
@@ -562,62 +562,141 @@ at the ring's output, shaped by the closed loop of the fitted parameters at that
 the ring by 1/(1 + L) and a source at the detector by L/(1 + L). The densities add as uncorrelated
 powers, and each is integrated from 10 kHz to 100 MHz.
 
-The budget now has a rail source as well. The bias block's own noise on ``vring`` comes from
-``.noise`` of the bias block with the ring's mean current drawn by a noiseless source, and the ring's
-sensitivity to its rail from a run that steps a source between the bias block and the ring by 10 mV
-each way. In the sign-off run of commit eaa2a86 no budget was made at either channel: the ring
-source's kick plan, taken from a short probe run, left gaps of 0.28 and 0.22 of a cycle in the sampled
-ISF (at most 0.125) now that the ring starts from the operating point, so ``rj_ps`` is not printed and
-the row is not measured. The bias testbench gives 79 to 88 nV/√Hz on the rail at 1 MHz and 16 to 26 at
-10 MHz, almost all from ``vstab``, which the ring turns into frequency at about 30 MHz/mV, so the rail
-is expected to weigh heavily once the budget runs. The tables below are those of the previous ring and
-bias (commit 5666b80).
+The rail's source is the bias block's own noise on ``vring``, from ``.noise`` of the bias block with
+the ring's mean current drawn by a noiseless source, turned into phase by the ring's sensitivity to its
+rail (a run that steps a source between the bias block and the ring by 10 mV each way). The run writes
+every device's output noise, and the devices are summed into five parts by their instance names in
+``analog/bias.sp`` (``benches/lovsa/railparts.py``): the reference (threshold gap, its mirrors and
+start-up), the filter resistor of ``vstab``, the rail regulator's amplifier and pass device, its
+divider, and the rest. Each part is its own source, and the parts must sum to the total within 1% at
+every frequency.
+
+The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 20dce3b,
+where the model's cold start ended in band 36 at 0.348 V (code 200) for N = 24 and band 53 at 0.269 V
+(code 146) for N = 32. The row misses: ``rj_ps`` is 4.79 ps against 4 (stretch 3), and the rail's
+reference alone gives 4.32 ps of it.
 
 .. list-table::
    :header-rows: 1
    :widths: 44 28 28
 
-   * - Source, slow corner (ps rms, 10 kHz to 100 MHz)
+   * - Source, slow corner (ps rms, 10 kHz to 100 MHz; share of the variance)
      - N = 24, 6.0 GHz
      - N = 32, 8.0 GHz
    * - Ring, thermal and flicker noise of its devices
-     - 0.829
-     - 1.682
+     - 0.752 (3.4%)
+     - 0.774 (2.6%)
+   * - Rail: reference
+     - 3.630 (80.1%)
+     - 4.318 (81.3%)
+   * - Rail: filter resistor of ``vstab``
+     - 1.297 (10.2%)
+     - 1.540 (10.3%)
+   * - Rail: amplifier and pass device
+     - 0.971 (5.7%)
+     - 1.101 (5.3%)
+   * - Rail: divider
+     - 0.229 (0.3%)
+     - 0.274 (0.3%)
+   * - Rail: other devices
+     - 0.016
+     - 0.018
+   * - Supply, K_push on 30 nV/√Hz
+     - 0.067
+     - 0.052
    * - Filter resistor on the tune line
-     - 0.075
-     - 0.059
+     - 0.062
+     - 0.083
    * - Pump output noise on the tune line
-     - 0.098
-     - 0.054
+     - 0.097
+     - 0.100
    * - Detector, sampled kT/C
      - 0.036
-     - 0.018
+     - 0.036
    * - Reference buffer, multiplied by N
-     - 0.145
-     - 0.072
-   * - Supply, K_push on 30 nV/√Hz
-     - 3.430
-     - 5.196
+     - 0.142
+     - 0.135
    * - Total
-     - 3.534
-     - 5.463
+     - 4.057
+     - 4.790
+   * - Ring's sensitivity to its rail (MHz/mV)
+     - 14.0
+     - 20.4
    * - Closed-loop bandwidth at that state (MHz)
-     - 21.5
-     - 4.26
-   * - Budget of the plan, total
-     - 1.4
-     - 1.4
+     - 20.2
+     - 18.0
 
-The ring's source comes from one transient of the ring with its real loads (sampler, prescaler,
-output buffer, bias and filter) and 48 small charge kicks, 16 on each node at successive phases of
-the cycle, each 0.5% of the node's charge swing q_max. The lasting phase shift of each kick against an
-identical run without kicks gives the impulse sensitivity Γ(x). Kicks of twice the charge moved the
-shifts by 1.3% to 1.4%. The devices' noise comes from ``.noise`` at 24 points of one cycle, with the
-ring's nodes and rail held at their voltages there, read as the noise current into each node. Each
-node's white noise enters through the effective Γrms and its flicker through the effective Γdc (the
-ring paper's convention), so L = Γrms²·(i²/Δf)/(4·q_max²·Δω²) for the white part. The kit's model
-cards set no noise parameters, so the flicker noise is that of the BSIM-CMG model's defaults, and the
-1/f³ corner below is not fitted to silicon.
+The rail's noise is the same at both channels, since the bias block does not see the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Rail noise at ss by part (nV/√Hz)
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - 30 MHz
+   * - Reference
+     - 111.9
+     - 102.8
+     - 89.1
+     - 18.0
+     - 5.8
+   * - Filter resistor of ``vstab``
+     - 35.9
+     - 35.8
+     - 31.3
+     - 6.6
+     - 2.7
+   * - Amplifier and pass device
+     - 20.6
+     - 9.4
+     - 7.4
+     - 7.1
+     - 7.1
+   * - Divider
+     - 86.1
+     - 53.4
+     - 6.8
+     - 0.68
+     - 0.23
+   * - Other devices
+     - 0.09
+     - 0.09
+     - 0.08
+     - 0.06
+     - 0.14
+   * - Total
+     - 147.1
+     - 121.6
+     - 95.0
+     - 20.4
+     - 9.6
+
+The rail therefore carries about five times the 20 nV/√Hz that the plan allows up to 1 MHz, mostly
+from the reference through the 10 MHz low-pass of ``vstab``, whose own resistor adds 36 nV/√Hz. Above
+the loop's crossover the amplifier's flat 7 nV/√Hz reaches the ring almost unsuppressed. The divider
+matters only below 100 kHz, where the loop suppresses it.
+
+The ring's source comes from transients of the ring with its real loads (sampler, prescaler, output
+buffer, bias and filter), all started from the operating point. A free run without kicks gives the
+ring's own rising crossings once its period has settled (every 16-period stretch from 3 ns on within
+1e-3 of the mean; the drift was 3.7e-4 and 3.8e-4 at N = 24 and 32). It places 48 small charge kicks,
+16 on each node at successive phases of its cycle, each 0.5% of the node's charge swing q_max, and the
+plan's phases are checked for gaps before the kicked runs. The lasting phase shift of each kick against
+an identical run without kicks gives the impulse sensitivity Γ(x). The kicked run found every kick
+within 0.007 of a cycle of its target, and kicks of twice the charge moved the shifts by 1.6% and 1.2%.
+The devices' noise comes from ``.noise`` at 24 points of one cycle, with the ring's nodes and rail held
+at their voltages there, read as the noise current into each node. The white density is read at the
+ring frequency, because the varactors' feed resistors and the bank switches reach the nodes through
+capacitors and raise the density by about 20% between 60 MHz and 10 GHz. The flicker is the excess
+over the density's lowest point below the ring frequency. Each node's white noise enters through the
+effective Γrms and its flicker through the effective Γdc (the ring paper's convention), so
+L = Γrms²·(i²/Δf)/(4·q_max²·Δω²) for the white part. The kit's model cards set no noise parameters, so
+the flicker noise is that of the BSIM-CMG model's defaults, and the 1/f³ corner below is not fitted to
+silicon.
 
 .. list-table::
    :header-rows: 1
@@ -627,54 +706,55 @@ cards set no noise parameters, so the flicker noise is that of the BSIM-CMG mode
      - 6.0 GHz
      - 8.0 GHz
    * - Node capacitance (fF), swing (V), q_max (fC)
-     - 17.2, 0.589, 10.1
-     - 13.5, 0.582, 7.87
+     - 24.7, 0.554, 13.7
+     - 19.1, 0.547, 10.4
    * - Γrms, Γdc of the ISF
-     - 0.895, 0.333
-     - 0.930, 0.309
+     - 0.865, 0.221
+     - 0.873, 0.171
    * - Γrms, Γdc of the effective ISF
-     - 0.584, 0.130
-     - 0.607, 0.114
-   * - Device white noise, mean over the cycle (A²/Hz)
-     - 3.40e−23
-     - 3.40e−23
+     - 0.578, 0.092
+     - 0.585, 0.066
+   * - Device white noise at the ring frequency, mean over the cycle (A²/Hz)
+     - 5.06e−23
+     - 4.99e−23
    * - Device flicker corner (kHz)
-     - 521
-     - 528
+     - 434
+     - 442
    * - Ring's 1/f³ corner (kHz)
-     - 56.8
-     - 40.9
+     - 22.9
+     - 11.7
    * - Open-loop phase noise at 1 MHz (dBc/Hz)
-     - −84.0
-     - −81.5
+     - −85.1
+     - −82.7
+
+The ring's own line is 0.77 ps at N = 32, against 1.68 ps for the previous ring, whose untrimmed loop
+gain had left 4.3 MHz of bandwidth there.
 
 The tune line carries the filter resistor's 4kTR through the filter network and the pump's output
-current noise from ``.noise`` at its locked bias (2.62 and 1.65 pA/√Hz white at codes 163 and 96,
+current noise from ``.noise`` at its locked bias (3.15 and 2.40 pA/√Hz white at codes 200 and 146,
 flicker corner near 10 kHz), gated for its share of the reference period, into the filter's
 impedance. Both reach the ring through S_φ = K_VCO²·S_v/Δf² with the local K_VCO. The detector's
 source is kT/C of the 3.99 fF that the open switch leaves on the held node (1.17 mV rms), sampled once
 a reference period and divided by K_PD². The reference buffer's source is the noise of each of its
 five stages on the sampling edge, each over its own slope, as timing noise (300 fs rms an edge), which
-the loop multiplies by the ring's frequency. The supply's source is the measured K_push (12.05 MHz/mV
+the loop multiplies by the ring's frequency. The supply's source is the measured K_push (0.23 MHz/mV
 at ss) on an assumed regulated supply of 30 nV/√Hz, which the user must provide.
 
-Not covered: the bias block's current noise, the sampler's isolation inverter and its bias resistor,
-the stages that drive ``samp_b`` alone, the pump's switching edges, the force switches' leakage,
-supply noise other than through K_push, noise that moves the ring's rail through its header (the
-rail is held in the ring's ``.noise`` runs), correlation between the nodes' sources, and the
-reference source itself, which is the user's.
-
-In that run the row missed. The supply line alone gave 5.2 ps at 8 GHz, because K_push was six times
-the plan's 2 MHz/mV on the ring's header, which the regulated rail has since brought under 0.3 MHz/mV,
-and the ring's own line was 1.7 ps because the untrimmed loop gain left 4.3 MHz of bandwidth at N = 32.
+Not covered: the bias block's current noise into the pump, the ring's own current pulses on the rail
+(the rail's noise run draws their mean from a noiseless source), the sampler's isolation inverter and
+its bias resistor, the stages that drive ``samp_b`` alone, the pump's switching edges, the force
+switches' leakage, supply noise other than through K_push, noise that moves the ring's rail in its
+own ``.noise`` runs (the rail is held there and enters as the rail's source), correlation between the
+nodes' sources, and the reference source itself, which is the user's.
 
 .. image:: plots/phase_noise_ss.png
 
 The plot shows the closed-loop phase noise of each source at N = 32, their total and the ring's
-open-loop noise, drawn by ``noise/draw.py`` (``make noise-plot``) from the budget table of the model
-bench's run. The figures come from ``signoff sim signoff/lovsa.toml model --corner ss`` on the code of
-commit ebe3999, and the sign-off run of ``.ci/run`` on commit 5666b80 gave the same, whose noise runs took 144 and 138 s of CPU at N = 24 and 32 (about 125 s of it
-the ring's two transients).
+open-loop noise, drawn by ``noise/draw.py`` (``make noise-plot``) from the budget table of the run
+above. The budget's runs took 445 and 404 s of CPU at N = 24 and 32, of which the ring's source took
+408 and 373 s (probe 13 and 8, free run 134 and 105, run without kicks 103 and 96, kicked run 94 and
+96, doubled kicks 20 and 31, held noise 45 and 38). The whole model bench at ss took 1320 s (22.0
+CPU-minutes): blocks 405 s, model cases 66 s and the budget 849 s.
 
 Block figures measured by the model bench
 -----------------------------------------

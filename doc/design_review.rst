@@ -435,8 +435,8 @@ Review of the cost of CI and the last open row
 
 R34 to R39 came from the sign-off run of a clean clone of commit 34f7d9d, the bias testbench's rail
 noise at ss and model cases that no bench ran then. R40 to R43 came from a review of the plan revised
-after them. R34, R35, R40 and R41 concern the rail's noise and the noise budget, and are not yet
-covered: they stay on the pending list under the jitter row.
+after them. R34, R35, R40 and R41 concern the rail's noise and the noise budget. R35 is covered, since
+the budget now runs, and the others stay on the pending list under the jitter row.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +459,9 @@ covered: they stay on the pending list under the jitter row.
        cycle in the sampled ISF of a ring started from the operating point, so no budget is made.
      - Serious
      - The plan comes from the settled ring's own edges and is checked before the kicks run.
-     - Not yet covered: the model bench still prints no ``rj_ps`` (pending row lovsa:spec:jitter).
+     - ``rj_n24_ps`` and ``rj_n32_ps`` at ss, with the ring's figures and the rail's parts, in the model
+       bench of commit 20dce3b (failure note on the ring source's kick plan); the row itself still
+       misses (pending row lovsa:spec:jitter).
    * - R36
      - A single write from N = 24 to 32 relocked in 3.72, 5.0 and 7.3 µs at tt, ss and ff, because the
        predicted band missed the eight-band window and the search widened to all 64 bands; at ff the

@@ -45,7 +45,9 @@ def draw(budget, path, ring=None, title=None, low_hz=1e4, high_hz=1e8):
         elif ring is not None and i == len(drawn) - 1:
             axes.semilogx(offset, level, color="gray", linestyle="--", label=label)
         else:
-            axes.semilogx(offset, level, linewidth=1.2, label=label)
+            # the colour cycle holds ten colours, so the sources after them are dash-dotted
+            axes.semilogx(offset, level, linewidth=1.2, label=label, color=f"C{i % 10}",
+                          linestyle="-" if i < 10 else "-.")
     axes.axvspan(low_hz, high_hz, color="0.93", zorder=0)
     axes.set_xlabel("Offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")

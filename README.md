@@ -66,7 +66,9 @@ and 9% above it at ff. The detector gain itself still spreads from −41% to +49
 table scales the pump code for it), and at the slow-cold and fast-hot crossings, which the table was
 not fitted on, the bandwidth falls to 14.8 and 13.1 MHz (Crossing runs, *Model bench at two
 crossings*). The noise budget was not made in this run, because the ring source's kick plan left
-gaps in the ISF of a ring started from the operating point. The whole of `.ci/run` took 101 minutes
+gaps in the ISF of a ring started from the operating point. With the plan taken from the ring's own
+edges, the model bench at ss on commit 20dce3b gives 4.79 ps at N = 32 and 4.06 ps at N = 24, 81% of
+the variance from the bias block's reference on the rail (datasheet, *Noise budget*). The whole of `.ci/run` took 101 minutes
 and 179 CPU-minutes against the plan's 75 and about 150 (pending row budget-ci-cpu); the clean clone
 of commit 34f7d9d took 446 CPU-minutes. The datasheet gives the figures behind each row,
 `doc/wires2x.rst` the rows with doubled wire loads, and the pending list (`signoff/pending`) the rows
