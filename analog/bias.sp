@@ -1,22 +1,24 @@
 * gap unit, one sram and one slvt device on a shared source
 .subckt bias_gap_unit dhigh dlow ghigh glow cs vss
-Nhigh dhigh ghigh cs vss nmos_sram l=20n nfin=4 $ 0.5 uA a fin, weak inversion where the threshold gap holds over temperature
-Nlow dlow glow cs vss nmos_slvt l=20n nfin=4 $ same fins and current as the sram device, so only the thresholds differ
+Nhigh dhigh ghigh cs vss nmos_sram l=20n nfin=64 $ 0.5 uA a fin, weak inversion where the threshold gap holds over temperature, and 64 fins for the flicker at 10 kHz
+Nlow dlow glow cs vss nmos_slvt l=20n nfin=64 $ same fins and current as the sram device, so only the thresholds differ
 .ends
 
 * mirror unit of the gap amplifier's load
 .subckt bias_mirror_unit diode out sdiode sout
-Ndiode diode diode sdiode sdiode pmos_lvt l=40n nfin=8 $ 1 uA a fin, degenerated so its offset counts little against the pair
-Nout out diode sout sout pmos_lvt l=40n nfin=8 $ same as the diode side
+Ndiode diode diode sdiode sdiode pmos_lvt l=40n nfin=128 $ 1 uA a fin, degenerated so its offset and flicker count little against the pair
+Nout out diode sout sout pmos_lvt l=40n nfin=128 $ same as the diode side
 .ends
 
-* source unit, one gate shared by the reference branch and the ibias copy
-.subckt bias_source_unit gate sref sbias ref bias
-Nref ref gate sref sref pmos_lvt l=40n nfin=5 $ 1 uA a fin and the mirror's degeneration, so its gate sits at the mirror's diode
-Nbias bias gate sbias sbias pmos_lvt l=40n nfin=5 $ same device as nref, so ibias copies the divider current
+* rail amplifier unit, one input pair and its mirror load
+.subckt bias_rail_amp_unit fb ref cs diode out vdd vss
+Nfb diode fb cs vss nmos_slvt l=40n nfin=256 $ about 1 uA a fin, 256 fins for the flicker at 10 kHz and the gm for thermal noise above 1 MHz
+Nref out ref cs vss nmos_slvt l=40n nfin=256 $ same as nfb
+Ndiode diode diode vdd vdd pmos_lvt l=40n nfin=384 $ 1.5 times the pair's fins, moderate inversion for a low offset and less noise than the pair
+Nout out diode vdd vdd pmos_lvt l=40n nfin=384 $ same as ndiode, so the pass gate follows vdd
 .ends
 
-* error amplifier unit, one input pair and its mirror load
+* dac amplifier unit, one input pair and its mirror load
 .subckt bias_amp_unit fb ref cs diode out vdd vss
 Nfb diode fb cs vss nmos_slvt l=40n nfin=32 $ about 1 uA a fin, slvt keeps the tail node above 0.1 V, double length for gain
 Nref out ref cs vss nmos_slvt l=40n nfin=32 $ same as nfb
@@ -43,30 +45,43 @@ Xgap13 gdiode go1 gout gtap gcs vss bias_gap_unit
 Xgap14 gdiode go1 gout gtap gcs vss bias_gap_unit
 Xgap15 gdiode go1 gout gtap gcs vss bias_gap_unit
 Xgap16 gdiode go1 gout gtap gcs vss bias_gap_unit
-Nextra gdiode gout gcs vss nmos_sram l=20n nfin=16 $ 1.25 times the slvt fins with the units, a ptat term that cancels the gap's rise with temperature
-Rgtail gcs vss {1.7k*rscale} $ about 64 uA at a 0.11 V tail node
+Nextra gdiode gout gcs vss nmos_sram l=20n nfin=256 $ 1.25 times the slvt fins with the units, a ptat term that cancels the gap's rise with temperature
+Rgtail gcs vss {106*rscale} $ about 1 mA at a 0.11 V tail node, for the pair's thermal noise
 
 * gap amplifier load
 Xgm1 gdiode go1 gsd gso bias_mirror_unit
 Xgm2 gdiode go1 gsd gso bias_mirror_unit
 Xgm3 gdiode go1 gsd gso bias_mirror_unit
 Xgm4 gdiode go1 gsd gso bias_mirror_unit
-Rgsd vdd gsd {1.875k*rscale} $ 60 mV of degeneration at 32 uA
-Rgso vdd gso {1.875k*rscale} $ same as rgsd
+Rgsd vdd gsd {117*rscale} $ 60 mV of degeneration at 0.51 mA
+Rgso vdd gso {117*rscale} $ same as rgsd
 
 * output stage and ibias copy, both vout over the divider
-Xgs go1 gsref gsbias gout ibc bias_source_unit
-Rgsref vdd gsref {12k*rscale} $ 60 mV at 5 uA, as the mirror
-Rgsbias vdd gsbias {12k*rscale} $ same as rgsref
+Ndrive gout go1 gsdrive gsdrive pmos_lvt l=40n nfin=1000 $ 1 uA a fin and the mirror's degeneration, 1 mA into the divider
+Rgsdrive vdd gsdrive {60*rscale} $ 60 mV at 1 mA, as the mirror
+Nbias ibc go1 gsbias gsbias pmos_lvt l=40n nfin=5 $ 1/200 of ndrive at the same density and drop, so ibias is the divider current over 200
+Rgsbias vdd gsbias {12k*rscale} $ 60 mV at 5 uA, as rgsdrive
 Ribias ibc ibias {56k*rscale} $ drops 0.28 V at the nominal current, so the copy's drain sits near the output's
-Cgout gout vss {1p*cscale} $ dominant pole of the gap loop, small enough to settle within 0.3 us of the supply
+Cgout gout vss {1p*cscale} $ holds the output against the divider's load steps
 
 * divider, 0.5 V out, vstab at 0.7 of it and the slvt gate one threshold gap below the output
-Rg1 gout gref {30.2k*rscale} $ 100k in all sets 5 uA of ibias at 0.5 V
-Rg2 gref gtap {10.7k*rscale} $ sets vstab at 1.71 times the gap
-Rg3 gtap vss {59.1k*rscale} $ rest of the 100k
-Rvstab gref vstab {20k*rscale} $ with cvstab, the low-pass between the divider and the regulators' inputs
-Cvstab vstab vss {0.8p*cscale} $ 16 ns with rvstab, a 10 MHz low-pass on the regulators' reference, since more slows the power-up past 0.5 us at ss
+Rg1 gout gref {151*rscale} $ 500 ohm in all, whose thermal noise gives about 7 nV/rtHz on the rail
+Rg2 gref gtap {53.5*rscale} $ sets vstab at 1.71 times the gap
+Rg3 gtap vss {295.5*rscale} $ rest of the 500 ohm, which also sets how fast cvstab charges at power-on
+
+* reference low-pass, bypassed from power-on until the timer runs out
+Rvstab gref vstab {1k*rscale} $ 4.7 nV/rtHz at 125 C, under the rail's figure after the rail divider's gain
+Cvstab vstab vss {100p*cscale} $ near 1 MHz with rvstab and the divider's source resistance, so the reference's noise falls above 1 MHz
+Nbypassn gref bypass_on vstab vss nmos_slvt l=20n nfin=32 $ well under rvstab at 0.35 V, and still small against cvstab, so its charge moves vstab by microvolts
+Nbypassp gref bypass_off vstab vdd pmos_slvt l=20n nfin=32 $ the opposite charge of nbypassn, and conducts where the nmos is weak at ss
+
+* power-on timer, high from the supply's rise until its own rc has charged
+Rtimer vdd timer_rc {200k*rscale} $ 0.5 us with ctimer, so the bypass opens after the reference has settled at every corner
+Ctimer timer_rc vss {2.5p*cscale} $ with rtimer, and at the supply in the operating point, so every deck started there has the bypass open
+Ntimer1n bypass_on timer_rc vss vss nmos_lvt l=20n nfin=2 $ small, the timer drives two switch gates only
+Ntimer1p bypass_on timer_rc vdd vdd pmos_lvt l=20n nfin=2 $ small, as ntimer1n
+Ntimer2n bypass_off bypass_on vss vss nmos_lvt l=20n nfin=2 $ small, as ntimer1n
+Ntimer2p bypass_off bypass_on vdd vdd pmos_lvt l=20n nfin=2 $ small, as ntimer1n
 
 * start-up, pulls the output stage on while the output is low
 Rsu vdd su {100k*rscale} $ 7 uA, overridden by nsense once the output rises, low enough for a clean operating point
@@ -74,19 +89,19 @@ Nsense su gout vss vss nmos_lvt l=20n nfin=2 $ holds su near vss from a 0.3 V ou
 Nkick go1 su vss vss nmos_lvt l=20n nfin=1 $ small, only needs to start the output stage
 
 * ring rail regulator, 4 units a side
-Xra1 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
-Xra2 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
-Xra3 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
-Xra4 rfb vstab rcs rdiode rgate vdd vss bias_amp_unit
-Rrtail rcs vss {580*rscale} $ about 240 uA at a 0.14 V tail node
-Nrpass vring rgate vdd vdd pmos_slvt l=20n nfin=384 $ 1.5 mA at a 0.10 V drop at ss, near saturation
+Xra1 rfb vstab rcs rdiode rgate vdd vss bias_rail_amp_unit
+Xra2 rfb vstab rcs rdiode rgate vdd vss bias_rail_amp_unit
+Xra3 rfb vstab rcs rdiode rgate vdd vss bias_rail_amp_unit
+Xra4 rfb vstab rcs rdiode rgate vdd vss bias_rail_amp_unit
+Rrtail rcs vss {72.5*rscale} $ about 2 mA at a 0.14 V tail node, for the pair's thermal noise
+Nrpass vring rgate vdd vdd pmos_slvt l=20n nfin=512 $ 1.5 mA at a 0.10 V drop at ss, and the gm that holds the rail against the supply
 Crgate rgate vdd {60f*cscale} $ holds the pass gate to vdd above the loop's crossover
-Rrtop vring rfb {192k*rscale} $ 0.54 V rail from 0.35 V
-Rrbottom rfb vss {350k*rscale} $ 1 uA in the divider
-Crtop vring rfb {7.37p*cscale} $ same time constant as rrbottom with crbottom, so the divider is flat
-Crbottom rfb vss {4p*cscale} $ filters the divider's noise above 110 kHz
-Crail vring rrail {3p*cscale} $ rail capacitor
-Rrail rrail vss {80*rscale} $ zero that keeps the loop's phase margin
+Rrtop vring rfb {960*rscale} $ 0.54 V rail from 0.35 V, 0.2 mA so the divider gives about 6 nV/rtHz on the rail
+Rrbottom rfb vss {1750*rscale} $ rest of the 2.7 kohm
+Crtop vring rfb {36.9p*cscale} $ with crbottom, filters the divider's noise above about 4 MHz
+Crbottom rfb vss {20.2p*cscale} $ crtop times rrtop over rrbottom, so the divider is flat and a load step leaves no slow tail
+Crail vring rrail {60p*cscale} $ with rrail, the zero that gives the loop its phase margin at every load, and the path of the 8 GHz ripple
+Rrail rrail vss {5*rscale} $ zero near 500 MHz that keeps the margin, small so the 8 GHz ripple stays low
 
 * sampling point replica
 Nvrefn vref vref vss vss nmos_lvt l=20n nfin=4 $ replica of the sampler's isolation inverter
@@ -179,10 +194,13 @@ Cw_gref gref vss {cwire*wscale}
 Cw_gcs gcs vss {cwire*wscale}
 Cw_gsd gsd vss {cwire*wscale}
 Cw_gso gso vss {cwire*wscale}
-Cw_gsref gsref vss {cwire*wscale}
+Cw_gsdrive gsdrive vss {cwire*wscale}
 Cw_gsbias gsbias vss {cwire*wscale}
 Cw_ibc ibc vss {cwire*wscale}
 Cw_su su vss {cwire*wscale}
+Cw_timer_rc timer_rc vss {cwire*wscale}
+Cw_bypass_on bypass_on vss {cwire*wscale}
+Cw_bypass_off bypass_off vss {cwire*wscale}
 Cw_rfb rfb vss {cwire*wscale}
 Cw_rcs rcs vss {cwire*wscale}
 Cw_rdiode rdiode vss {cwire*wscale}

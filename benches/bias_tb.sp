@@ -118,6 +118,8 @@ print vstab_v vring_v vforce_final settle_us start_us ibias_ua vref
 meas tran supply_idle avg i(Vdd) from=0.85u to=0.9u
 meas tran ring_idle avg i(Vmeas_ring) from=0.85u to=0.9u
 meas tran vdd_final find v(vdd) at=0.79u
+set supply = "$&vdd_final"
+set ramp_end = 100n
 let power_idle_uw = -(supply_idle + ring_idle)*vdd_final*1e6
 print power_idle_uw
 
@@ -166,6 +168,12 @@ let vring_load_mv = (vring_heavy - vring_light)*1e3
 let vring_step_mv = (vring_heavy - vring_low)*1e3
 let vring_overshoot_pct = (vring_high - vring_heavy)/(vring_heavy - vring_low)*100
 print vring_load_mv vring_step_mv vring_overshoot_pct
+* the overshoot above is a share of the dip below the heavy-load level, so it is also given in mV, with the time
+* the rail takes to stay within 1 mV of that level
+let vring_overshoot_mv = (vring_high - vring_heavy)*1e3
+let load_outside = (time ge 1.72u)*(time le 1.76u)*(abs(v(vring) - vring_heavy) gt 1m)
+let vring_load_settle_ns = vecmax((time - 1.72u)*load_outside)*1e9
+print vring_overshoot_mv vring_load_settle_ns
 
 * 8 GHz square load of 1.5 mA mean, supply stepped by 10 mV each way, averaged over whole cycles
 meas tran vring_square avg v(vring) from=1.78u to=1.8u
@@ -187,42 +195,102 @@ let vring_drop_v = vdd_drop - vring_at_drop
 print vdd_drop vring_drop_v
 
 * rail noise at 1.5 mA from the operating point with the default sparse solver, since KLU breaks .noise
+* each part is the sum of its devices' output noise powers, grouped as in benches/lovsa/railparts.py
 save all
 noise v(vring) Vdd dec 10 10k 100meg 1
 setplot noise1
-let amp = onoise_r.xdut.rrtail^2
-let amp = amp + onoise_n.xdut.xra1.nfb^2 + onoise_n.xdut.xra1.nref^2 + onoise_n.xdut.xra1.ndiode^2 + onoise_n.xdut.xra1.nout^2
-let amp = amp + onoise_n.xdut.xra2.nfb^2 + onoise_n.xdut.xra2.nref^2 + onoise_n.xdut.xra2.ndiode^2 + onoise_n.xdut.xra2.nout^2
-let amp = amp + onoise_n.xdut.xra3.nfb^2 + onoise_n.xdut.xra3.nref^2 + onoise_n.xdut.xra3.ndiode^2 + onoise_n.xdut.xra3.nout^2
-let amp = amp + onoise_n.xdut.xra4.nfb^2 + onoise_n.xdut.xra4.nref^2 + onoise_n.xdut.xra4.ndiode^2 + onoise_n.xdut.xra4.nout^2
+let reference = onoise_n.xdut.nextra^2 + onoise_r.xdut.rgtail^2 + onoise_r.xdut.rgsd^2 + onoise_r.xdut.rgso^2
+let reference = reference + onoise_n.xdut.ndrive^2 + onoise_r.xdut.rgsdrive^2 + onoise_n.xdut.nbias^2
+let reference = reference + onoise_r.xdut.rgsbias^2 + onoise_r.xdut.ribias^2
+let reference = reference + onoise_r.xdut.rg1^2 + onoise_r.xdut.rg2^2 + onoise_r.xdut.rg3^2
+let reference = reference + onoise_r.xdut.rsu^2 + onoise_n.xdut.nsense^2 + onoise_n.xdut.nkick^2
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let reference = reference + onoise_n.xdut.xgap{$unit}.nhigh^2 + onoise_n.xdut.xgap{$unit}.nlow^2
+end
+foreach unit 1 2 3 4
+  let reference = reference + onoise_n.xdut.xgm{$unit}.ndiode^2 + onoise_n.xdut.xgm{$unit}.nout^2
+end
+let filter = onoise_r.xdut.rvstab^2 + onoise_n.xdut.nbypassn^2 + onoise_n.xdut.nbypassp^2
+let amp = onoise_r.xdut.rrtail^2 + onoise_n.xdut.nrpass^2 + onoise_r.xdut.rrail^2
+foreach unit 1 2 3 4
+  let amp = amp + onoise_n.xdut.xra{$unit}.nfb^2 + onoise_n.xdut.xra{$unit}.nref^2
+  let amp = amp + onoise_n.xdut.xra{$unit}.ndiode^2 + onoise_n.xdut.xra{$unit}.nout^2
+end
 let divider = onoise_r.xdut.rrtop^2 + onoise_r.xdut.rrbottom^2
-let other = onoise_spectrum^2 - amp - divider
+let total = onoise_spectrum^2
+let other = total - reference - filter - amp - divider
+let rest = total - amp - divider
 let nv = 1e9
+let f_10k = frequency[0]
+let vring_noise_10k_nv = sqrt(total[0])*nv
+let vring_noise_reference_10k_nv = sqrt(reference[0])*nv
+let vring_noise_filter_10k_nv = sqrt(filter[0])*nv
+let vring_noise_amp_10k_nv = sqrt(amp[0])*nv
+let vring_noise_divider_10k_nv = sqrt(divider[0])*nv
+let vring_noise_other_10k_nv = sqrt(abs(other[0]))*nv
+let vring_noise_rest_10k_nv = sqrt(rest[0])*nv
+print f_10k vring_noise_10k_nv vring_noise_reference_10k_nv vring_noise_filter_10k_nv vring_noise_amp_10k_nv vring_noise_divider_10k_nv vring_noise_other_10k_nv vring_noise_rest_10k_nv
 let f_100k = frequency[10]
-let vring_noise_100k_nv = onoise_spectrum[10]*nv
+let vring_noise_100k_nv = sqrt(total[10])*nv
+let vring_noise_reference_100k_nv = sqrt(reference[10])*nv
+let vring_noise_filter_100k_nv = sqrt(filter[10])*nv
 let vring_noise_amp_100k_nv = sqrt(amp[10])*nv
 let vring_noise_divider_100k_nv = sqrt(divider[10])*nv
-let vring_noise_rest_100k_nv = sqrt(other[10])*nv
-print f_100k vring_noise_100k_nv vring_noise_amp_100k_nv vring_noise_divider_100k_nv vring_noise_rest_100k_nv
+let vring_noise_other_100k_nv = sqrt(abs(other[10]))*nv
+let vring_noise_rest_100k_nv = sqrt(rest[10])*nv
+print f_100k vring_noise_100k_nv vring_noise_reference_100k_nv vring_noise_filter_100k_nv vring_noise_amp_100k_nv vring_noise_divider_100k_nv vring_noise_other_100k_nv vring_noise_rest_100k_nv
 let f_1m = frequency[20]
-let vring_noise_1m_nv = onoise_spectrum[20]*nv
+let vring_noise_1m_nv = sqrt(total[20])*nv
+let vring_noise_reference_1m_nv = sqrt(reference[20])*nv
+let vring_noise_filter_1m_nv = sqrt(filter[20])*nv
 let vring_noise_amp_1m_nv = sqrt(amp[20])*nv
 let vring_noise_divider_1m_nv = sqrt(divider[20])*nv
-let vring_noise_rest_1m_nv = sqrt(other[20])*nv
-print f_1m vring_noise_1m_nv vring_noise_amp_1m_nv vring_noise_divider_1m_nv vring_noise_rest_1m_nv
+let vring_noise_other_1m_nv = sqrt(abs(other[20]))*nv
+let vring_noise_rest_1m_nv = sqrt(rest[20])*nv
+print f_1m vring_noise_1m_nv vring_noise_reference_1m_nv vring_noise_filter_1m_nv vring_noise_amp_1m_nv vring_noise_divider_1m_nv vring_noise_other_1m_nv vring_noise_rest_1m_nv
 let f_10m = frequency[30]
-let vring_noise_10m_nv = onoise_spectrum[30]*nv
+let vring_noise_10m_nv = sqrt(total[30])*nv
+let vring_noise_reference_10m_nv = sqrt(reference[30])*nv
+let vring_noise_filter_10m_nv = sqrt(filter[30])*nv
 let vring_noise_amp_10m_nv = sqrt(amp[30])*nv
 let vring_noise_divider_10m_nv = sqrt(divider[30])*nv
-let vring_noise_rest_10m_nv = sqrt(other[30])*nv
-print f_10m vring_noise_10m_nv vring_noise_amp_10m_nv vring_noise_divider_10m_nv vring_noise_rest_10m_nv
+let vring_noise_other_10m_nv = sqrt(abs(other[30]))*nv
+let vring_noise_rest_10m_nv = sqrt(rest[30])*nv
+print f_10m vring_noise_10m_nv vring_noise_reference_10m_nv vring_noise_filter_10m_nv vring_noise_amp_10m_nv vring_noise_divider_10m_nv vring_noise_other_10m_nv vring_noise_rest_10m_nv
 * 30 MHz lies between the sweep's points at 25.1 and 31.6 MHz, so the densities are interpolated in log frequency
 let f_30m = 30e6
 let weight = (log10(f_30m) - log10(frequency[34]))/(log10(frequency[35]) - log10(frequency[34]))
-let vring_noise_30m_nv = sqrt((1 - weight)*onoise_spectrum[34]^2 + weight*onoise_spectrum[35]^2)*nv
+let vring_noise_30m_nv = sqrt((1 - weight)*total[34] + weight*total[35])*nv
+let vring_noise_reference_30m_nv = sqrt((1 - weight)*reference[34] + weight*reference[35])*nv
+let vring_noise_filter_30m_nv = sqrt((1 - weight)*filter[34] + weight*filter[35])*nv
 let vring_noise_amp_30m_nv = sqrt((1 - weight)*amp[34] + weight*amp[35])*nv
 let vring_noise_divider_30m_nv = sqrt((1 - weight)*divider[34] + weight*divider[35])*nv
-let vring_noise_rest_30m_nv = sqrt((1 - weight)*other[34] + weight*other[35])*nv
-print f_30m vring_noise_30m_nv vring_noise_amp_30m_nv vring_noise_divider_30m_nv vring_noise_rest_30m_nv
+let vring_noise_other_30m_nv = sqrt(abs((1 - weight)*other[34] + weight*other[35]))*nv
+let vring_noise_rest_30m_nv = sqrt((1 - weight)*rest[34] + weight*rest[35])*nv
+print f_30m vring_noise_30m_nv vring_noise_reference_30m_nv vring_noise_filter_30m_nv vring_noise_amp_30m_nv vring_noise_divider_30m_nv vring_noise_other_30m_nv vring_noise_rest_30m_nv
+
+* power-up of the rail alone: the supply ramp with force low and every code source still, the ring's
+* 1.5 mA drawn by a resistor, and the final value from the operating point of the same circuit
+alter @vdd[pwl] = [ 0 0 $ramp_end $supply ]
+alter @vforce[pwl] = [ 0 0 1 0 ]
+alter @istep[pwl] = [ 0 0 1 0 ]
+alter @istep[dc] = 0
+alter @vsquare[pulse] = [ 0 0 1 10p 10p 52.5p 125p ]
+alter rring = 360
+foreach bit 0 1 2 3 4 5 6 7 8
+  alter @vstep{$bit}[pwl] = [ 0 0 1 0 ]
+  alter @vcount{$bit}[pwl] = [ 0 0 1 0 ]
+end
+op
+let vring_final_v = v(vring)
+print vring_final_v
+set rail_final = "$&vring_final_v"
+tran 100p 3.5u 0 1n
+meas tran vring_late avg v(vring) from=3.3u to=3.5u
+let vring_late_uv = (vring_late - $rail_final)*1e6
+let rail_error = abs(v(vring) - $rail_final)
+let vring_settle_1pct_us = (vecmax(time*(rail_error gt 0.01*$rail_final)) - $ramp_end)*1e6
+let vring_settle_30uv_us = (vecmax(time*(rail_error gt 30u)) - $ramp_end)*1e6
+print vring_late_uv vring_settle_1pct_us vring_settle_30uv_us
 .endc
 .end
