@@ -165,3 +165,7 @@ and 18% (54% and 60% at ff and ff_passives_high). Code steps stall the solver at
 their edges carry 5 ps breakpoints: with 100 ps edges and 20 ps steps the run stops 70 ps into the 57
 to 454 step. Each bit alone passes, and with ideal bit gates the whole step passes, so the bit gates
 switching together are the cause, as at the force edge before.
+
+The rail's noise, the reference's filter and divider, the rail regulator's devices and its
+compensation were later redone for the rail's noise and its power-up settling, and the figures above
+are those before it (failure note on the rail noise from the bias block).
