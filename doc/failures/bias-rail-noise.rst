@@ -225,6 +225,58 @@ within 0.4 uV of it).
      - 341 / 325
      - 296 / 336
 
+At the crossings the same testbench was run by ``benches/crossings.sh`` narrowed to the bias deck on
+commit 1f61a1f. Every run went to the end and took 330 to 394 s of CPU. The crossings were not run on
+commit a9fe47a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - Rail noise (nV/rtHz at 0.01 / 0.1 / 1 / 10 / 30 MHz)
+     - 13.9 / 10.4 / 7.5 / 2.4 / 1.9
+     - 13.5 / 11.0 / 9.9 / 3.9 / 2.4
+     - 16.8 / 11.2 / 9.6 / 4.0 / 2.6
+     - 11.4 / 10.0 / 7.4 / 2.3 / 1.7
+   * - Every output within 1% after the ramp (us)
+     - 0.242
+     - 0.091
+     - 0.113
+     - 0.193
+   * - Rail within 1% / 30 uV, own run (us)
+     - 0.235 / 0.817
+     - 0.087 / 0.392
+     - 0.108 / 0.461
+     - 0.186 / 0.553
+   * - ``vring`` at 0.1 mA (V), change to 1.5 mA (mV)
+     - 0.5418, −3.1
+     - 0.5548, −11.6
+     - 0.5509, −13.0
+     - 0.5426, −2.3
+   * - 8 GHz ripple (mV), rail change for 10 mV of supply (mV)
+     - 5.2, 0.105
+     - 6.8, 0.317
+     - 6.7, 0.700
+     - 5.3, 0.022
+   * - Largest DAC error (%)
+     - 0.51
+     - 1.25
+     - 0.52
+     - 0.23
+   * - Power with force low (uW)
+     - 2370
+     - 4751
+     - 4181
+     - 2948
+
+With the passives 20% low the filters' corners move up and the rail carries about 4 nV/rtHz at
+10 MHz.
+
 The oscillator bench at ss (``signoff sim signoff/lovsa.toml osc --corner ss``, on commit a9fe47a from
 a clean clone and on commit 1f61a1f) gives:
 
@@ -288,4 +340,4 @@ oscillator bench at ss takes 66 s more CPU. The bench's fine path linearity read
 because of its first tune point (see above). ``vring_overshoot_pct`` is a share of the dip below the
 heavy-load level, and at ss the rail no longer dips, so that figure has no meaning there; the
 overshoot in mV and the time to settle within 1 mV are printed beside it. The DAC still misses 1% at
-ss (1.275%).
+ss (1.275%) and at ff_hot_low (1.25%).
