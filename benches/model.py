@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lovsa import blocks, gainterms, loopgain, loopnoise, modelrun, params, ringnoise  # noqa: E402
+from lovsa import blocks, countnoise, gainterms, loopgain, loopnoise, modelrun, params, ringnoise  # noqa: E402
 from lovsa.measure import MeasurementError  # noqa: E402
 from lovsa.modelrun import CTRL, ENABLE, NDIV, Case, ModelError  # noqa: E402
 from noise import phase_noise, record  # noqa: E402
@@ -41,6 +41,18 @@ NOISE_CHANNELS = (24, 32)
 NOISE_OFFSETS_HZ = np.logspace(3, 9, 121)
 JITTER_BAND_HZ = (1e4, 1e8)
 
+# rail noise in the model's cases
+RAIL_CHANNELS = (24, 32)
+RAIL_SPECTRUM_HZ = (1e3, 1e9)
+RAIL_STEP_S = 10e-9
+RAIL_LEAST_SAMPLES = 1 << 14
+COUNT_CYCLES = (64, 256)
+NOISE_CASES = tuple(f"cold_n{n}" for n in CHANNELS) + (
+    "cold_bowp_n24", "cold_bowm_n24", "cold_bowp_n32", "cold_bowm_n32", "walk",
+    "relock_bowp_n24", "relock_bowm_n24", "relock_bowp_n31", "relock_bowm_n31", "range_n24", "range_n32",
+    "relock_mid_above_n28", "dropout_n24", "dropout_n32", "supply_n24", "supply_n32")
+NOISE_SEEDS = {name: 1001 + index for index, name in enumerate(NOISE_CASES)}
+
 
 def cold_case(name, n, stop_ns, bow=0.0):
     case = Case(name)
@@ -57,12 +69,86 @@ class Bench:
         self.bandwidths = {}
         self.peakings = {}
         self.states = {}
+        self.rail = None
+        self.lock_times = {}
+
+    def use_rail(self, frequency_hz, density, krail_hz_per_v, top_hz=None):
+        """Every later case takes the rail's noise of this density through K_rail, and the counts' rms error
+        from it is printed."""
+        frequency, density = countnoise.spectrum(frequency_hz, density)
+        for at, label in ((1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")):
+            print(f"rail_noise_{label}_nv_per_rthz = "
+                  f"{np.sqrt(countnoise.density_at(frequency, density, [at])[0]) * 1e9:.3f}")
+        print(f"krail_mhz_per_mv = {krail_hz_per_v / 1e9:.4f}")
+        for cycles in COUNT_CYCLES:
+            sigma = countnoise.count_noise_hz(frequency, density, krail_hz_per_v, cycles)
+            print(f"count_noise_{cycles}_mhz = {sigma / 1e6:.4f}")
+            print(f"count_noise_{cycles}_cycles = {sigma * cycles * modelrun.T_REF:.4f}")
+        self.rail = (frequency, density, krail_hz_per_v, top_hz)
+
+    def measure_rail(self, header, netlist, vdd, temp):
+        """The bias block's noise on vring and the ring's rail pushing at the lock points of N = 24 and 32,
+        each set by the table's band nearest mid-range; the larger pushing is used."""
+        place = self.folder / "rail"
+        frequency, density = loopnoise.Measurements(place / "noise", header, netlist, vdd, temp).rail_noise(
+            *RAIL_SPECTRUM_HZ)
+        pushing = {}
+        ps = self.parameter_set
+        for n in RAIL_CHANNELS:
+            band, vtune = blocks.tune_point(ps.ring_codes, ps.ring_vtune, ps.ring_freq_hz, n * REFERENCE_HZ)
+            measurements = loopnoise.Measurements(place / f"n{n}", header, netlist, vdd, temp)
+            pushing[n] = measurements.rail_pushing(band, vtune)
+            print(f"krail_n{n}_mhz_per_mv = {pushing[n] / 1e9:.4f}")
+            print(f"note: rail pushing at N = {n} measured in band {band} at vtune {vtune:.4f} V")
+        worst = max(pushing, key=lambda n: abs(pushing[n]))
+        print(f"krail_worst_n = {worst}")
+        self.use_rail(frequency, density, pushing[worst])
+
+    def noisy(self, case):
+        """The case with its own seeded rail sequence, which is checked against the density it was made from."""
+        if case.name not in NOISE_SEEDS:
+            raise ModelError(f"case {case.name} has no rail noise seed in the table")
+        frequency, density, krail, top = self.rail
+        seed = NOISE_SEEDS[case.name]
+        samples = max(RAIL_LEAST_SAMPLES, 1 << int(np.ceil(np.log2(case.end_ns() * 1e-9 / RAIL_STEP_S + 2))))
+        path = self.folder / f"{case.name}.rail"
+        countnoise.write_sequence(path, countnoise.rail_sequence(frequency, density, RAIL_STEP_S, samples, seed,
+                                                                 top))
+        check = countnoise.sequence_check(countnoise.read_sequence(path), frequency, density, top)
+        if abs(check["rms_v"] / check["band_rms_v"] - 1) > 0.03 or check["shape_db"] > 0.5:
+            raise ModelError(f"rail sequence of {case.name} has {check['rms_v'] * 1e6:.3f} uV rms against "
+                             f"{check['band_rms_v'] * 1e6:.3f} uV, {check['shape_db']:.2f} dB off its shape")
+        label = figure_name(case.name)
+        print(f"noise_seed_{label} = {seed}")
+        print(f"rail_rms_{label}_uv = {check['rms_v'] * 1e6:.4f}")
+        print(f"rail_band_rms_{label}_uv = {check['band_rms_v'] * 1e6:.4f}")
+        print(f"rail_shape_{label}_db = {check['shape_db']:.4f}")
+        return case.rail(path, krail)
 
     def run(self, case):
+        if self.rail is not None:
+            case = self.noisy(case)
         result = modelrun.run(case, self.parameter_file, self.folder)
         self.cpu += result.cpu_s
         self.failures += result.assertion_failures
         return result
+
+    def settle(self, key, result, start_ns, stop_ns):
+        """Settle time of a case, and beside it, for reading only, when the lock flag rose for good and the rms
+        phase error over the last microsecond."""
+        self.lock_times[key] = (modelrun.lock_time(result, start_ns, stop_ns),
+                                modelrun.tail_rms(result, stop_ns - 1000.0, stop_ns))
+        return modelrun.settle_time(result, start_ns, stop_ns)
+
+    def reached(self, key, times):
+        """Whether a case left a state to take the loop's gain at: settled, or with the rail's noise in, the lock
+        flag high to the case's end, so that noise alone does not drop the state from the bandwidth row."""
+        if times[key] is not None:
+            return True
+        if self.rail is not None and self.lock_times[key][0] is not None:
+            print(f"note: {key[:-3]}: lock held to the end but no settling within the bound, state taken")
+            return True
+        return False
 
     def loop_after(self, result, label, n, stop_ns):
         """Bandwidth and peaking of the loop at the state a case reached. A state outside the measured tune range
@@ -84,8 +170,8 @@ class Bench:
         for n in CHANNELS:
             case = cold_case(f"cold_n{n}", n, COLD_STOP_NS).at(COLD_STOP_NS, "end")
             result = self.run(case)
-            times[f"cold_start_n{n}_us"] = modelrun.settle_time(result, ENABLE_NS, COLD_STOP_NS)
-            if times[f"cold_start_n{n}_us"] is not None:
+            times[f"cold_start_n{n}_us"] = self.settle(f"cold_start_n{n}_us", result, ENABLE_NS, COLD_STOP_NS)
+            if self.reached(f"cold_start_n{n}_us", times):
                 state = self.loop_after(result, f"cold_n{n}", n, COLD_STOP_NS)
                 self.states[n] = state
                 print(f"trim_cold_n{n} = {state['trim']}")
@@ -93,8 +179,8 @@ class Bench:
         for n in (24, 32):
             for sign, label in ((1, "p"), (-1, "m")):
                 case = cold_case(f"cold_bow{label}_n{n}", n, COLD_STOP_NS, sign * BOW).at(COLD_STOP_NS, "end")
-                times[f"cold_start_bow{label}_n{n}_us"] = modelrun.settle_time(self.run(case), ENABLE_NS,
-                                                                              COLD_STOP_NS)
+                key = f"cold_start_bow{label}_n{n}_us"
+                times[key] = self.settle(key, self.run(case), ENABLE_NS, COLD_STOP_NS)
         return times
 
     def lock_points(self):
@@ -131,8 +217,8 @@ class Bench:
             end = min(start + STEP_NS, stop)
             direction = "up" if n > previous else "down"
             label = f"relock_{direction}_n{n}_us"
-            times[label] = modelrun.settle_time(result, start, end)
-            if times[label] is not None:
+            times[label] = self.settle(label, result, start, end)
+            if self.reached(label, times):
                 self.loop_after(result, f"relock_{direction}_n{n}", n, end)
             previous = n
         return times
@@ -144,9 +230,9 @@ class Bench:
                 case = cold_case(f"relock_bow{label}_n{low}", low, COLD_NS, sign * BOW)
                 case.write(NDIV, low + 1, COLD_NS).write(NDIV, low, COLD_NS + STEP_NS)
                 result = self.run(case.at(COLD_NS + STEP_NS + LAST_NS, "end"))
-                times[f"relock_bow{label}_up_n{low + 1}_us"] = modelrun.settle_time(result, COLD_NS, COLD_NS + STEP_NS)
-                times[f"relock_bow{label}_down_n{low}_us"] = modelrun.settle_time(
-                    result, COLD_NS + STEP_NS, COLD_NS + STEP_NS + LAST_NS)
+                up, down = f"relock_bow{label}_up_n{low + 1}_us", f"relock_bow{label}_down_n{low}_us"
+                times[up] = self.settle(up, result, COLD_NS, COLD_NS + STEP_NS)
+                times[down] = self.settle(down, result, COLD_NS + STEP_NS, COLD_NS + STEP_NS + LAST_NS)
         return times
 
     def range_relocks(self):
@@ -163,8 +249,8 @@ class Bench:
                 end = min(start + STEP_NS, stop)
                 direction = "up" if n > before else "down"
                 label = f"relock_range_{direction}_n{n}_trim{first}"
-                times[f"{label}_us"] = modelrun.settle_time(result, start, end)
-                if times[f"{label}_us"] is not None:
+                times[f"{label}_us"] = self.settle(f"{label}_us", result, start, end)
+                if self.reached(f"{label}_us", times):
                     self.loop_after(result, label, n, end)
         return times
 
@@ -182,7 +268,8 @@ class Bench:
         case.write(NDIV, low, ENABLE_NS - 4.0).write(CTRL, ENABLE, ENABLE_NS).write(NDIV, n, COLD_NS)
         result = self.run(case.at(COLD_NS + LAST_NS, "end"))
         print(f"note: relock_mid_above_n{n}: band {band}, reference {f_ref / 1e6:.4f} MHz")
-        return {f"relock_mid_above_n{n}_us": modelrun.settle_time(result, COLD_NS, COLD_NS + LAST_NS)}
+        key = f"relock_mid_above_n{n}_us"
+        return {key: self.settle(key, result, COLD_NS, COLD_NS + LAST_NS)}
 
     def dropouts(self):
         """2 us dropouts after lock, each starting a quarter of a count window later than the one before,
@@ -199,8 +286,8 @@ class Bench:
             stop = returns[-1] + LAST_NS
             result = self.run(case.at(stop, "end"))
             for index, back in enumerate(returns):
-                times[f"relock_dropout_n{n}_{index}_us"] = modelrun.settle_time(result, back,
-                                                                              min(back + STEP_NS - 500.0, stop))
+                key = f"relock_dropout_n{n}_{index}_us"
+                times[key] = self.settle(key, result, back, min(back + STEP_NS - 500.0, stop))
         return times
 
     def supply_sine(self):
@@ -292,6 +379,7 @@ def main():
         print(f"kpd_{frequency / 1e9:.0f}g_v_per_rad = {slope / (2 * np.pi):.4f}")
 
     bench = Bench(folder, parameter_file, parameter_set)
+    bench.measure_rail(header, netlist, vdd, temp)
     report(bench)
     if corner in NOISE_CORNERS:
         jitter = noise_budget(bench, header, netlist, vdd, temp)
@@ -301,10 +389,24 @@ def main():
             print(f"rj_ps = {jitter * 1e12:.4f}")
 
 
+def show_lock(bench, figures, limit_us, row):
+    """When the lock flag rose for good in each case of a row, and the rms phase error at the case's end."""
+    rises = {}
+    for key in figures:
+        rise, rms = bench.lock_times[key]
+        rises[key] = rise
+        print(f"lock_rise_{key[:-3]}_us = {limit_us if rise is None else rise:.4f}")
+        if rise is None:
+            print(f"lock_low_{key[:-3]} = 1")
+        print(f"phase_rms_{key[:-3]}_ps = {rms:.3f}")
+    print(f"lock_rise_{row}_us = {modelrun.worst_time(rises, limit_us):.4f}")
+
+
 def report(bench):
     """Runs every case of the bench and prints its figures, the worst case of each row last."""
     cold = bench.cold_starts()
     show(cold, COLD_LIMIT_US)
+    show_lock(bench, cold, COLD_LIMIT_US, "cold_start")
     print(f"cold_start_us = {modelrun.worst_time(cold, COLD_LIMIT_US):.4f}")
     bench.lock_points()
     gainterms.show(bench.parameter_set, bench.states)
@@ -313,15 +415,18 @@ def report(bench):
     relock.update(bench.bowed_relocks())
     relock.update(bench.relock_above_mid())
     show(relock, RELOCK_LIMIT_US)
+    show_lock(bench, relock, RELOCK_LIMIT_US, "relock_step")
     print(f"relock_step_us = {modelrun.worst_time(relock, RELOCK_LIMIT_US):.4f}")
 
     # not the one-step row: an N change across the whole range, judged against the same 4 us
     across = bench.range_relocks()
     show(across, RELOCK_LIMIT_US)
+    show_lock(bench, across, RELOCK_LIMIT_US, "relock_range")
     print(f"relock_range_us = {modelrun.worst_time(across, RELOCK_LIMIT_US):.4f}")
 
     dropout = bench.dropouts()
     show(dropout, RELOCK_LIMIT_US)
+    show_lock(bench, dropout, RELOCK_LIMIT_US, "relock_dropout")
     print(f"relock_dropout_us = {modelrun.worst_time(dropout, RELOCK_LIMIT_US):.4f}")
 
     for label, value in bench.bandwidths.items():
@@ -350,6 +455,6 @@ if __name__ == "__main__":
     try:
         main()
     except (ModelError, blocks.BlockError, params.ParamsError, loopgain.LoopError, ringnoise.RingNoiseError,
-            loopnoise.LoopNoiseError, phase_noise.NoiseError) as error:
+            loopnoise.LoopNoiseError, phase_noise.NoiseError, countnoise.CountNoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

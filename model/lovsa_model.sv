@@ -22,6 +22,8 @@ module lovsa_model;
   // knobs
   real fine_bow = 0.0;
   real ring_fixed_hz = 0.0;
+  real krail_hz_per_v = 0.0;
+  real rail_dv;
   real stage_jitter_ps = 0.0;
   int  slip_total = 0;
   int  slip_per_window = 0;
@@ -45,10 +47,13 @@ module lovsa_model;
 
   lovsa_supply supply (.vdd);
 
+  lovsa_rail rail (.dv(rail_dv));
+
   lovsa_reference reference (.ref_level, .sample, .pulse, .refclk, .rise_ps, .next_rise_ps);
 
   lovsa_ring #(.EDGES(EDGES)) ring (
-    .band, .vtune, .vdd, .fine_bow, .fixed_hz(ring_fixed_hz), .rises, .freq_hz, .edge_ps, .edges
+    .band, .vtune, .vdd, .fine_bow, .fixed_hz(ring_fixed_hz), .rail_dv, .krail_hz_per_v, .rises, .freq_hz,
+    .edge_ps, .edges
   );
 
   lovsa_prescaler prescaler (.rises, .slip_total, .jitter_ps(stage_jitter_ps), .stage, .stage_copy);
@@ -128,6 +133,13 @@ module lovsa_model;
         void'(case_int(words[2], line, "read", 0, 7));
       end
       "reset", "end": need(words, 2, line);
+      // read before the run, so that a bad file stops it at once
+      "rail_noise": begin
+        need(words, 3, line);
+        void'(case_real(words[0], line, "rail_noise", 0.0, 0.0));
+        if (rail.span_ps() > 0.0) case_error(line, "rail_noise", "is given twice");
+        rail.load(words[2]);
+      end
       "ref":
         if (!(words.size() == 3 && words[2] == "start")
             && !(words.size() == 4 && words[2] == "stop" && (words[3] == "high" || words[3] == "low")))
@@ -152,6 +164,7 @@ module lovsa_model;
         case (name)
           "f_ref_hz": void'(case_real(words[3], line, name, 1.0e6, 1.0e10));
           "fine_bow": void'(case_real(words[3], line, name, -1.0, 1.0));
+          "krail_hz_per_v": void'(case_real(words[3], line, name, 0.0, 1.0e12));
           "ring_fixed_hz": begin
             real value = case_real(words[3], line, name, 0.0, 3.0e10);
             if (value != 0.0 && value < 1.0e9) case_error(line, name, "must be 0 or 1e9 .. 3e10");
@@ -195,6 +208,9 @@ module lovsa_model;
     end
     $fclose(fd);
     if (end_ps < 0.0) $fatal(1, "case file %s, item end: missing", file);
+    if (rail.span_ps() > 0.0 && rail.span_ps() < end_ps)
+      $fatal(1, "case file %s, item rail_noise: the sequence ends at %g ns, before the end at %g ns", file,
+             rail.span_ps() / 1000.0, end_ps / 1000.0);
   endfunction
 
   // register port, one refclk cycle a transfer
@@ -230,6 +246,7 @@ module lovsa_model;
     case (name)
       "f_ref_hz": reference.set_frequency(value);
       "fine_bow": fine_bow = value;
+      "krail_hz_per_v": krail_hz_per_v = value;
       "ring_fixed_hz": ring_fixed_hz = value;
       "slip_cycles_per_window": begin
         slip_per_window = int'(value);
@@ -386,6 +403,7 @@ module lovsa_model;
     // one step of the analog blocks in signal-flow order
     while (running) begin
       supply.step();
+      rail.step();
       filter.step();
       ring.step();
       reference.step();

@@ -8,6 +8,8 @@ module lovsa_ring #(
   input  real        vdd,
   input  real        fine_bow,
   input  real        fixed_hz,
+  input  real        rail_dv,
+  input  real        krail_hz_per_v,
   output int         rises,
   output real        freq_hz,
   output real        edge_ps [EDGES],
@@ -47,7 +49,7 @@ module lovsa_ring #(
       line = ring_line(band, vtune, fine_bow);
       line_valid = 1;
     end
-    return line_frequency(line, vtune, vdd);
+    return line_frequency(line, vtune, vdd) + krail_hz_per_v * rail_dv;
   endfunction
 
   // the phase moves one step ahead, so every edge inside the step is scheduled before it is due

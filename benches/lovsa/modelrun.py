@@ -42,6 +42,23 @@ class Case:
     def knob(self, name, value, time_ns=0.0):
         return self.at(time_ns, "set", name, value)
 
+    def rail(self, path, krail_hz_per_v):
+        """The rail's deviations from a sequence file, turned into ring frequency by K_rail from the start."""
+        path = str(path)
+        if not path or any(character.isspace() for character in path):
+            raise ModelError(f"case {self.name}: rail sequence path {path!r} is empty or holds a space")
+        if not (np.isfinite(krail_hz_per_v) and krail_hz_per_v > 0):
+            raise ModelError(f"case {self.name}: K_rail of {krail_hz_per_v!r} Hz/V is not positive")
+        if any(command == "rail_noise" for _, command, _ in self.lines):
+            raise ModelError(f"case {self.name} already has a rail sequence")
+        self.lines[:0] = [(0.0, "rail_noise", (path,)), (0.0, "set", ("krail_hz_per_v", f"{krail_hz_per_v:.6e}"))]
+        return self
+
+    def end_ns(self):
+        if not self.lines or self.lines[-1][1] != "end":
+            raise ModelError(f"case {self.name} has no end")
+        return self.lines[-1][0]
+
     def text(self):
         if not self.lines or self.lines[-1][1] != "end":
             raise ModelError(f"case {self.name} has no end")
@@ -344,3 +361,27 @@ def clean_reads(reads, close_ns, window_ns, changes_ns, guard_ns):
         if not any(end - window_ns - guard_ns <= change <= end + guard_ns for change in changes_ns):
             kept.append((time, value))
     return kept
+
+
+def lock_time(run, start_ns, stop_ns):
+    """Time in us from start_ns to the reference edge at which the lock flag rose and after which it stayed high up
+    to stop_ns; None if it is low at stop_ns."""
+    time = run["time_ns"]
+    inside = (time >= start_ns) & (time <= stop_ns)
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"case {run.name}: fewer than two reference edges between {start_ns} and {stop_ns} ns")
+    times, lock = time[inside], run["lock"][inside] > 0.5
+    if not lock[-1]:
+        return None
+    low = np.nonzero(~lock)[0]
+    first = times[0] if low.size == 0 else times[low[-1] + 1]
+    return (first - start_ns) * 1e-3
+
+
+def tail_rms(run, start_ns, stop_ns):
+    """Rms of the phase error about its mean between start_ns and stop_ns."""
+    time = run["time_ns"]
+    window = (time >= start_ns) & (time <= stop_ns)
+    if np.count_nonzero(window) < 16:
+        raise ModelError(f"case {run.name}: fewer than 16 edges between {start_ns} and {stop_ns} ns")
+    return float(np.std(run["phase_error_ps"][window]))
