@@ -44,6 +44,7 @@ JITTER_BAND_HZ = (1e4, 1e8)
 # rail noise in the model's cases
 RAIL_CHANNELS = (24, 32)
 RAIL_SPECTRUM_HZ = (1e3, 1e9)
+RAIL_LOAD_A = 1.5e-3
 RAIL_STEP_S = 10e-9
 RAIL_LEAST_SAMPLES = 1 << 14
 COUNT_CYCLES = (64, 256)
@@ -90,8 +91,7 @@ class Bench:
         """The bias block's noise on vring and the ring's rail pushing at the lock points of N = 24 and 32,
         each set by the table's band nearest mid-range; the larger pushing is used."""
         place = self.folder / "rail"
-        frequency, density = loopnoise.Measurements(place / "noise", header, netlist, vdd, temp).rail_noise(
-            *RAIL_SPECTRUM_HZ)
+        frequency, density = rail_noise(loopnoise.Measurements(place, header, netlist, vdd, temp), vdd)
         pushing = {}
         ps = self.parameter_set
         for n in RAIL_CHANNELS:
@@ -99,6 +99,7 @@ class Bench:
             measurements = loopnoise.Measurements(place / f"n{n}", header, netlist, vdd, temp)
             pushing[n] = measurements.rail_pushing(band, vtune)
             print(f"krail_n{n}_mhz_per_mv = {pushing[n] / 1e9:.4f}")
+            print(f"cpu_rail_pushing_n{n}_s = {measurements.cpu['rail_pushing']:.1f}")
             print(f"note: rail pushing at N = {n} measured in band {band} at vtune {vtune:.4f} V")
         worst = max(pushing, key=lambda n: abs(pushing[n]))
         print(f"krail_worst_n = {worst}")
@@ -299,6 +300,23 @@ class Bench:
             figures[f"supply_pp_n{n}_ps"] = spread
             print(f"supply_lock_held_n{n} = {int(held)}")
         return figures
+
+
+def rail_noise(measurements, vdd):
+    """Density (V^2/Hz) of the bias block's noise on vring with the ring's load drawn by a noiseless source."""
+    lines = measurements.blocks.includes("rail noise of the bias block at the ring's load")
+    lines += [f"Vsupply vdd 0 {vdd} ac 1", f"Ven en 0 {vdd}", "Vforce force 0 0",
+              *blocks.bit_sources("f", 0, blocks.DAC_BITS, vdd),
+              "Xbias en vstab vring vref ibias " + " ".join(f"f{k}" for k in range(blocks.DAC_BITS))
+              + " force vforce vdd 0 bias",
+              "Nload_ibias ibias ibias 0 0 nmos_lvt l=20n nfin=8",
+              f"Iload_vring vring 0 {RAIL_LOAD_A:g}",
+              *[f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in ("en", "vstab", "vring", "vref", "ibias")],
+              ""]
+    lines += loopnoise.noise_lines("vring", "Vsupply", *RAIL_SPECTRUM_HZ, "rail_noise.txt", ["onoise_spectrum"])
+    (frequency, columns), = measurements.run("rail_noise", "\n".join(lines), {"rail_noise.txt": ["onoise_spectrum"]})
+    print(f"cpu_rail_noise_s = {measurements.cpu['rail_noise']:.1f}")
+    return frequency, columns["onoise_spectrum"] ** 2
 
 
 def figure_name(text):
