@@ -15,13 +15,14 @@ Equations
 The ring's phase φ, in cycles, integrates its frequency, and an integer φ is a rising edge of ring
 node ``n1``:
 
-    dφ/dt = f(band, v_tune) + K_push·(v_dd − v_dd,corner)
+    dφ/dt = f(band, v_tune) + K_push·(v_dd − v_dd,corner) + K_rail·Δv_ring(t)
 
 f is the measured table of band code and tune voltage, with 1/f interpolated linearly in the code and
 f linearly in the tune voltage. For the bowed fine path of the cold-start and relock cases, f is
 replaced by the secant through the table's values at 0.175 and 0.475 V plus a parabola whose local
 slope differs from the secant by ±b at the ends of that interval (b = 0.04 for the ±4% linearity
-limit).
+limit). Δv_ring is the rail's noise, read from a sequence file on a uniform grid and interpolated
+linearly between its points. It is zero unless a case gives a sequence and K_rail.
 
 The prescaler's stage value counts up once per ring cycle. Bit k of the new value reaches the logic
 t_stage,k after the ring edge that causes it, so the logic sees the same ripple as on transistors.
@@ -160,6 +161,30 @@ the parameter file it has just measured.
    * - Supply sine
      - 1 mV at 1 MHz on the supply from 9 µs after enable, at N = 24 and 32.
 
+Every case above takes the rail's noise. The bench first runs ``.noise`` of the bias block on
+``vring`` from 1 kHz to 1 GHz with the ring's 1.5 mA drawn by a noiseless source, and the ring's rail
+pushing at N = 24 and 32, each in the band whose tune voltage for that channel lies nearest mid-range
+in the ring table. The larger pushing is K_rail (``krail_mhz_per_mv``). From these it prints the rms
+frequency error of a 64- and a 256-reference-cycle count with the tune line forced:
+
+    σ² = ∫ K_rail² S_v(f) sinc²(f·T) df,   T = 64 or 256 periods of 4 ns
+
+as ``count_noise_64_mhz`` and ``count_noise_256_mhz`` (and in ring cycles of the count). Each case
+then gets its own sequence, 10 ns a point and at least 2¹⁴ points, made by FFT with every bin at the
+density's exact amplitude and a seeded random phase, so its power equals the density's integral over
+the band it carries (1/(N·10 ns) to 50 MHz) and its values are close to Gaussian. The seeds are fixed
+by case (1001 for ``cold_n24`` upward, in the order of the bench's table) and printed as
+``noise_seed_CASE``. The sequence is read back from its file and checked before the run: its rms
+against the band's integral (``rail_rms_CASE_uv``, ``rail_band_rms_CASE_uv``, within 3%) and its
+periodogram against the density a decade at a time (``rail_shape_CASE_db``, within 0.5 dB).
+
+Beside each settling time the bench prints, for reading only, when the lock flag rose for the last
+time (``lock_rise_CASE_us``) and the rms phase error over the case's last microsecond
+(``phase_rms_CASE_ps``). With the rail's noise in, a case whose lock flag stays high to its end gives
+its state to the bandwidth and lock-point figures even if its phase error does not stay within
+±2 ps. ``benches/model_rail.py`` runs the same cases on an earlier run's parameter file with a rail
+density given by its level and corner, or with no rail noise.
+
 A relock's figure is taken over 9 µs from its write, and the last relock of a case ends 6 µs after
 its write, 2 µs after the row's 4 µs. Bandwidth and peaking are taken at every settled cold start
 and relock. Ending the cold starts at 9 µs instead of 16, starting the supply sine at 9 µs and ending
@@ -174,7 +199,9 @@ Runner
 ``build/model/lovsa_model +params=FILE +case=FILE +log=FILE +events=FILE`` plays a case file of timed
 commands (register writes and reads, reset, reference stop and start, supply steps, ramps and sines,
 and model settings such as the bowed fine path, a fixed ring frequency, whole-cycle slips, stage
-jitter and an extra delay of ``refclk`` into the logic). It writes one log row per reference rising
+jitter, an extra delay of ``refclk`` into the logic and K_rail). A ``rail_noise FILE`` line at time 0
+names the rail sequence, which is read before the run; a file that is garbled or ends before the
+case does stops the runner. It writes one log row per reference rising
 edge with the phase error of the nearest ``n1`` rising edge in ps, the ring frequency, both filter
 voltages, every logic output and the state, and it prints ``assertion_failures = N`` last. The host
 writes after the first two reference periods, which the runner holds in reset.

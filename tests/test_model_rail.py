@@ -96,3 +96,20 @@ def test_model_fails_on_a_garbled_sequence(tmp_path, text):
 def test_model_fails_on_a_missing_sequence(tmp_path):
     with pytest.raises(ModelError):
         modelrun.run(idle_case("missing").rail(tmp_path / "none.rail", KRAIL), PARAMS, tmp_path)
+
+
+def test_every_noisy_case_has_its_own_seed(tmp_path):
+    import model
+    from lovsa import params
+
+    assert len(set(model.NOISE_SEEDS.values())) == len(model.NOISE_SEEDS) == len(model.NOISE_CASES)
+    assert model.NOISE_SEEDS["cold_n24"] == 1001
+    bench = model.Bench(tmp_path, PARAMS, params.read(PARAMS))
+    bench.use_rail(*countnoise.shaped_spectrum(100e-9, 1e6), KRAIL)
+    case = bench.noisy(model.cold_case("cold_n28", 28, 2000.0).at(2000.0, "end"))
+    assert case.text().startswith(f"0.000 rail_noise {tmp_path / 'cold_n28.rail'}\n")
+    sequence = countnoise.read_sequence(tmp_path / "cold_n28.rail")
+    again = countnoise.rail_sequence(*countnoise.shaped_spectrum(100e-9, 1e6), 10e-9, sequence.values_v.size, 1005)
+    assert sequence.values_v == pytest.approx(again.values_v, rel=1e-8, abs=1e-15)
+    with pytest.raises(ModelError):
+        bench.noisy(Case("unknown").at(100.0, "end"))
