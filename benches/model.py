@@ -44,7 +44,6 @@ JITTER_BAND_HZ = (1e4, 1e8)
 # rail noise in the model's cases
 RAIL_CHANNELS = (24, 32)
 RAIL_SPECTRUM_HZ = (1e3, 1e9)
-RAIL_LOAD_A = 1.5e-3
 RAIL_STEP_S = 10e-9
 RAIL_LEAST_SAMPLES = 1 << 14
 COUNT_CYCLES = (64, 256)
@@ -72,6 +71,7 @@ class Bench:
         self.states = {}
         self.rail = None
         self.lock_times = {}
+        self.handovers = {}
 
     def use_rail(self, frequency_hz, density, krail_hz_per_v, top_hz=None):
         """Every later case takes the rail's noise of this density through K_rail, and the counts' rms error
@@ -91,7 +91,7 @@ class Bench:
         """The bias block's noise on vring and the ring's rail pushing at the lock points of N = 24 and 32,
         each set by the table's band nearest mid-range; the larger pushing is used."""
         place = self.folder / "rail"
-        frequency, density = rail_noise(loopnoise.Measurements(place, header, netlist, vdd, temp), vdd)
+        frequency, density = rail_noise(loopnoise.Measurements(place, header, netlist, vdd, temp))
         pushing = {}
         ps = self.parameter_set
         for n in RAIL_CHANNELS:
@@ -135,10 +135,12 @@ class Bench:
         return result
 
     def settle(self, key, result, start_ns, stop_ns):
-        """Settle time of a case, and beside it, for reading only, when the lock flag rose for good and the rms
-        phase error over the last microsecond."""
+        """Settle time of a case, and beside it, for reading only, when the lock flag rose for good, the time spent
+        in handover and the rms phase error over the last microsecond."""
         self.lock_times[key] = (modelrun.lock_time(result, start_ns, stop_ns),
                                 modelrun.tail_rms(result, stop_ns - 1000.0, stop_ns))
+        events = modelrun.parse_events(result.events, f"events of {result.name}")
+        self.handovers[key] = modelrun.state_time(events, "handover", start_ns, stop_ns)
         return modelrun.settle_time(result, start_ns, stop_ns)
 
     def reached(self, key, times):
@@ -302,21 +304,11 @@ class Bench:
         return figures
 
 
-def rail_noise(measurements, vdd):
-    """Density (V^2/Hz) of the bias block's noise on vring with the ring's load drawn by a noiseless source."""
-    lines = measurements.blocks.includes("rail noise of the bias block at the ring's load")
-    lines += [f"Vsupply vdd 0 {vdd} ac 1", f"Ven en 0 {vdd}", "Vforce force 0 0",
-              *blocks.bit_sources("f", 0, blocks.DAC_BITS, vdd),
-              "Xbias en vstab vring vref ibias " + " ".join(f"f{k}" for k in range(blocks.DAC_BITS))
-              + " force vforce vdd 0 bias",
-              "Nload_ibias ibias ibias 0 0 nmos_lvt l=20n nfin=8",
-              f"Iload_vring vring 0 {RAIL_LOAD_A:g}",
-              *[f"Cw_{net} {net} 0 {{cwire*wscale}}" for net in ("en", "vstab", "vring", "vref", "ibias")],
-              ""]
-    lines += loopnoise.noise_lines("vring", "Vsupply", *RAIL_SPECTRUM_HZ, "rail_noise.txt", ["onoise_spectrum"])
-    (frequency, columns), = measurements.run("rail_noise", "\n".join(lines), {"rail_noise.txt": ["onoise_spectrum"]})
+def rail_noise(measurements):
+    """Density (V^2/Hz) of the bias block's noise on vring, from the noise budget's rail deck."""
+    frequency, columns = measurements.rail_noise(*RAIL_SPECTRUM_HZ)
     print(f"cpu_rail_noise_s = {measurements.cpu['rail_noise']:.1f}")
-    return frequency, columns["onoise_spectrum"] ** 2
+    return frequency, np.asarray(columns["onoise_spectrum"], dtype=float) ** 2
 
 
 def figure_name(text):
@@ -409,7 +401,8 @@ def main():
 
 
 def show_lock(bench, figures, limit_us, row):
-    """When the lock flag rose for good in each case of a row, and the rms phase error at the case's end."""
+    """When the lock flag rose for good in each case of a row, its handover counts and the rms phase error at the
+    case's end."""
     rises = {}
     for key in figures:
         rise, rms = bench.lock_times[key]
@@ -418,6 +411,10 @@ def show_lock(bench, figures, limit_us, row):
         if rise is None:
             print(f"lock_low_{key[:-3]} = 1")
         print(f"phase_rms_{key[:-3]}_ps = {rms:.3f}")
+        # each handover count is one count window and the wait before it, shorter than a second window
+        handover = bench.handovers[key]
+        print(f"handover_{key[:-3]}_us = {handover * 1e-3:.4f}")
+        print(f"handover_counts_{key[:-3]} = {int(handover // WINDOW_NS)}")
     print(f"lock_rise_{row}_us = {modelrun.worst_time(rises, limit_us):.4f}")
 
 

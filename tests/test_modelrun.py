@@ -60,15 +60,17 @@ def test_read_log_of_a_missing_file(tmp_path):
 
 
 def test_settle_time_of_a_decay():
-    # 20 ps decaying by half each 4 ns edge around a lock point of 7 ps: within 2 ps from 16 ns on
+    # 20 ps decaying by half each 4 ns edge around 7 ps: a 16-edge mean of 2.5 ps from edge 0, 1.25 ps from edge 1,
+    # so within 2 ps at edge 16 (64 ns); edge by edge it would be 16 ns
     errors = 7.0 + 20.0 * 0.5 ** np.arange(60)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.016, rel=1e-6, abs=0)
-    assert modelrun.settle_time(fake_run(errors), 8.0, 236.0) == pytest.approx(0.008, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.064, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 8.0, 236.0) == pytest.approx(0.060, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0, average=1) == pytest.approx(0.016, rel=1e-6, abs=0)
 
 
 def test_settle_time_sign_of_the_error_does_not_matter():
     errors = -7.0 - 20.0 * 0.5 ** np.arange(60)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.016, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.064, rel=1e-6, abs=0)
 
 
 def test_settle_time_needs_lock_and_a_still_tail():

@@ -137,22 +137,54 @@ def run(case, params, folder, binary=BINARY):
     return Run(case.name, read_log(log_path), events, int(counts[0]), cpu)
 
 
-def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16):
-    """Time from start_ns to the first reference edge after which the phase error stays within bound_ps of its
-    final value up to stop_ns. The loop counts as settled only if lock is high over the last `final` edges and
-    those edges themselves lie within the bound; otherwise None is returned."""
+# The loop's time constant, 1/(2 pi f_bw), is 6 to 11 ns for 15 to 25 MHz, so a mean over 16 edges (64 ns) spans six
+# to ten of them. That averages the random phase error, which is correlated over about one, and still shows a tail
+# of the settling within one window, a few percent of the 4 and 7 us rows.
+AVERAGE_EDGES = 16
+
+
+def moving_mean(values, count):
+    """Mean of each run of `count` values, ending at each value from the count-th on."""
+    values = np.asarray(values, dtype=float)
+    if count < 1 or values.size < count:
+        raise ModelError(f"cannot take a mean of {count} over {values.size} values")
+    sums = np.cumsum(np.concatenate([[0.0], values]))
+    return (sums[count:] - sums[:-count]) / count
+
+
+def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES):
+    """Time from start_ns to the first reference edge after which the phase error's mean over the last `average`
+    edges stays within bound_ps of its final value, the mean of the last `final` edges, up to stop_ns. The loop
+    counts as settled only if lock is high over the last `final` edges and the mean stays within the bound over
+    those edges too; otherwise None is returned."""
     time = run["time_ns"]
     inside = (time >= start_ns) & (time <= stop_ns)
-    if np.count_nonzero(inside) < 2 * final:
-        raise ModelError(f"case {run.name}: fewer than {2 * final} reference edges between {start_ns} and {stop_ns} ns")
+    if np.count_nonzero(inside) < final + max(final, average):
+        raise ModelError(f"case {run.name}: fewer than {final + max(final, average)} reference edges between "
+                         f"{start_ns} and {stop_ns} ns")
     times, errors, lock = time[inside], run["phase_error_ps"][inside], run["lock"][inside]
-    tail = errors[-final:]
-    level = float(np.mean(tail))
-    if np.any(lock[-final:] < 0.5) or np.max(np.abs(tail - level)) > bound_ps:
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(lock))):
+        raise ModelError(f"case {run.name}: phase error or lock flag not finite between {start_ns} and {stop_ns} ns")
+    level = float(np.mean(errors[-final:]))
+    means = moving_mean(errors, average)
+    ends = times[average - 1:]
+    if np.any(lock[-final:] < 0.5) or np.max(np.abs(means[-final:] - level)) > bound_ps:
         return None
-    outside = np.nonzero(np.abs(errors - level) > bound_ps)[0]
-    first = times[0] if outside.size == 0 else times[outside[-1] + 1]
+    outside = np.nonzero(np.abs(means - level) > bound_ps)[0]
+    first = ends[0] if outside.size == 0 else ends[outside[-1] + 1]
     return (first - start_ns) * 1e-3
+
+
+def state_time(events, state, start_ns, stop_ns):
+    """Time in ns spent in one state by visits that begin between start_ns and stop_ns, each cut at stop_ns."""
+    if state not in STATES:
+        raise ModelError(f"{state!r} is not a state of the sequencer")
+    changes = state_changes(events)
+    total = 0.0
+    for (begin, name), (end, _) in zip(changes, changes[1:] + [(stop_ns, None)]):
+        if name == state and start_ns <= begin < stop_ns:
+            total += min(end, stop_ns) - begin
+    return total
 
 
 def settled_state(run, stop_ns, final=16):
