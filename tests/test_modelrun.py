@@ -62,24 +62,24 @@ def test_read_log_of_a_missing_file(tmp_path):
 def test_settle_time_of_a_decay():
     # 20 ps decaying by half each 4 ns edge around 7 ps: a 16-edge mean of 2.5 ps from edge 0, 1.25 ps from edge 1,
     # so within 2 ps at edge 16 (64 ns); edge by edge it would be 16 ns
-    errors = 7.0 + 20.0 * 0.5 ** np.arange(60)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.064, rel=1e-6, abs=0)
-    assert modelrun.settle_time(fake_run(errors), 8.0, 236.0) == pytest.approx(0.060, rel=1e-6, abs=0)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0, average=1) == pytest.approx(0.016, rel=1e-6, abs=0)
+    errors = 7.0 + 20.0 * 0.5 ** np.arange(300)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1196.0) == pytest.approx(0.064, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 8.0, 1196.0) == pytest.approx(0.060, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1196.0, average=1) == pytest.approx(0.016, rel=1e-6, abs=0)
 
 
 def test_settle_time_sign_of_the_error_does_not_matter():
-    errors = -7.0 - 20.0 * 0.5 ** np.arange(60)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 236.0) == pytest.approx(0.064, rel=1e-6, abs=0)
+    errors = -7.0 - 20.0 * 0.5 ** np.arange(300)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1196.0) == pytest.approx(0.064, rel=1e-6, abs=0)
 
 
 def test_settle_time_needs_lock_and_a_still_tail():
-    errors = 7.0 + 20.0 * 0.5 ** np.arange(60)
-    lock = np.ones(60)
+    errors = 7.0 + 20.0 * 0.5 ** np.arange(300)
+    lock = np.ones(300)
     lock[-3] = 0
-    assert modelrun.settle_time(fake_run(errors, lock), 0.0, 236.0) is None
-    drifting = np.linspace(0.0, 30.0, 60)
-    assert modelrun.settle_time(fake_run(drifting), 0.0, 236.0) is None
+    assert modelrun.settle_time(fake_run(errors, lock), 0.0, 1196.0) is None
+    drifting = np.linspace(0.0, 30.0, 300)
+    assert modelrun.settle_time(fake_run(drifting), 0.0, 1196.0) is None
     with pytest.raises(ModelError):
         modelrun.settle_time(fake_run(errors), 200.0, 236.0)
 
@@ -297,3 +297,85 @@ def test_least_headroom_and_widest_offset_in_either_order():
         modelrun.least_headroom([])
     with pytest.raises(ModelError):
         modelrun.widest_offset([])
+
+
+def step_response(edges=1500, tau_ns=40.0, step_ps=30.0, level_ps=5.0, noise_ps=0.0, seed=7):
+    time = np.arange(edges) * 4.0
+    errors = level_ps + step_ps * np.exp(-time / tau_ns)
+    return errors + np.random.default_rng(seed).normal(0.0, noise_ps, edges)
+
+
+def test_settle_time_of_a_noisy_step_lies_within_one_window():
+    # 30 ps decaying with 40 ns comes within 2 ps at 40 ln 15 = 108.3 ns, and the 16-edge mean at most 64 ns later
+    known_us = 40.0 * np.log(15.0) * 1e-3
+    for seed in (7, 8, 9):
+        errors = step_response(noise_ps=1.0, seed=seed)
+        settled = modelrun.settle_time(fake_run(errors), 0.0, 5996.0)
+        assert known_us <= settled <= known_us + 0.064
+        edge_by_edge = modelrun.settle_time(fake_run(errors), 0.0, 5996.0, average=1)
+        assert edge_by_edge is None or edge_by_edge > 1.0
+    quiet = modelrun.settle_time(fake_run(step_response()), 0.0, 5996.0)
+    assert known_us <= quiet <= known_us + 0.064
+
+
+def test_settle_time_of_a_slower_or_larger_step_is_later():
+    errors = step_response(noise_ps=1.0)
+    base = modelrun.settle_time(fake_run(errors), 0.0, 5996.0)
+    slower = modelrun.settle_time(fake_run(step_response(tau_ns=80.0, noise_ps=1.0)), 0.0, 5996.0)
+    assert slower == pytest.approx(2 * base, abs=0.064)
+    negative = modelrun.settle_time(fake_run(2 * 5.0 - errors), 0.0, 5996.0)
+    assert negative == pytest.approx(base, abs=0.008)
+
+
+@pytest.mark.parametrize("errors", [
+    # a 5 ps, 1 MHz wander, a 6 ps/us ramp and a late 3 ps step: the mean stays or ends outside the bound
+    5.0 * np.sin(2 * np.pi * np.arange(1500) * 4e-3),
+    np.arange(1500) * 4e-3 * 6.0 + np.random.default_rng(3).normal(0.0, 1.0, 1500),
+    np.where(np.arange(1500) < 1480, 0.0, 3.0),
+])
+def test_settle_time_of_a_response_that_stays_outside(errors):
+    assert modelrun.settle_time(fake_run(errors), 0.0, 5996.0) is None
+
+
+def test_settle_time_of_a_garbled_run_fails():
+    errors = step_response(noise_ps=1.0)
+    errors[700] = np.nan
+    with pytest.raises(ModelError):
+        modelrun.settle_time(fake_run(errors), 0.0, 5996.0)
+    lock = np.ones(1500)
+    lock[900] = np.inf
+    with pytest.raises(ModelError):
+        modelrun.settle_time(fake_run(step_response(), lock), 0.0, 5996.0)
+    with pytest.raises(ModelError):
+        modelrun.settle_time(fake_run(step_response()), 0.0, 100.0)
+
+
+def test_moving_mean():
+    assert list(modelrun.moving_mean([1.0, 3.0, 5.0, 7.0], 2)) == [2.0, 4.0, 6.0]
+    with pytest.raises(ModelError):
+        modelrun.moving_mean([1.0, 2.0], 3)
+
+
+def test_worst_time_in_both_orders():
+    assert modelrun.worst_time({"a": 3.2, "b": 6.9}, 9.0) == 6.9
+    assert modelrun.worst_time({"b": 6.9, "a": 3.2}, 9.0) == 6.9
+    assert modelrun.worst_time({"a": None, "b": 6.9}, 9.0) == 9.0
+    assert modelrun.worst_time({"b": 6.9, "a": None}, 9.0) == 9.0
+
+
+def events(lines):
+    return modelrun.parse_events(lines)
+
+
+def test_state_time_sums_visits_in_the_window():
+    lines = ["0 state idle", "100 state trim", "1000 state handover", "2148 state trim", "2500 state handover",
+             "3648 state settle", "4000 state locked"]
+    assert modelrun.state_time(events(lines), "handover", 0.0, 9000.0) == pytest.approx(2296.0)
+    assert modelrun.state_time(events(lines), "handover", 2000.0, 9000.0) == pytest.approx(1148.0)
+    assert modelrun.state_time(events(lines), "handover", 0.0, 3000.0) == pytest.approx(1648.0)
+    assert modelrun.state_time(events(lines[:4]), "handover", 0.0, 9000.0) == pytest.approx(1148.0)
+    assert modelrun.state_time(events(["0 state idle"]), "handover", 0.0, 9000.0) == 0.0
+    with pytest.raises(ModelError):
+        modelrun.state_time(events(lines), "handoff", 0.0, 9000.0)
+    with pytest.raises(ModelError):
+        modelrun.state_time(events(["0 state idle", "10 state handoff"]), "handover", 0.0, 9000.0)

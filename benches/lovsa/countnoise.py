@@ -84,6 +84,22 @@ def shaped_spectrum(level_v_per_rthz, corner_hz, low_hz=1e3, high_hz=1e9, points
     return frequency, level_v_per_rthz ** 2 * np.minimum(1.0, (corner_hz / frequency) ** 2)
 
 
+def points_spectrum(points, low_hz=1e3, high_hz=1e9, points_per_decade=10):
+    """A density through (frequency in Hz, V/sqrt(Hz)) points, interpolated on log-log axes and held at the end
+    points' levels below the first and above the last."""
+    try:
+        frequency, level = (np.asarray(column, dtype=float) for column in zip(*points))
+    except (TypeError, ValueError) as error:
+        raise CountNoiseError(f"spectrum points {points!r} are not (frequency, level) pairs") from error
+    frequency, density = spectrum(frequency, level ** 2)
+    if not 0 < low_hz < high_hz:
+        raise CountNoiseError(f"no spectrum between {low_hz} and {high_hz} Hz")
+    grid = np.geomspace(low_hz, high_hz, int(round(math.log10(high_hz / low_hz) * points_per_decade)) + 1)
+    grid = np.union1d(grid, frequency[(frequency > low_hz) & (frequency < high_hz)])
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+    return grid, values
+
+
 @dataclass
 class Sequence:
     step_s: float

@@ -152,23 +152,28 @@ def moving_mean(values, count):
     return (sums[count:] - sums[:-count]) / count
 
 
-def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES):
+# the mean must hold within the bound over a case's last microsecond, so that a slow drift or wander, whose
+# final level the last edges alone would track, does not pass as settled
+HOLD_EDGES = 250
+
+
+def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES, hold=HOLD_EDGES):
     """Time from start_ns to the first reference edge after which the phase error's mean over the last `average`
     edges stays within bound_ps of its final value, the mean of the last `final` edges, up to stop_ns. The loop
-    counts as settled only if lock is high over the last `final` edges and the mean stays within the bound over
-    those edges too; otherwise None is returned."""
+    counts as settled only if lock is high over the last `final` edges and the mean has stayed within the bound
+    over the last `hold` edges; otherwise None is returned."""
     time = run["time_ns"]
     inside = (time >= start_ns) & (time <= stop_ns)
-    if np.count_nonzero(inside) < final + max(final, average):
-        raise ModelError(f"case {run.name}: fewer than {final + max(final, average)} reference edges between "
-                         f"{start_ns} and {stop_ns} ns")
+    least = max(final, hold + average - 1)
+    if np.count_nonzero(inside) < least:
+        raise ModelError(f"case {run.name}: fewer than {least} reference edges between {start_ns} and {stop_ns} ns")
     times, errors, lock = time[inside], run["phase_error_ps"][inside], run["lock"][inside]
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(lock))):
         raise ModelError(f"case {run.name}: phase error or lock flag not finite between {start_ns} and {stop_ns} ns")
     level = float(np.mean(errors[-final:]))
     means = moving_mean(errors, average)
     ends = times[average - 1:]
-    if np.any(lock[-final:] < 0.5) or np.max(np.abs(means[-final:] - level)) > bound_ps:
+    if np.any(lock[-final:] < 0.5) or np.max(np.abs(means[-hold:] - level)) > bound_ps:
         return None
     outside = np.nonzero(np.abs(means - level) > bound_ps)[0]
     first = ends[0] if outside.size == 0 else ends[outside[-1] + 1]
