@@ -182,3 +182,26 @@ def test_sequence_file_garbled_fails(tmp_path, mangle):
 def test_missing_sequence_file_fails(tmp_path):
     with pytest.raises(CountNoiseError):
         countnoise.read_sequence(tmp_path / "none.rail")
+
+
+def test_points_spectrum_passes_through_its_points_and_holds_its_ends():
+    points = [(1e4, 17.9e-9), (1e5, 13.3e-9), (1e6, 9.6e-9), (1e7, 3.2e-9), (3e7, 2.5e-9)]
+    frequency, density = countnoise.points_spectrum(points)
+    level = np.sqrt(countnoise.density_at(frequency, density, [1e3, 1e4, 1e6, 3e7, 1e9]))
+    assert level == pytest.approx([17.9e-9, 17.9e-9, 9.6e-9, 2.5e-9, 2.5e-9], rel=1e-9)
+    # halfway on log axes between 1 and 10 MHz the level is the geometric mean
+    middle = np.sqrt(countnoise.density_at(frequency, density, [math.sqrt(1e13)])[0])
+    assert middle == pytest.approx(math.sqrt(9.6e-9 * 3.2e-9), rel=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [(1e6, 10e-9)],
+    [(1e6, 10e-9), (1e5, 5e-9)],
+    [(1e5, 10e-9), (1e6, -5e-9)],
+    [(1e5, 10e-9), (1e6, float("nan"))],
+    [(1e5,), (1e6, 5e-9)],
+    "garbled",
+])
+def test_points_spectrum_rejects_garbled_points(points):
+    with pytest.raises(CountNoiseError):
+        countnoise.points_spectrum(points)

@@ -113,3 +113,12 @@ def test_every_noisy_case_has_its_own_seed(tmp_path):
     assert sequence.values_v == pytest.approx(again.values_v, rel=1e-8, abs=1e-15)
     with pytest.raises(ModelError):
         bench.noisy(Case("unknown").at(100.0, "end"))
+
+
+def test_rail_points_are_read_in_mhz_and_nv():
+    import model_rail
+
+    assert model_rail.parse_points("0.01:17.9,30:2.5") == [(1e4, pytest.approx(17.9e-9)), (3e7, pytest.approx(2.5e-9))]
+    for text in ("0.01:17.9,30", "0.01-17.9", "a:b", ""):
+        with pytest.raises(countnoise.CountNoiseError):
+            model_rail.parse_points(text)

@@ -60,26 +60,27 @@ def test_read_log_of_a_missing_file(tmp_path):
 
 
 def test_settle_time_of_a_decay():
-    # 20 ps decaying by half each 4 ns edge around 7 ps: a 16-edge mean of 2.5 ps from edge 0, 1.25 ps from edge 1,
-    # so within 2 ps at edge 16 (64 ns); edge by edge it would be 16 ns
-    errors = 7.0 + 20.0 * 0.5 ** np.arange(300)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 1196.0) == pytest.approx(0.064, rel=1e-6, abs=0)
-    assert modelrun.settle_time(fake_run(errors), 8.0, 1196.0) == pytest.approx(0.060, rel=1e-6, abs=0)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 1196.0, average=1) == pytest.approx(0.016, rel=1e-6, abs=0)
+    # 20 ps decaying by half each 4 ns edge around 7 ps: the first 64-edge mean, which ends at 252 ns, is 0.63 ps
+    # off; edge by edge it is within 2 ps from 16 ns on
+    errors = 7.0 + 20.0 * 0.5 ** np.arange(400)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1596.0) == pytest.approx(0.252, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 8.0, 1596.0) == pytest.approx(0.252, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1596.0, average=1) == pytest.approx(0.016, rel=1e-6, abs=0)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1596.0, average=4) == pytest.approx(0.024, rel=1e-6, abs=0)
 
 
 def test_settle_time_sign_of_the_error_does_not_matter():
-    errors = -7.0 - 20.0 * 0.5 ** np.arange(300)
-    assert modelrun.settle_time(fake_run(errors), 0.0, 1196.0) == pytest.approx(0.064, rel=1e-6, abs=0)
+    errors = -7.0 - 20.0 * 0.5 ** np.arange(400)
+    assert modelrun.settle_time(fake_run(errors), 0.0, 1596.0, average=1) == pytest.approx(0.016, rel=1e-6, abs=0)
 
 
 def test_settle_time_needs_lock_and_a_still_tail():
-    errors = 7.0 + 20.0 * 0.5 ** np.arange(300)
-    lock = np.ones(300)
+    errors = 7.0 + 20.0 * 0.5 ** np.arange(400)
+    lock = np.ones(400)
     lock[-3] = 0
-    assert modelrun.settle_time(fake_run(errors, lock), 0.0, 1196.0) is None
-    drifting = np.linspace(0.0, 30.0, 300)
-    assert modelrun.settle_time(fake_run(drifting), 0.0, 1196.0) is None
+    assert modelrun.settle_time(fake_run(errors, lock), 0.0, 1596.0) is None
+    drifting = np.linspace(0.0, 30.0, 400)
+    assert modelrun.settle_time(fake_run(drifting), 0.0, 1596.0) is None
     with pytest.raises(ModelError):
         modelrun.settle_time(fake_run(errors), 200.0, 236.0)
 
@@ -306,32 +307,36 @@ def step_response(edges=1500, tau_ns=40.0, step_ps=30.0, level_ps=5.0, noise_ps=
 
 
 def test_settle_time_of_a_noisy_step_lies_within_one_window():
-    # 30 ps decaying with 40 ns comes within 2 ps at 40 ln 15 = 108.3 ns, and the 16-edge mean at most 64 ns later
+    # 30 ps decaying with 40 ns comes within 2 ps at 40 ln 15 = 108.3 ns, and the 64-edge mean at most 256 ns
+    # later: its exact crossing is at 256 + 40 ln(30 * 40 / 256 / 2) = 289.9 ns
     known_us = 40.0 * np.log(15.0) * 1e-3
     for seed in (7, 8, 9):
         errors = step_response(noise_ps=1.0, seed=seed)
         settled = modelrun.settle_time(fake_run(errors), 0.0, 5996.0)
-        assert known_us <= settled <= known_us + 0.064
+        assert known_us <= settled <= known_us + 0.256
+        assert settled == pytest.approx(0.2899, abs=0.008)
         edge_by_edge = modelrun.settle_time(fake_run(errors), 0.0, 5996.0, average=1)
         assert edge_by_edge is None or edge_by_edge > 1.0
     quiet = modelrun.settle_time(fake_run(step_response()), 0.0, 5996.0)
-    assert known_us <= quiet <= known_us + 0.064
+    assert quiet == pytest.approx(0.288, abs=1e-9)
 
 
-def test_settle_time_of_a_slower_or_larger_step_is_later():
+def test_settle_time_of_a_slower_step_is_later_and_the_sign_does_not_matter():
+    # with 80 ns the mean crosses at 80 ln(30 * 80 / 256 * (exp(256 / 80) - 1) / 2) = 375.9 ns
     errors = step_response(noise_ps=1.0)
     base = modelrun.settle_time(fake_run(errors), 0.0, 5996.0)
     slower = modelrun.settle_time(fake_run(step_response(tau_ns=80.0, noise_ps=1.0)), 0.0, 5996.0)
-    assert slower == pytest.approx(2 * base, abs=0.064)
+    assert slower == pytest.approx(0.3759, abs=0.008)
+    assert slower > base + 0.06
     negative = modelrun.settle_time(fake_run(2 * 5.0 - errors), 0.0, 5996.0)
     assert negative == pytest.approx(base, abs=0.008)
 
 
 @pytest.mark.parametrize("errors", [
-    # a 5 ps, 1 MHz wander, a 6 ps/us ramp and a late 3 ps step: the mean stays or ends outside the bound
+    # a 5 ps, 1 MHz wander, a 6 ps/us ramp and a 10 ps step 400 ns before the end: the mean stays or ends outside
     5.0 * np.sin(2 * np.pi * np.arange(1500) * 4e-3),
     np.arange(1500) * 4e-3 * 6.0 + np.random.default_rng(3).normal(0.0, 1.0, 1500),
-    np.where(np.arange(1500) < 1480, 0.0, 3.0),
+    np.where(np.arange(1500) < 1400, 0.0, 10.0),
 ])
 def test_settle_time_of_a_response_that_stays_outside(errors):
     assert modelrun.settle_time(fake_run(errors), 0.0, 5996.0) is None

@@ -91,7 +91,8 @@ def points_spectrum(points, low_hz=1e3, high_hz=1e9, points_per_decade=10):
         frequency, level = (np.asarray(column, dtype=float) for column in zip(*points))
     except (TypeError, ValueError) as error:
         raise CountNoiseError(f"spectrum points {points!r} are not (frequency, level) pairs") from error
-    frequency, density = spectrum(frequency, level ** 2)
+    frequency, level = spectrum(frequency, level)
+    density = level ** 2
     if not 0 < low_hz < high_hz:
         raise CountNoiseError(f"no spectrum between {low_hz} and {high_hz} Hz")
     grid = np.geomspace(low_hz, high_hz, int(round(math.log10(high_hz / low_hz) * points_per_decade)) + 1)

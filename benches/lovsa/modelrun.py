@@ -137,10 +137,13 @@ def run(case, params, folder, binary=BINARY):
     return Run(case.name, read_log(log_path), events, int(counts[0]), cpu)
 
 
-# The loop's time constant, 1/(2 pi f_bw), is 6 to 11 ns for 15 to 25 MHz, so a mean over 16 edges (64 ns) spans six
-# to ten of them. That averages the random phase error, which is correlated over about one, and still shows a tail
-# of the settling within one window, a few percent of the 4 and 7 us rows.
-AVERAGE_EDGES = 16
+# For 15 to 25 MHz of bandwidth the zero sits near 1 to 1.6 MHz, and between it and crossover the loop suppresses
+# the ring's noise only to first order, so the random phase error wanders over 100 to 160 ns. A mean over 64 edges
+# (256 ns) spans about two of those and is still a few percent of the 4 and 7 us rows.
+AVERAGE_EDGES = 64
+# the final level is the mean over a case's last microsecond, and the moving mean must hold within the bound of it
+# over that time, so that a slow drift or wander does not pass as settled
+HOLD_EDGES = 250
 
 
 def moving_mean(values, count):
@@ -152,16 +155,11 @@ def moving_mean(values, count):
     return (sums[count:] - sums[:-count]) / count
 
 
-# the mean must hold within the bound over a case's last microsecond, so that a slow drift or wander, whose
-# final level the last edges alone would track, does not pass as settled
-HOLD_EDGES = 250
-
-
 def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES, hold=HOLD_EDGES):
     """Time from start_ns to the first reference edge after which the phase error's mean over the last `average`
-    edges stays within bound_ps of its final value, the mean of the last `final` edges, up to stop_ns. The loop
-    counts as settled only if lock is high over the last `final` edges and the mean has stayed within the bound
-    over the last `hold` edges; otherwise None is returned."""
+    edges stays within bound_ps of its final level, the mean of the last `hold` edges, up to stop_ns. The loop
+    counts as settled only if lock is high over the last `final` edges and the moving mean has stayed within the
+    bound over the last `hold` edges; otherwise None is returned."""
     time = run["time_ns"]
     inside = (time >= start_ns) & (time <= stop_ns)
     least = max(final, hold + average - 1)
@@ -170,7 +168,7 @@ def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_
     times, errors, lock = time[inside], run["phase_error_ps"][inside], run["lock"][inside]
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(lock))):
         raise ModelError(f"case {run.name}: phase error or lock flag not finite between {start_ns} and {stop_ns} ns")
-    level = float(np.mean(errors[-final:]))
+    level = float(np.mean(errors[-hold:]))
     means = moving_mean(errors, average)
     ends = times[average - 1:]
     if np.any(lock[-final:] < 0.5) or np.max(np.abs(means[-hold:] - level)) > bound_ps:
