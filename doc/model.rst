@@ -161,8 +161,9 @@ the parameter file it has just measured.
    * - Supply sine
      - 1 mV at 1 MHz on the supply from 9 µs after enable, at N = 24 and 32.
 
-Every case above takes the rail's noise. The bench first runs ``.noise`` of the bias block on
-``vring`` from 1 kHz to 1 GHz with the ring's 1.5 mA drawn by a noiseless source, and the ring's rail
+Every case above takes the rail's noise. The bench first runs the noise budget's ``.noise`` deck of
+the bias block on ``vring`` from 1 kHz to 1 GHz, with the ring's mean current near 7 GHz (0.25 mA)
+drawn by a noiseless source, and the ring's rail
 pushing at N = 24 and 32, each in the band whose tune voltage for that channel lies nearest mid-range
 in the ring table. The larger pushing is K_rail (``krail_mhz_per_mv``). From these it prints the rms
 frequency error of a 64- and a 256-reference-cycle count with the tune line forced:
@@ -178,12 +179,30 @@ by case (1001 for ``cold_n24`` upward, in the order of the bench's table) and pr
 against the band's integral (``rail_rms_CASE_uv``, ``rail_band_rms_CASE_uv``, within 3%) and its
 periodogram against the density a decade at a time (``rail_shape_CASE_db``, within 0.5 dB).
 
+A settling time is judged on the phase error's moving mean over 64 reference edges (256 ns), taken
+at the last edge of each mean. The final level is the mean over the case's last microsecond. The
+settling time runs from the case's event to the first edge after which the moving mean stays within
+±2 ps of that level, and a case counts as settled only if the moving mean has held within the bound
+over its whole last microsecond and ``lock`` is high over its last 16 edges. The mean leaves out the
+random phase error, which belongs to the jitter row and its noise budget. That error wanders over
+100 to 160 ns, because between the loop's zero (near 1 to 1.6 MHz for 15 to 25 MHz of bandwidth)
+and crossover the ring's noise is suppressed only to first order, so a mean over 16 edges removes
+little of it. On the noise-free runs (``benches/model_rail.py`` without a rail on the parameter
+files of the model bench at tt, ss and ff, commit bbe8db3) the 64-edge mean puts every settling time
+48 to 220 ns later than the edge-by-edge reading, within the window of 256 ns. With the present rail
+no case settles at any corner, and with the new bias block's ss spectrum every case settles and the
+ss rows are met (failure note *Cold start and relock with the rail's noise*).
+
 Beside each settling time the bench prints, for reading only, when the lock flag rose for the last
-time (``lock_rise_CASE_us``) and the rms phase error over the case's last microsecond
-(``phase_rms_CASE_ps``). With the rail's noise in, a case whose lock flag stays high to its end gives
-its state to the bandwidth and lock-point figures even if its phase error does not stay within
-±2 ps. ``benches/model_rail.py`` runs the same cases on an earlier run's parameter file with a rail
-density given by its level and corner, or with no rail noise.
+time (``lock_rise_CASE_us``), the time the sequencer spent in handover (``handover_CASE_us``) and the
+number of handover counts (``handover_counts_CASE``, one for each whole 256-cycle window of that
+time, since each count is one window and the wait before it), and the rms phase error over the
+case's last microsecond (``phase_rms_CASE_ps``). With the rail's noise in, a case whose lock flag
+stays high to its end gives its state to the bandwidth and lock-point figures even if it does not
+settle. ``benches/model_rail.py`` runs the same cases on an earlier run's parameter file with a rail
+density given by its level and corner (``--level-nv``, ``--corner-mhz``), through given points
+(``--points MHZ:NV,...``, log-log between them and held at the end levels beyond), or with no rail
+noise.
 
 A relock's figure is taken over 9 µs from its write, and the last relock of a case ends 6 µs after
 its write, 2 µs after the row's 4 µs. Bandwidth and peaking are taken at every settled cold start
