@@ -42,6 +42,23 @@ class Case:
     def knob(self, name, value, time_ns=0.0):
         return self.at(time_ns, "set", name, value)
 
+    def rail(self, path, krail_hz_per_v):
+        """The rail's deviations from a sequence file, turned into ring frequency by K_rail from the start."""
+        path = str(path)
+        if not path or any(character.isspace() for character in path):
+            raise ModelError(f"case {self.name}: rail sequence path {path!r} is empty or holds a space")
+        if not (np.isfinite(krail_hz_per_v) and krail_hz_per_v > 0):
+            raise ModelError(f"case {self.name}: K_rail of {krail_hz_per_v!r} Hz/V is not positive")
+        if any(command == "rail_noise" for _, command, _ in self.lines):
+            raise ModelError(f"case {self.name} already has a rail sequence")
+        self.lines[:0] = [(0.0, "rail_noise", (path,)), (0.0, "set", ("krail_hz_per_v", f"{krail_hz_per_v:.6e}"))]
+        return self
+
+    def end_ns(self):
+        if not self.lines or self.lines[-1][1] != "end":
+            raise ModelError(f"case {self.name} has no end")
+        return self.lines[-1][0]
+
     def text(self):
         if not self.lines or self.lines[-1][1] != "end":
             raise ModelError(f"case {self.name} has no end")
@@ -120,22 +137,57 @@ def run(case, params, folder, binary=BINARY):
     return Run(case.name, read_log(log_path), events, int(counts[0]), cpu)
 
 
-def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16):
-    """Time from start_ns to the first reference edge after which the phase error stays within bound_ps of its
-    final value up to stop_ns. The loop counts as settled only if lock is high over the last `final` edges and
-    those edges themselves lie within the bound; otherwise None is returned."""
+# For 15 to 25 MHz of bandwidth the zero sits near 1 to 1.6 MHz, and between it and crossover the loop suppresses
+# the ring's noise only to first order, so the random phase error wanders over 100 to 160 ns. A mean over 64 edges
+# (256 ns) spans about two of those and is still a few percent of the 4 and 7 us rows.
+AVERAGE_EDGES = 64
+# the final level is the mean over a case's last microsecond, and the moving mean must hold within the bound of it
+# over that time, so that a slow drift or wander does not pass as settled
+HOLD_EDGES = 250
+
+
+def moving_mean(values, count):
+    """Mean of each run of `count` values, ending at each value from the count-th on."""
+    values = np.asarray(values, dtype=float)
+    if count < 1 or values.size < count:
+        raise ModelError(f"cannot take a mean of {count} over {values.size} values")
+    sums = np.cumsum(np.concatenate([[0.0], values]))
+    return (sums[count:] - sums[:-count]) / count
+
+
+def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES, hold=HOLD_EDGES):
+    """Time from start_ns to the first reference edge after which the phase error's mean over the last `average`
+    edges stays within bound_ps of its final level, the mean of the last `hold` edges, up to stop_ns. The loop
+    counts as settled only if lock is high over the last `final` edges and the moving mean has stayed within the
+    bound over the last `hold` edges; otherwise None is returned."""
     time = run["time_ns"]
     inside = (time >= start_ns) & (time <= stop_ns)
-    if np.count_nonzero(inside) < 2 * final:
-        raise ModelError(f"case {run.name}: fewer than {2 * final} reference edges between {start_ns} and {stop_ns} ns")
+    least = max(final, hold + average - 1)
+    if np.count_nonzero(inside) < least:
+        raise ModelError(f"case {run.name}: fewer than {least} reference edges between {start_ns} and {stop_ns} ns")
     times, errors, lock = time[inside], run["phase_error_ps"][inside], run["lock"][inside]
-    tail = errors[-final:]
-    level = float(np.mean(tail))
-    if np.any(lock[-final:] < 0.5) or np.max(np.abs(tail - level)) > bound_ps:
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(lock))):
+        raise ModelError(f"case {run.name}: phase error or lock flag not finite between {start_ns} and {stop_ns} ns")
+    level = float(np.mean(errors[-hold:]))
+    means = moving_mean(errors, average)
+    ends = times[average - 1:]
+    if np.any(lock[-final:] < 0.5) or np.max(np.abs(means[-hold:] - level)) > bound_ps:
         return None
-    outside = np.nonzero(np.abs(errors - level) > bound_ps)[0]
-    first = times[0] if outside.size == 0 else times[outside[-1] + 1]
+    outside = np.nonzero(np.abs(means - level) > bound_ps)[0]
+    first = ends[0] if outside.size == 0 else ends[outside[-1] + 1]
     return (first - start_ns) * 1e-3
+
+
+def state_time(events, state, start_ns, stop_ns):
+    """Time in ns spent in one state by visits that begin between start_ns and stop_ns, each cut at stop_ns."""
+    if state not in STATES:
+        raise ModelError(f"{state!r} is not a state of the sequencer")
+    changes = state_changes(events)
+    total = 0.0
+    for (begin, name), (end, _) in zip(changes, changes[1:] + [(stop_ns, None)]):
+        if name == state and start_ns <= begin < stop_ns:
+            total += min(end, stop_ns) - begin
+    return total
 
 
 def settled_state(run, stop_ns, final=16):
@@ -344,3 +396,27 @@ def clean_reads(reads, close_ns, window_ns, changes_ns, guard_ns):
         if not any(end - window_ns - guard_ns <= change <= end + guard_ns for change in changes_ns):
             kept.append((time, value))
     return kept
+
+
+def lock_time(run, start_ns, stop_ns):
+    """Time in us from start_ns to the reference edge at which the lock flag rose and after which it stayed high up
+    to stop_ns; None if it is low at stop_ns."""
+    time = run["time_ns"]
+    inside = (time >= start_ns) & (time <= stop_ns)
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"case {run.name}: fewer than two reference edges between {start_ns} and {stop_ns} ns")
+    times, lock = time[inside], run["lock"][inside] > 0.5
+    if not lock[-1]:
+        return None
+    low = np.nonzero(~lock)[0]
+    first = times[0] if low.size == 0 else times[low[-1] + 1]
+    return (first - start_ns) * 1e-3
+
+
+def tail_rms(run, start_ns, stop_ns):
+    """Rms of the phase error about its mean between start_ns and stop_ns."""
+    time = run["time_ns"]
+    window = (time >= start_ns) & (time <= stop_ns)
+    if np.count_nonzero(window) < 16:
+        raise ModelError(f"case {run.name}: fewer than 16 edges between {start_ns} and {stop_ns} ns")
+    return float(np.std(run["phase_error_ps"][window]))
