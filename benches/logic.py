@@ -1,5 +1,8 @@
 import dataclasses
 import os
+import re
+import resource
+import subprocess
 import sys
 import traceback
 from pathlib import Path
@@ -13,6 +16,8 @@ from lovsa.modelrun import BAND, COUNT, CTRL, ENABLE, MANUAL, NDIV, RELOCK, STAT
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KPD_TABLE = ROOT / "rtl" / "lovsa_kpd_table.sv"
+EDGE_BENCH = ROOT / "tests" / "logic" / "lovsa_handover_edge_tb.sv"
+EDGE_SOURCES = [ROOT / "rtl" / name for name in ("lovsa_pkg.sv", "lovsa_divider.sv", "lovsa_sequencer.sv")]
 MODEL = modelrun.BINARY
 F_REF = 250e6
 T_NS = 4.0
@@ -996,9 +1001,122 @@ def relock_band_ends(bench):
         bench.record(check, trace)
 
 
+# first handover count placed by hand in a testbench of the sequencer alone
+
+EDGE_CHANNELS = (24, 28, 32)
+EDGE_ERRORS = (-16, -12, -8, -4, -3, -2, -1, 0, 1, 2, 3, 4, 8, 12, 16)
+RING_TOLERANCE = 4
+EDGE_LINE = re.compile(r"^handover_case n=(\d+) error=(-?\d+) phase=(\d+) opening=(\d+|none) ring=([01]|none) "
+                       r"edges=([01]|none) entry=(\w+)$")
+
+
+def edge_count_passes(phase, error):
+    """Whether a window opening at count phase 0..15 and error cycles off 256N holds exactly 16N of the f/16
+    edges the logic counts: the wrap of the low four bits for an opening at 4 to 11, else the edge 8 cycles on."""
+    distance = phase if 4 <= phase <= 11 else (phase - 8) % 16
+    return 0 <= distance + error <= 15
+
+
+def parse_edge_cases(text):
+    """Records of the handover testbench's log, one for each channel, error and phase, or ModelError."""
+    records = {}
+    done = False
+    for line in text.splitlines():
+        if line.strip() == "handover_cases_done":
+            done = True
+        elif line.startswith("handover_case"):
+            match = EDGE_LINE.match(line.strip())
+            if not match:
+                raise ModelError(f"handover testbench: unreadable line {line!r}")
+            n, error, phase = (int(value) for value in match.groups()[:3])
+            opening, ring, edges, entry = match.groups()[3:]
+            key = (n, error, phase)
+            if key in records:
+                raise ModelError(f"handover testbench: case {key} printed twice")
+            records[key] = {"opening": None if opening == "none" else int(opening),
+                            "ring": None if ring == "none" else int(ring),
+                            "edges": None if edges == "none" else int(edges), "entry": entry}
+    if not done:
+        raise ModelError("handover testbench: the run did not reach its end")
+    wanted = {(n, error, phase) for n in EDGE_CHANNELS for error in EDGE_ERRORS for phase in range(16)}
+    if set(records) != wanted:
+        missing = sorted(wanted - set(records))[:3]
+        extra = sorted(set(records) - wanted)[:3]
+        raise ModelError(f"handover testbench: cases missing {missing} or not asked for {extra}")
+    return records
+
+
+def judge_edge_cases(records):
+    """Checks of the first handover count: a count within the ring tolerance hands over at once at every
+    opening phase, next to either f/16 edge; a count 8 or more cycles off is corrected; the edge condition
+    follows the rule at every case, so a count 12 or more cycles off also misses the edge count."""
+    groups = (("edge_count_wrap", (15, 0, 1)), ("edge_count_half", (7, 8, 9)), ("edge_count_phases", range(16)))
+    checks = []
+    for name, phases in groups:
+        check = Check(name)
+        for (n, error, phase), record in sorted(records.items()):
+            if phase not in phases or abs(error) > RING_TOLERANCE:
+                continue
+            label = f"N = {n}, error {error:+d}, opening phase {phase}"
+            if not check.expect(record["entry"] != "none", f"{label}: no decision within the cycle limit"):
+                continue
+            check.expect(record["opening"] == phase, f"{label}: the window opened at phase {record['opening']}")
+            check.expect(record["entry"] != "ENTER_RECOUNT", f"{label}: count taken again")
+            check.expect(record["entry"] == "ENTER_SETTLE" and record["edges"] == 1,
+                         f"{label}: {record['entry']} with edge condition {record['edges']}, not handed over")
+        checks.append(check)
+
+    check = Check("edge_count_gross")
+    for (n, error, phase), record in sorted(records.items()):
+        if abs(error) <= RING_TOLERANCE:
+            continue
+        label = f"N = {n}, error {error:+d}, opening phase {phase}"
+        if not check.expect(record["entry"] != "none", f"{label}: no decision within the cycle limit"):
+            continue
+        check.expect(record["ring"] == 0, f"{label}: ring condition met")
+        check.expect(record["entry"] == "ENTER_CORRECT", f"{label}: {record['entry']}, not a correction")
+    checks.append(check)
+
+    check = Check("edge_count_rule")
+    for (n, error, phase), record in sorted(records.items()):
+        if record["edges"] is None:
+            continue
+        expected = edge_count_passes(phase, error)
+        check.expect(record["edges"] == int(expected),
+                     f"N = {n}, error {error:+d}, opening phase {phase}: edge condition {record['edges']}, "
+                     f"the rule gives {int(expected)}")
+    check.expect(all(not edge_count_passes(phase, error) for phase in range(16) for error in (-12, 12, -16, 16)),
+                 "the rule lets a count 12 or 16 cycles off through at some phase")
+    checks.append(check)
+    return checks
+
+
+def handover_edge_count(bench):
+    """The sequencer alone, with its first handover count set to 256N + error for N = 24, 28 and 32 and an
+    opening phase of 0 to 15, and errors of -4 to +4, 8, 12 and 16 cycles either way."""
+    folder = bench.folder / "handover_edge"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "handover_edge.vvp"
+    binary.unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    build = subprocess.run(["iverilog", "-g2012", "-s", "lovsa_handover_edge_tb", "-o", str(binary),
+                            *map(str, EDGE_SOURCES), str(EDGE_BENCH)], capture_output=True, text=True)
+    (folder / "compile.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0 or not binary.exists():
+        raise ModelError(f"handover testbench: compile failed, see {folder / 'compile.log'}")
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"handover testbench: vvp exited with {result.returncode}, see {folder / 'run.log'}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for check in judge_edge_cases(parse_edge_cases(result.stdout)):
+        bench.record(check)
+
+
 CASE_GROUPS = (cold_starts, ndiv_range, restarts, dropouts, reference_stops, count_walk, capture_dither,
                supply_droop, trim_targets, handover_residual, reset_in_search, manual_mode, unreachable,
-               relock_mid_above, handover_range_end, relock_nearer_band, relock_band_ends)
+               relock_mid_above, handover_range_end, relock_nearer_band, relock_band_ends, handover_edge_count)
 
 
 def main(names):

@@ -72,6 +72,7 @@ module lovsa_sequencer
   // window
   logic [15:0] window_start, window_cycles;
   logic [11:0] window_edges;
+  logic        edge_shift, borrow_end, borrow_start;
   logic signed [17:0] window_error;
   logic        opens, closes;
   logic [7:0]  error_saturated;
@@ -135,7 +136,16 @@ module lovsa_sequencer
 
   // windows
   assign window_cycles = ring_count - window_start;
-  assign window_edges  = ring_count[15:4] - window_start[15:4];
+
+  // The f/16 edge count is taken on the edge that lies furthest from the window's opening phase: the
+  // wrap of the low four bits for an opening phase of 4 to 11, else their half-way point 8 cycles
+  // on. A count within 4 cycles of 256N then holds exactly 16N of those edges wherever it opens.
+  // Moving both ends back by 8 cycles borrows from bit 4 only where bit 3 is low.
+  assign edge_shift   = window_start[3] ~^ window_start[2];
+  assign borrow_end   = edge_shift && !ring_count[3];
+  assign borrow_start = edge_shift && !window_start[3];
+  assign window_edges = ring_count[15:4] - window_start[15:4] - {11'd0, borrow_end} + {11'd0, borrow_start};
+
   assign window_error  = $signed({2'b00, window_cycles}) - $signed({4'd0, ndiv, 8'd0});
   assign error_saturated = window_error > 18'sd127  ? 8'sd127 :
                            window_error < -18'sd127 ? -8'sd127 : window_error[7:0];
@@ -198,11 +208,9 @@ module lovsa_sequencer
   assign cond_ring_now      = window_error >= -18'(RING_TOLERANCE) && window_error <= 18'(RING_TOLERANCE);
   assign cond_prescaler_now = window_edges == {2'b00, ndiv, 4'd0};
 
-  // A window that opens next to an f/16 edge counts one edge more or fewer for a ring count a few
-  // cycles off 256N. Its last sample lies on the far side of that edge, so a window opened there at
-  // the same code clears it: at N = 32 always, since the ring then keeps its place against the
-  // reference. Such a count is taken again rather than corrected, because a correction would aim at
-  // the same edge.
+  // Only a ring tolerance wider than a quarter f/16 period (4 cycles) can meet the ring condition and
+  // miss the edge count by the window's placement. Such a count is taken again rather than corrected,
+  // because a correction would aim at the same edge.
   assign edge_miss = cond_ring_now && !cond_prescaler_now;
 
   // A judged point replaces the bracket end on its side. With both ends known the next code comes from

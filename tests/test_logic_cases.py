@@ -117,3 +117,63 @@ def test_readable_trims_come_from_whole_counts_and_widen_on_a_narrow_trim_span()
     assert min(wide) <= modelrun.trim_code(narrow, 36, logic.F_REF) <= max(wide)
     assert max(wide) - min(wide) > 4
     assert 1.9 * exact < min(wide) < 2.1 * exact
+
+
+def edge_log(records, done=True):
+    lines = [f"handover_case n={n} error={error} phase={phase} opening={phase} ring={int(abs(error) <= 4)} "
+             f"edges={int(logic.edge_count_passes(phase, error))} entry={entry}"
+             for (n, error, phase), entry in records.items()]
+    return "\n".join(lines + (["handover_cases_done"] if done else []))
+
+
+def all_edge_cases(entry_of=lambda error: "ENTER_SETTLE" if abs(error) <= 4 else "ENTER_CORRECT"):
+    return {(n, error, phase): entry_of(error) for n in logic.EDGE_CHANNELS for error in logic.EDGE_ERRORS
+            for phase in range(16)}
+
+
+def test_edge_rule_counts_away_from_the_opening():
+    # the wrap edge for openings 4 to 11, the edge 8 cycles on for the rest
+    assert logic.edge_count_passes(4, -4) and not logic.edge_count_passes(4, -5)
+    assert logic.edge_count_passes(11, 4) and not logic.edge_count_passes(11, 5)
+    assert logic.edge_count_passes(12, -4) and logic.edge_count_passes(12, 4)
+    assert logic.edge_count_passes(0, -4) and logic.edge_count_passes(0, 4)
+    assert logic.edge_count_passes(15, -7) and not logic.edge_count_passes(15, -8)
+    assert logic.edge_count_passes(15, 8) and not logic.edge_count_passes(15, 9)
+    assert not logic.edge_count_passes(0, 8) and logic.edge_count_passes(0, -8)
+    assert all(logic.edge_count_passes(phase, error) for phase in range(16) for error in range(-4, 5))
+
+
+def test_edge_cases_pass_on_the_rule_and_fail_on_a_retake_or_an_accepted_gross_error():
+    checks = {check.name: check for check in logic.judge_edge_cases(logic.parse_edge_cases(edge_log(all_edge_cases())))}
+    assert set(checks) == {"edge_count_wrap", "edge_count_half", "edge_count_phases", "edge_count_gross",
+                           "edge_count_rule"}
+    assert not any(check.misses for check in checks.values())
+
+    records = all_edge_cases()
+    records[(28, 3, 0)] = "ENTER_RECOUNT"
+    records[(32, -16, 5)] = "ENTER_SETTLE"
+    checks = {check.name: check for check in logic.judge_edge_cases(logic.parse_edge_cases(edge_log(records)))}
+    assert checks["edge_count_wrap"].misses and checks["edge_count_phases"].misses
+    assert not checks["edge_count_half"].misses
+    assert checks["edge_count_gross"].misses
+
+
+def test_edge_rule_check_catches_the_plain_wrap_count():
+    text = edge_log(all_edge_cases()).replace("phase=0 opening=0 ring=1 edges=1 entry=ENTER_SETTLE",
+                                              "phase=0 opening=0 ring=1 edges=0 entry=ENTER_SETTLE")
+    checks = {check.name: check for check in logic.judge_edge_cases(logic.parse_edge_cases(text))}
+    assert checks["edge_count_rule"].misses
+
+
+def test_edge_log_without_its_end_a_case_or_with_a_garbled_line_fails():
+    records = all_edge_cases()
+    with pytest.raises(ModelError):
+        logic.parse_edge_cases(edge_log(records, done=False))
+    shorter = dict(records)
+    del shorter[(24, 0, 7)]
+    with pytest.raises(ModelError):
+        logic.parse_edge_cases(edge_log(shorter))
+    with pytest.raises(ModelError):
+        logic.parse_edge_cases(edge_log(records) + "\nhandover_case n=24 error=x phase=0")
+    with pytest.raises(ModelError):
+        logic.parse_edge_cases(edge_log(records) + "\n" + edge_log(records).splitlines()[0])
