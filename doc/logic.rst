@@ -152,9 +152,9 @@ Counts are taken in ring cycles (section *Frequency count*). The force DAC gives
        count settles 16 and counts 256. Both conditions release the force and enable the pump:
        prescaler edges in the window exactly 16·N, and the ring count within ±4 of 256·N.
        Otherwise the next code comes from regula falsi with the Illinois rule inside the bracket of
-       the nearest points measured below and above the target. A count that meets the ring-count
-       tolerance but reads one f/16 edge more or fewer than 16·N is taken again at the same code
-       (see below). A first code on or beyond 57 or 455
+       the nearest points measured below and above the target. The prescaler edges are counted on
+       the edge of f/16 that lies furthest from the window's opening phase (see below). A first
+       code on or beyond 57 or 455
        (0.15 or 0.50 V), a later code beyond them, and a count that meets both conditions on either
        end each move the handover to the neighbouring band once, since the loop could not track at
        the end of the range.
@@ -190,18 +190,32 @@ lies within half a band step of mid-range, where the trim slope holds best. The 
 from mid-range on the rescaled trim slope and brackets the target as above. A relock with one
 handover count takes 630 cycles (2.5 µs) plus the acquisition.
 
-The prescaler condition counts the f/16 edges between the window's first and last capture. For a
-ring count a few cycles off 256·N that count is one more or one fewer than 16·N whenever the first
-capture lies within those few cycles of an f/16 edge. With the ring near N times the reference,
-every capture at N = 32 lands at nearly the same place in the f/16 cycle, so a correction aimed at
-256·N can leave the next window on the same edge. A count that meets the ring-count tolerance but
-misses the edge count by one is therefore taken again at the same code, in a window that opens two
-cycles after the last one closed. That window starts on the far side of the edge, where the same
-frequency error no longer crosses it, so at N = 32 the second count meets both conditions. At other
-channels the place in the f/16 cycle moves by N modulo 16 every reference cycle, and a second miss
-is about as likely as a first, one in 16 for each cycle of error. Before this rule a relock from N =
-24 to 32 at ff took four handover counts: −8 cycles, then −1 and +1 with the edge count 511 and 513,
-then 0.
+The prescaler condition counts the f/16 edges between the window's first and last capture, and
+the window's opening phase chooses which edge of f/16 is counted. With d the low four bits of the
+ring count at the first capture, measured from the counted edge, a window of 256·N + e cycles holds
+16·N + floor((d + e)/16) counted edges. Counted on the wrap of the low four bits alone, a count
+within the ring tolerance therefore missed 16·N by one whenever the window opened within |e| cycles
+of that edge, one window in 16 for each cycle of error, and the count was taken again at the same
+code, 272 cycles (1.1 µs) later. The logic counts the wrap for an opening phase of 4 to 11 and the
+edge 8 cycles later for the others, so every window opens 4 to 11 cycles past the edge it counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Error of the count (ring cycles)
+     - Prescaler condition
+   * - −4 to +4
+     - Met at every opening phase
+   * - ±5 to ±11
+     - Met at part of the phases (at ±8, half of them)
+   * - ±12 and beyond
+     - Missed at every opening phase
+
+The ring condition refuses every count beyond ±4 cycles, so a count it accepts always meets the
+prescaler condition, and a count 12 or more cycles off, such as a capture one f/16 period wrong,
+fails both. The retake of a count that meets the ring condition and misses the edge count stays in
+the sequencer, since it could only be reached with a ring tolerance wider than 4 cycles.
 
 The handover tolerance is ±4 ring cycles, the plan's widest. A 256-cycle count carries its own
 quantisation of one cycle and the capture's decode error at each end, at most one cycle each on the
@@ -332,6 +346,33 @@ the RTL is written. In its 40 ps-a-stage sweep 8 cycle counts read more than one
 whose cause is not found and which stands on the pending list, and the other 131 checks pass
 (``make logic-smoke`` on the working tree of the commit that holds this page). On commit 34f7d9d the
 same sweep also read one of its 16 windows other than +1.
+
+The logic bench's group ``handover_edge_count`` (``make logic-handover`` runs it alone) compiles the
+sequencer with ``tests/logic/lovsa_handover_edge_tb.sv`` in Icarus. An ideal ring, counted on a grid
+of 1/256 cycle a reference cycle, takes the sequencer through a cold start. At the first handover
+window the testbench sets the opening count to a chosen phase of 0 to 15 and runs the ring at exactly
+N + e/256 cycles a reference cycle, so that the window counts 256·N + e. It does so for N = 24, 28
+and 32, every phase, and e of −16, −12, −8, −4 to +4, 8, 12 and 16, which is 720 cold starts and
+about 19 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Must hold at every N
+   * - ``edge_count_wrap``
+     - Openings at phases 15, 0 and 1, next to the wrap, with e of −4 to +4: handover on that count,
+       never a retake
+   * - ``edge_count_half``
+     - The same at phases 7, 8 and 9, next to the other edge
+   * - ``edge_count_phases``
+     - The same at all 16 phases
+   * - ``edge_count_gross``
+     - e of ±8, ±12 and ±16 at every phase: ring condition missed and the code corrected
+   * - ``edge_count_rule``
+     - The prescaler condition at every case equals the rule of section *Calibration sequence*, and
+       the rule misses every count of ±12 and ±16
 
 Every full cold start of the logic bench must end with the trim within one code of the formula's
 and must lock within 0.6 of a band step of mid-range. On the bent fine paths of the range-end cases

@@ -19,7 +19,7 @@ RTL_SMOKE_BENCH := tests/logic/lovsa_smoke_tb.sv
 RTL_NGSPICE := $(shell command -v ngspice 2>/dev/null)
 RTL_VLNGGEN := $(if $(RTL_NGSPICE),$(abspath $(dir $(RTL_NGSPICE))../share/ngspice/scripts/vlnggen))
 
-.PHONY: rtl cosim logic-smoke logic-reset
+.PHONY: rtl cosim logic-smoke logic-reset logic-handover
 
 rtl: $(RTL_BUILD)/lint.log $(RTL_BUILD)/synth.log cosim
 
@@ -70,3 +70,7 @@ logic-smoke: $(RTL_SOURCES) $(RTL_SMOKE_BENCH)
 # reset test in Icarus
 logic-reset:
 	benches/logic_reset.sh
+
+# the logic bench's handover edge-count cases alone, the sequencer in Icarus with its first count placed
+logic-handover: setup
+	$(PY) benches/logic.py --strict handover_edge_count
