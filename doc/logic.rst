@@ -194,7 +194,7 @@ The prescaler condition counts the f/16 edges between the window's first and las
 the window's opening phase chooses which edge of f/16 is counted. With d the low four bits of the
 ring count at the first capture, measured from the counted edge, a window of 256·N + e cycles holds
 16·N + floor((d + e)/16) counted edges. Counted on the wrap of the low four bits alone, a count
-within the ring tolerance therefore missed 16·N by one whenever the window opened within |e| cycles
+within the ring tolerance therefore missed 16·N by one whenever the window opened within \|e\| cycles
 of that edge, one window in 16 for each cycle of error, and the count was taken again at the same
 code, 272 cycles (1.1 µs) later. The logic counts the wrap for an opening phase of 4 to 11 and the
 edge 8 cycles later for the others, so every window opens 4 to 11 cycles past the edge it counts.

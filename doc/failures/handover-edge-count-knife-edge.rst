@@ -4,13 +4,14 @@ Handover edge count on an f/16 edge
 The handover's prescaler condition counted the f/16 edges of a 256-cycle window on the wrap of the
 ring count's low four bits alone. A window of 256·N + e cycles that opens d cycles past the counted
 edge holds 16·N + floor((d + e)/16) edges, so a count within the ±4 ring tolerance missed 16·N by
-one whenever the window opened within |e| cycles of the edge, and the sequencer took the count
+one whenever the window opened within \|e\| cycles of the edge, and the sequencer took the count
 again at the same code, 272 cycles (1.1 µs) later. The rail's noise spreads e, so such retakes
 become more frequent.
 
-The sequencer testbench of the logic bench's group ``handover_edge_count``, run on the sequencer of
-commit 91f4fac, retook the first handover count in 3, 6, 9 and 12 of the 48 openings (16 phases at
-N = 24, 28 and 32) for |e| of 1, 2, 3 and 4, exactly |e| in 16, and handed over in all others.
+The sequencer testbench of the logic bench's group ``handover_edge_count``, run in Icarus on the
+sequencer of commit 91f4fac, retook the first handover count in 3, 6, 9 and 12 of the 48 openings
+(16 phases at N = 24, 28 and 32) for e of ±1, ±2, ±3 and ±4 (each sign alike), exactly \|e\| in
+16, and handed over in all others.
 
 Fix
 ---
