@@ -44,6 +44,9 @@ Every figure below is from the working tree of commit 9a7f432, which holds the f
        applied and the model rebuilt
      - 9 failures of 62, among them ``edge_count_gross`` (48 counts of ±8 handed over) and assertions
        of a handover with the ring condition missed
+   * - ``signoff sim signoff/lovsa.toml flow``
+     - 7811 cells, 0 violations, setup slack 0.547 ns at the slow corner, hold slack 0.022 ns at the
+       fast corner, 1090 s of CPU
    * - ``signoff sim signoff/lovsa.toml model --corner tt`` (no rail noise in the model)
      - cold_start 5.538 µs, relock_step 3.39 µs, relock_dropout 2.218 µs, bandwidth 16.6 MHz,
        peaking 0.689 dB, no assertion. The jitter rows print no figure at tt, because the bench
