@@ -34,7 +34,13 @@ BIG_STEP = 31
 TIME_STEPS = ("4p", "3p", blocks.LOOP_STEP)
 
 # band sweep and tune sweep timing
+# the band sweep reads the bands in 6 to 8 GHz some 35 ns after the start, and only code 0 (f_low) is read
+# while the ring still settles, up to 0.13% high at ss
 SWEEP_START_S = 1e-9
+# The ring starts on a moving rail and fine path, and a tune sweep's first point read at 1.35 ns sat 0.2 to 0.3%
+# high at ss, which the parabola through it turned into a fine path linearity of 68 to 74%. By 12 ns the ring
+# is within about 90 ppm of its settled frequency at ss.
+TUNE_START_S = 12e-9
 FIRST_SETTLE_S = 0.35e-9
 TUNE_SETTLE_S = blocks.TUNE_SETTLE_S
 BAND_PERIODS = 2.0
@@ -169,7 +175,7 @@ def band_sweep(bench):
 
 def tune_sweep(bench, band, lowest_hz, name="tune", step=None):
     levels, windows = [], []
-    t = SWEEP_START_S
+    t = TUNE_START_S
     for j, vtune in enumerate(SWEEP_VTUNE):
         settle = FIRST_SETTLE_S if j == 0 else TUNE_SETTLE_S
         levels.append((t, vtune))

@@ -43,18 +43,26 @@ LOOP_STEP = "2p"
 # it holds two edges and the slow bands dwell longer; a slower ring leaves too few edges and the table stops
 CEILING_S = (1 / 3.5e9, 1 / 7.5e9)
 WINDOW_PERIODS = 2.0
-BAND_SETTLE_S = 0.5e-9
+# a band change of two cleared bits pulls the rail down for a few nanoseconds at ss, and at 0.5 ns the first
+# entry after it read up to 180 ppm low
+BAND_SETTLE_S = 2e-9
 EDGE_GUARD_S = 30e-12
 # the fine path's channel resistors lag vtune by about 0.3 ns, so a tune step settles for four of them
 TUNE_SETTLE_S = 1.2e-9
-SWEEP_START_S = 1e-9
+# The ring starts 0.9 mV above its running rail at ss, and the rail settles in about 8 ns, while the fine path's
+# bias nets take the frequency to within 50 ppm only by 15 ns. A 1 ns start read code 0 up to 0.24% high there.
+# Starting the rail at its running level by .ic would leave the fine path's tail, so the start is longer.
+SWEEP_START_S = 14.5e-9
 # The entries still follow the sweep's timing: a start 30 ps later moved them by up to 150 ppm at tt, and
 # a 0.8 ns tune settle by up to 0.1%. Either is enough to change a count decision in the model's cold start
 # or relock, so the timing above is kept whole.
 
+# A supply step moves the ring for about 5 ns at ss, on a tail of the rail and the fine path. The nominal
+# segment carries no weight in the fitted slope, so it also lets the start settle.
 PUSH_STEP_V = 0.01
-PUSH_SEGMENT_S = 1.2e-9
-PUSH_SETTLE_S = 0.5e-9
+PUSH_START_S = 8e-9
+PUSH_SETTLE_S = 5e-9
+PUSH_SEGMENT_S = PUSH_SETTLE_S + 0.7e-9
 
 # The detector runs on a 1 ns reference to save CPU, and at tt and 8 GHz its held voltage came within a few
 # mV of the 4 ns reference. A shorter one is not used: the held voltage droops at ss, so at 0.75 ns the shorter
@@ -638,7 +646,7 @@ class Blocks:
     def supply_pushing(self, band, vtune):
         vdd, step = self.vdd, PUSH_STEP_V
         supplies = (vdd, vdd - step, vdd + step)
-        start = SWEEP_START_S + BAND_SETTLE_S
+        start = PUSH_START_S
         levels = [(start + i * PUSH_SEGMENT_S, level) for i, level in enumerate(supplies)]
         points = steps(levels, 20e-12)
         stop = start + len(supplies) * PUSH_SEGMENT_S
@@ -657,7 +665,7 @@ class Blocks:
         the ring, so the regulator holds its own node."""
         step = PUSH_STEP_V
         offsets = (0.0, -step, step)
-        start = SWEEP_START_S + BAND_SETTLE_S
+        start = PUSH_START_S
         levels = [(start + i * PUSH_SEGMENT_S, level) for i, level in enumerate(offsets)]
         stop = start + len(offsets) * PUSH_SEGMENT_S
         windows = [(t + PUSH_SETTLE_S, t + PUSH_SEGMENT_S - EDGE_GUARD_S) for t, _ in levels]
