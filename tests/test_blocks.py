@@ -620,3 +620,46 @@ def test_a_piped_run_without_a_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks.piperun, "PipeRun", missing)
     with pytest.raises(BlockError, match="cannot be started"):
         blocks.Blocks(tmp_path, "h", "n", VDD).run_piped("deck", OP_DECK, lambda run: None)
+
+
+@pytest.mark.parametrize("nominal_offset", [3e6, -3e6])
+def test_pushing_gives_the_nominal_segment_no_weight(nominal_offset):
+    supplies = [0.7, 0.69, 0.71]
+    windows = [(1e-9 + i * 1.2e-9 + 0.5e-9, 1e-9 + (i + 1) * 1.2e-9) for i in range(3)]
+    frequencies = [7e9 + 0.2e9 * (v - 0.7) for v in supplies]
+    frequencies[0] += nominal_offset
+    edges = edges_at(frequencies, [(w[0] - 0.5e-9, w[1]) for w in windows], start=1e-9)
+    measured, _ = blocks.pushing(edges, windows, supplies)
+    assert measured == pytest.approx(0.2e9, rel=1e-6, abs=0)
+
+
+def lagging_ring(supply_text, slope, start_ppm=2000, start_tau=4.5e-9, step_share=0.3, step_tau=2e-9):
+    """Time and v(n1) of a 7 GHz ring that follows the deck's supply PWL at slope with a lag: a start tail
+    of start_ppm falling at start_tau, and after each supply step step_share of its move still to come,
+    falling at step_tau."""
+    points = np.array([float(x) for x in re.search(r"PWL\(([^)]*)\)", supply_text).group(1).split()])
+    times, levels = points[0::2], points[1::2]
+    time = np.arange(0, times[-1] + blocks.PUSH_SEGMENT_S, 0.5e-12)
+    supply = np.interp(time, times, levels)
+    lag = np.zeros_like(time)
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1] and times[k] - times[k - 1] < 1e-10:
+            later = time > times[k]
+            lag[later] += -step_share * (levels[k] - levels[k - 1]) * np.exp(-(time[later] - times[k]) / step_tau)
+    frequency = 7e9 * (1 + start_ppm * 1e-6 * np.exp(-time / start_tau)) + slope * (supply - supply[0] + lag)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    return time, 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("slope", [0.17e9 * 1e3, -0.12e9 * 1e3])
+def test_supply_pushing_reads_a_lagging_ring_near_its_settled_slope(tmp_path, monkeypatch, slope):
+    def run(self, name, text, waves):
+        supply = next(line for line in text.splitlines() if line.startswith("Vsupply"))
+        time, ring = lagging_ring(supply, slope)
+        return [(time, {"v(n1)": ring})]
+
+    monkeypatch.setattr(blocks.Blocks, "run", run)
+    monkeypatch.setattr(blocks.deck, "loop_deck", lambda *args, **kwargs: "save " + " ".join(deck.SAVED)
+                        + "\nwrdata waves.txt " + " ".join(deck.SAVED) + f"\nVsupply vdd 0 {VDD}\n")
+    measured = blocks.Blocks(tmp_path, "header", "netlist", VDD).supply_pushing(20, 0.3)
+    assert measured == pytest.approx(slope, rel=0.1)
