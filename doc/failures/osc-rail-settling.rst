@@ -110,7 +110,11 @@ settled frequency at ss. The model bench's ring table starts at 14.5 ns and wait
 Both pushing runs step the supply (or the rail) 8 ns after the start and read each level 5 ns after its step.
 The nominal level carries no weight in the fitted slope, so its segment doubles as the rest of the start.
 
-.. list-table:: Oscillator bench at ss (``signoff sim signoff/lovsa.toml osc --corner ss``)
+The oscillator bench was run at ss (``signoff sim signoff/lovsa.toml osc --corner ss``) on commit 965494a. The
+figures of commit 1f61a1f are those of the failure note on the rail noise from the bias block, and the
+bench was not run again there.
+
+.. list-table:: Oscillator bench at ss
    :header-rows: 1
    :widths: 52 24 24
 
