@@ -50,11 +50,21 @@ Power-up
 
 The bias block runs from the supply alone. Its reference ``vstab``, the ring's regulated rail
 ``vring``, the pump's bias current and the force DAC settle to within 1% of their final values within
-0.5 µs of the supply reaching its level, and ``en`` must not start the logic before then. The cold
-start is counted from ``en`` with the bias settled. Every deck other than the bias testbench starts from
-the DC operating point with the bias settled, and starts the ring with a 50 µA, 20 ps current pulse into
-``n1``, which is a bench stimulus. The ring testbench shows the ring starting by itself from a supply
-ramp at every corner.
+0.5 µs of the supply reaching its level (0.150, 0.253 and 0.161 µs at tt, ss and ff), and ``en`` must
+not start the logic before then. The reference's 1 kΩ, 100 pF low-pass is bypassed by a pair of
+complementary switches, whose gate charges cancel, from power-on until an RC timer of 0.5 µs that follows
+the supply alone runs out. The bypass therefore opens once, at power-on, and never at enable. The rail
+is within 30 µV of its final value (about 1 MHz of the ring) 0.544, 0.892 and 0.313 µs after the supply
+at tt, ss and ff, well before the trim's first count, which starts about 2.35 µs after the supply when
+``en`` follows it by 0.5 µs. The force DAC stays powered throughout, since waking it at each relock would
+disturb the reference that both regulators share. These figures come from the bias testbench
+(``benches/bias_tb.sp``, its own power-up run with force low and the ring's 1.5 mA drawn by a resistor)
+on commit 1f61a1f.
+
+The cold start is counted from ``en`` with the bias settled. Every deck other than the bias testbench
+starts from the DC operating point with the bias settled (the timer then sits at the supply and the
+bypass is open), and starts the ring with a 50 µA, 20 ps current pulse into ``n1``, which is a bench
+stimulus. The ring testbench shows the ring starting by itself from a supply ramp at every corner.
 
 Analog macro ports
 ------------------
