@@ -50,7 +50,7 @@ COUNT_CYCLES = (64, 256)
 NOISE_CASES = tuple(f"cold_n{n}" for n in CHANNELS) + (
     "cold_bowp_n24", "cold_bowm_n24", "cold_bowp_n32", "cold_bowm_n32", "walk",
     "relock_bowp_n24", "relock_bowm_n24", "relock_bowp_n31", "relock_bowm_n31", "range_n24", "range_n32",
-    "relock_mid_above_n28", "dropout_n24", "dropout_n32", "supply_n24", "supply_n32")
+    "relock_mid_above_n28", "dropout_n24", "dropout_n32")
 NOISE_SEEDS = {name: 1001 + index for index, name in enumerate(NOISE_CASES)}
 
 
@@ -126,8 +126,8 @@ class Bench:
         print(f"rail_shape_{label}_db = {check['shape_db']:.4f}")
         return case.rail(path, krail)
 
-    def run(self, case):
-        if self.rail is not None:
+    def run(self, case, noisy=True):
+        if noisy and self.rail is not None:
             case = self.noisy(case)
         result = modelrun.run(case, self.parameter_file, self.folder)
         self.cpu += result.cpu_s
@@ -296,8 +296,9 @@ class Bench:
     def supply_sine(self):
         figures = {}
         for n in (24, 32):
+            # the row is the sine's own jitter, so the rail's random noise, which the jitter row holds, stays out
             case = cold_case(f"supply_n{n}", n, COLD_STOP_NS).at(COLD_STOP_NS, "vdd_sine", 1e-3, 1e6)
-            result = self.run(case.at(COLD_STOP_NS + 5000.0, "end"))
+            result = self.run(case.at(COLD_STOP_NS + 5000.0, "end"), noisy=False)
             spread, held = modelrun.peak_to_peak(result, COLD_STOP_NS + 1000.0, COLD_STOP_NS + 5000.0)
             figures[f"supply_pp_n{n}_ps"] = spread
             print(f"supply_lock_held_n{n} = {int(held)}")

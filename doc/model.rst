@@ -161,7 +161,9 @@ the parameter file it has just measured.
    * - Supply sine
      - 1 mV at 1 MHz on the supply from 9 µs after enable, at N = 24 and 32.
 
-Every case above takes the rail's noise. The bench first runs the noise budget's ``.noise`` deck of
+Every case above but the supply sine takes the rail's noise. The supply sine's row is the jitter that
+the sine itself causes, so its cases run without it, and the rail's random part stays with the jitter row.
+The bench first runs the noise budget's ``.noise`` deck of
 the bias block on ``vring`` from 1 kHz to 1 GHz, with the ring's mean current near 7 GHz (0.25 mA)
 drawn by a noiseless source, and the ring's rail
 pushing at N = 24 and 32, each in the band whose tune voltage for that channel lies nearest mid-range
