@@ -6,12 +6,12 @@ a 250 MHz reference. A three-stage inverter ring is sampled directly by the refe
 counter-based helper sets its band and loop gain and hands over to the sampling loop once the
 frequency is exact. Every analog block is on transistors, and the loop locks on transistors at the
 three corners with the control logic ``lovsa_ctrl`` in the deck through d_cosim. The ring runs from a
-rail that the bias block regulates from a threshold-gap reference, so its supply pushing is under
-0.3 MHz/mV, and every one of ten mismatch seeds reaches 8 GHz with its output duty within 45 to 55%.
-The ring covers 6.0 to 8.0 GHz with bands that overlap by 53% of a step or more at every corner. The
-model's bandwidth and peaking now meet their rows at tt, while the detector gain still follows the
-corner at ss and ff, and the cold start and relock times miss at some channels. The noise budget at
-ss estimates 4.79 ps of random jitter against 4, most of it the rail's reference noise. The control logic routes with no violation and positive slack at
+rail that the bias block regulates from a quiet threshold-gap reference, so its supply pushing is under
+0.3 MHz/mV and its noise 10 to 19 nV/√Hz up to 1 MHz, and every one of ten mismatch seeds reaches
+8 GHz with its output duty within 45 to 55%. The ring covers 6.0 to 8.0 GHz with bands that overlap
+by more than half a step at every corner. Every binding row of the model is met at tt, ss and ff with
+the rail's noise in the calibration's counts, and the noise budget at ss estimates 0.99 ps of random
+jitter against 4 (stretch 3). The control logic routes with no violation and positive slack at
 the slow and fast corners. Every figure is tagged *schematic* (ngspice on the hand-written netlists
 with estimated wire loads, no layout), *layout* (the routed logic) or *model* (the real-number model
 fitted to block simulations at the corner), and names the run that made it.
@@ -416,78 +416,94 @@ path bowed by ±4% at N = 24 and 32. Relock runs one-step N changes from 24 up t
 bowed path at both ends of the range, and from N = 27 to 28 with the target 7.4 MHz above the new
 band's mid-range. The dropout cases stop the reference for 2 µs at four points of the lock
 detector's window, at N = 24 and 32. Bandwidth and peaking are taken from the closed-loop phase
-transfer at the state every cold start and every relock reached. Each time is counted to the first
-reference edge after which the phase error stays within 2 ps of its final value, and a case that
-had not settled by the end of its window counts as that window (16 µs for a cold start, 8.5 µs for
-a relock).
+transfer at the state every cold start and every relock reached.
+
+Every cold-start, relock and dropout case carries the rail's noise. With the tune line forced, the
+ring follows its regulated rail unsuppressed, so every count of the band search, the trim and the
+handover sees the bias block's noise on ``vring``. The bench runs the noise budget's ``.noise`` deck of
+the bias block at the corner and the ring's rail pushing at N = 24 and 32, and gives each case its own
+seeded sequence of rail voltage, shaped to that density (seeds 1001 upward in the order of the
+bench's table, printed as ``noise_seed_CASE``), which the model's ring turns into frequency through
+K_rail. The supply sine's cases run without it, because their row is the jitter that the sine itself
+causes. Each time is counted to the first reference edge after which the phase error's moving mean
+over 64 reference edges (256 ns) stays within 2 ps of its final value, the mean over the case's last
+microsecond. The mean leaves out the random phase error, which belongs to the jitter row, and on the
+noise-free runs it puts every time 48 to 220 ns later than an edge-by-edge reading. A case that has
+not settled by the end of its window counts as that window (9 µs for a cold start, 8.5 µs for a
+relock).
 
 .. list-table::
    :header-rows: 1
    :widths: 36 14 14 14 22
 
-   * - Figure (model)
+   * - Figure (model, with the rail's noise)
      - tt
      - ss
      - ff
      - Limit
    * - Cold start, nine channels (µs)
-     - 5.29 to 5.54
-     - 5.33 to 6.59
-     - 5.34 to 6.37
+     - 5.31 to 5.64
+     - 5.39 to 5.78
+     - 5.38 to 5.55
      - at most 7
    * - Cold start, fine path bowed by ±4% (µs)
-     - 5.30 to 5.43
-     - 5.29 to 5.44
-     - 5.33 to 5.45
+     - 5.45 to 5.51
+     - 5.47 to 5.62
+     - 5.40 to 5.53
      - at most 7
    * - Relock after a one-step N change (µs)
-     - 2.09 to 3.39
-     - 2.07 to 3.35
-     - 2.06 to 3.33
+     - 2.22 to 3.48
+     - 2.21 to 3.57
+     - 2.18 to 3.57
      - at most 4
    * - Relock, fine path bowed by ±4% (µs)
-     - 2.07 to 3.30
-     - 2.07 to 3.37
-     - 2.09 to 3.37
+     - 2.22 to 3.47
+     - 2.27 to 3.43
+     - 2.30 to 3.49
      - at most 4
    * - Relock by a single write from 24 to 32 and from 32 to 24, each after a cold start at either end (µs)
-     - 2.07 to 2.27
-     - 3.21 to 3.33
-     - 2.12 to 3.10
+     - 2.33 to 2.42
+     - 2.27 to 3.43
+     - 2.33 to 3.48
      - at most 4
    * - Relock to N = 28, 7.4 MHz above mid-range (µs)
-     - 2.11
-     - 3.13
-     - 2.09
+     - 2.33
+     - 2.28
+     - 2.36
      - at most 4
    * - Relock after a 2 µs dropout (µs)
-     - 2.21 to 2.22
-     - 2.14 to 3.34
-     - 2.18 to 3.34
+     - 2.25 to 2.40
+     - 2.37 to 3.45
+     - 2.33 to 3.56
      - at most 4
+   * - Handover counts a case took
+     - 1 to 2
+     - 1 to 2
+     - 1 to 2
+     -
+   * - Phase error over a case's last microsecond, rms (ps)
+     - 0.45 to 1.07
+     - 0.45 to 0.97
+     - 0.41 to 0.88
+     -
    * - Lock point's least headroom to the ends of the tune range over the nine channels (mV)
-     - 75.5
-     - 71.2
-     - 70.1
+     - 84.4
+     - 83.1
+     - 72.6
      -
    * - Bandwidth over the channels after cold start and relock (MHz)
-     - 16.60 to 18.23
-     - 18.03 to 21.66
-     - 19.83 to 22.57
+     - 17.34 to 18.23
+     - 17.68 to 20.49
+     - 19.76 to 21.80
      - 15 to 25
    * - Peaking, worst (dB)
-     - 0.69
-     - 0.48
-     - 0.88
-     - at most 1.5
-   * - Jitter for a 1 mV, 1 MHz supply sine, peak to peak (ps)
-     - 0.29
      - 0.67
-     - 0.05
-     - stretch, at most 5
+     - 0.49
+     - 0.89
+     - at most 1.5
    * - Pump code after cold start (trim times the table's scale), N = 24 / 32
-     - 104 / 76
-     - 200 / 146
+     - 105 / 76
+     - 191 / 144
      - 77 / 50
      - 33 to 255
    * - Assertion failures of the logic in every case
@@ -496,24 +512,30 @@ a relock).
      - 0
      -
 
-Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to
-two cores. Every binding row of the model is met at the three corners. The cold start takes one or
-two handover counts and the relock one to two (each count about 1.15 µs), with the handover
-tolerance at ±4 ring cycles (control logic reference, handover tolerance). The pump code row is the
-code the pump receives, the trim already scaled by the detector-gain table; no corner reaches the
-top code of 255.
+Every column comes from ``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on
+commit 7a40338 (the quiet bias block, the settled ring tables and the handover's edge count below).
+Every binding row of the model is met at the three corners with the rail's noise in. The rms phase
+error of the last microsecond is the model's random jitter over the band its rail sequence carries
+(up to 50 MHz), read beside the noise budget and not in its place.
+
+The handover's f/16 edge count is taken on the edge of f/16 that lies further from the window's
+opening phase, so a ring count within the handover tolerance of ±4 cycles always gives exactly 16N
+edges, and no count is taken again because of where its window opened (failure note on the
+handover's edge count on a knife edge). Before this, a count e cycles off 256N was retaken with a
+probability of |e|/16, at about 1.1 µs each, and with the present rail's noise on commit 064e622 no
+case settled at any corner. The quiet rail and this rule together leave one or two handover counts a
+case at every corner. The ring table that the model is fitted on is read once the ring and its rail
+have settled (the sweep starts 14.5 ns after the ring and waits 2 ns after a band change), since the
+earlier timing read the first band up to 0.24% high at ss (failure note on ring measurements read
+before the rail settled).
 
 A single write across the whole range relocked from 24 to 32 in 3.72, 5.0 and 7.3 µs at tt, ss and ff
 on commit 34f7d9d, because the predicted band missed the eight-band window and the search widened to
-all 64 bands. Relock now predicts its band from the period's law on the cold start's band step, and
-a handover count that meets the ring tolerance but misses the f/16 edge count by one is taken again
-at the same code (failure note on the relock across the whole range); the worst of the four range
-cases is 2.27, 3.33 and 3.10 µs, under the 5.54, 6.59 and 6.37 µs of the cold start at the same
-corners. Cold start locks in the band whose mid-range lies nearer its target, so the lock points keep
-at least 70 mV from either end of the usable tune range, where commit 34f7d9d kept 51.5, 7.9 and 24.4
-mV (failure note on the cold start locked at the end of the tune range). The model's count decisions
-are knife-edged: a handover count that lands one cycle either side of its gate takes one more count,
-about 1.15 µs, so a small change of a block's figure can move a case by that much.
+all 64 bands. Relock predicts its band from the period's law on the cold start's band step (failure
+note on the relock across the whole range); the worst of the four range cases is now 2.42, 3.43 and
+3.48 µs. Cold start locks in the band whose mid-range lies nearer its target, so the lock points keep
+at least 72 mV from either end of the usable tune range, where commit 34f7d9d kept 51.5, 7.9 and 24.4
+mV (failure note on the cold start locked at the end of the tune range).
 
 Detector gain and its table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,114 +603,271 @@ start-up), the filter resistor of ``vstab``, the rail regulator's amplifier and 
 divider, and the rest. Each part is its own source, and the parts must sum to the total within 1% at
 every frequency.
 
-The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 20dce3b,
-where the model's cold start ended in band 36 at 0.348 V (code 200) for N = 24 and band 53 at 0.269 V
-(code 146) for N = 32. The row misses: ``rj_ps`` is 4.79 ps against 4 (stretch 3), and the rail's
-reference alone gives 4.32 ps of it.
+The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 7a40338,
+where the model's cold start ended in band 36 at 0.386 V (pump code 191) for N = 24 and band 53 at
+0.301 V (code 144) for N = 32. The row is met: ``rj_ps`` is 0.993 ps against 4 (stretch 3), and the
+rail's four parts together give 0.60 ps of it. The last column is the same budget on the bias block
+before the quiet rail (commit 20dce3b), where the row missed at 4.79 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 28 28
+   :widths: 40 20 20 20
 
    * - Source, slow corner (ps rms, 10 kHz to 100 MHz; share of the variance)
      - N = 24, 6.0 GHz
      - N = 32, 8.0 GHz
+     - N = 32, commit 20dce3b
    * - Ring, thermal and flicker noise of its devices
-     - 0.752 (3.4%)
-     - 0.774 (2.6%)
+     - 0.758 (64.9%)
+     - 0.770 (60.1%)
+     - 0.774
    * - Rail: reference
-     - 3.630 (80.1%)
-     - 4.318 (81.3%)
+     - 0.185 (3.9%)
+     - 0.213 (4.6%)
+     - 4.318
    * - Rail: filter resistor of ``vstab``
-     - 1.297 (10.2%)
-     - 1.540 (10.3%)
+     - 0.177 (3.6%)
+     - 0.205 (4.3%)
+     - 1.540
    * - Rail: amplifier and pass device
-     - 0.971 (5.7%)
-     - 1.101 (5.3%)
+     - 0.336 (12.8%)
+     - 0.376 (14.4%)
+     - 1.101
    * - Rail: divider
-     - 0.229 (0.3%)
-     - 0.274 (0.3%)
+     - 0.308 (10.8%)
+     - 0.355 (12.8%)
+     - 0.274
    * - Rail: other devices
-     - 0.016
+     - 0.0001
+     - 0.0001
      - 0.018
    * - Supply, K_push on 30 nV/√Hz
-     - 0.067
+     - 0.046
+     - 0.036
      - 0.052
    * - Filter resistor on the tune line
-     - 0.062
+     - 0.065
+     - 0.086
      - 0.083
    * - Pump output noise on the tune line
      - 0.097
+     - 0.103
      - 0.100
    * - Detector, sampled kT/C
      - 0.036
      - 0.036
+     - 0.036
    * - Reference buffer, multiplied by N
-     - 0.142
+     - 0.141
+     - 0.137
      - 0.135
    * - Total
-     - 4.057
+     - 0.940
+     - 0.993
      - 4.790
+   * - Rail's four parts together
+     - 0.52
+     - 0.60
+     - 4.73
    * - Ring's sensitivity to its rail (MHz/mV)
-     - 14.0
+     - 14.3
+     - 20.7
      - 20.4
    * - Closed-loop bandwidth at that state (MHz)
-     - 20.2
+     - 19.9
+     - 18.5
      - 18.0
 
-The rail's noise is the same at both channels, since the bias block does not see the band.
+The rail's noise in the budget comes from the budget's own ``.noise`` run, with the ring's mean current
+near 7 GHz (0.25 mA) drawn from the rail, and is the same at both channels, since the bias block does
+not see the band.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
-   * - Rail noise at ss by part (nV/√Hz)
+   * - Rail noise at ss by part, budget's run (nV/√Hz)
      - 10 kHz
      - 100 kHz
      - 1 MHz
      - 10 MHz
      - 30 MHz
    * - Reference
-     - 111.9
-     - 102.8
-     - 89.1
-     - 18.0
-     - 5.8
-   * - Filter resistor of ``vstab``
-     - 35.9
-     - 35.8
-     - 31.3
-     - 6.6
-     - 2.7
-   * - Amplifier and pass device
-     - 20.6
-     - 9.4
-     - 7.4
-     - 7.1
-     - 7.1
-   * - Divider
-     - 86.1
-     - 53.4
-     - 6.8
-     - 0.68
+     - 13.9
+     - 8.91
+     - 5.45
+     - 0.71
      - 0.23
+   * - Filter resistor of ``vstab``
+     - 7.97
+     - 7.91
+     - 5.23
+     - 0.69
+     - 0.22
+   * - Amplifier and pass device
+     - 7.25
+     - 3.30
+     - 2.59
+     - 2.50
+     - 2.38
+   * - Divider
+     - 6.11
+     - 6.11
+     - 5.82
+     - 1.81
+     - 0.60
    * - Other devices
-     - 0.09
-     - 0.09
-     - 0.08
-     - 0.06
-     - 0.14
+     - 0.002
+     - 0.002
+     - 0.001
+     - 0.0005
+     - 0.001
    * - Total
-     - 147.1
-     - 121.6
-     - 95.0
-     - 20.4
-     - 9.6
+     - 18.6
+     - 13.8
+     - 9.88
+     - 3.24
+     - 2.48
 
-The rail therefore carries about five times the 20 nV/√Hz that the plan allows up to 1 MHz, mostly
-from the reference through the 10 MHz low-pass of ``vstab``, whose own resistor adds 36 nV/√Hz. Above
-the loop's crossover the amplifier's flat 7 nV/√Hz reaches the ring almost unsuppressed. The divider
-matters only below 100 kHz, where the loop suppresses it.
+The bias testbench gives the rail's noise by part at every corner at the ring's heaviest load of
+1.5 mA (``benches/bias_tb.sp`` on commit 1f61a1f). Its ss column lies within 4% of the budget's run
+at 0.25 mA. The reference is quiet at its source (a 500 Ω divider at 1 mA, a gap pair of 64-fin
+devices at about 1 mA), its 1 kΩ, 100 pF low-pass keeps its resistor near 5 nV/√Hz on the rail, the
+rail amplifier's input devices are 256 fins each on a 2 mA tail, and the rail divider is 2.7 kΩ with
+capacitors that keep it flat. Above 1 MHz the rail falls, but only to about 3 nV/√Hz at 10 MHz, above
+the 2 nV/√Hz aimed at: what remains there is the amplifier's and the divider's own noise, which the
+fast regulator passes whole (failure note on the rail noise from the bias block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Rail noise by part, bias testbench at 1.5 mA (nV/√Hz)
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - 30 MHz
+   * - Total, tt
+     - 13.7
+     - 10.7
+     - 8.7
+     - 3.0
+     - 2.1
+   * - Reference
+     - 9.9
+     - 6.8
+     - 5.0
+     - 0.8
+     - 0.3
+   * - Filter resistor
+     - 6.3
+     - 6.3
+     - 4.9
+     - 0.8
+     - 0.3
+   * - Amplifier
+     - 5.2
+     - 2.4
+     - 1.9
+     - 1.9
+     - 1.9
+   * - Divider
+     - 4.9
+     - 4.9
+     - 4.8
+     - 2.0
+     - 0.7
+   * - Total, ss
+     - 17.9
+     - 13.3
+     - 9.6
+     - 3.2
+     - 2.5
+   * - Reference
+     - 13.3
+     - 8.5
+     - 5.2
+     - 0.7
+     - 0.2
+   * - Filter resistor
+     - 7.6
+     - 7.6
+     - 5.0
+     - 0.7
+     - 0.2
+   * - Amplifier
+     - 7.1
+     - 3.2
+     - 2.5
+     - 2.5
+     - 2.4
+   * - Divider
+     - 6.0
+     - 6.0
+     - 5.7
+     - 1.8
+     - 0.6
+   * - Total, ff
+     - 10.2
+     - 8.4
+     - 7.5
+     - 3.0
+     - 1.8
+   * - Reference
+     - 7.2
+     - 5.2
+     - 4.5
+     - 1.0
+     - 0.3
+   * - Filter resistor
+     - 5.0
+     - 5.0
+     - 4.4
+     - 1.0
+     - 0.3
+   * - Amplifier
+     - 3.6
+     - 1.8
+     - 1.5
+     - 1.4
+     - 1.4
+   * - Divider
+     - 3.9
+     - 3.9
+     - 3.9
+     - 2.2
+     - 0.9
+
+With the tune line forced the ring follows the rail unsuppressed, so the rail's noise also makes the
+calibration's counts wander. The model bench prints the rms frequency error of a 64- and a 256-cycle
+count from the rail's density and the larger rail pushing of N = 24 and 32 (N = 32 at every corner),
+σ² = ∫ K_rail²·S_v(f)·sinc²(f·T) df with T = 64 or 256 reference periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Count noise, loop open (model bench, commit 7a40338)
+     - tt
+     - ss
+     - ff
+   * - Ring's sensitivity to its rail at N = 24 / 32 (MHz/mV)
+     - 17.6 / 24.7
+     - 14.3 / 20.7
+     - 19.7 / 27.3
+   * - 64-cycle count, rms (MHz)
+     - 0.341
+     - 0.358
+     - 0.302
+   * - 256-cycle count, rms (MHz; ring cycles)
+     - 0.196; 0.200
+     - 0.212; 0.217
+     - 0.167; 0.171
+   * - The same on the bias block before the quiet rail, 64 / 256 (MHz, commit 064e622)
+     - 2.75 / 1.60
+     - 2.55 / 1.53
+     - 2.52 / 1.44
 
 The ring's source comes from transients of the ring with its real loads (sampler, prescaler, output
 buffer, bias and filter), all started from the operating point. A free run without kicks gives the
@@ -716,23 +895,23 @@ silicon.
      - 6.0 GHz
      - 8.0 GHz
    * - Node capacitance (fF), swing (V), q_max (fC)
-     - 24.7, 0.554, 13.7
-     - 19.1, 0.547, 10.4
+     - 24.5, 0.553, 13.6
+     - 19.0, 0.546, 10.4
    * - Γrms, Γdc of the ISF
-     - 0.865, 0.221
-     - 0.873, 0.171
+     - 0.857, 0.215
+     - 0.869, 0.162
    * - Γrms, Γdc of the effective ISF
-     - 0.578, 0.092
-     - 0.585, 0.066
+     - 0.573, 0.090
+     - 0.582, 0.063
    * - Device white noise at the ring frequency, mean over the cycle (A²/Hz)
-     - 5.06e−23
-     - 4.99e−23
+     - 5.04e−23
+     - 4.97e−23
    * - Device flicker corner (kHz)
-     - 434
-     - 442
+     - 431
+     - 438
    * - Ring's 1/f³ corner (kHz)
-     - 22.9
-     - 11.7
+     - 21.6
+     - 10.7
    * - Open-loop phase noise at 1 MHz (dBc/Hz)
      - −85.1
      - −82.7
@@ -741,13 +920,13 @@ The ring's own line is 0.77 ps at N = 32, against 1.68 ps for the previous ring,
 gain had left 4.3 MHz of bandwidth there.
 
 The tune line carries the filter resistor's 4kTR through the filter network and the pump's output
-current noise from ``.noise`` at its locked bias (3.15 and 2.40 pA/√Hz white at codes 200 and 146,
+current noise from ``.noise`` at its locked bias (3.01 and 2.39 pA/√Hz white at codes 191 and 144,
 flicker corner near 10 kHz), gated for its share of the reference period, into the filter's
 impedance. Both reach the ring through S_φ = K_VCO²·S_v/Δf² with the local K_VCO. The detector's
 source is kT/C of the 3.99 fF that the open switch leaves on the held node (1.17 mV rms), sampled once
 a reference period and divided by K_PD². The reference buffer's source is the noise of each of its
 five stages on the sampling edge, each over its own slope, as timing noise (300 fs rms an edge), which
-the loop multiplies by the ring's frequency. The supply's source is the measured K_push (0.23 MHz/mV
+the loop multiplies by the ring's frequency. The supply's source is the measured K_push (0.16 MHz/mV
 at ss) on an assumed regulated supply of 30 nV/√Hz, which the user must provide.
 
 Not covered: the bias block's current noise into the pump, the ring's own current pulses on the rail
@@ -761,10 +940,11 @@ nodes' sources, and the reference source itself, which is the user's.
 
 The plot shows the closed-loop phase noise of each source at N = 32, their total and the ring's
 open-loop noise, drawn by ``noise/draw.py`` (``make noise-plot``) from the budget table of the run
-above. The budget's runs took 445 and 404 s of CPU at N = 24 and 32, of which the ring's source took
-408 and 373 s (probe 13 and 8, free run 134 and 105, run without kicks 103 and 96, kicked run 94 and
-96, doubled kicks 20 and 31, held noise 45 and 38). The whole model bench at ss took 1320 s (22.0
-CPU-minutes): blocks 405 s, model cases 66 s and the budget 849 s.
+above. The budget's runs took 470 and 510 s of CPU at N = 24 and 32, of which the ring's source took
+376 and 424 s (probe 15 and 10, free run 91 and 118, run without kicks 97 and 114, kicked run 104 and
+101, doubled kicks 29 and 33, held noise 41 and 48), on a machine running seven other simulations.
+The whole model bench at ss took 1606 s (26.8 CPU-minutes): blocks 558 s, model cases 69 s and the
+budget 980 s.
 
 Block figures measured by the model bench
 -----------------------------------------

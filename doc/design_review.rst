@@ -435,8 +435,9 @@ Review of the cost of CI and the last open row
 
 R34 to R39 came from the sign-off run of a clean clone of commit 34f7d9d, the bias testbench's rail
 noise at ss and model cases that no bench ran then. R40 to R43 came from a review of the plan revised
-after them. R34, R35, R40 and R41 concern the rail's noise and the noise budget. R35 is covered, since
-the budget now runs, and the others stay on the pending list under the jitter row.
+after them. R34, R35, R40 and R41 concern the rail's noise and the noise budget, and all four are now
+covered: the quiet rail and its power-up by the bias testbench at tt, ss and ff, the budget and the
+count noise by the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -453,15 +454,19 @@ the budget now runs, and the others stay on the pending list under the jitter ro
      - Serious
      - The rail carries about 20 nV/√Hz or less from 10 kHz to 1 MHz and falls at least as 1/f above
        it.
-     - Not yet covered: the bias block is unchanged (pending row lovsa:spec:jitter).
+     - The bias testbench's rail noise by part at 0.01, 0.1, 1, 10 and 30 MHz at tt, ss and ff (13.7 /
+       10.7 / 8.7 / 3.0 / 2.1, 17.9 / 13.3 / 9.6 / 3.2 / 2.5 and 10.2 / 8.4 / 7.5 / 3.0 / 1.8 nV/√Hz,
+       commit 1f61a1f), and the rail's lines of the budget at ss, 0.52 and 0.60 ps at N = 24 and 32
+       (model bench, commit 7a40338). At 10 MHz the rail still carries about 3 nV/√Hz against the
+       2 aimed at (failure note on the rail noise from the bias block).
    * - R35
      - The ring source's kick plan, taken from a short probe run, leaves gaps of 0.28 and 0.22 of a
        cycle in the sampled ISF of a ring started from the operating point, so no budget is made.
      - Serious
      - The plan comes from the settled ring's own edges and is checked before the kicks run.
-     - ``rj_n24_ps`` and ``rj_n32_ps`` at ss, with the ring's figures and the rail's parts, in the model
-       bench of commit 20dce3b (failure note on the ring source's kick plan); the row itself still
-       misses (pending row lovsa:spec:jitter).
+     - ``rj_n24_ps`` and ``rj_n32_ps`` at ss with every source's share, the ring's figures and the
+       rail's parts (0.940 and 0.993 ps, model bench of commit 7a40338; the plan's gaps are checked
+       before the kicks run, failure note on the ring source's kick plan).
    * - R36
      - A single write from N = 24 to 32 relocked in 3.72, 5.0 and 7.3 µs at tt, ss and ff, because the
        predicted band missed the eight-band window and the search widened to all 64 bands; at ff the
@@ -503,14 +508,24 @@ the budget now runs, and the others stay on the pending list under the jitter ro
      - Serious
      - A quiet rail, the count noise in the budget, and the rail's noise as a seeded source in the
        model's cold starts and relocks.
-     - Not yet covered (pending row lovsa:spec:jitter).
+     - ``count_noise_64_mhz`` and ``count_noise_256_mhz`` at tt, ss and ff (0.34 / 0.36 / 0.30 and
+       0.20 / 0.21 / 0.17 MHz rms), and every calibration row of the model bench met at the three
+       corners with the rail's noise as a seeded source in every cold-start and relock case (commit
+       7a40338). The settling rows are judged on the phase error's 64-edge moving mean, and the
+       handover's f/16 edge count is taken on the edge further from the window's opening, so the
+       noise no longer forces a count to be taken again (failure notes on the cold start and relock
+       with the rail's noise, and on the handover's edge count on a knife edge).
    * - R41
      - A start-up bypass of the reference's filter would leave a tail that the band search and trim
        counts see.
      - Serious
      - The bypass opens once, at power-on, and the rail is within 30 µV of its final value before the
        trim's first count.
-     - Not yet covered: there is no bypass in the present bias block.
+     - The bias testbench's own power-up run: the rail within 30 µV of its final value 0.544, 0.892
+       and 0.313 µs after the supply at tt, ss and ff (the trim's first count starts about 2.35 µs
+       after it), every output within 1% in 0.150, 0.253 and 0.161 µs (commit 1f61a1f). The bypass
+       across the reference's filter resistor is a complementary switch pair opened once by a 0.5 µs
+       timer that follows the supply, and the force DAC stays powered.
    * - R42
      - Splitting the oscillator bench would orphan the locked rows that read its figures, and a layout
        fault caught before placement is a constraint slip.
