@@ -23,6 +23,9 @@ T_REF = 1 / F_REF
 STEP_PS = 20.0
 # the moved preset must put the whole deck within a tenth of the handover's 2 MHz of 8 GHz
 PRESET_TOLERANCE_HZ = 0.2e6
+# whole-deck free runs that place the preset, the first at the tune sweep's preset; each later one follows a
+# move on the secant of the last two (at ss one move on the sweep's K_VCO left 0.214 MHz from 5.7)
+PRESET_RUNS = 3
 SETTLED_CYCLES = 25
 LOCK_BOUND_PS = 2.0
 # the closed run takes its small step once the errors of the last 30 reference edges lie within the lock bound
@@ -307,6 +310,22 @@ class Loop:
         return time, columns, stepped
 
 
+def secant_move(tunes, offsets, kvco):
+    """Tune voltage that puts the whole deck on 8 GHz, from its offsets (Hz) at the tune voltages of its free
+    runs: on the secant of the last two where its slope lies within a factor of two of the sweep's K_VCO, else
+    on that K_VCO from the last run."""
+    if len(tunes) != len(offsets) or not tunes:
+        raise BenchError(f"{len(tunes)} tune voltages against {len(offsets)} offsets")
+    if not (kvco > 0 and np.all(np.isfinite(tunes)) and np.all(np.isfinite(offsets))):
+        raise BenchError(f"no preset move from K_VCO {kvco} and the runs' offsets {offsets}")
+    slope = kvco
+    if len(tunes) > 1 and tunes[-1] != tunes[-2]:
+        secant = (offsets[-1] - offsets[-2]) / (tunes[-1] - tunes[-2])
+        if kvco / 2 <= secant <= 2 * kvco:
+            slope = secant
+    return tunes[-1] - offsets[-1] / slope
+
+
 def model_cold_start(folder, header, netlist, vdd):
     """Blocks measured at the corner, and the model's cold start at N = 32 with the real logic. Returns the
     parameter set and the state the cold start locked in, or None where it did not lock."""
@@ -431,6 +450,7 @@ def main():
     # is moved by the whole deck's own free-running frequency and the run starts with a phase error alone
     free, _ = loop.free_edges("free_run_preset", band, vtune)
     offset = measure.frequency(free, free[0], free[-1]) - F_TARGET
+    tunes, offsets = [vtune], [offset]
     vtune -= offset / kvco
     print(f"preset_offset_mhz = {offset / 1e6:.3f}")
     print(f"preset_vtune_whole_deck_v = {vtune:.4f}")
@@ -438,14 +458,26 @@ def main():
         raise BenchError(f"the moved preset, {vtune:.4f} V, lies outside the swept {TUNE_LEVELS[0]} to "
                          f"{TUNE_LEVELS[-1]} V")
 
+    for attempt in range(1, PRESET_RUNS):
+        name = "free_run" if attempt == 1 else f"free_run_{attempt}"
+        free, level = loop.free_edges(name, band, vtune)
+        left = measure.frequency(free, free[0], free[-1]) - F_TARGET
+        print(f"{name}_offset_mhz = {left / 1e6:.3f}")
+        if abs(left) <= PRESET_TOLERANCE_HZ:
+            break
+        if attempt == PRESET_RUNS - 1:
+            raise BenchError(f"the whole deck runs {left / 1e6:.3f} MHz off 8 GHz after {attempt} moves of the preset")
+        tunes.append(vtune)
+        offsets.append(left)
+        vtune = secant_move(tunes, offsets, kvco)
+        print(f"preset_vtune_move{attempt + 1}_v = {vtune:.4f}")
+        if not TUNE_LEVELS[0] <= vtune <= TUNE_LEVELS[-1]:
+            raise BenchError(f"the moved preset, {vtune:.4f} V, lies outside the swept {TUNE_LEVELS[0]} to "
+                             f"{TUNE_LEVELS[-1]} V")
+
     # the model's lock point at the same codes places the first reference edge STEP_PS early of it
     model_lock, model_response, model_spread, model_cpu = model_small_step(folder, band, loop.trim, vtune)
     print(f"model_lock_phase_ps = {model_lock * 1e12:.2f}")
-    free, level = loop.free_edges("free_run", band, vtune)
-    left = measure.frequency(free, free[0], free[-1]) - F_TARGET
-    print(f"free_run_offset_mhz = {left / 1e6:.3f}")
-    if abs(left) > PRESET_TOLERANCE_HZ:
-        raise BenchError(f"the whole deck runs {left / 1e6:.3f} MHz off 8 GHz at the moved preset")
     first_sample = free[0] - model_lock - STEP_PS * 1e-12
     ref_delay = first_sample - 15e-12
     time, columns, stepped = loop.closed(band, vtune, ref_delay, level, float(np.mean(np.diff(free))))
