@@ -122,11 +122,11 @@ the difference of adjacent bands at 0.325 V. The overlap of bands k and k+1 is f
 f(k+1, 0.15 V) in steps, and the fine span of a band is f(k, 0.50 V) less f(k, 0.15 V) in the mean of
 its two neighbouring steps. Both are judged on every band that reaches into 6.0 to 8.0 GHz, and the
 span printed is the one furthest from the middle of its 1.25 to 2.0 window. Three more transients
-sweep ``vtune`` over seven points in the bands nearest 6, 7 and 8 GHz, with 1.2 ns for each step to
-settle, because the fine path lags ``vtune`` by about 0.3 ns. K_VCO is the secant between the trim
+sweep ``vtune`` over seven points in the bands nearest 6, 7 and 8 GHz, from 12 ns after the ring starts,
+with 1.2 ns for each step to settle, because the fine path lags ``vtune`` by about 0.3 ns. K_VCO is the secant between the trim
 points (0.175 and 0.475 V) near 7 GHz, and the linearity is the largest deviation of the local slope
 from that secant, worst of the three bands. K_push is the frequency change for supply steps of 10 mV
-each way at 7 GHz, with the bias block and its regulated rail in the deck. The duty of ``clk_p``
+each way at 7 GHz, each read 5 ns after its step, with the bias block and its regulated rail in the deck. The duty of ``clk_p``
 against ``clk_n`` is measured at 8 GHz without mismatch and over ten seeds (1 to 10) with a threshold
 offset of 15 mV sigma on every transistor of the deck, the bias block's included, each seed retuned to
 8 GHz. Each seed also runs the fastest band at the top of the tune range, and the bench prints that
@@ -143,92 +143,91 @@ frequency and the seed's ``vstab`` and ``vring``.
      - Limit
    * - Lowest frequency, code 0 at 0.15 V (GHz)
      - 4.16
-     - 3.87
-     - 4.36
+     - 3.86
+     - 4.37
      - 6.0 or less
    * - Highest frequency, code 63 at 0.50 V (GHz)
-     - 12.27
-     - 10.27
+     - 12.26
+     - 10.24
      - 15.16
      - 8.0 or more
    * - Smallest band overlap (% of a step), at band
-     - 63.6, 47
-     - 55.0, 51
-     - 66.8, 41
+     - 64.0, 47
+     - 57.5, 47
+     - 66.4, 39
      - 25 or more
    * - Fine span, least and most (band steps)
-     - 1.67, 1.72
-     - 1.57, 1.65
-     - 1.71, 1.78
+     - 1.67, 1.71
+     - 1.59, 1.64
+     - 1.70, 1.75
      - 1.25 to 2.0
    * - Step from code 31 to 32 against its neighbours
-     - 0.996
-     - 0.993
-     - 1.009
-     -
+     - 1.003
+     - 0.988
+     - 1.005
+     - 
    * - K_VCO near 7 GHz, secant (GHz/V), band
-     - 0.573, 39
-     - 0.559, 46
+     - 0.580, 39
+     - 0.569, 46
      - 0.618, 34
-     -
-   * - Fine path linearity at 6 / 7 / 8 GHz, 1.2 ns after each tune step (%)
-     - 20.2 / 19.8 / 20.7
-     - 24.7 / 28.4 / 29.9
-     - 15.5 / 11.8 / 11.8
+     - 
+   * - Fine path linearity at 6 / 7 / 8 GHz (%)
+     - 0.69 / 1.67 / 4.24
+     - 4.76 / 5.70 / 6.96
+     - 1.05 / 1.16 / 2.01
      - ±4 (plan)
    * - K_push at 7 GHz (MHz/mV)
-     - −0.11
-     - 0.23
-     - 0.03
+     - −0.09
+     - 0.16
+     - −0.08
      - 2 or less (plan)
    * - Duty at 8 GHz without mismatch (%)
      - 49.1
-     - 48.3
+     - 48.2
      - 49.1
-     -
+     - 
    * - Duty over the ten seeds, least to most, and its sigma (%)
-     - 46.6 to 52.2, 1.54
-     - 45.5 to 52.2, 1.82
-     - 46.8 to 51.9, 1.43
+     - 46.9 to 52.0, 1.32
+     - 45.9 to 52.0, 1.64
+     - 46.9 to 51.6, 1.23
      - 45 to 55, every seed
    * - Fastest band at 0.50 V, slowest of the ten seeds (GHz)
-     - 9.59
-     - 8.54
-     - 11.16
+     - 10.59
+     - 9.22
+     - 12.77
      - 8.0 or more (plan)
    * - vstab over the seeds, least to most, and its sigma
      - 0.331 to 0.376 V, 3.4%
      - 0.334 to 0.375 V, 3.1%
-     - 0.329 to 0.375 V, 3.5%
-     -
+     - 0.330 to 0.376 V, 3.5%
+     - 
    * - vring over the seeds, least to most, and its sigma
-     - 0.481 to 0.589 V, 27 mV
-     - 0.490 to 0.590 V, 26 mV
-     - 0.474 to 0.588 V, 28 mV
+     - 0.503 to 0.583 V, 23 mV
+     - 0.513 to 0.589 V, 22 mV
+     - 0.500 to 0.581 V, 23 mV
      - about 7 mV (plan)
    * - CPU of the bench, of it the band sweep (s)
-     - 532, 252
-     - 452, 214
-     - 561, 338
-     -
+     - 668, 266
+     - 607, 234
+     - 802, 357
+     - 
 
-These figures come from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to two
-cores. The band, overlap, span and duty rows hold at every corner, the duty with 0.5% to spare at ss, and every seed
-reaches 8 GHz with margin, because the ring now runs from the bias block's regulated rail and no
-offset can starve it. K_push is under 0.3 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the
-first ring's header. The rail's offset over the seeds (25 mV sigma) is larger than planned, because
-the bias block was cut to 121 transistors to keep the whole-deck transients affordable. At ff the
-band sweep stopped on its time step at 4 ps and ran again at 3 ps, which its CPU includes.
+These figures come from the oscillator bench in the run of ``.ci/run`` on a clean clone of commit
+d2fab1c on eight cores, whose oscillator code and netlists are those of commit 38ff3a8. The band,
+overlap, span and duty rows hold at every corner, the duty with 0.9% to spare at ss, and every seed
+reaches 8 GHz with margin, because the ring runs from the bias block's regulated rail and no offset
+can starve it. K_push is under 0.2 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the first
+ring's header. The rail's offset over the seeds (22 to 23 mV sigma) is larger than planned
+(repair-rail-offset). At ff the band sweep stopped on its time step at 4 ps and ran again at 3 ps,
+which its CPU includes.
 
-The linearity figure of this bench is that of the settled fine path, or near it. Run again at tt in
-band 39 with 1.2, 4 and 12 ns of settling after each tune step (scratch runs of the bench's tune sweep
-on the tt netlists of the sign-off run of commit b3f8184, not kept), the tune sweep read 19.8, 26.9 and
-29.5%. Settled, the fine path lies within 2% of the secant from 0.175 to 0.50 V, but its slope from 0.15
-to 0.175 V is 39% under the secant, and the parabola at the lower trim point carries that knee (ring
-failure note on the fine path). The ring testbench's 1.7 to 4.7% at tt, 4.1 to 6.7% at ss and 2.3 to
-3.5% at ff (block figures) come from 2.5 ns steps, before the varactors' gate bias has settled.
-Linearity stands on the pending list (repair-ring-fine-path), and at ss the bias block's rail also sits
-about 16 mV above the 0.54 V the fine path was designed on.
+The tune sweeps start 12 ns after the ring, once the ring and the bias block's rail have settled (the
+60 pF rail capacitor of the quiet rail settles in about 8 ns after the ring starts at ss), and each
+tune step settles for 1.2 ns. Read 1.2 ns after the start, the first point of each sweep lay on the
+still-moving rail, which gave 15 to 30% on the earlier bias block and 68 to 74% at ss on the quiet one
+(failure note on ring measurements read before the rail settled). Settled, the fine path lies within
+4% of the secant at ff and at tt below 8 GHz, and reaches 4.24% at tt at 8 GHz and 4.8 to 7.0% at ss,
+so linearity stays on the pending list (repair-ring-fine-path).
 
 .. image:: plots/tuning_curves.png
    :width: 100%
@@ -501,6 +500,11 @@ relock).
      - 0.49
      - 0.89
      - at most 1.5
+   * - Jitter for a 1 mV, 1 MHz supply sine, peak to peak, without the rail's noise (ps)
+     - 0.21
+     - 0.47
+     - 0.13
+     - stretch, at most 5
    * - Pump code after cold start (trim times the table's scale), N = 24 / 32
      - 105 / 76
      - 191 / 144
@@ -513,7 +517,10 @@ relock).
      -
 
 Every column comes from ``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on
-commit 7a40338 (the quiet bias block, the settled ring tables and the handover's edge count below).
+commit 7a40338 (the quiet bias block, the settled ring tables and the handover's edge count below),
+but the supply sine's row, which comes from the model bench in the run of ``.ci/run`` on a clean clone
+of commit d2fab1c, where its cases first ran without the rail's noise. Every other figure of that run's
+model bench is the same as in the runs of commit 7a40338.
 Every binding row of the model is met at the three corners with the rail's noise in. The rms phase
 error of the last microsecond is the model's random jitter over the band its rail sequence carries
 (up to 50 MHz), read beside the noise budget and not in its place.
