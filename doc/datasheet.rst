@@ -271,34 +271,34 @@ the same 25 edges.
      - ff
      - Limit
    * - Model's cold start: time (µs), band, pump code, vtune (V)
-     - 5.290, 46, 76, 0.371
-     - 6.594, 53, 146, 0.269
-     - 5.442, 41, 50, 0.241
+     - 5.490, 46, 77, 0.378
+     - 5.538, 53, 144, 0.301
+     - 5.558, 41, 50, 0.243
      -
    * - Closed run: band, pump code, vtune moved for the whole deck (V)
-     - 46, 76, 0.369
-     - 53, 146, 0.269
-     - 41, 50, 0.244
+     - 46, 77, 0.377
+     - 53, 144, 0.302
+     - 41, 50, 0.248
      -
-   * - Whole deck at the swept preset, off 8 GHz (MHz); after the move (MHz)
-     - −0.57; −0.02
-     - −4.13; +0.04
-     - +1.80; −0.02
+   * - Whole deck at the swept preset, off 8 GHz (MHz); after each move (MHz)
+     - −3.42; +0.04
+     - −5.70; +0.21, +0.01
+     - −3.66; +0.08
      -
    * - Initial phase error (ps); settled within 2 ps after (ns)
-     - 19.68; 39
-     - 18.43; 35
-     - 20.22; 43
+     - 19.65; 39
+     - 18.22; 35
+     - 20.22; 39
      -
    * - Edges to the step (settled); edges in the run; simulated time (ns)
-     - 38 (yes); 53; 216
+     - 37 (yes); 52; 212
      - 37 (yes); 52; 212
      - 38 (yes); 53; 216
      -
    * - Lock error (ps)
      - 0.473
-     - 0.125
-     - 1.127
+     - 0.179
+     - 1.182
      - at most 2
    * - Count error (counts); the logic's count against N
      - 0; 0
@@ -306,33 +306,33 @@ the same 25 edges.
      - 0; 0
      - 0
    * - Reference spur (dBc)
-     - −65.84
-     - −59.28
-     - −60.40
+     - −65.83
+     - −59.80
+     - −60.28
      - at most −32
    * - Locked frequency (GHz)
-     - 7.99997
+     - 7.99998
      - 7.99999
-     - 7.99992
+     - 7.99991
      -
    * - Power (mW)
-     - 1.228
-     - 1.029
-     - 1.560
+     - 3.963
+     - 3.462
+     - 4.889
      - at most 20 at tt
-   * - CPU: blocks, tune sweep, two free runs, closed run (s)
-     - 320, 62, 46 + 41, 897
-     - 349, 61, 50 + 49, 681
-     - 345, 57, 36 + 35, 740
+   * - CPU: blocks, tune sweep, free runs, closed run (s)
+     - 481, 62, 40 + 47, 827
+     - 422, 66, 49 + 35 + 43, 727
+     - 500, 61, 42 + 35, 887
      -
 
-Every column comes from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to
-two cores, with the benches side by side (CPU figures count each process's own time). The pump code
-of the closed run is now the logic's at every corner; the bench of commit 34f7d9d set 78 at ss from
-its own local K_VCO against the logic's 152, so the transistor loop ran at about half the calibrated
-gain there. The loop is a noiseless transient, so the lock error is a settling figure and not random
-jitter. Each run settled within 37 or 38 edges, where the runs of commit b3f8184, started with the
-rail at its operating point, took 61 to 100.
+Every column comes from the run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on
+eight cores, with the benches side by side (CPU figures count each process's own time). The pump code
+of the closed run is the logic's at every corner. With the quiet bias block the reduced deck's preset
+lies 3.4 to 5.7 MHz from the whole deck's 8 GHz, so the preset is moved on the whole deck's own free
+runs, at ss twice (failure note on the loop preset placed by a single move). The loop is a noiseless
+transient, so the lock error is a settling figure and not random jitter. Each run settled within 37
+or 38 edges.
 
 .. image:: plots/lock_transient_tt.png
 
@@ -340,9 +340,11 @@ The lock transient above is the tt run of the same sign-off run: the phase error
 cycle against its settled value, and ``vtune`` at each reference edge, drawn by
 ``benches/plot_lock.py``.
 
-Power at 8 GHz is 1.23 mW at tt, far under the 20 mW row. The bias block draws about 0.68 mW of it
-at tt (its testbench's idle power), the ring about 0.21 mW and the output buffer about 0.25 mW on
-their testbenches.
+Power at 8 GHz is 3.96 mW at tt, under the 20 mW row. The bias block draws about 3.4 mW of it at tt
+with force low (its testbench's idle power on commit 1f61a1f, 0.68 mW before the quiet rail): the
+reference's 500 Ω divider and gap pair take about 1 mA each and the rail amplifier's tail 2 mA, spent
+on the rail's noise. The ring draws about 0.21 mW and the output buffer about 0.25 mW on their
+testbenches.
 
 Model against transistors
 -------------------------
@@ -366,40 +368,39 @@ scale, which carries the same approximation of the sampled loop.
      - ff
      - Limit
    * - Baseline spread before the step, transistors (ps)
-     - 0.004
+     - 0.008
      - 0.003
      - 0.010
      -
    * - Undershoot, transistors / model (% of the step)
-     - 7.2 / 7.5
-     - 6.9 / 5.7
-     - 9.4 / 9.9
+     - 7.5 / 7.4
+     - 6.9 / 5.6
+     - 10.2 / 9.9
      -
    * - Step error, largest over 15 edges (% of the step)
+     - 7.2 (edge 1)
      - 7.3 (edge 1)
-     - 7.3 (edge 1)
-     - 4.5 (edge 4)
+     - 4.6 (edge 4)
      - at most 20
    * - Transistors' loop gain against the model's
-     - 0.951
-     - 0.979
-     - 1.076
+     - 0.957
+     - 0.962
+     - 1.057
      -
    * - Bandwidth: model's loop at these codes / implied by the transistor step (MHz)
-     - 18.24 / 17.21
-     - 18.03 / 17.57
-     - 20.29 / 22.04
+     - 18.51 / 17.58
+     - 18.47 / 17.61
+     - 20.10 / 21.39
      - 15 to 25
    * - Peaking: model / transistor step (dB)
-     - 0.65 / 0.67
+     - 0.64 / 0.66
      - 0.48 / 0.49
-     - 0.87 / 0.82
+     - 0.88 / 0.84
      - at most 1.5
 
 The figures come from the same runs as the table above. The transistor loop runs within 5 % of the
-model's loop gain at tt and ss and 8 % above it at ff, and the bandwidth that its step implies lies
-within the row at every corner. The step run and its twin of commit 34f7d9d, which started a second
-deck in lock and took a second deck without the step as the baseline, are gone.
+model's loop gain at tt and ss and 6 % above it at ff, and the bandwidth that its step implies lies
+within the row at every corner.
 
 .. image:: plots/step_response.png
 
@@ -1247,23 +1248,23 @@ and loaded by its next stage or a stated equivalent.
      - ``benches/bias_tb.sp``
    * - Bias, vring at 0.1 mA of load (V)
      - 0.545
-     - 0.559
+     - 0.554
      - 0.542
      - ``benches/bias_tb.sp``
    * - Bias, every output within 1% after the supply ramp (µs)
+     - 0.15
      - 0.25
-     - 0.38
-     - 0.14
+     - 0.16
      - ``benches/bias_tb.sp``
    * - Bias, vring change for 10 mV of supply (mV)
-     - 0.13
-     - 0.82
-     - 0.10
+     - 0.08
+     - 0.56
+     - 0.03
      - ``benches/bias_tb.sp``
    * - Bias, vring noise at 1 MHz / 10 MHz (nV/√Hz)
-     - 79 / 22
-     - 88 / 19
-     - 65 / 26
+     - 8.7 / 3.0
+     - 9.6 / 3.2
+     - 7.5 / 3.0
      - ``benches/bias_tb.sp``
    * - Bias, ibias (µA)
      - 4.94
@@ -1283,17 +1284,17 @@ and loaded by its next stage or a stated equivalent.
    * - Force DAC, largest error against 0.10 + code·0.45/511 V (%)
      - 0.12
      - 1.28
-     - 0.39
+     - 0.40
      - ``benches/bias_tb.sp``
    * - Bias, power with force low, ring current excluded (µW)
-     - 678
-     - 580
-     - 855
+     - 3418
+     - 3022
+     - 4188
      - ``benches/bias_tb.sp``
 
 The ring testbench feeds the ring's rail and ``vstab`` from sources, so its K_push is the ring's own
 share, and the oscillator bench gives K_push with the bias block in the deck. The ring figures come from
-``benches/ring_tb.sp`` run at tt, ss and ff on the ring of the design, and the bias figures from the tt,
-ss and ff columns of ``make crossings`` on commit 4f1a1ee. The bias block's rail noise comes almost all
-from ``vstab`` through the rail's divider, and its offset over the ten mismatch seeds of the oscillator
-bench is 25 mV sigma, both larger than planned (pending rows lovsa:spec:jitter and repair-rail-offset).
+``benches/ring_tb.sp`` run at tt, ss and ff on the ring of the design, and the bias figures from the bias
+testbench at tt, ss and ff on commit 1f61a1f (the quiet rail; ``vstab``, ``ibias`` and ``vref`` did not
+move). The rail's offset over the ten mismatch seeds of the oscillator bench is 22 to 23 mV sigma,
+larger than planned (pending row repair-rail-offset).
