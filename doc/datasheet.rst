@@ -520,8 +520,8 @@ relock).
 Every column comes from ``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on
 commit 7a40338 (the quiet bias block, the settled ring tables and the handover's edge count below),
 but the supply sine's row, which comes from the model bench in the run of ``.ci/run`` on a clean clone
-of commit d2fab1c, where its cases first ran without the rail's noise. Every other figure of that run's
-model bench is the same as in the runs of commit 7a40338.
+of commit 38ff3a8, where its cases ran without the rail's noise. Every other row of that run's model
+bench, the noise budget included, gave the same figures as the runs of commit 7a40338.
 Every binding row of the model is met at the three corners with the rail's noise in. The rms phase
 error of the last microsecond is the model's random jitter over the band its rail sequence carries
 (up to 50 MHz), read beside the noise budget and not in its place.
@@ -1113,48 +1113,51 @@ Simulation cost
      - tt
      - ss
      - ff
-   * - Loop (blocks, model, tune sweep, two free runs, closed run with its step)
-     - 22.8
-     - 19.8
-     - 20.2
-   * - Model (blocks and every model case; the noise budget was not made)
-     - 7.9
-     - 7.6
-     - 9.1
+   * - Loop (blocks, model, tune sweep, free runs, closed run with its step)
+     - 24.3
+     - 22.4
+     - 25.4
+   * - Model (blocks, rail runs, every model case, and at ss the noise budget)
+     - 13.6
+     - 28.2
+     - 14.0
    * - Oscillator (bands, fine path at 6, 7 and 8 GHz, pushing, top and duty over ten seeds)
-     - 8.9
-     - 7.5
-     - 9.3
+     - 9.8
+     - 9.7
+     - 12.6
    * - Flow (synthesis, place, route and reports, one core, no corner)
-     - 16.3
-     -
-     -
+     - 18.8
+     - 
+     - 
    * - Pump fault (the model bench again, in a patched copy)
-     - 7.2
-     - 8.3
-     - 6.3
+     - 14.8
+     - 28.6
+     - 12.8
    * - Layout fault (the flow again, stopped by its global router)
-     - 3.6
-     -
-     -
+     - 5.4
+     - 
+     - 
    * - Bank fault (its own check of the bank near bit 4, patched and clean copies)
-     - 2.3
-     -
-     -
+     - 3.3
+     - 
+     - 
 
 The figures are those that each bench prints for its own ngspice runs, the model runs and the flow,
-from the sign-off run of ``.ci/run`` on a clean clone of commit e816542 with an empty HOME, pinned to
-two cores (``CI=true taskset -c 0,1 bash .ci/run``), on an otherwise idle machine with eight. The
-whole of ``.ci/run``, with the build, the 734 tests, every bench and every fault, took 6059 s (101
-minutes) of wall time and 179 CPU-minutes (user and system time of every process it waited for),
-against the 75 minutes and about 150 CPU-minutes of the plan (pending row budget-ci-cpu). The
-sign-off's rows took 4224 s of its wall time and its faults 1744 s. The clean clone of commit 34f7d9d
-took 446 CPU-minutes and 112 minutes on eight idle cores. No eight-core run of the present code was
-made. The logic bench prints no CPU figure. The bank fault's own check simulates codes 14 to 17, 30
-to 33 and 46 to 49 at tt only and took 69.0 CPU-seconds on the patched copy and 69.5 on the clean one
-in the same run.
+from the run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on eight otherwise
+idle cores (``CI=true bash .ci/run``), with up to eight bench runs side by side. The whole of
+``.ci/run``, with the build, the 880 tests, every bench and every fault, took 3935 s (65.6 minutes) of wall time and
+252 CPU-minutes (user and system time of every process it waited for), against the plan's about 150
+CPU-minutes and 75 minutes pinned to two cores (pending row budget-ci-cpu). The sign-off's rows took 2118 s of its wall time and its faults 1728 s.
+No two-core run of the
+present code was made; the last, on commit e816542, took 101 minutes and 179 CPU-minutes. The noise
+budget adds about 16 CPU-minutes to the model bench at ss (the ring source's free run, run without
+kicks, kicked run and doubled kicks at N = 24 and 32 make most of it), and the pump fault pays it
+again. The model bench's blocks grew by about 2 minutes a corner, because the ring table now starts
+14.5 ns after the ring. The logic bench prints no CPU figure. The bank fault's own check simulates
+codes 14 to 17, 30 to 33 and 46 to 49 at tt only and took 97.2 CPU-seconds on the patched copy and
+101.7 on the clean one.
 
-The closed transistor run took 14.9, 11.4 and 12.3 minutes of CPU at tt, ss and ff with its step
+The closed transistor run took 13.8, 12.1 and 14.8 minutes of CPU at tt, ss and ff with its step
 inside it, under the 30 minutes above which the specification allows a settling run on a
 behavioural ring and prescaler with ten cycles on transistors in its place, so that split run is not
 built. Of the cut from the 60.4, 70.2 and 58.4 CPU-minutes of the loop bench at commit 34f7d9d, the

@@ -22,57 +22,61 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 | Figure | tt | ss | ff | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.47 | 0.13 | 1.13 | at most 2 | schematic | loop |
+| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.47 | 0.18 | 1.18 | at most 2 | schematic | loop |
 | Prescaler edges against N/16 a reference cycle, over whole windows (counts) | 0 | 0 | 0 | 0 | schematic | loop |
 | The logic's ring count per reference cycle against N (counts) | 0 | 0 | 0 | | schematic | loop |
-| Reference spur (dBc) | −65.8 | −59.3 | −60.4 | at most −32 | schematic | loop |
-| Power at 8 GHz, locked (mW) | 1.23 | 1.03 | 1.56 | at most 20 at tt | schematic | loop |
-| Pump code of the closed run, the logic's from the model's cold start | 76 | 146 | 50 | | model and schematic | loop |
-| Settled within 2 ps after a 20 ps phase error (ns) | 39 | 35 | 43 | | schematic | loop |
-| Closed run: edges to the step (settled), in all (ns simulated) | 38; 216 | 37; 212 | 38; 216 | | schematic | loop |
-| Model against transistors on a 3 ps step inside the closed run, largest difference (% of the step) | 7.3 | 7.3 | 4.5 | at most 20 | model and schematic | loop |
-| Bandwidth: model's loop at the run's codes / implied by the transistor step (MHz) | 18.2 / 17.2 | 18.0 / 17.6 | 20.3 / 22.0 | 15 to 25 | model and schematic | loop |
-| Cold start, worst of nine channels and the bowed path (µs) | 5.54 | 6.59 | 6.37 | at most 7 | model | model |
-| Relock after a one-step N change, worst (µs) | 3.39 | 3.37 | 3.37 | at most 4 | model | model |
-| Relock by a single write from 24 to 32 or 32 to 24, worst (µs) | 2.27 | 3.33 | 3.10 | at most 4 | model | model |
-| Relock after a 2 µs dropout, worst (µs) | 2.22 | 3.34 | 3.34 | at most 4 | model | model |
-| Bandwidth over the channels (MHz) | 16.6 to 18.2 | 18.0 to 21.7 | 19.8 to 22.6 | 15 to 25 | model | model |
-| Detector gain K_PD at 6 / 7 / 8 GHz, whole-deck sweep (V/rad) | 0.64 / 0.58 / 0.51 | 0.39 / 0.33 / 0.28 | 0.99 / 0.87 / 0.81 | | schematic | model |
-| Peaking, worst (dB) | 0.69 | 0.48 | 0.88 | at most 1.5 | model | model |
-| Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | not measured | | at most 4 at ss (stretch 3) | model | model |
-| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.29 | 0.67 | 0.05 | stretch, at most 5 | model | model |
-| Logic bench, failed cases of 57 | 0 | | | 0 | model | logic |
+| Reference spur (dBc) | −65.8 | −59.8 | −60.3 | at most −32 | schematic | loop |
+| Power at 8 GHz, locked (mW) | 3.96 | 3.46 | 4.89 | at most 20 at tt | schematic | loop |
+| Pump code of the closed run, the logic's from the model's cold start | 77 | 144 | 50 | | model and schematic | loop |
+| Settled within 2 ps after a 20 ps phase error (ns) | 39 | 35 | 39 | | schematic | loop |
+| Closed run: edges to the step (settled), in all (ns simulated) | 37; 212 | 37; 212 | 38; 216 | | schematic | loop |
+| Model against transistors on a 3 ps step inside the closed run, largest difference (% of the step) | 7.2 | 7.3 | 4.6 | at most 20 | model and schematic | loop |
+| Bandwidth: model's loop at the run's codes / implied by the transistor step (MHz) | 18.5 / 17.6 | 18.5 / 17.6 | 20.1 / 21.4 | 15 to 25 | model and schematic | loop |
+| Cold start with the rail's noise, worst of nine channels and the bowed path (µs) | 5.64 | 5.78 | 5.55 | at most 7 | model | model |
+| Relock after a one-step N change, worst (µs) | 3.48 | 3.57 | 3.57 | at most 4 | model | model |
+| Relock by a single write from 24 to 32 or 32 to 24, worst (µs) | 2.42 | 3.43 | 3.48 | at most 4 | model | model |
+| Relock after a 2 µs dropout, worst (µs) | 2.40 | 3.45 | 3.56 | at most 4 | model | model |
+| Bandwidth over the channels (MHz) | 17.3 to 18.2 | 17.7 to 20.5 | 19.8 to 21.8 | 15 to 25 | model | model |
+| Detector gain K_PD at 6 / 7 / 8 GHz, whole-deck sweep (V/rad) | 0.64 / 0.58 / 0.51 | 0.39 / 0.33 / 0.28 | 0.97 / 0.88 / 0.81 | | schematic | model |
+| Peaking, worst (dB) | 0.67 | 0.49 | 0.89 | at most 1.5 | model | model |
+| Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | 0.99 | | at most 4 at ss (stretch 3) | model | model |
+| Frequency error of a 256-cycle count from the rail's noise, loop open (MHz rms) | 0.20 | 0.21 | 0.17 | | model | model |
+| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.21 | 0.47 | 0.13 | stretch, at most 5 | model | model |
+| Logic bench, failed cases of 62 | 0 | | | 0 | model | logic |
 | Outputs unknown after reset | 0 | | | 0 | Icarus | logic |
-| Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.761 / 0.024 | | | 0 / at least 0 / at least 0 | layout | flow |
-| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.27 | 3.87 to 10.27 | 4.36 to 15.16 | at most 6.0 to at least 8.0 | schematic | osc |
-| Smallest band overlap in 6 to 8 GHz (% of a step) | 63.6 | 55.0 | 66.8 | at least 25 | schematic | osc |
-| Fine span in 6 to 8 GHz (band steps) | 1.67 to 1.72 | 1.57 to 1.65 | 1.71 to 1.78 | 1.25 to 2.0 | schematic | osc |
-| Duty at 8 GHz over ten mismatch seeds (%) | 46.6 to 52.2 | 45.5 to 52.2 | 46.8 to 51.9 | 45 to 55 | schematic | osc |
-| K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.57 | 0.56 | 0.62 | stretch | schematic | osc |
-| Supply pushing near 7 GHz (MHz/mV) | −0.11 | 0.23 | 0.03 | stretch | schematic | osc |
-| CPU of the loop / model / oscillator bench (min) | 22.8 / 7.9 / 8.9 | 19.8 / 7.6 / 7.5 | 20.2 / 9.1 / 9.3 | | | |
-| CPU of the flow bench (min) | 16.3 | | | | | |
-| Whole of `.ci/run` pinned to two cores: wall time; CPU (min) | 101; 179 | | | at most 75; about 150 (plan) | | |
+| Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.547 / 0.022 | | | 0 / at least 0 / at least 0 | layout | flow |
+| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.26 | 3.86 to 10.24 | 4.37 to 15.16 | at most 6.0 to at least 8.0 | schematic | osc |
+| Smallest band overlap in 6 to 8 GHz (% of a step) | 64.0 | 57.5 | 66.4 | at least 25 | schematic | osc |
+| Fine span in 6 to 8 GHz (band steps) | 1.67 to 1.71 | 1.59 to 1.64 | 1.70 to 1.75 | 1.25 to 2.0 | schematic | osc |
+| Duty at 8 GHz over ten mismatch seeds (%) | 46.9 to 52.0 | 45.9 to 52.0 | 46.9 to 51.6 | 45 to 55 | schematic | osc |
+| K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.58 | 0.57 | 0.62 | stretch | schematic | osc |
+| Fine path linearity at 6 / 7 / 8 GHz (%) | 0.7 / 1.7 / 4.2 | 4.8 / 5.7 / 7.0 | 1.1 / 1.2 / 2.0 | ±4 (plan) | schematic | osc |
+| Supply pushing near 7 GHz (MHz/mV) | −0.09 | 0.16 | −0.08 | stretch | schematic | osc |
+| CPU of the loop / model / oscillator bench (min) | 24.3 / 13.6 / 9.8 | 22.4 / 28.2 / 9.7 | 25.4 / 14.0 / 12.6 | | | |
+| CPU of the flow bench (min) | 18.8 | | | | | |
+| Whole of `.ci/run` on eight cores: wall time; CPU (min) | 65.6; 252 | | | at most 75 on two cores; about 150 (plan) | | |
 
 The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
-e816542 with an empty HOME, pinned to two cores (`CI=true taskset -c 0,1 bash .ci/run`) on an
-otherwise idle machine; that run ended SIGNOFF OPEN with 21 of 22 rows and 4 of 4 faults, 734 tests
-passed. The ring runs from a rail that the bias block regulates from a threshold-gap reference, so
-supply pushing is under 0.3 MHz/mV and every mismatch seed reaches 8 GHz with its duty inside the row.
-The closed transistor run takes the band and pump code that the logic chose in the model's cold
-start, starts its rail at its running level, settles within 38 reference cycles and takes its 3 ps
-step inside the same run; its step implies a bandwidth within 6% of the model's loop at tt and ss
-and 9% above it at ff. The detector gain itself still spreads from −41% to +49% of tt (the logic's
-table scales the pump code for it), and at the slow-cold and fast-hot crossings, which the table was
-not fitted on, the bandwidth falls to 14.8 and 13.1 MHz (Crossing runs, *Model bench at two
-crossings*). The noise budget was not made in this run, because the ring source's kick plan left
-gaps in the ISF of a ring started from the operating point. With the plan taken from the ring's own
-edges, the model bench at ss on commit 20dce3b gives 4.79 ps at N = 32 and 4.06 ps at N = 24, 81% of
-the variance from the bias block's reference on the rail (datasheet, *Noise budget*). The whole of `.ci/run` took 101 minutes
-and 179 CPU-minutes against the plan's 75 and about 150 (pending row budget-ci-cpu); the clean clone
-of commit 34f7d9d took 446 CPU-minutes. The datasheet gives the figures behind each row,
-`doc/wires2x.rst` the rows with doubled wire loads, and the pending list (`signoff/pending`) the rows
-still open with their causes.
+38ff3a8 with an empty HOME on eight otherwise idle cores; that run ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults, and 880 tests passed (the lock's
+comparison is not made in a clone outside the project's folder). The oscillator rows and
+the flow's cell count and slacks are the same as in the run of commit d2fab1c, whose oscillator bench
+and logic are the same code. The ring runs from a rail that the bias block regulates from a quiet
+threshold-gap reference: 10 to 19 nV/√Hz on the rail up to 1 MHz at the three corners, so the noise
+budget at ss gives 0.99 ps of random jitter (0.60 ps of it the rail's), and a 256-cycle count wanders
+0.17 to 0.21 MHz rms with the loop open. Every cold-start, relock and dropout case of the model carries
+that noise as a seeded sequence, and every calibration row holds with it. The quiet rail costs about
+2.7 mW more in the bias block, so the IP draws 3.5 to 4.9 mW against 20. The closed transistor run takes
+the band and pump code that the logic chose in the model's cold start, starts its rail at its running
+level, settles within 38 reference cycles and takes its 3 ps step inside the same run; its step implies
+a bandwidth within 5% of the model's loop at tt and ss and 6% above it at ff. The detector gain itself
+still spreads from −43% to +52% of tt (the logic's table scales the pump code for it), and at the
+slow-cold and fast-hot crossings, which the table was not fitted on, the bandwidth falls to 14.8 and
+13.1 MHz (Crossing runs, *Model bench at two crossings*). The whole of `.ci/run` took 65.6 minutes
+and 252 CPU-minutes on eight cores, against the plan's 75 minutes on two cores and about 150
+CPU-minutes (pending row budget-ci-cpu); the noise budget alone adds about 16 CPU-minutes to the
+model bench at ss, and again in the pump fault, which reruns it. The datasheet gives the figures
+behind each row, `doc/wires2x.rst` the rows with doubled wire loads (not rerun on the present design),
+and the pending list (`signoff/pending`) the rows still open with their causes.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
