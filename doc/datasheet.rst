@@ -7,7 +7,7 @@ counter-based helper sets its band and loop gain and hands over to the sampling 
 frequency is exact. Every analog block is on transistors, and the loop locks on transistors at the
 three corners with the control logic ``lovsa_ctrl`` in the deck through d_cosim. The ring runs from a
 rail that the bias block regulates from a quiet threshold-gap reference, so its supply pushing is under
-0.3 MHz/mV and its noise 10 to 19 nV/√Hz up to 1 MHz, and every one of ten mismatch seeds reaches
+0.3 MHz/mV and its noise 10 to 19 nV/√Hz up to 1 MHz (bias testbench, commit 1f61a1f), and every one of ten mismatch seeds reaches
 8 GHz with its output duty within 45 to 55%. The ring covers 6.0 to 8.0 GHz with bands that overlap
 by more than half a step at every corner. Every binding row of the model is met at tt, ss and ff with
 the rail's noise in the calibration's counts, and the noise budget at ss estimates 0.99 ps of random

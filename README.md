@@ -61,11 +61,11 @@ The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a cle
 comparison is not made in a clone outside the project's folder). The oscillator rows and
 the flow's cell count and slacks are the same as in the run of commit d2fab1c, whose oscillator bench
 and logic are the same code. The ring runs from a rail that the bias block regulates from a quiet
-threshold-gap reference: 10 to 19 nV/√Hz on the rail up to 1 MHz at the three corners, so the noise
-budget at ss gives 0.99 ps of random jitter (0.60 ps of it the rail's), and a 256-cycle count wanders
+threshold-gap reference: 10 to 19 nV/√Hz on the rail up to 1 MHz at the three corners (bias testbench
+on commit 1f61a1f), so the noise budget at ss gives 0.99 ps of random jitter (0.60 ps of it the rail's), and a 256-cycle count wanders
 0.17 to 0.21 MHz rms with the loop open. Every cold-start, relock and dropout case of the model carries
 that noise as a seeded sequence, and every calibration row holds with it. The quiet rail costs about
-2.7 mW more in the bias block, so the IP draws 3.5 to 4.9 mW against 20. The closed transistor run takes
+2.7 mW more in the bias block (its testbench's idle power on commit 1f61a1f), so the IP draws 3.5 to 4.9 mW against 20. The closed transistor run takes
 the band and pump code that the logic chose in the model's cold start, starts its rail at its running
 level, settles within 38 reference cycles and takes its 3 ps step inside the same run; its step implies
 a bandwidth within 5% of the model's loop at tt and ss and 6% above it at ff. The detector gain itself
