@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lovsa import blocks, countnoise, gainterms, loopgain, loopnoise, modelrun, params, ringnoise  # noqa: E402
+from lovsa import blocks, countnoise, gainterms, loopgain, loopnoise, modelrun, params, ringnoise, workers  # noqa: E402
 from lovsa.measure import MeasurementError  # noqa: E402
 from lovsa.modelrun import CTRL, ENABLE, NDIV, Case, ModelError  # noqa: E402
 from noise import phase_noise, record  # noqa: E402
@@ -94,12 +94,16 @@ class Bench:
         frequency, density = rail_noise(loopnoise.Measurements(place, header, netlist, vdd, temp))
         pushing = {}
         ps = self.parameter_set
-        for n in RAIL_CHANNELS:
-            band, vtune = blocks.tune_point(ps.ring_codes, ps.ring_vtune, ps.ring_freq_hz, n * REFERENCE_HZ)
-            measurements = loopnoise.Measurements(place / f"n{n}", header, netlist, vdd, temp)
-            pushing[n] = measurements.rail_pushing(band, vtune)
+        points = {n: blocks.tune_point(ps.ring_codes, ps.ring_vtune, ps.ring_freq_hz, n * REFERENCE_HZ)
+                  for n in RAIL_CHANNELS}
+        # the channels' runs side by side, each in its own folder
+        runs = workers.call_all([(rail_pushing, (place / f"n{n}", header, netlist, vdd, temp, *points[n]))
+                                 for n in RAIL_CHANNELS])
+        for n, (slope, cpu_s) in zip(RAIL_CHANNELS, runs):
+            band, vtune = points[n]
+            pushing[n] = slope
             print(f"krail_n{n}_mhz_per_mv = {pushing[n] / 1e9:.4f}")
-            print(f"cpu_rail_pushing_n{n}_s = {measurements.cpu['rail_pushing']:.1f}")
+            print(f"cpu_rail_pushing_n{n}_s = {cpu_s:.1f}")
             print(f"note: rail pushing at N = {n} measured in band {band} at vtune {vtune:.4f} V")
         worst = max(pushing, key=lambda n: abs(pushing[n]))
         print(f"krail_worst_n = {worst}")
@@ -305,6 +309,13 @@ class Bench:
         return figures
 
 
+def rail_pushing(folder, header, netlist, vdd, temp, band, vtune):
+    """The ring's rail pushing at one tune point, and the CPU seconds of its run."""
+    measurements = loopnoise.Measurements(folder, header, netlist, vdd, temp)
+    slope = measurements.rail_pushing(band, vtune)
+    return slope, measurements.cpu["rail_pushing"]
+
+
 def rail_noise(measurements):
     """Density (V^2/Hz) of the bias block's noise on vring, from the noise budget's rail deck."""
     frequency, columns = measurements.rail_noise(*RAIL_SPECTRUM_HZ)
@@ -320,7 +331,7 @@ def noise_budget(bench, header, netlist, vdd, temp):
     """Random jitter from the noise budget at the channels' cold-start states: the ring's ISF and device noise
     and the loop's other sources on transistors at the corner, through the loop's transfers from the fitted
     parameters. Returns the worst channel's jitter, or None where a channel has no settled state."""
-    jitters = {}
+    jitters, channels = {}, {}
     for n in NOISE_CHANNELS:
         state = bench.states.get(n)
         if state is None:
@@ -333,17 +344,23 @@ def noise_budget(bench, header, netlist, vdd, temp):
             # the other rows stand, and rj_ps is not printed, so the jitter row fails as not measured
             print(f"note: no noise budget at N = {n}, because its state has no loop gain ({error})")
             continue
-        carrier = n * REFERENCE_HZ
+        channels[n] = (band, vtune, trim, terms)
+    # the ring's and the loop's runs of every channel side by side, each in its own folder
+    calls = []
+    for n, (band, vtune, trim, terms) in channels.items():
         place = bench.folder / f"noise_n{n}"
-        try:
-            ring, ring_figures = ringnoise.ring_source(place / "ring", header, netlist, vdd, temp, band, vtune,
-                                                       NOISE_OFFSETS_HZ)
-            others, other_figures = loopnoise.loop_sources(place / "loop", header, netlist, vdd, temp, terms, trim,
-                                                           vtune, carrier, bench.parameter_set.kpush_hz_per_v,
-                                                           NOISE_OFFSETS_HZ, reference_hz=REFERENCE_HZ, band=band)
-        except (ringnoise.RingNoiseError, loopnoise.LoopNoiseError, blocks.BlockError, MeasurementError) as error:
+        calls.append((noise_run, (ringnoise.ring_source, place / "ring", header, netlist, vdd, temp, band, vtune,
+                                  NOISE_OFFSETS_HZ)))
+        calls.append((noise_run, (loopnoise.loop_sources, place / "loop", header, netlist, vdd, temp, terms, trim,
+                                  vtune, n * REFERENCE_HZ, bench.parameter_set.kpush_hz_per_v, NOISE_OFFSETS_HZ),
+                      {"reference_hz": REFERENCE_HZ, "band": band}))
+    results = iter(workers.call_all(calls))
+    for n, (band, vtune, trim, terms) in channels.items():
+        (ring, ring_figures, ring_error), (others, other_figures, other_error) = next(results), next(results)
+        carrier = n * REFERENCE_HZ
+        if ring_error or other_error:
             # the other rows stand, and rj_ps is not printed, so the jitter row fails as not measured
-            print(f"note: no noise budget at N = {n}, because a noise run failed ({error})")
+            print(f"note: no noise budget at N = {n}, because a noise run failed ({ring_error or other_error})")
             print(f"noise_n{n}_failed = 1")
             continue
         budget = phase_noise.budget([ring, *others], terms.gain, carrier, NOISE_OFFSETS_HZ, *JITTER_BAND_HZ)
@@ -363,6 +380,16 @@ def noise_budget(bench, header, netlist, vdd, temp):
     shutil.copyfile(bench.folder / f"noise_n{worst}.csv", bench.folder / "noise_worst.csv")
     print(f"rj_worst_n = {worst}")
     return jitters[worst]
+
+
+def noise_run(source, *args, **kwargs):
+    """One of the noise budget's source runs: its source, its figures and, where the run failed, the reason
+    as text, so that the other channel's runs stand."""
+    try:
+        found, figures = source(*args, **kwargs)
+        return found, figures, ""
+    except (ringnoise.RingNoiseError, loopnoise.LoopNoiseError, blocks.BlockError, MeasurementError) as error:
+        return None, None, str(error) or type(error).__name__
 
 
 def show(figures, unsettled_as):

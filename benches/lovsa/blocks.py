@@ -15,7 +15,7 @@ from scipy import optimize
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lovsa import deck, loopgain, measure, params, piperun  # noqa: E402
+from lovsa import deck, loopgain, measure, params, piperun, workers  # noqa: E402
 
 OSDI = "osdi {}/asap7/models/osdi/bsimcmg.osdi\n"
 FAILED = measure.RUN_FAILED
@@ -917,6 +917,12 @@ class Blocks:
             resistances.append(tau / capacitance)
         return max(resistances), resistances
 
+    def filter_force_dac(self):
+        """The filter's step, then the force path's settling into that filter, then the force DAC's codes."""
+        r_filter, c1, c2 = self.filter_step()
+        r_force, forced = self.force_settling(c1 + c2)
+        return r_filter, c1, c2, r_force, forced, self.dac_table()
+
     @named("force DAC")
     def dac_table(self, codes=DAC_CODES):
         force_at = 2e-9
@@ -947,30 +953,28 @@ def measure_all(folder, header, netlist, vdd, corner, temp, cpu=None, notes=None
     blocks = Blocks(folder, header, netlist, vdd)
     notes = {} if notes is None else notes
 
-    table = blocks.ring_table()
+    # the ring table first, beside the runs that do not need it; then the runs at its tune points side by side
+    table, timing, pump, (r_filter, c1, c2, r_force, forced, dac) = workers.call_methods(
+        blocks, [("ring_table", ()), ("reference_timing", ()), ("pump_table", ()), ("filter_force_dac", ())],
+        merged=("cpu", "detector_notes"))
+    calls = []
     band, vtune = tune_point(RING_CODES, RING_VTUNE, table, PUSH_HZ)
     notes["push_point"] = (band, vtune)
-    kpush = blocks.supply_pushing(band, vtune)
-
-    sweeps = []
+    calls.append(("supply_pushing", (band, vtune)))
     for target in detector_hz:
         band, vtune = tune_point(RING_CODES, RING_VTUNE, table, target)
         notes[f"detector_point_{round(target / 1e9)}"] = (band, vtune)
-        sweeps.append(blocks.detector_sweep(band, vtune, target))
+        calls.append(("detector_sweep", (band, vtune, target)))
+    band, vtune = tune_point(RING_CODES, RING_VTUNE, table, STAGE_HZ)
+    notes["stage_point"] = (band, vtune)
+    calls.append(("stage_delays", (band, vtune, STAGE_HZ)))
+    kpush, *sweeps, stages = workers.call_methods(blocks, calls, merged=("cpu", "detector_notes"))
+
     frequencies = np.array([sweep[0] for sweep in sweeps])
     if np.any(np.diff(frequencies) <= 0):
         raise BlockError(f"the detector sweeps ran at {np.round(frequencies / 1e9, 4)} GHz, not in rising order")
     phases, held = common_phases(sweeps)
-
-    timing = blocks.reference_timing()
-    band, vtune = tune_point(RING_CODES, RING_VTUNE, table, STAGE_HZ)
-    notes["stage_point"] = (band, vtune)
-    stages = blocks.stage_delays(band, vtune, STAGE_HZ)
-    pump = blocks.pump_table()
-    r_filter, c1, c2 = blocks.filter_step()
-    r_force, forced = blocks.force_settling(c1 + c2)
     notes["r_force_each_ohm"] = forced
-    dac = blocks.dac_table()
 
     parameter_set = params.ParameterSet(
         corner=corner, vdd_v=vdd, temp_c=temp, **timing,
