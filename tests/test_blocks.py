@@ -423,11 +423,12 @@ def canned(monkeypatch, detector_order=(6e9, 7e9, 8e9)):
     codes, vtunes = blocks.RING_CODES, blocks.RING_VTUNE
     table = np.array([[4.8e9 + 0.1e9 * code + 0.4e9 * (v - 0.15) for v in vtunes] for code in codes])
     vin = np.array(blocks.PUMP_VIN_V)
-    sweeps = iter(detector_order)
+    # each sweep may run in a process of its own, so its frequency follows its target, not a shared count
+    ran_at = dict(zip(blocks.DETECTOR_HZ, detector_order))
 
     def sweep(self, band, vtune, ring_hz):
         phases = np.linspace(-0.5, 0.5, 16, endpoint=False) + 0.01
-        return next(sweeps), phases, 0.3 * np.sin(2 * np.pi * (phases - 0.1))
+        return ran_at[ring_hz], phases, 0.3 * np.sin(2 * np.pi * (phases - 0.1))
 
     monkeypatch.setattr(blocks.Blocks, "ring_table", lambda self: table)
     monkeypatch.setattr(blocks.Blocks, "supply_pushing", lambda self, band, vtune: 9.5e9)

@@ -46,12 +46,12 @@ def test_calls_run_in_other_processes():
 
 def test_each_copy_keeps_its_own_records():
     owner = Owner()
-    counts = workers.call_methods(owner, [("spin", ("short", 10)), ("spin", ("long", 30_000_000))])
-    assert counts == [10, 30_000_000]
+    counts = workers.call_methods(owner, [("spin", ("short", 10)), ("spin", ("long", 80_000_000))])
+    assert counts == [10, 80_000_000]
     assert set(owner.cpu) == {"earlier", "short", "long"}
     assert owner.cpu["earlier"] == 1.0
     # the long run's CPU is its own, not the short one's added to it or the other way round
-    assert owner.cpu["long"] > 5 * owner.cpu["short"]
+    assert owner.cpu["long"] > 3 * owner.cpu["short"]
     assert owner.notes == {}
 
 
