@@ -427,8 +427,9 @@ bench's table, printed as ``noise_seed_CASE``), which the model's ring turns int
 K_rail. The supply sine's cases run without it, because their row is the jitter that the sine itself
 causes. Each time is counted to the first reference edge after which the phase error's moving mean
 over 64 reference edges (256 ns) stays within 2 ps of its final value, the mean over the case's last
-microsecond. The mean leaves out the random phase error, which belongs to the jitter row, and on the
-noise-free runs it puts every time 48 to 220 ns later than an edge-by-edge reading. A case that has
+microsecond, and whose rms about that value over the same microsecond is within 2 ps. The mean leaves
+out the random phase error, which belongs to the jitter row, and on the noise-free runs it puts every
+time 48 to 220 ns later than an edge-by-edge reading. A case that has
 not settled by the end of its window counts as that window (9 µs for a cold start, 8.5 µs for a
 relock).
 

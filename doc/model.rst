@@ -185,7 +185,10 @@ A settling time is judged on the phase error's moving mean over 64 reference edg
 at the last edge of each mean. The final level is the mean over the case's last microsecond. The
 settling time runs from the case's event to the first edge after which the moving mean stays within
 ±2 ps of that level, and a case counts as settled only if the moving mean has held within the bound
-over its whole last microsecond and ``lock`` is high over its last 16 edges. The mean leaves out the
+over its whole last microsecond, the rms phase error about the level over that microsecond is within
+2 ps, and ``lock`` is high over its last 16 edges. The rms bound fails a loop that rings evenly about
+its level by more than about 2.8 ps peak, which the mean alone would pass; the cases of the model
+bench read 0.41 to 1.07 ps there (``phase_rms_CASE_ps``, CI run of commit 38ff3a8). The mean leaves out the
 random phase error, which belongs to the jitter row and its noise budget. That error wanders over
 100 to 160 ns, because between the loop's zero (near 1 to 1.6 MHz for 15 to 25 MHz of bandwidth)
 and crossover the ring's noise is suppressed only to first order, so a mean over 16 edges removes

@@ -85,6 +85,18 @@ def test_settle_time_needs_lock_and_a_still_tail():
         modelrun.settle_time(fake_run(errors), 200.0, 236.0)
 
 
+@pytest.mark.parametrize("amplitude, settled", [(2.5, True), (3.2, False)])
+def test_settle_time_fails_an_even_ringing(amplitude, settled):
+    # a ringing of 4 edges a period about 7 ps has a flat 64-edge mean, so only its rms (amplitude / sqrt 2) tells
+    errors = 7.0 + amplitude * np.sin(np.pi / 2 * np.arange(400) + 0.3)
+    assert np.max(np.abs(modelrun.moving_mean(errors, 64)[-250:] - 7.0)) < 0.1
+    found = modelrun.settle_time(fake_run(errors), 0.0, 1596.0)
+    assert (found is not None) == settled
+    # a noisy tail of 1 ps rms still settles
+    noisy = 7.0 + np.random.default_rng(5).normal(0.0, 1.0, 400)
+    assert modelrun.settle_time(fake_run(noisy), 0.0, 1596.0) is not None
+
+
 def test_peak_to_peak_and_lock():
     errors = 3.0 * np.sin(np.arange(40) / 3.0)
     assert modelrun.peak_to_peak(fake_run(errors), 0.0, 156.0) == (pytest.approx(np.ptp(errors), rel=1e-6, abs=0), True)

@@ -144,6 +144,10 @@ AVERAGE_EDGES = 64
 # the final level is the mean over a case's last microsecond, and the moving mean must hold within the bound of it
 # over that time, so that a slow drift or wander does not pass as settled
 HOLD_EDGES = 250
+# The mean alone would pass a loop ringing evenly about its level, so the rms about the level over the same
+# microsecond must also stay within this. With the rail's noise the cases read 0.41 to 1.07 ps there, and a
+# ringing of more than about 2.8 ps peak fails.
+TAIL_RMS_PS = 2.0
 
 
 def moving_mean(values, count):
@@ -155,11 +159,13 @@ def moving_mean(values, count):
     return (sums[count:] - sums[:-count]) / count
 
 
-def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES, hold=HOLD_EDGES):
+def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_EDGES, hold=HOLD_EDGES,
+                rms_ps=TAIL_RMS_PS):
     """Time from start_ns to the first reference edge after which the phase error's mean over the last `average`
     edges stays within bound_ps of its final level, the mean of the last `hold` edges, up to stop_ns. The loop
-    counts as settled only if lock is high over the last `final` edges and the moving mean has stayed within the
-    bound over the last `hold` edges; otherwise None is returned."""
+    counts as settled only if lock is high over the last `final` edges, the moving mean has stayed within the
+    bound over the last `hold` edges and the rms about the level over them is within rms_ps; otherwise None is
+    returned."""
     time = run["time_ns"]
     inside = (time >= start_ns) & (time <= stop_ns)
     least = max(final, hold + average - 1)
@@ -172,6 +178,8 @@ def settle_time(run, start_ns, stop_ns, bound_ps=2.0, final=16, average=AVERAGE_
     means = moving_mean(errors, average)
     ends = times[average - 1:]
     if np.any(lock[-final:] < 0.5) or np.max(np.abs(means[-hold:] - level)) > bound_ps:
+        return None
+    if np.sqrt(np.mean((errors[-hold:] - level) ** 2)) > rms_ps:
         return None
     outside = np.nonzero(np.abs(means - level) > bound_ps)[0]
     first = ends[0] if outside.size == 0 else ends[outside[-1] + 1]
