@@ -1,117 +1,124 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later by reading the plan and the
-specification. Each finding below gives the failing case, its severity, the fix now in the design and
-the test or run that covers it. Where the part that will cover a finding does not exist yet, the entry
-says so and names that part, and the finding stays on the pending list.
+The plan was reviewed before design work began and again at each stage of the design. Each
+finding below has its short title, its severity, the fix that is in the design and the test or run
+that covers it. The failing cases and the plan's own fixes are in the plan's review under the same
+numbers. Where the plan's fix is not in the design, or a figure still misses, the entry says so and
+names the pending row of ``signoff/pending`` that carries it.
 
-Oscillator bench figures in these tables come from ``signoff sim signoff/lovsa.toml osc --corner
-tt,ss,ff`` on commit 0f3975e, and the sign-off run of ``.ci/run`` on commit 5470eb3 gave the same,
-except in the entries R13, R14, R18, R19, R24 and R26 to R28 and R31, which follow the bias block and
-ring of the revised plan. Their figures come from the sign-off run of ``.ci/run`` on a clean clone of
-commit eaa2a86, and from the ring and bias testbenches run at tt, ss and ff on the same blocks.
+Figures marked *CI 38ff3a8* come from the run of ``.ci/run`` on a clean clone of commit 38ff3a8 with
+an empty HOME on eight cores, which ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults, passed
+880 tests and took 65.6 minutes and 252 CPU-minutes. Each is named by its bench and the figure the
+bench prints, and three figures in a row are tt, ss and ff in that order. Figures marked *bias
+1f61a1f* come from the bias testbench (``benches/bias_tb.sp``) at tt, ss and ff on commit 1f61a1f,
+whose bias block is the one in the design. The model bench at ss of commit 7a40338 gave the same noise
+budget as CI 38ff3a8. Testbench figures of the pump, the filter, the output buffer and the ring come
+from the crossing runs on commit eaa2a86 (Crossing runs), and these blocks have not changed since.
+Logic bench cases marked as passed are those of CI 38ff3a8, where all 62 cases passed.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 17 8 32 38
 
    * - ID
-     - Failing case
+     - Finding
      - Severity
-     - Fix
+     - Fix in the design
      - Covered by
    * - R1
-     - A 5-bit NDIV holds 0 to 31, so a write of 32 (8.0 GHz) becomes 0.
+     - NDIV cannot hold N = 32
      - Serious
-     - NDIV is 6 bits, and writes outside 24 to 32 are refused with ``bad_n``.
-     - Logic bench, case r1_ndiv_range: 23 and 33 refused with ``bad_n`` and the lock kept, 24 and
-       32 accepted, each read back.
+     - NDIV is 6 bits, and a write outside 24 to 32 is refused and sets ``bad_n``.
+     - Logic bench case r1_ndiv_range, passed. In lock, writes of 23 and 33 are refused with
+       ``bad_n`` set and the lock kept, 24 and 32 are accepted and read back, and the loop ends
+       locked at 32.
    * - R2
-     - Near N = 24, 28 and 32 the reference samples only a few prescaler phases, so a
-       prescaler-edge count can be 1.95 counts wrong in trim and 0.9 band steps wrong in band search.
+     - Sub-count weighting fails at N = 24, 28 and 32
      - Serious
-     - Count ring cycles. The prescaler brings out its four stage outputs (``s0`` to ``s3``), and
-       the logic captures them with the Gray count every reference cycle.
-     - Stage outputs built and checked in the prescaler testbench (exact division by 16 from 3 to
-       20 GHz at tt, ss and ff). The logic counts ring cycles from the Gray counts and stage bits.
-       Model bench cold starts at all nine channels and the logic bench's cold starts at N = 24 and
-       32. The stage bits' ripple is fixed by the prescaler's stage copies (R21).
+     - The logic counts ring cycles. The prescaler brings out its four stages and the copies of
+       R21, which the logic captures with the Gray counts every reference cycle.
+     - Logic bench cold starts at N = 24 and 32 on the nominal, slow and fast sets, each with its
+       trim within one code of the formula (group cold_starts), and cases s3_above and s3_below at
+       N = 28, passed. Model bench, count term of the loop gain ``term_kvco_count_nNN`` −1.2 to
+       +1.2, −1.3 to +1.1 and −1.9 to 0.0% over the nine channels (CI 38ff3a8).
    * - R3
-     - A zero prescaler count accepts up to 15.6 MHz of residual, which a weak pump takes over
-       1100 cycles to acquire.
+     - The handover lets through residuals that the loop cannot acquire in time
      - Serious
-     - Handover also needs the ring-cycle count within ±2 of 256·N. The pump is a degenerated pair
-       with a linear range of ±150 mV.
-     - Pump output current against V_s − V_ref over ±200 mV in the pump testbench: 12.95 µS at
-       tt, linear to within 1% over ±150 mV, 10.7 and 16.3 µS at ss and ff (12.9 and 13.0 µS times
-       ``rscale``). The bound assertion that no handover happens unless both conditions hold runs in
-       every model case, and the logic bench's handover_residual case starts from a first count a
-       few ring cycles off, which the prescaler count alone would accept.
+     - Handover also needs the ring-cycle count within ±4 of 256·N, widened from the plan's ±2 on
+       the model bench (Control logic). The pump is a degenerated pair, linear over ±150 mV.
+     - The bound assertion that no handover happens unless both conditions hold
+       (``model/lovsa_ctrl_assertions.sv``) runs in every model and logic bench case, and
+       ``model_assertion_failures`` is 0 at tt, ss and ff (CI 38ff3a8). The fault
+       handover_prescaler_only of ``signoff/lovsa.toml`` drops the ring condition, and the logic
+       bench fails 9 cases with it (r1_ndiv_range, seven phases of handover_range_end and
+       handover_range_bottom, edge_count_gross, CI 38ff3a8). The case handover_residual passes with
+       that fault in, so it does not show the fault by itself. Pump testbench, secant g_m over
+       ±150 mV 0.959 to 1.016 of that over ±50 mV at every corner and crossing (crossing runs, commit
+       eaa2a86).
    * - R4
-     - Bandwidth grows as gain to the power 1.3, so the 15 to 25 MHz window allows −20% to +15% of
-       gain, which a fixed trim and the f² growth of K_VCO exceed.
+     - The bandwidth window is narrower than the gain budget
      - Serious
-     - Local K_VCO measurement in trim, (N_trim/N)² rescaling at relock, 64 trim steps, nominal
-       crossover at 12.4 MHz.
-     - Model bench, bandwidth and peaking at all nine channels after cold start and after a relock
-       from each neighbour. The trim is now 8 bits and measures K_VCO between two fixed points (R12,
-       R13).
+     - The trim measures K_VCO between two fixed points (R13) with 8 bits (R12) and is rescaled by
+       (N_trim/N)² at relock, and the detector-gain table scales the pump code for K_PD (R25).
+     - Model bench over all nine channels after cold start and after the walk from N = 24 to 32 and
+       back in single steps, ``bw_min_mhz`` to ``bw_max_mhz`` 17.34 to 18.23, 17.68 to 20.49 and
+       19.76 to 21.80 MHz and ``peaking_db`` 0.67, 0.49 and 0.89 dB (CI 38ff3a8). Rows ``bandwidth``
+       and ``peaking`` met.
    * - R5
-     - An N write or relock request during cold start locks with an unmeasured trim.
+     - An N write or relock request during cold start locks with an unmeasured trim
      - Serious
      - Either request restarts the cold start until ``trim_valid`` is set.
-     - Logic bench, cases r5_n_in_search, r5_n_in_trim and r5_relock_in_trim.
+     - Logic bench cases r5_n_in_search, r5_n_in_trim and r5_relock_in_trim, each followed by a
+       full cold start, passed.
    * - R6
-     - With ideal bank capacitors the fine span in band steps follows ``cscale``, and one wire load a
-       bit makes the 31 to 32 step large.
+     - Fine span and band overlap follow ``cscale``
      - Serious
-     - Bank and varactor are the same FinFET gate-capacitance device (nmos_slvt, l = 40 nm). Bit k
-       is 2^k unit cells of 6 fins, with its gate net carrying the wire loads of all its cells.
-     - Ring testbench at tt, ss and ff: span 1.48 to 1.73 steps (tt), 1.56 to 1.82 (ss) and 1.32 to
-       1.49 (ff) at ten codes. Oscillator bench over every band in 6 to 8 GHz: span 1.60 to 1.69,
-       1.60 to 1.73 and 1.46 to 1.49 steps, smallest overlap 60, 59 and 45% of a step, and the 31 to
-       32 step 1.001, 0.996 and 1.003 of its neighbours at tt, ss and ff (``fine_span`` and
-       ``band_overlap`` met).
+     - Bank and varactors are the same nmos_slvt gate-capacitance device, 80 nm long. Bit k is 2^k
+       unit cells of 6 fins, and its gate net carries the wire loads of all its cells.
+     - Oscillator bench over every band in 6 to 8 GHz, ``fine_span_min_steps`` to
+       ``fine_span_max_steps`` 1.67 to 1.71, 1.59 to 1.64 and 1.70 to 1.75 steps, ``overlap_pct``
+       64.0, 57.5 and 66.4%, ``step_31_32_ratio`` 1.003, 0.988 and 1.005 (CI 38ff3a8). Rows
+       ``fine_span`` and ``band_overlap`` met. The fault bank_bit4_half is caught by its own check
+       (R42). ``tests/test_osc.py``, test_overlap_finds_the_gap_wherever_it_is,
+       test_span_in_steps_and_its_worst and test_step_ratio_against_the_steps_around_it.
    * - R7
-     - A starved ring swings about 0.3 V around its rail's middle, so a plain inverter slices it off
-       centre and the output duty falls to 44.7%.
+     - The starved ring's swing skews the output duty cycle
      - Serious
      - The sampler's isolation inverter, the prescaler's input and the output buffer's first stage
-       are each a 4 fF coupling capacitor into a self-biased inverter.
-     - Output buffer testbench: 50.8%, 49.5% and 51.5% at 8 GHz at tt, ss and ff. A one-off run of
-       the buffer alone over ten mismatch seeds, outside the project's benches, stayed within 47.5 to
-       53.8%. The oscillator bench's ``out_duty`` row gives 47.3 to 52.2% over the seeds that reach
-       8 GHz, but 3 or 4 of ten seeds reach it in no band, because offsets collapse the bias core's
-       current, so the row misses and stands on the pending list.
+       each take the ring node through a 4 fF capacitor into a self-biased inverter.
+     - Oscillator bench at 8 GHz over ten mismatch seeds, ``duty_min_pct`` to ``duty_max_pct`` 46.9
+       to 52.0, 45.9 to 52.0 and 46.9 to 51.6% (CI 38ff3a8). Row ``out_duty`` met. Output buffer
+       testbench 50.8, 49.5 and 51.5% at 8 GHz (crossing runs, commit eaa2a86).
    * - R8
-     - The lock-count row first needed a 1.1 µs transistor run, and the 400 ns run was estimated at
-       9 to 21 minutes a corner.
+     - The lock-count row and the transistor run did not fit CI
      - Serious
-     - The row counts prescaler edges against N/16 each reference cycle over the settled part. The
-       transistor run's CPU time is recorded at each corner.
-     - Loop bench, figures ``cpu_closed_loop_s`` and ``cpu_total_s`` at every corner (see the
-       datasheet).
+     - The row counts prescaler edges against N/16 each reference cycle over the settled part of
+       the closed run, and the loop bench prints the CPU of each run.
+     - Loop bench ``count_error`` 0 at tt, ss and ff and ``cpu_closed_loop_s`` 827, 727 and 887 s
+       (CI 38ff3a8). Row ``lock_count`` met. ``tests/test_measure.py``,
+       test_count_error_finds_a_missing_and_an_extra_edge and
+       test_count_error_of_a_ring_one_channel_off.
    * - R9
-     - The supply term of the jitter budget used 4 MHz/mV, which gives 0.9 to 1.4 ps rather than
-       0.7 ps.
+     - The supply line of the jitter budget was low
      - Minor
-     - K_push is targeted at 2 MHz/mV or less.
-     - Open. The oscillator bench's ``kpush`` row (stretch) measures 9.6, 12.1 and 6.6 MHz/mV at
-       tt, ss and ff, because the header is barely saturated. The noise budget's supply line at ss
-       gives 5.2 ps at N = 32 and 3.4 ps at N = 24 on 30 nV/√Hz, so the jitter row misses and stands
-       on the pending list until the ring's regulated rail (R14).
+     - K_push far under 2 MHz/mV, from the ring's regulated rail (R14).
+     - Oscillator bench ``kpush_mhz_per_mv`` −0.09, 0.16 and −0.08 (CI 38ff3a8, stretch row
+       ``kpush``). Noise budget's supply line at ss on 30 nV/√Hz, ``rj_n24_supply_ps`` and
+       ``rj_n32_supply_ps`` 0.046 and 0.036 ps (model bench at ss, CI 38ff3a8).
    * - R10
-     - 700 Ω into 14.6 pF leaves 1.9 mV of a 0.35 V step after 16 cycles at the slow corner.
+     - Force settling at the slow corner
      - Minor
-     - The force path presents at most 620 Ω at the slow corner, switches included.
-     - The filter's C1 switch measures 128 to 208 Ω over 0.10 to 0.55 V at ss (``benches/lpf_tb.sp``,
-       which reads it in parallel with the filter resistor, about 2% low), and the bias testbench backs
-       out about 391 Ω for the DAC at ss, about 600 Ω together. The settling case of the whole force
-       path in one bench is not yet covered.
+     - The force path presents at most 620 Ω at ss, switches included.
+     - The model bench's force-settling run forces the filter's netlist from 0.55 V to code 85 and
+       then to code 426 through the bias block's DAC and fits the time constant over C1 and C2, 450,
+       583 and 334 Ω
+       (``r_force_ohm`` in the run's ``model_params.txt``, CI 38ff3a8, not printed in its log).
+       The filter's C1 switch alone is at most 208 Ω (filter testbench, crossing runs, commit
+       eaa2a86). ``tests/test_blocks.py``, test_settling_time_constant_in_both_directions.
 
 Second review
 -------------
@@ -121,421 +128,406 @@ rules for the logic that they lead to are kept in the control logic description.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 17 8 32 38
 
    * - ID
-     - Failing case
+     - Finding
      - Severity
-     - Fix
+     - Fix in the design
      - Covered by
    * - S1
-     - When the reference stops for good, every register of the reference domain stops with it, so
-       ``lock`` stays 1 and ``ref_lost`` 0, and a reference stopped high keeps ``pulse`` on, so the
-       pump integrates the drooping held voltage.
+     - A reference stopped for good leaves ``lock`` high
      - Serious
      - The watchdog flag clears ``lock``, sets ``ref_lost`` and gates the pump asynchronously, and
        all three are released synchronously to the returned reference.
-     - Logic bench, cases s1_stop_high and s1_stop_low: ``lock`` low within three periods of the
-       first missing edge, and the bound assertions on ``pump_en`` while ``ref_lost`` is high.
+     - Logic bench cases s1_stop_high and s1_stop_low, with ``lock`` read low three reference
+       periods after the first missing edge and the bound assertions on ``pump_en`` and ``lock``
+       while ``ref_lost`` is high, passed.
    * - S2
-     - Near a commensurate ring frequency, a capture just after a stage rollover reads stage 0
-       while the delayed Gray count has not advanced, and its neighbours repeat the error, so the
-       count is off by 16 ring cycles.
+     - Stage bits and a lagging Gray count disagree by 16 cycles
      - Serious
-     - Gray counts are kept on both f/16 edges and the settled one is chosen by the stage bits.
-     - Logic bench, cases s2_walk and s2_walk_jitter, with the measured stage delays and the capture
-       phase swept over a ring cycle. Both pass with the prescaler's stage copies (R21) in the
-       logic bench run of the working tree of the commit that widened the handover tolerance.
+     - Gray counts are kept on both f/16 edges, and the settled one is chosen by the stage bits.
+     - Logic bench cases s2_walk (twelve capture delays over a ring period), s2_walk_jitter (3 ps of
+       stage jitter) and s2_walk_slow_stages (a ripple longer than a ring period), every COUNT read
+       +1, passed.
    * - S3
-     - With a force DAC over 0.15 to 0.50 V, trim points of a target half a step from mid-range
-       clamp, so K_VCO reads 28% low and the bandwidth reaches about 29 MHz.
+     - Trim points near the end of the range fall outside the force DAC
      - Serious
-     - The force DAC covers 0.10 to 0.55 V, and K_VCO is computed from the codes actually applied.
-     - DAC range in the bias testbench and the model bench's DAC table, and the logic bench's cases
-       s3_above and s3_below.
+     - The force DAC covers 0.10 to 0.55 V, and the trim takes K_VCO from the fixed codes 85 and
+       426 (R13).
+     - Bias testbench, code 0 and 511 at 0.100 and 0.551, 0.101 and 0.557, 0.100 and 0.548 V (bias
+       1f61a1f). Model bench DAC table at every corner (``dac_v`` in ``model_params.txt``, CI
+       38ff3a8). Logic bench cases s3_above and s3_below, targets 0.4 of a band step either side of
+       mid-range, passed.
    * - S4
-     - A slow supply droop of 70 mV after lock moves the ring by 140 MHz at 2 MHz/mV, beyond the
-       fine span, and nothing restarts the loop.
+     - A slow supply droop moves the ring beyond its fine span
      - Serious
-     - Loss of lock starts a relock at once, and ``lock`` stays low until it completes.
-     - Logic bench, case s4_supply_droop, on a typed-in set with K_push at 2 MHz/mV: loss of lock
-       declared, ``lock`` low until the relock completes, locked at the end. At the measured K_push
-       (7.8 to 9.6 MHz/mV) the handover cannot follow the drift and the loop ends unreachable, which
-       waits for the ring rail (R14).
+     - Loss of lock starts a relock at once, and ``lock`` stays low until it completes. On the
+       regulated rail (R14) a droop of 70 mV moves the ring by about 11 MHz at ss.
+     - Logic bench case s4_supply_droop on the typed-in set with K_push at 2 MHz/mV
+       (``tests/cases/params_pushing.txt``), passed. A ramp from 0.735 to 0.665 V after lock gives
+       loss of lock, a relock and lock at the end.
    * - S5
-     - The 20 ps step is 1 rad at 8 GHz, far past the pump's linear range, so the response is mostly
-       slewing and a model with 40% too little small-signal gain still agrees within 20%.
+     - A 20 ps step is mostly slewing
      - Serious
-     - A second step of about 3 ps after settling, and the agreement computed from that response.
-     - Loop bench, second transistor run: started in lock at the fitted equilibrium of the first
-       run, a 3 ps step, compared with the model's response to the same step at the same band and
-       code. The largest difference is 2.5%, 8.2% and 3.9% of the step at tt, ss and ff
-       (``model_agreement``, at most 20%).
+     - A 3 ps step inside the closed run once it has settled, compared with the model's response to
+       the same step at the same band and code.
+     - Loop bench ``step_error_pct`` 7.2, 7.3 and 4.6% (CI 38ff3a8). Row ``model_agreement`` met.
+       ``tests/test_measure.py``, test_response_difference_of_a_halved_loop_gain.
    * - S6
-     - Relock rescales the trim for N but not for the new tuning voltage, while K_VCO varies along
-       the tune range (measured 0.17 to 0.75 GHz/V at code 40, tt).
+     - Relock rescales the trim for N but not for the tune voltage
      - Serious
-     - The fine path is linearised (R13), and bandwidth is judged on all nine channels after cold
-       start and after relock.
-     - Relock rescales by (N_trim/N)² only, and the fine path is to be linearised instead of a
-       stored curve (R13). The model bench judges bandwidth and peaking at all nine channels after
-       cold start and after relock, and runs cold start and relock on a fine path bowed to ±4%.
+     - Bandwidth is judged at all nine channels after cold start and after relock. The linear fine
+       path of R13 is not in the design (pending row repair-ring-fine-path).
+     - Model bench bandwidth and peaking after every cold start and relock (R4). Cold starts and
+       relocks on a fine path bowed by ±4% at both ends of the range, ``cold_start_bow*_us`` 5.45
+       to 5.51, 5.47 to 5.62 and 5.40 to 5.53 µs and ``relock_bow*_us`` 2.22 to 3.47, 2.27 to 3.43
+       and 2.30 to 3.49 µs (CI 38ff3a8).
 
 Review after the first closure
 ------------------------------
 
 These findings came from the first transistor loop's measured figures and from a review of the
-revised plan. R21 and R22 were found when the logic first ran around the model on the measured
-blocks.
+revised plan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 17 8 32 38
 
    * - ID
-     - Failing case
+     - Finding
      - Severity
-     - Fix
+     - Fix in the design
      - Covered by
    * - R11
-     - K_PD measured 0.27, 0.48 and 0.83 V/rad at ss, tt and ff, because the sampler's isolation
-       inverter slews at its own rate, so bandwidth lands near 10 and 30 MHz at the extremes.
+     - Detector gain spreads three times over corners
      - Serious
-     - The sampled edge is the ring's own, with ``vref`` from a replica of that stage, so K_PD
-       stays within ±4% over corners and channels.
-     - The sampler itself is open after five attempts on ``n1`` (sampler failure note on the detector
-       gain spread): the fifth held K_PD within −18% to +17% of tt and met the model rows, but lost
-       the transistor loop's lock and spur rows at ss, so the isolated sampler stays (K_PD 0.322,
-       0.548 and 0.819 V/rad at 7 GHz at ss, tt and ff on its testbench). The logic's detector-gain
-       table scales the pump code for it, and the bandwidth row is met at tt, ss and ff, 16.5 to
-       22.6 MHz over the nine channels after cold start and relock (model bench on the working tree
-       of the commit that widened the handover tolerance). Pending rows repair-sspd-kpd and
+     - Not in the design. The sampled edge is still the isolated sampler's own inverter, and the
+       detector-gain table of R25 scales the pump code for its K_PD. The sampler on the ring node
+       lost the loop's lock and spur rows at ss (R24). Pending rows repair-sspd-kpd and
        crossing-model-bandwidth.
+     - Model bench ``kpd_6g_v_per_rad`` to ``kpd_8g_v_per_rad`` 0.637 to 0.508, 0.389 to 0.282 and
+       0.970 to 0.806 V/rad, −43% and +52% of tt at 7 GHz (CI 38ff3a8). The bandwidth row is met at
+       tt, ss and ff (R4) but not at ss_cold and ff_hot_low (Crossing runs, *Model bench at two
+       crossings*). Failure note 'Detector gain spread over corners'.
    * - R12
-     - The 6-bit trim ran out at ss (code 62 at 8 GHz, 110 needed at 6 GHz).
+     - The 6-bit trim runs out at ss
      - Serious
-     - An 8-bit trim, code 128 equal to the old code 32, and codes of 33 or more.
-     - Pump testbench at codes 64, 128, 192 and 255 at tt, ss and ff (largest step 1.60% at codes
-       64 and up). Model bench trim codes at all nine channels. A trim code outside 33 to 255 raises
-       ``unreachable``.
+     - An 8-bit trim. A trim of 33 to 255 is accepted and any other raises ``unreachable``.
+     - Model bench pump codes after cold start ``trim_cold_nNN`` 76 to 105, 144 to 191 and 50 to 77
+       over the nine channels (CI 38ff3a8). Largest pump step at codes 64 and up 1.57, 1.60 and
+       1.57%, computed from the bit weights on the pump testbench (failure note 'Pump low trim bits
+       too heavy on scaled mirrors'). Not
+       covered for the trim out of range, since no logic bench case puts the trim outside 33 to 255
+       (the case unreachable raises it from the handover).
    * - R13
-     - Trim points 0.16 V apart around the operating point quantise K_VCO to ±5% to ±9% at ss.
+     - The trim's K_VCO measurement quantises at low slopes
      - Serious
-     - Two fixed trim points, 0.175 and 0.475 V, and a fine path linear to ±4% of that secant.
-     - The trim points are built (parameters of the RTL). The ring's fine path is now a
-       differential varactor between adjacent nodes, AC-coupled, with a small correction group. The
-       oscillator bench prints its linearity at 6, 7 and 8 GHz: 11.6 to 30.4% over tt, ss and ff. Settled, the path lies within 2% of the secant from 0.175 to
-       0.50 V and bends 39% under it from 0.15 to 0.175 V at tt (tune sweeps with 1.2, 4 and 12 ns of
-       settling on the tt netlists of the sign-off run of commit b3f8184); the ring testbench's 1.7 to 6.7%
-       come from steps shorter than the varactors' 3 ns gate bias. Open after thirteen recorded
-       attempts (ring failure note on the fine path).
+     - Two fixed trim points, 0.175 and 0.475 V (force codes 85 and 426). The fine path linear to
+       ±4% of their secant is not in the design (pending rows repair-ring-fine-path and
+       crossing-ring-fine-path).
+     - Oscillator bench ``linearity_6g_pct`` to ``linearity_8g_pct`` 0.69, 1.67 and 4.24% at tt,
+       4.76, 5.70 and 6.96% at ss and 1.05, 1.16 and 2.01% at ff, read on the settled rail (CI
+       38ff3a8). Model bench ``term_kvco_count_nNN`` within ±1.9% and ``term_secant_local_nNN``
+       −1.7 to +2.1, −3.1 to +3.7 and −1.6 to +2.0% over the nine channels (CI 38ff3a8). Failure
+       note 'Fine path not linear'. ``tests/test_osc.py``, test_bowed_path_reads_its_bow.
    * - R14
-     - K_push of 7.8, 8.7 and 3.6 MHz/mV, four times the budget.
+     - Supply pushing is four times the budget
      - Serious
-     - A ring rail whose current does not follow the supply, and loss of lock that relocks by
+     - The ring runs from the bias block's regulated rail ``vring``, and loss of lock relocks by
        itself (S4).
-     - Fixed. The ring runs from the bias block's regulated rail ``vring``. The oscillator bench's
-       ``kpush`` row measures −0.11, 0.23 and 0.03 MHz/mV at tt, ss and ff with the bias block in the deck, and the
-       model bench's supply sine gives 0.23, 0.99 and 0.03 ps peak to peak.
+     - Oscillator bench ``kpush_mhz_per_mv`` −0.09, 0.16 and −0.08 with the bias block in the deck.
+       Model bench ``supply_pp_ps`` 0.21, 0.47 and 0.13 ps for a 1 mV, 1 MHz supply sine, and the
+       budget's supply line at ss (R9). All from CI 38ff3a8.
    * - R15
-     - A 3 ps step appended to the settling run would push it past 30 minutes.
+     - The loop bench's CPU grows past the split threshold
      - Minor
-     - The small step is a second run started in lock, and each run's CPU is printed.
-     - The loop bench prints the CPU and the simulated length of each run: the step run and its twin
-       take 756 to 815 s a corner and the closed run 1130 to 1715 s in the sign-off run of commit
-       b3f8184. The closed run ends by count
-       once settled and stays under 30 minutes, so the split run is not built (R32).
+     - The 3 ps step is taken inside the closed run (R37), and the loop bench prints the CPU and the
+       simulated length of each run.
+     - Loop bench ``cpu_closed_loop_s`` 827, 727 and 887 s and ``sim_closed_loop_ns`` 212, 212 and
+       216 ns, step included (CI 38ff3a8).
    * - R16
-     - Capture dither in lock starts relocks by itself under the two-windows rule.
+     - Capture dither in lock starts relocks by itself
      - Serious
-     - Loss of lock is judged on the summed error and on single windows beyond ±2.
-     - Logic bench, case r16_dither: captures placed on a stage edge with random jitter hold lock
-       for more than 100 windows, and a real slip of one cycle a window declares loss of lock.
+     - Loss of lock is judged on the error summed from handover on and on single windows beyond ±2.
+     - Logic bench case r16_dither, passed. With every capture on a stage edge and 8 ps of stage
+       jitter, 104 windows stay in lock with errors of −1, 0 and +1. A slip of one cycle a window
+       then clears ``lock`` within four windows of the first slipped one, and the loop relocks.
    * - R17
-     - Two handover counts are not enough on a fine path bowed to the linearity limit.
+     - Two handover counts are not enough at the linearity limit
      - Serious
-     - The correction takes the local secant, and the linearity target is ±4%.
-     - Replaced by the bracketed handover of R22. Model bench cold starts and relocks on a fine
-       path bowed by ±4% at both ends of the range.
+     - The handover brackets the target by regula falsi (R22) instead of a local secant. The
+       ±4% linearity target is not met at ss (pending row repair-ring-fine-path).
+     - Model bench cold starts and relocks on a fine path bowed by ±4% at both ends of the range
+       (S6), each with one or two handover counts (``handover_counts_*``, CI 38ff3a8).
    * - R18
-     - The force DAC follows the supply, which moves the trim points and the loop gain by ±5%.
+     - The force DAC follows the supply
      - Serious
-     - The DAC is referred to a voltage that follows neither supply nor temperature.
-     - Open at ss. The force DAC now runs from a rail of 11/7 ``vstab`` with binary legs. The bias
-       testbench gives a largest code error of 0.12, 1.28 and 0.39% at tt, ss and ff, so the slow
-       corner misses by 0.28% (bias failure note on the regulated rail and reference). The model bench
-       measures the DAC table at every corner.
+     - The DAC runs from its own rail of 1.57 ``vstab`` through binary legs. It misses 1% at ss
+       (pending rows repair-bias-force-reference and crossing-bias-current).
+     - Bias testbench, largest code error 0.120, 1.275 and 0.395% (bias 1f61a1f). Model bench DAC
+       term of the loop gain ``term_dac_worst`` −0.04, −1.03 and +0.40% (CI 38ff3a8). Failure notes
+       'Force DAC following the supply' and 'Bias block with a threshold-gap reference and regulated
+       rails'.
    * - R19
-     - A cascoded header leaves about 0.39 V for the ring at ss, too little for 8 GHz.
+     - A cascoded header has no headroom at ss
      - Serious
-     - A regulated rail with a pass device that still regulates at a 0.14 V drop, or a resized ring.
-     - Fixed with R14. The pass device regulates down to a drop of 0.111 and 0.114 V at tt and ss
-       with 1.5 mA of load on the bias testbench, and the oscillator bench's ``band_high`` row gives
-       10.31 GHz at ss.
+     - A regulated rail with a 512-fin pass device (R14).
+     - Bias testbench, supply less rail where the rail falls 2 mV at 1.5 mA, 0.082, 0.101 and 0.066
+       V (bias 1f61a1f, failure note 'Rail noise from the bias block'). Oscillator bench
+       ``f_high_ghz`` 12.26, 10.24 and 15.16 GHz, and ``top_seeds_min_ghz`` 10.59, 9.22 and 12.77 GHz
+       over ten seeds (CI 38ff3a8). Row ``band_high`` met.
    * - R20
-     - A dropout during cold start relocks with an unmeasured trim.
+     - A dropout during cold start relocks with an unmeasured trim
      - Serious
      - A returned reference before ``trim_valid`` restarts the cold start.
-     - Logic bench, cases r20_dropout_search and r20_dropout_trim.
+     - Logic bench cases r20_dropout_search and r20_dropout_trim, passed.
    * - R21
-     - The prescaler's stage bits ripple, so a capture just after a carry reads 2, 4 or 8 ring cycles
-       low. Near a whole number of ring cycles per reference cycle the capture stays in the ripple
-       for many cycles, and COUNT reads 3 or 5 where 1 is right.
+     - The prescaler's stage bits ripple against each other
      - Serious
      - The prescaler brings out copies of stages 1 to 3 (``stage_copy[3:1]``), each taken on the
-       rising edge of the stage below, and the logic decodes each bit from the stage or its copy by
-       the bit below, so a capture never reads a stage mid-ripple.
-     - Fixed. The prescaler testbench reads a decode error of at most one ring cycle at all seven
-       corners and crossings from 3 to 20 GHz. Logic bench cases s2_walk, s2_walk_jitter and
-       nominal_n24 pass, with the other 43 cases (logic bench run of the working tree of the commit
-       that widened the handover tolerance).
+       rising edge of the stage below, and the logic decodes each bit from the stage or its copy.
+     - Prescaler testbench, decode error at most one ring cycle from 3 to 20 GHz at tt, ss, ff and
+       the four crossings (failure note 'Stage bits read mid-ripple'). Logic bench cases s2_walk,
+       s2_walk_jitter, s2_walk_slow_stages and nominal_n24, passed.
    * - R22
-     - On the measured, strongly concave fine path, the secant correction to the nearer trim point
-       jumps to the bottom of the range, and the cold start at tt ends unreachable after four counts.
+     - A secant correction on a concave fine path jumps out of range
      - Serious
-     - The handover brackets the target and uses regula falsi with the Illinois rule, for at most
-       eight counts.
-     - Model bench cold starts at all nine channels (3 to 5 counts at tt), and the RTL's smoke test
-       with a concave stand-in ring. The cold start then takes 7.6 to 9.9 µs at tt, so the cold
-       start row waits for the linear fine path (R13).
+     - The handover keeps a bracket of the nearest counts below and above the target and places
+       each code by regula falsi with the Illinois rule, for at most eight counts.
+     - Model bench, one or two handover counts in every case, and cold start 5.31 to 5.64, 5.39 to
+       5.78 and 5.38 to 5.55 µs over the nine channels (CI 38ff3a8). Logic bench cases
+       handover_residual and handover_range_end and handover_range_bottom at eight phases each,
+       passed. ``make logic-smoke`` runs a concave stand-in ring outside CI, where one check misses
+       (pending row case-smoke-ripple). Failure note 'Handover stalled on the concave fine path'.
 
 Review after the logic and the model
 ------------------------------------
 
 R23 to R28 came from the sign-off run of a clean clone and from the failure notes of the block
-repairs. R29 to R33 came from a review of the plan revised after them. The bias block and the ring
-of the revised plan are now in the design, while the sampler, the prescaler and the relock slope of
-R25, R29 and R30 followed, and their entries give what was built and measured.
+repairs, and R29 to R33 from a review of the plan revised after them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 17 8 32 38
 
    * - ID
-     - Failing case
+     - Finding
      - Severity
-     - Fix
+     - Fix in the design
      - Covered by
    * - R23
-     - CI of a clean clone took 120 CPU-minutes on eight idle cores, and the flow, the noise budget
-       and the pump fault add 30 to 40, so a busy machine with two cores would pass CI's 120 minutes.
+     - CI does not fit a busy machine with two cores
      - Serious
-     - The closed transistor run ends by count once settled, each fault is aimed at the shortest
-       bench that shows it, and ``.ci/run`` prints its wall and CPU time against about 150
-       CPU-minutes on an idle machine.
-     - ``.ci/run`` prints its wall and CPU time, and the loop bench the CPU and simulated length of
-       each run. A clean clone of commit 5666b80 took 2585 s and 155 CPU-minutes on an idle machine,
-       faults included (datasheet, simulation cost). The flow and its layout fault take 34 of them,
-       with the detailed router the largest part.
+     - The closed run ends by count once settled, each fault is aimed at the shortest bench that
+       shows it, and ``.ci/run`` prints its wall and CPU time. The budget of about 150 CPU-minutes
+       is not met (pending row budget-ci-cpu).
+     - ``.ci/run`` printed 3936 s of wall time and 15110 CPU-seconds (252 CPU-minutes) on eight
+       cores, of which the sign-off's rows took 2118 s and its faults 1728 s of wall time (CI
+       38ff3a8). The CPU of every bench is in the datasheet, *Simulation cost*.
    * - R24
-     - Better blocks (a sampler on the ring's own node, a fine path within ±3.3% to ±6.8%, a
-       regulated rail, a force DAC within 1%) were kept out of the design because each missed its
-       own term of the plan, so no row was ever measured with them.
+     - Better blocks were kept out of the design
      - Serious
-     - A block change that improves a row goes into the design at once, as long as no met row is
-       lost.
-     - The bias block and the ring of the revised plan are in the design, and the rows were rerun
-       with them: the duty, band and span rows hold, cold start meets 7 µs at ss, and bandwidth and peaking meet their rows at tt (sign-off run of commit eaa2a86). The prescaler's stage copies then went in and the logic bench passes. The
-       sampler on the ring's node went into the deck and the rows were measured with it: it met the
-       model rows but lost the transistor loop's lock and spur rows at ss, so it is out (pending row
+     - A block change that improves a row goes into the design as long as no met row is lost. The
+       bias block and ring of the revised plan and the prescaler's stage copies are in. The sampler
+       on the ring node is not, since it lost the loop's lock and spur rows at ss (pending row
        repair-sspd-kpd).
+     - The rows of CI 38ff3a8, 22 of 22 met with those blocks. The loop bench at ss with the
+       sampler on the ring node gave a lock error of 6.43 ps and a spur of −36.3 dBc (failure note
+       'Detector gain spread over corners', run not kept).
    * - R25
-     - Sampling ``n1`` on a rail held at 0.50 V gave 0.42 to 0.69 V/rad over the corners, ±22%
-       between corners, because the edge shape follows the corner and the switch's turn-off moves
-       with the sampled voltage.
+     - The ring's own edge still follows the corner
      - Serious
-     - The regulated rail fixes the swing, a switch whose turn-off does not follow the sampled
-       voltage, and where the corner dependence left exceeds the budget a K_PD table in the RTL,
-       indexed by the first band-search count and by N, generated by a committed script.
-     - Partly fixed. The regulated rail and the table are in the design; the switch on the ring's
-       node (attempt 5) is not, since it lost the transistor loop's lock and spur rows at ss. The
-       table is generated by ``benches/kpd_table.py`` from the sampler testbench at tt, ss and ff.
-       The model bench prints K_PD at 6, 7 and 8 GHz and every loop-gain term at every corner, and
-       meets the bandwidth row at tt, ss and ff. At the slow-cold and fast-hot crossings the table
-       does not hold (bandwidth down to 14.8 and 13.1 MHz, Crossing runs, *Model bench at two crossings*). Pending rows
+     - Partly in the design. The regulated rail and the detector-gain table
+       (``rtl/lovsa_kpd_table.sv``, generated by ``benches/kpd_table.py`` from the sampler
+       testbench at tt, ss and ff) are in, the switch on the ring node is not (R24). Pending rows
        repair-sspd-kpd and crossing-model-bandwidth.
+     - Model bench K_PD at 6, 7 and 8 GHz (R11) and detector term ``term_kpd_nNN`` −5.5 to −2.8,
+       +0.2 to +4.7 and +5.4 to +10.1% with the table (CI 38ff3a8). At ss_cold and ff_hot_low,
+       which the table was not fitted on, the bandwidth falls to 14.84 and 13.10 MHz (Crossing runs,
+       *Model bench at two crossings*). ``tests/test_kpdtable.py``, and ``tests/test_gainterms.py``,
+       test_table_is_read_by_speed_bin_and_n.
    * - R26
-     - A stable reference settles 0.16 to 0.29 µs after the supply, while the decks run tens to
-       hundreds of nanoseconds from a 200 ps supply ramp.
+     - Decks that start from a supply ramp cannot hold the reference
      - Serious
      - The bias settles within 0.5 µs of the supply, before ``en``, and every deck other than the
        bias testbench starts from the operating point with the bias settled.
-     - Fixed. The bias testbench measures every output within 1% 0.25, 0.38 and 0.14 µs after the supply ramp
-       at tt, ss and ff, and the datasheet states the power-up requirement. Every other deck starts
-       from the operating point, with the prescaler's clock held until the transient starts (failure
-       note on decks started from the operating point).
+     - Bias testbench, every output within 1% 0.150, 0.253 and 0.161 µs after the supply ramp (bias
+       1f61a1f). The datasheet states the power-up requirement. Failure note 'Decks started from the
+       operating point did not converge'.
    * - R27
-     - Varactor groups shifted by gate-source drops act early at 125 °C and late at −40 °C, and a
-       rail fixed at 0.56 V flattened the fast corner's fine path.
+     - A fixed rail and gate-source offsets move the fine path over temperature
      - Serious
-     - The groups' bias levels come from ``vstab`` or ``vring`` through high-value resistors,
-       AC-coupled, and the rail and the fine path are designed together.
-     - The varactors are biased from ``vring`` through high-value resistors and AC-coupled, with no
-       level from the supply or a gate-source drop. The oscillator bench prints linearity, span and
-       overlap at every corner: linearity 11.6 to 30.4% (sign-off run of commit eaa2a86), set by a knee of
-       the settled path between 0.15 and 0.175 V (R13), spans 1.51 to 1.78 steps, overlap 53.0% or more. Open (pending row
-       repair-ring-fine-path).
+     - The varactor groups are AC-coupled and biased from ``vring`` and ``vtune`` through resistors,
+       with no level from the supply or a gate-source drop, on the regulated rail. Linearity still
+       misses (pending rows repair-ring-fine-path and crossing-ring-fine-path).
+     - Oscillator bench linearity (R13), span and overlap (R6) at every corner (CI 38ff3a8). Ring
+       testbench at the crossings 8.6, 7.3, 7.6 and 5.6% at ss_cold, ff_hot_low, ss_passives_low
+       and ff_passives_high (pending row crossing-ring-fine-path).
    * - R28
-     - With 15 mV offsets the bias core ran at 0.57 µA against 4.7 µA in one seed at tt, so 3 or 4
-       of ten seeds reach 8 GHz in no band.
+     - The bias core starves the ring under mismatch
      - Serious
-     - The bias currents come from ``vstab`` over a resistor, with a start-up circuit.
-     - Fixed. ``ibias`` is ``vstab`` over a resistor, with a start-up circuit, and the ring runs from
-       the rail. Every one of the ten seeds reaches 8 GHz at every corner, and the ``out_duty`` row
-       gives 47.2, 45.4 and 47.6% at tt, ss and ff.
+     - ``ibias`` is ``vstab`` over a resistor, with a start-up circuit, and the ring runs from the
+       regulated rail.
+     - Oscillator bench over ten seeds at 15 mV sigma, ``top_seeds_min_ghz`` 10.59, 9.22 and 12.77
+       GHz, so every seed reaches 8 GHz, and the duty of R7 (CI 38ff3a8). Failure note 'Ring out of
+       range under mismatch'.
    * - R29
-     - At relock the correction's slope can come from the search's 64-cycle count at mid-range, which
-       for a target 7.4 MHz above mid-range reads −1 in about one start phase in nine, so the slope
-       is zero or a quarter of the true one and a third count takes relock to 4.6 µs.
+     - Relock takes its correction slope from the coarse mid-range count
      - Serious
      - The correction takes the trim's secant rescaled by (N_trim/N)², never a secant through a
        64-cycle count, and the division is guarded.
-     - Fixed. The relock's first correction takes the trim's secant rescaled by (N_trim/N)² and the
-       division is guarded. The model bench relock to N = 28 with the target 7.4 MHz above
-       mid-range takes 2.25, 2.22 and 2.26 µs at tt, ss and ff, and the logic bench case
-       relock_mid_above, whose mid-range count reads −1 at one of nine phases, relocks at every phase
-       in 2.08 to 2.39 µs with one count.
+     - Model bench ``relock_mid_above_n28_us`` 2.33, 2.28 and 2.36 µs (CI 38ff3a8). Logic bench
+       cases relock_mid_above_k0 to k8, nine ring phases that relock in 2.26 to 2.55 µs with one
+       count each, one of them reading the mid-range count as −1, and relock_mid_above_low_read,
+       passed.
    * - R30
-     - The loop-gain terms added to ±20.6%, a spread of 41.2% against a window 39.5% wide.
+     - The loop-gain budget did not fit its window
      - Serious
-     - K_PD and the secant term at ±3% each, for a plain sum of ±17.6%.
-     - The bandwidth row is met at tt, ss and ff (16.5 to 18.6, 18.7 to 21.8 and 19.9 to 22.6 MHz).
-       The terms are not yet at ±3% each: the model bench prints them per channel, and the detector
-       term after the table reads −6.2 to +11.3% and the local secant term −5.6 to +7.5% over the
-       three corners. At the crossings the detector term reaches −24% (pending row
-       crossing-model-bandwidth).
+     - Not in the design as planned, since K_PD and the local secant are not each held to ±3%
+       (pending rows repair-sspd-kpd and crossing-model-bandwidth).
+     - Model bench terms over the nine channels, detector −5.5 to −2.8, +0.2 to +4.7 and +5.4 to
+       +10.1% and local secant −1.7 to +2.1, −3.1 to +3.7 and −1.6 to +2.0% (CI 38ff3a8), with the
+       bandwidth row met (R4). The detector term reaches −24.2% at ss_cold and −19.1% at ff_hot_low
+       (Crossing runs). ``tests/test_gainterms.py``.
    * - R31
-     - A single input pair's 21 mV offset sigma moves the regulated rail by about 28 mV, which costs
-       either 8 GHz or regulation at ss.
+     - The regulator's offset costs either 8 GHz or regulation at ss
      - Serious
-     - The error amplifier's pair and load are built of repeated devices, and the ring is sized for
-       8.0 GHz plus one band step at the −3σ rail.
-     - The pair and load are built of repeated units and the ring reaches 10.31 GHz at ss on the
-       nominal rail and at least 8.90 GHz over the ten seeds. The rail's offset is larger than
-       planned, 25 mV sigma, because the block was cut to 121 transistors to keep the
-       whole-deck transients affordable (pending row repair-rail-offset).
+     - The rail amplifier is 4 repeated units a side, not the plan's sixteen, and the gap 16 units.
+       The rail's offset is larger than planned (pending row repair-rail-offset).
+     - Oscillator bench over ten seeds, ``vring_seeds_sigma_mv`` 22.9, 21.6 and 23.4 mV, and
+       ``top_seeds_min_ghz`` 9.22 GHz at ss (CI 38ff3a8).
    * - R32
-     - A split at every corner would leave no transistor run that reaches lock from a phase error,
-       and a short run started in lock shows mostly its own preset.
+     - A split at every corner would drop the whole transistor loop from CI
      - Serious
-     - The whole closed loop stays in CI at every corner while it takes 30 minutes or less a corner
-       on an idle machine, ending by count once settled.
-     - Loop bench at every corner in the sign-off run of commit b3f8184: the closed run took 1359,
-       1715 and 1130 s of CPU at tt, ss and ff (316, 404 and 248 ns simulated), under 30 minutes but
-       near it at ss, so the split run is not built.
+     - The whole closed loop stays in CI at every corner, ending by count once settled, and the
+       split run is not built while it takes 30 CPU-minutes or less a corner.
+     - Loop bench ``cpu_closed_loop_s`` 827, 727 and 887 s (13.8, 12.1 and 14.8 minutes), settled
+       after 37, 37 and 38 edges (``closed_cycles``, CI 38ff3a8).
    * - R33
-     - The plan's CPU table gave 15 to 20 minutes a corner for the loop bench, while the step run
-       alone takes 4.6 minutes and the block measurements 1.8.
+     - The CPU table understated the loop bench
      - Minor
-     - The table gives the times measured on an idle machine.
-     - The datasheet's simulation cost table, from the runs it names.
+     - The datasheet's simulation cost table gives the times of a named run.
+     - Datasheet, *Simulation cost*, from CI 38ff3a8, loop bench 24.3, 22.4 and 25.4 CPU-minutes.
 
 Review of the cost of CI and the last open row
 ----------------------------------------------
 
 R34 to R39 came from the sign-off run of a clean clone of commit 34f7d9d, the bias testbench's rail
 noise at ss and model cases that no bench ran then. R40 to R43 came from a review of the plan revised
-after them. R34, R35, R40 and R41 concern the rail's noise and the noise budget, and all four are now
-covered: the quiet rail and its power-up by the bias testbench at tt, ss and ff, the budget and the
+after them. The quiet rail and its power-up are covered by the bias testbench, and the budget and the
 count noise by the model bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 5 17 8 32 38
 
    * - ID
-     - Failing case
+     - Finding
      - Severity
-     - Fix
+     - Fix in the design
      - Covered by
    * - R34
-     - The rail carries the reference's noise into the loop's band: 114, 88, 19 and 9 nV/√Hz on
-       ``vring`` at 0.1, 1, 10 and 30 MHz at ss, about 6 ps of jitter against 4.
+     - The rail carries the reference's noise into the loop's band
      - Serious
-     - The rail carries about 20 nV/√Hz or less from 10 kHz to 1 MHz and falls at least as 1/f above
-       it.
-     - The bias testbench's rail noise by part at 0.01, 0.1, 1, 10 and 30 MHz at tt, ss and ff (13.7 /
-       10.7 / 8.7 / 3.0 / 2.1, 17.9 / 13.3 / 9.6 / 3.2 / 2.5 and 10.2 / 8.4 / 7.5 / 3.0 / 1.8 nV/√Hz,
-       commit 1f61a1f), and the rail's lines of the budget at ss, 0.52 and 0.60 ps at N = 24 and 32
-       (model bench, commit 7a40338). At 10 MHz the rail still carries about 3 nV/√Hz against the
-       2 aimed at (failure note on the rail noise from the bias block).
+     - A quiet threshold-gap reference, a 1 kΩ, 100 pF low-pass with a power-on bypass, a rail
+       amplifier of 256-fin input devices on a 2 mA tail and a flat 2.7 kΩ rail divider. Above
+       1 MHz the rail falls to about 3 nV/√Hz at 10 MHz, not as 1/f, but the jitter row holds.
+     - Bias testbench rail noise at 0.01, 0.1, 1, 10 and 30 MHz at 1.5 mA, 13.7 / 10.7 / 8.7 / 3.0 /
+       2.1, 17.9 / 13.3 / 9.6 / 3.2 / 2.5 and 10.2 / 8.4 / 7.5 / 3.0 / 1.8 nV/√Hz (bias 1f61a1f).
+       The rail's four lines of the budget at ss, 0.52 and 0.60 ps at N = 24 and 32
+       (``rj_nNN_rail_*_ps``, model bench at ss, CI 38ff3a8). ``tests/test_railparts.py``. Failure
+       note 'Rail noise from the bias block'.
    * - R35
-     - The ring source's kick plan, taken from a short probe run, leaves gaps of 0.28 and 0.22 of a
-       cycle in the sampled ISF of a ring started from the operating point, so no budget is made.
+     - The noise budget cannot run on a ring started from the operating point
      - Serious
-     - The plan comes from the settled ring's own edges and is checked before the kicks run.
-     - ``rj_n24_ps`` and ``rj_n32_ps`` at ss with every source's share, the ring's figures and the
-       rail's parts (0.940 and 0.993 ps, model bench of commit 7a40338; the plan's gaps are checked
-       before the kicks run, failure note on the ring source's kick plan).
+     - The kick plan comes from the settled ring's own edges and is checked for gaps before the
+       kicks run.
+     - Model bench at ss ``rj_n24_ps`` and ``rj_n32_ps`` 0.940 and 0.993 ps (CI 38ff3a8). Row
+       ``jitter`` met. ``tests/test_ringnoise.py``,
+       test_a_plan_that_cannot_cover_the_cycle_fails_and_names_the_node. Failure note 'Ring
+       source's kick plan extrapolated from a probe run'.
    * - R36
-     - A single write from N = 24 to 32 relocked in 3.72, 5.0 and 7.3 µs at tt, ss and ff, because the
-       predicted band missed the eight-band window and the search widened to all 64 bands; at ff the
-       handover then took four counts.
+     - Relock across eight channels is slower than a cold start
      - Serious
-     - Relock predicts its band from the period's law on the cold start's band step. A handover count
-       that meets the ring tolerance but misses the f/16 edge count by one is taken again at the
-       same code, because at N = 32 each capture lands near the same point of the f/16 cycle.
-     - Model bench relocks from 24 to 32 and from 32 to 24 at tt, ss and ff, and the logic bench's
-       cases relock_band_top and relock_band_bottom with the prediction clamped at either end
-       (failure note on the relock across the whole range).
+     - Relock predicts its band from the period's law on the cold start's band step, and the
+       handover's f/16 edge count is taken on the edge further from the window's opening (R40).
+     - Model bench relocks from 24 to 32 and from 32 to 24 after a cold start at either end,
+       ``relock_range_us`` 2.42, 3.43 and 3.48 µs (CI 38ff3a8). Logic bench cases relock_band_top
+       and relock_band_bottom, with the prediction clamped at either end of the bank, passed.
+       ``tests/test_logic_cases.py``,
+       test_raw_prediction_follows_the_period_law_in_both_directions. Failure note 'Relock across
+       the whole range'.
    * - R37
-     - CI took 446 CPU-minutes and 112 minutes on eight idle cores, so it cannot land on two cores.
+     - CI does not land on two cores
      - Serious
-     - The closed run starts its rail at its running level, settles sooner and takes the small step
-       inside itself; decks with the logic run at 2 ps; the oscillator bench measures each point to
-       the resolution its figure needs; the bank fault is a short own check.
-     - The CPU of every bench and of ``.ci/run`` in the datasheet's simulation cost section, and the
-       pending row budget-ci-cpu while the budget is missed.
+     - The closed run starts its rail at its running level and takes the 3 ps step inside itself,
+       decks with the logic run at 2 ps steps, the oscillator bench sweeps its bands in one pass a
+       tune voltage, and the bank fault has a short check of its own. The CPU budget is not met
+       (pending rows budget-ci-cpu and budget-flow-cpu).
+     - CI 38ff3a8 took 65.6 minutes and 252 CPU-minutes on eight cores, against 75 minutes pinned
+       to two cores and about 150 CPU-minutes. The loop bench took 24.3, 22.4 and 25.4, the model
+       bench 13.6, 28.2 and 14.0, the oscillator bench 9.8, 9.7 and 12.6, the flow 18.8 and the pump
+       fault 14.8, 28.6 and 12.8 CPU-minutes (datasheet, *Simulation cost*). The model bench at ss
+       lies near the 30 minutes that ``signoff/lovsa.toml`` allows its command. The present code
+       was not run pinned to two cores. ``tests/test_loop_steps.py``,
+       test_a_rail_that_starts_elsewhere_fails.
    * - R38
-     - The loop bench set the pump code from its own local K_VCO against a nominal, so the transistor
-       loop ran at codes the logic never chose (78 against 152 at ss).
+     - The transistor loop runs at a pump code the logic never chose
      - Serious
-     - The closed run takes the band and pump code of the model's cold start, and the tune voltage
-       for 8 GHz in that band.
-     - Loop bench at tt, ss and ff: the model's and the deck's codes, and the bandwidth that the
-       transistor step implies beside the model's.
+     - The closed run takes the band and pump code of the model's cold start with the real logic,
+       and the whole deck's own tune voltage for 8 GHz in that band.
+     - Loop bench ``model_band`` and ``model_trim`` 46 and 77, 53 and 144, 41 and 50, equal to the
+       closed run's ``preset_band`` and ``preset_trim``. The step implies ``step_bw_mhz`` 17.58,
+       17.61 and 21.39 MHz against ``model_bw_mhz`` 18.51, 18.47 and 20.10 MHz for the model's loop
+       at those codes (CI 38ff3a8). ``tests/test_stepfit.py``,
+       test_fit_tells_half_the_gain_from_the_whole, and ``tests/test_loop_preset.py``.
    * - R39
-     - Cold starts locked with ``vtune`` between 0.29 and 0.49 V, at ss 8 mV from the top of the
-       usable range at N = 25.
+     - Cold start locks at the end of the tune range
      - Serious
-     - Cold start trims and locks in the band whose mid-range lies nearer the target.
-     - Model bench lock points with their headroom at every channel and corner, and the logic bench's
-       check that every full cold start locks within 0.6 of a band step of mid-range (failure note on
-       the cold start locked at the end of the tune range).
+     - Cold start trims and locks in the band whose mid-range lies nearer the target, as relock does.
+     - Model bench ``lock_headroom_mv`` 84.4, 83.1 and 72.6 mV and ``lock_offset_steps`` −0.43,
+       −0.41 and −0.48 over the nine channels (CI 38ff3a8). Every full cold start of the logic bench
+       is checked to lock within 0.6 of a band step of mid-range, passed.
+       ``tests/test_modelrun.py``, test_lock_point_known_answer. Failure note 'Cold start locked at
+       the end of the tune range'.
    * - R40
-     - With the tune line forced, 100 nV/√Hz on the rail makes a 256-cycle count wander 2.1 MHz rms,
-       which the noiseless model does not show.
+     - Calibration counts the ring with the loop open on the same noisy rail
      - Serious
-     - A quiet rail, the count noise in the budget, and the rail's noise as a seeded source in the
-       model's cold starts and relocks.
-     - ``count_noise_64_mhz`` and ``count_noise_256_mhz`` at tt, ss and ff (0.34 / 0.36 / 0.30 and
-       0.20 / 0.21 / 0.17 MHz rms), and every calibration row of the model bench met at the three
-       corners with the rail's noise as a seeded source in every cold-start and relock case (commit
-       7a40338). The settling rows are judged on the phase error's 64-edge moving mean, and the
-       handover's f/16 edge count is taken on the edge further from the window's opening, so the
-       noise no longer forces a count to be taken again (failure notes on the cold start and relock
-       with the rail's noise, and on the handover's edge count on a knife edge).
+     - The quiet rail (R34), the count noise in the budget and the rail's noise as a seeded source
+       in every cold-start, relock and dropout case of the model. Settling is judged on the phase
+       error's 64-edge moving mean, and the handover's f/16 edge count is taken on the edge further
+       from the window's opening.
+     - Model bench ``count_noise_64_mhz`` 0.341, 0.358 and 0.302 MHz and ``count_noise_256_mhz``
+       0.196, 0.212 and 0.167 MHz, and every calibration row met with the rail's noise from seeds
+       1001 to 1023 (CI 38ff3a8). Logic bench group handover_edge_count (cases edge_count_wrap,
+       edge_count_half, edge_count_phases, edge_count_gross and edge_count_rule), passed.
+       ``tests/test_countnoise.py``, test_count_noise_of_white_noise, and
+       ``tests/test_model_rail.py``, test_every_noisy_case_has_its_own_seed. Failure notes 'Cold
+       start and relock with the rail's noise' and 'Handover edge count on an f/16 edge'.
    * - R41
-     - A start-up bypass of the reference's filter would leave a tail that the band search and trim
-       counts see.
+     - A start-up bypass leaves a tail that the counts see
      - Serious
-     - The bypass opens once, at power-on, and the rail is within 30 µV of its final value before the
-       trim's first count.
-     - The bias testbench's own power-up run: the rail within 30 µV of its final value 0.544, 0.892
-       and 0.313 µs after the supply at tt, ss and ff (the trim's first count starts about 2.35 µs
-       after it), every output within 1% in 0.150, 0.253 and 0.161 µs (commit 1f61a1f). The bypass
-       across the reference's filter resistor is a complementary switch pair opened once by a 0.5 µs
-       timer that follows the supply, and the force DAC stays powered.
+     - A complementary switch pair bypasses the reference's low-pass from power-on until a 0.5 µs
+       timer that follows the supply runs out, so the bypass opens once and never at enable. The
+       force DAC stays powered.
+     - Bias testbench's own power-up run, the rail within 30 µV of its final value 0.544, 0.892 and
+       0.313 µs after the supply, before the trim's first count at about 2.35 µs (bias 1f61a1f).
    * - R42
-     - Splitting the oscillator bench would orphan the locked rows that read its figures, and a layout
-       fault caught before placement is a constraint slip.
+     - A split of the oscillator bench orphans locked rows
      - Serious
-     - The oscillator bench stays whole, the bank fault is a short own check of the bank's steps
-       near bit 4, and the layout fault is planted in the flow's settings.
-     - The faults' entries in ``signoff/lovsa.toml``.
+     - The oscillator bench stays whole, the bank fault has a short check of its own near bit 4,
+       and the layout fault is planted in the global router's settings.
+     - Faults bank_bit4_half (``benches/bank_check.py`` reports a band overlap under the
+       specification's) and routing_adjustment_inverted (flow bench, 10448 violations) of
+       ``signoff/lovsa.toml``, both caught (CI 38ff3a8, 4 of 4 faults). ``tests/test_bank_check.py``,
+       test_regular_bank_passes_and_halved_bit4_fails, and ``tests/test_flow.py``,
+       test_congested_run_gives_its_overflow.
    * - R43
-     - The per-bench targets summed to 192 CPU-minutes against 180, before the builds.
+     - The CPU budget did not add up
      - Serious
-     - About 150 CPU-minutes on an idle machine and 75 minutes pinned to two cores, budgeted from
-       measured rates and kept on the pending list while missed.
-     - ``.ci/run``'s printed times and the two-core run in the datasheet.
+     - A budget of about 150 CPU-minutes on an idle machine and 75 minutes pinned to two cores, kept
+       on the pending list while missed. It is not met (pending rows budget-ci-cpu and
+       budget-flow-cpu).
+     - CI 38ff3a8 took 252 CPU-minutes and 65.6 minutes on eight cores, and the flow 18.8
+       CPU-minutes against the 10 planned. No run of the present code was pinned to two cores.
