@@ -141,5 +141,8 @@ with doubled wire loads, at about 82 s of CPU a corner against 45 s before the c
 Open
 ----
 
-The logic bench cases s2_walk, s2_walk_jitter and nominal_n24 and ``make logic-smoke`` show the
-effect on COUNT and on the trim. They have not yet been run with the logic decoding the copies.
+The logic bench cases s2_walk, s2_walk_jitter, s2_walk_slow_stages and nominal_n24, which show the
+effect on COUNT and on the trim, pass with the logic decoding the copies (logic bench in the .ci/run
+on commit 38ff3a8, 62 of 62 cases). ``make logic-smoke`` on commit fed059b passed 131 of its 132
+checks. At 40 ps a stage, 8 ``cycle_count`` values read more than one off 32, and the cause is not
+found (pending row case-smoke-ripple).

@@ -26,5 +26,6 @@ In the design
 
 The ring now runs from the bias block's regulated rail, and the pump's bias current is ``vstab``
 over a resistor, so no seed can starve the ring. Every one of the ten seeds reaches 8 GHz at every
-corner, and the lowest duty over the seeds is 45.4% at ss (datasheet, oscillator). The rail's
-offset over the seeds is 25 mV sigma, more than planned (pending row repair-rail-offset).
+corner, and the lowest duty over the seeds is 45.9% at ss. The rail's offset over the seeds is 22.9,
+21.6 and 23.4 mV sigma at tt, ss and ff, more than planned (oscillator bench in the .ci/run on commit
+38ff3a8, pending row repair-rail-offset).
