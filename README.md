@@ -96,30 +96,36 @@ The project needs `signoff`, the sign-off command that judges every row of the s
 the ASAP7 kit under `$PDK_ROOT`, Verilator 5 (for the model and the d_cosim library), Icarus Verilog
 (for the reset test), Yosys with `read_slang` (for the logic's synthesis check), the OpenROAD flow
 scripts at `$FLOW_HOME` with the asap7 platform (for the routed logic), the klayout module in
-`$PYTHON_EXE` (for the layout plot), GNU make and Python 3 with `venv`. Python packages come from `requirements.txt` and are installed into `.venv` by the make
-targets. `make all` builds the Python environment, lints and synthesises the logic, builds its d_cosim
-library and builds the model.
+`$PYTHON_EXE` (for the layout plot), GNU make and Python 3 with `venv`. The Python packages of
+`requirements.txt` are installed into `.venv` by the make targets.
 
-Run the main job, the locked loop on transistors at the typical corner. It builds what it needs,
-says where its log is, shows the simulated time of the closed run as it goes (about 15 to 23 minutes
-on one core in all), prints the bench's verdict and writes the lock transient to
-`doc/plots/lock_transient_tt.png`:
+Set up and run the main job, the whole sign-off:
 
-    make loop
+    make all && signoff run signoff/lovsa.toml
 
 Run the tests:
 
     make test
 
-`make signoff` runs `signoff run signoff/lovsa.toml` whole, as CI does in `.ci/run`, and `make
-blocks CORNER=ss` runs every block testbench at one corner. `make flow` places and routes the logic and
-prints the flow bench's figures, and `make flow-plot` draws the routed layout. `make step-plot` draws the small-step
-responses of the last loop bench runs, and `make bringup BEH=ring,pump` runs the loop with the listed
-blocks as behavioural stand-ins. `make crossings JOBS=4` runs every block testbench at tt, ss, ff and
-the four crossings of the specification's ranges and writes their table to
-`build/crossings/crossings.rst`, from which `doc/crossings.rst` takes it. `make wires2x` runs the
-whole sign-off with single and with doubled wire loads and writes `doc/wires2x.rst` from the two
-runs' figures.
+`make all` builds the Python environment, lints and synthesises the logic, builds its d_cosim library
+and builds the model, which took 3 minutes on a fresh clone. `signoff run` then runs the loop, model
+and oscillator benches at tt, ss and ff, the logic bench, the flow and the four planted faults, and
+ends with its verdict. It writes its logs and figures to `build/signoff/lovsa`, which each run empties
+first. TIMING_SENTENCE `make test` runs the 887 tests in about 15 s. `.ci/run` checks the
+system packages and does the same three steps, then prints the CPU time of the whole.
+
+`make loop` runs the loop bench alone at tt (`CORNER=ss` for another corner), prints the closed run's
+simulated time as it goes, takes 15 to 23 CPU-minutes and writes the lock transient to
+`doc/plots/lock_transient_tt.png`. A single bench runs with `signoff sim signoff/lovsa.toml BENCH
+--corner C --out build/signoff/NAME` (for example `logic --corner tt`, 2.4 minutes), which prints the
+bench's rows but is not a sign-off. `make blocks CORNER=ss` runs every block testbench at one corner.
+`make flow` places and routes the logic and prints the flow bench's figures, and `make flow-plot`
+draws the routed layout. `make step-plot` draws the small-step responses of the last loop bench runs,
+and `make bringup BEH=ring,pump` runs the loop with the listed blocks as behavioural stand-ins. `make
+crossings JOBS=4` runs every block testbench at tt, ss, ff and the four crossings of the
+specification's ranges and writes the table of [Crossing runs](doc/crossings.rst). `make wires2x`
+runs the whole sign-off with single and with doubled wire loads and writes [Doubled wire
+loads](doc/wires2x.rst) from the two runs' figures.
 
 ## Layout
 
