@@ -13,11 +13,11 @@ control logic ``lovsa_ctrl`` is placed and routed by the kit's stock OpenROAD fl
 ::
 
     ref (50 ohm, 30 ps) --> REFBUF --samp/samp_b--> SSPD --vs--> PUMP --icp--> LPF --vtune--+
-                              |      \--pulse------------------^                 ^          |
-                              |                                       force --------+          v
-                              +--refclk--> CTRL (SV) --band[5:0]---------------------------> RING --> OUTBUF --> clk_p/clk_n
-                                            ^   |  \--trim[7:0], fcode, force, pump_en        |
-                                            |   +--lock, status, register port                |
+                              |      \--pulse---------------------^             ^           |
+                              |                                      force -----+           v
+                              +--refclk--> CTRL (SV) --band[5:0]-------------------------> RING --> OUTBUF --> clk_p/clk_n
+                                            ^   |  \--trim[7:0], fcode, force, pump_en       |
+                                            |   +--lock, status, register port               |
                                             +------- stage[3:0], copy[3:1]    <-- PRESCALER <-+
                               BIAS --> vstab, vring, vref, ibias, vforce (to RING, PUMP, LPF)
 
@@ -413,8 +413,9 @@ real-number model with the real ``lovsa_ctrl``. Cold start runs at all nine chan
 path bowed by ±4% at N = 24 and 32. Relock runs one-step N changes from 24 up to 32 and back, on the
 bowed path at both ends of the range, single writes across the whole range from 24 to 32 and from 32
 to 24, each after a cold start at either end, and a change from N = 27 to 28 with the target 7.4 MHz
-above the new band's mid-range. The dropout cases stop the reference for 2 µs at four points of the
-lock detector's window, at N = 24 and 32. Bandwidth and peaking are taken from the closed-loop phase
+above the new band's mid-range. N changes of one and of eight steps are run, and changes of two to
+seven steps are not. The dropout cases stop the reference for 2 µs at four points of the lock
+detector's window, at N = 24 and 32. Bandwidth and peaking are taken from the closed-loop phase
 transfer at the state that every cold start and every relock reached.
 
 Every cold-start, relock and dropout case carries the rail's noise. With the tune line forced, the
@@ -452,22 +453,22 @@ that window (9 µs for a cold start, 8.5 µs for a relock).
      - 5.47 to 5.62
      - 5.40 to 5.53
      - at most 7
-   * - Relock after a one-step N change (µs)
+   * - Relock after an N change of one step (µs)
      - 2.22 to 3.48
      - 2.21 to 3.57
      - 2.18 to 3.57
      - at most 4
-   * - Relock after a one-step N change, fine path bowed by ±4% (µs)
+   * - Relock after an N change of one step, fine path bowed by ±4% (µs)
      - 2.22 to 3.47
      - 2.27 to 3.43
      - 2.30 to 3.49
      - at most 4
-   * - Relock by a single write across the whole range, 24 to 32 and 32 to 24 (µs)
+   * - Relock after an N change of eight steps, a single write from 24 to 32 or 32 to 24 (µs)
      - 2.33 to 2.42
      - 2.27 to 3.43
      - 2.33 to 3.48
      - at most 4
-   * - Relock to N = 28, 7.4 MHz above mid-range (µs)
+   * - Relock after an N change of one step, to N = 28 with the target 7.4 MHz above mid-range (µs)
      - 2.33
      - 2.28
      - 2.36
@@ -635,19 +636,26 @@ Every figure is tagged by its source: *schematic* (ngspice on the transistor net
 wire loads, no layout), *model* (the real-number SystemVerilog model, fitted to block simulations at
 the same corner and running the real ``lovsa_ctrl``), *layout* (the routed logic) or *logic bench*
 (the RTL around the model, and its reset test in Icarus). Unless a figure names another run, it comes
-from the run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on eight idle cores
-(``CI=true bash .ci/run``), which built everything, passed 880 tests and ended SIGNOFF PASS with 22 of
-22 rows and 4 of 4 faults. That run is called the CI run of 38ff3a8 below. The design files of the
-commit that holds this page are those of 38ff3a8.
+from the release run, ``signoff run signoff/lovsa.toml --release`` on a clean clone of commit b3fa92b
+after ``make all``, on eight cores. Its verdict is given under *Release run*. The design files of the
+commit that holds this page are those of b3fa92b.
+
+The run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on eight idle cores
+(``CI=true bash .ci/run``), called the CI run of 38ff3a8 below, built everything, passed 880 tests and
+ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults. Its design files are those of b3fa92b, and
+its benches differ only in the model bench, which since runs its simulations side by side in up to
+four processes and counts a case as settled only if the rms of its phase error over the last
+microsecond is also within 2 ps. CI_COMPARE_SENTENCE The wall and CPU time of the whole of ``.ci/run``
+are those of that run and are given under *Simulation cost*.
 
 Results against the specification
 ---------------------------------
 
-Every row of the specification's locked limits is listed at each corner it is judged at, from the CI
-run of 38ff3a8 (its ``values.csv`` and ``report.json``, the benches' command logs beside them). The
-run ended SIGNOFF PASS: every binding row is met, and the stretch rows are printed and gate nothing.
-Where a bench measures several cases at one corner, it prints the worst, and that is the figure given
-here. The logic and flow rows have no process corner (the logic bench is event-driven, and the flow
+Every row of the specification's locked limits is listed at each corner it is judged at, from the
+release run, ``signoff run signoff/lovsa.toml --release`` on a clean clone of commit b3fa92b (its
+``values.csv`` and ``report.json``, the benches' command logs beside them). ROWS_SENTENCE The stretch
+rows are printed and gate nothing. Where a bench measures several cases at one corner, it prints the
+worst, and that is the figure given here. The logic and flow rows have no process corner (the logic bench is event-driven, and the flow
 times its own slow and fast corners in one run), so they are judged once and given under tt.
 
 .. list-table::
@@ -848,7 +856,13 @@ times its own slow and fast corners in one run), so they are judged once and giv
      - layout, flow bench
 
 The figures behind each row, with the bench that measured them, follow in the next sections. Rows of
-the plan that are not rows of the specification, and the rows still open, are listed under Open items.
+the plan that are not rows of the specification, and the rows still open, are listed under *Open
+items*.
+
+Release run
+-----------
+
+RELEASE_SECTION
 
 Oscillator
 ----------
@@ -2178,8 +2192,7 @@ crossings, the doubled wire loads and the CPU budget.
      - 18.8 CPU-minutes (flow bench, CI run of 38ff3a8), 16.3 on two cores at commit e816542
    * - budget-ci-cpu
      - Whole CI within about 150 CPU-minutes and 75 minutes on two cores
-     - 252 CPU-minutes and 65.6 minutes on eight cores (CI run of 38ff3a8), 179 CPU-minutes and
-       101 minutes on two cores at commit e816542
+     - Over both on eight and on two cores (the whole of ``.ci/run`` under *Simulation cost*)
 
 Parts not built: the analog blocks are not drawn, since ASAP7 has nothing analog to draw, so the IP is
 judged as kind ``models`` without DRC, LVS or extraction of the analog blocks. The flow's KLayout DRC

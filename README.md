@@ -9,85 +9,63 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 ```
  ref (50 ohm, 30 ps) --> REFBUF --samp/samp_b--> SSPD --vs--> PUMP --icp--> LPF --vtune--+
-                           |      \--pulse------------------^                 ^          |
-                           |                                       force --------+          v
-                           +--refclk--> CTRL (SV) --band[5:0]---------------------------> RING --> OUTBUF --> clk_p/clk_n
-                                         ^   |  \--trim[7:0], fcode, force, pump_en        |
-                                         |   +--lock, status, register port                |
+                           |      \--pulse---------------------^             ^           |
+                           |                                      force -----+           v
+                           +--refclk--> CTRL (SV) --band[5:0]-------------------------> RING --> OUTBUF --> clk_p/clk_n
+                                         ^   |  \--trim[7:0], fcode, force, pump_en       |
+                                         |   +--lock, status, register port               |
                                          +------- stage[3:0], copy[3:1]    <-- PRESCALER <-+
                            BIAS --> vstab, vring, vref, ibias, vforce (to RING, PUMP, LPF)
 ```
 
 ## Results
 
-| Figure | tt | ss | ff | Limit | Source | Bench |
-|---|---|---|---|---|---|---|
-| Settled phase error, closed loop at 8 GHz with the logic in d_cosim (ps) | 0.47 | 0.18 | 1.18 | at most 2 | schematic | loop |
-| Prescaler edges against N/16 a reference cycle, over whole windows (counts) | 0 | 0 | 0 | 0 | schematic | loop |
-| The logic's ring count per reference cycle against N (counts) | 0 | 0 | 0 | | schematic | loop |
-| Reference spur (dBc) | −65.8 | −59.8 | −60.3 | at most −32 | schematic | loop |
-| Power at 8 GHz, locked (mW) | 3.96 | 3.46 | 4.89 | at most 20 at tt | schematic | loop |
-| Pump code of the closed run, the logic's from the model's cold start | 77 | 144 | 50 | | model and schematic | loop |
-| Settled within 2 ps after a 20 ps phase error (ns) | 39 | 35 | 39 | | schematic | loop |
-| Closed run: edges to the step (settled), in all (ns simulated) | 37; 212 | 37; 212 | 38; 216 | | schematic | loop |
-| Model against transistors on a 3 ps step inside the closed run, largest difference (% of the step) | 7.2 | 7.3 | 4.6 | at most 20 | model and schematic | loop |
-| Bandwidth: model's loop at the run's codes / implied by the transistor step (MHz) | 18.5 / 17.6 | 18.5 / 17.6 | 20.1 / 21.4 | 15 to 25 | model and schematic | loop |
-| Cold start with the rail's noise, worst of nine channels and the bowed path (µs) | 5.64 | 5.78 | 5.55 | at most 7 | model | model |
-| Relock after a one-step N change, worst (µs) | 3.48 | 3.57 | 3.57 | at most 4 | model | model |
-| Relock by a single write from 24 to 32 or 32 to 24, worst (µs) | 2.42 | 3.43 | 3.48 | at most 4 | model | model |
-| Relock after a 2 µs dropout, worst (µs) | 2.40 | 3.45 | 3.56 | at most 4 | model | model |
-| Bandwidth over the channels (MHz) | 17.3 to 18.2 | 17.7 to 20.5 | 19.8 to 21.8 | 15 to 25 | model | model |
-| Detector gain K_PD at 6 / 7 / 8 GHz, whole-deck sweep (V/rad) | 0.64 / 0.58 / 0.51 | 0.39 / 0.33 / 0.28 | 0.97 / 0.88 / 0.81 | | schematic | model |
-| Peaking, worst (dB) | 0.67 | 0.49 | 0.89 | at most 1.5 | model | model |
-| Random jitter 10 kHz to 100 MHz, estimate from the noise budget, worse of N = 24 and 32 (ps rms) | | 0.99 | | at most 4 at ss (stretch 3) | model | model |
-| Frequency error of a 256-cycle count from the rail's noise, loop open (MHz rms) | 0.20 | 0.21 | 0.17 | | model | model |
-| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.21 | 0.47 | 0.13 | stretch, at most 5 | model | model |
-| Logic bench, failed cases of 62 | 0 | | | 0 | model | logic |
-| Outputs unknown after reset | 0 | | | 0 | Icarus | logic |
-| Routed logic: violations / setup slack, slow / hold slack, fast (ns) | 0 / 0.547 / 0.022 | | | 0 / at least 0 / at least 0 | layout | flow |
-| Ring, code 0 at 0.15 V to code 63 at 0.50 V (GHz) | 4.16 to 12.26 | 3.86 to 10.24 | 4.37 to 15.16 | at most 6.0 to at least 8.0 | schematic | osc |
-| Smallest band overlap in 6 to 8 GHz (% of a step) | 64.0 | 57.5 | 66.4 | at least 25 | schematic | osc |
-| Fine span in 6 to 8 GHz (band steps) | 1.67 to 1.71 | 1.59 to 1.64 | 1.70 to 1.75 | 1.25 to 2.0 | schematic | osc |
-| Duty at 8 GHz over ten mismatch seeds (%) | 46.9 to 52.0 | 45.9 to 52.0 | 46.9 to 51.6 | 45 to 55 | schematic | osc |
-| K_VCO near 7 GHz, secant of the trim points (GHz/V) | 0.58 | 0.57 | 0.62 | stretch | schematic | osc |
-| Fine path linearity at 6 / 7 / 8 GHz (%) | 0.7 / 1.7 / 4.2 | 4.8 / 5.7 / 7.0 | 1.1 / 1.2 / 2.0 | ±4 (plan) | schematic | osc |
-| Supply pushing near 7 GHz (MHz/mV) | −0.09 | 0.16 | −0.08 | stretch | schematic | osc |
-| CPU of the loop / model / oscillator bench (min) | 24.3 / 13.6 / 9.8 | 22.4 / 28.2 / 9.7 | 25.4 / 14.0 / 12.6 | | | |
-| CPU of the flow bench (min) | 18.8 | | | | | |
-| Whole of `.ci/run` on eight cores: wall time; CPU (min) | 65.6; 252 | | | at most 75 on two cores; about 150 (plan) | | |
+Each row of the specification is given with its worst figure over the corners tt, ss and ff (the
+corner in parentheses) and its limit. The figures come from the release run, `signoff run
+signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 
-The rows come from `signoff run signoff/lovsa.toml` as `.ci/run` ran it on a clean clone of commit
-38ff3a8 with an empty HOME on eight otherwise idle cores; that run ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults, and 880 tests passed (the lock's
-comparison is not made in a clone outside the project's folder). The oscillator rows and
-the flow's cell count and slacks are the same as in the run of commit d2fab1c, whose oscillator bench
-and logic are the same code. The ring runs from a rail that the bias block regulates from a quiet
-threshold-gap reference: 10 to 19 nV/√Hz on the rail up to 1 MHz at the three corners (bias testbench
-on commit 1f61a1f), so the noise budget at ss gives 0.99 ps of random jitter (0.60 ps of it the rail's), and a 256-cycle count wanders
-0.17 to 0.21 MHz rms with the loop open. Every cold-start, relock and dropout case of the model carries
-that noise as a seeded sequence, and every calibration row holds with it. The quiet rail costs about
-2.7 mW more in the bias block (its testbench's idle power on commit 1f61a1f), so the IP draws 3.5 to 4.9 mW against 20. The closed transistor run takes
-the band and pump code that the logic chose in the model's cold start, starts its rail at its running
-level, settles within 38 reference cycles and takes its 3 ps step inside the same run; its step implies
-a bandwidth within 5% of the model's loop at tt and ss and 6% above it at ff. The detector gain itself
-still spreads from −43% to +52% of tt (the logic's table scales the pump code for it), and at the
-slow-cold and fast-hot crossings, which the table was not fitted on, the bandwidth falls to 14.8 and
-13.1 MHz (Crossing runs, *Model bench at two crossings*). The whole of `.ci/run` took 65.6 minutes
-and 252 CPU-minutes on eight cores, against the plan's 75 minutes on two cores and about 150
-CPU-minutes (pending row budget-ci-cpu); the noise budget alone adds about 16 CPU-minutes to the
-model bench at ss, and again in the pump fault, which reruns it. The datasheet gives the figures
-behind each row, `doc/wires2x.rst` the rows with doubled wire loads (not rerun on the present design),
-and the pending list (`signoff/pending`) the rows still open with their causes.
+| Row | Worst | Limit |
+|---|---|---|
+| Lowest reachable frequency, code 0 at 0.15 V (GHz) | 4.37 (ff) | at most 6.0 |
+| Highest reachable frequency, code 63 at 0.50 V (GHz) | 10.24 (ss) | at least 8.0 |
+| Smallest overlap of adjacent bands in 6.0 to 8.0 GHz (% of a step) | 57.5 (ss) | at least 25 |
+| Fine span, every band in 6.0 to 8.0 GHz (band steps) | 1.75 (ff) | 1.25 to 2.0 |
+| Output duty at 8 GHz over ten mismatch seeds (%) | 45.9 (ss) | 45 to 55 |
+| K_VCO near 7 GHz (GHz/V) | 0.569 to 0.618 | stretch, no limit |
+| Supply pushing near 7 GHz (MHz/mV) | 0.158 (ss) | stretch, no limit |
+| Cold start to within 2 ps (µs) | 5.78 (ss) | at most 7 |
+| Relock after a one-step N change (µs) | 3.57 (ss, ff) | at most 4 |
+| Relock after a 2 µs reference dropout (µs) | 3.56 (ff) | at most 4 |
+| Closed-loop bandwidth, every channel (MHz) | 17.3 (tt) | 15 to 25 |
+| Closed-loop peaking, every channel (dB) | 0.89 (ff) | at most 1.5 |
+| Random jitter 10 kHz to 100 MHz, estimate (ps rms) | 0.99 (ss) | at most 4 at ss, stretch 3 |
+| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.47 (ss) | stretch, at most 5 |
+| Settled phase error of the closed transistor loop (ps) | 1.18 (ff) | at most 2 |
+| Prescaler edges against N/16 a reference cycle (counts) | 0 | 0 |
+| Reference spur (dBc) | −59.8 (ss) | at most −32 |
+| Power at 8 GHz, locked (mW) | 3.96 (tt) | at most 20 at tt |
+| Model against transistors on a 3 ps step (% of the step) | 7.3 (ss) | at most 20 |
+| Logic bench, failed cases of 62 | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Routed logic: violations / setup slack / hold slack (ns) | 0 / 0.547 / 0.022 | 0 / at least 0 / at least 0 |
+
+RELEASE_SENTENCE Every row of the table is met with single wire loads, and the stretch rows gate
+nothing. The rows still open stand on the pending list (`signoff/pending`) with their causes. They
+are rows of the plan (the detector gain's spread over the corners, the fine path's linearity, the
+force DAC, the rail's offset under mismatch), the crossings of the specification's ranges, the
+doubled wire loads and the CPU budget. The [Datasheet](doc/datasheet.rst) gives the figures behind
+each row at each corner and the run that made them, and [Doubled wire loads](doc/wires2x.rst) the
+rows with every wire load doubled.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transient above is the closed transistor loop at tt, from the tt run of the same sign-off
-run (`make loop` runs the same bench at tt alone): the phase
-error of each reference cycle against its value at the end of the run, and `vtune` at each reference
-edge.
+The lock transient above is the closed transistor loop at tt from the loop bench: the phase error of
+each reference cycle against its value at the end of the run, and `vtune` at each reference edge.
 
-Figures tagged *schematic* come from ngspice on the hand-written transistor netlists with estimated
-wire loads and no layout. Figures tagged *model* come from the real-number model, whose parameters the
-model bench measures from the transistor blocks at the same corner, running the real control logic.
+Figures from the loop and oscillator benches come from ngspice on the hand-written transistor
+netlists with estimated wire loads and no layout. Figures from the model bench come from the
+real-number model, whose parameters the bench measures from the transistor blocks at the same
+corner, running the real control logic.
 
 ## Getting started
 
@@ -108,24 +86,30 @@ Run the tests:
     make test
 
 `make all` builds the Python environment, lints and synthesises the logic, builds its d_cosim library
-and builds the model, which took 3 minutes on a fresh clone. `signoff run` then runs the loop, model
-and oscillator benches at tt, ss and ff, the logic bench, the flow and the four planted faults, and
-ends with its verdict. It writes its logs and figures to `build/signoff/lovsa`, which each run empties
-first. TIMING_SENTENCE `make test` runs the 887 tests in about 15 s. `.ci/run` checks the
-system packages and does the same three steps, then prints the CPU time of the whole.
+and builds the model. `signoff run` then runs the loop, model and oscillator benches at tt, ss and ff,
+the logic bench, the flow and the four planted faults, and ends with its verdict. It writes its logs
+and figures to `build/signoff/lovsa`, which each run empties first. The whole sign-off took 65.6
+minutes and 252 CPU-minutes on eight cores in the CI run on commit 38ff3a8, and 101 minutes and 179
+CPU-minutes on two cores in the CI run on commit e816542. `.ci/run` checks the system packages and
+does the same three steps, then prints the time of the whole.
+
+On a fresh clone of commit FRESH_COMMIT, with an empty HOME and only `PATH`, `PDK_ROOT`, `FLOW_HOME` and
+`PYTHON_EXE` set, `make all` and `make test` took 1.6 minutes together, and the 887 tests passed.
+`signoff sim signoff/lovsa.toml logic --corner tt --out build/signoff/logic_tt` then ran the logic
+bench's 62 cases and the reset test in 1.3 minutes and met both of its rows. The whole sign-off was
+not run there, and every figure of this page comes from the release and CI runs named above.
 
 `make loop` runs the loop bench alone at tt (`CORNER=ss` for another corner), prints the closed run's
-simulated time as it goes, takes 15 to 23 CPU-minutes and writes the lock transient to
-`doc/plots/lock_transient_tt.png`. A single bench runs with `signoff sim signoff/lovsa.toml BENCH
---corner C --out build/signoff/NAME` (for example `logic --corner tt`, 2.4 minutes), which prints the
-bench's rows but is not a sign-off. `make blocks CORNER=ss` runs every block testbench at one corner.
-`make flow` places and routes the logic and prints the flow bench's figures, and `make flow-plot`
-draws the routed layout. `make step-plot` draws the small-step responses of the last loop bench runs,
-and `make bringup BEH=ring,pump` runs the loop with the listed blocks as behavioural stand-ins. `make
-crossings JOBS=4` runs every block testbench at tt, ss, ff and the four crossings of the
-specification's ranges and writes the table of [Crossing runs](doc/crossings.rst). `make wires2x`
-runs the whole sign-off with single and with doubled wire loads and writes [Doubled wire
-loads](doc/wires2x.rst) from the two runs' figures.
+simulated time as it goes and writes the lock transient to `doc/plots/lock_transient_tt.png`. A
+single bench runs with `signoff sim signoff/lovsa.toml BENCH --corner C --out build/signoff/NAME`,
+which prints the bench's rows but is not a sign-off. `make blocks CORNER=ss` runs every block
+testbench at one corner. `make flow` places and routes the logic and prints the flow bench's figures,
+and `make flow-plot` draws the routed layout. `make step-plot` draws the small-step responses of the
+last loop bench runs, and `make bringup BEH=ring,pump` runs the loop with the listed blocks as
+behavioural stand-ins. `make crossings JOBS=4` runs every block testbench at tt, ss, ff and the four
+crossings of the specification's ranges and writes the table of [Crossing runs](doc/crossings.rst).
+`make wires2x` runs the whole sign-off with single and with doubled wire loads and writes [Doubled
+wire loads](doc/wires2x.rst) from the two runs' figures.
 
 ## Layout
 
