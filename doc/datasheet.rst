@@ -2050,11 +2050,11 @@ Verilator build or its reset test. The bank fault's own check simulates codes 14
      - about 150
      -
 
-The whole of ``.ci/run``, with the build, the 880 tests, every bench and every fault, took 3936 s of
-wall time and 15110 s of CPU (user and system time of every process it waited for, as ``.ci/run``
-prints it). Of its wall time the sign-off's rows took 2118 s and its faults 1728 s (``report.json``).
-No two-core run of the present code was made. The CPU budget is unmet: 252 CPU-minutes against about
-150, and the flow's 18.8 against the 10 planned (pending rows budget-ci-cpu and budget-flow-cpu). The
+The table covers the whole of ``.ci/run``, with the build, the tests, every bench and every fault, and
+its CPU is the user and system time of every process that ``.ci/run`` waited for, as it prints it. Of
+the eight-core run's wall time the sign-off's rows took 35 minutes and its faults 29 (``report.json``).
+No two-core run of the present code was made. The CPU budget is unmet on eight and on two cores, and
+the flow misses its 10 planned CPU-minutes (pending rows budget-ci-cpu and budget-flow-cpu). The
 noise budget adds about 16 CPU-minutes to the model bench at ss (the ring source's free run, run
 without kicks, kicked run and doubled kicks at N = 24 and 32 make most of it), and the pump fault pays
 it again. The model bench's blocks grew by about 2 minutes a corner when the ring table moved to 14.5

@@ -52,8 +52,8 @@ signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 RELEASE_SENTENCE Every row of the table is met with single wire loads, and the stretch rows gate
 nothing. The rows still open stand on the pending list (`signoff/pending`) with their causes. They
 are rows of the plan (the detector gain's spread over the corners, the fine path's linearity, the
-force DAC, the rail's offset under mismatch), the crossings of the specification's ranges, the
-doubled wire loads and the CPU budget. The [Datasheet](doc/datasheet.rst) gives the figures behind
+force DAC, the rail's offset under mismatch), one check of the logic's smoke test, the crossings of
+the specification's ranges, the doubled wire loads and the CPU budget. The [Datasheet](doc/datasheet.rst) gives the figures behind
 each row at each corner and the run that made them, and [Doubled wire loads](doc/wires2x.rst) the
 rows with every wire load doubled.
 
@@ -88,16 +88,17 @@ Run the tests:
 `make all` builds the Python environment, lints and synthesises the logic, builds its d_cosim library
 and builds the model. `signoff run` then runs the loop, model and oscillator benches at tt, ss and ff,
 the logic bench, the flow and the four planted faults, and ends with its verdict. It writes its logs
-and figures to `build/signoff/lovsa`, which each run empties first. The whole sign-off took 65.6
-minutes and 252 CPU-minutes on eight cores in the CI run on commit 38ff3a8, and 101 minutes and 179
-CPU-minutes on two cores in the CI run on commit e816542. `.ci/run` checks the system packages and
-does the same three steps, then prints the time of the whole.
+and figures to `build/signoff/lovsa`, which each run empties first. `.ci/run` checks the system
+packages, does the same three steps and prints the time of the whole. With the whole sign-off in it,
+`.ci/run` took 65.6 minutes and 252 CPU-minutes on eight cores on commit 38ff3a8, and 101 minutes and
+179 CPU-minutes on two cores on the older commit e816542.
 
-On a fresh clone of commit FRESH_COMMIT, with an empty HOME and only `PATH`, `PDK_ROOT`, `FLOW_HOME` and
-`PYTHON_EXE` set, `make all` and `make test` took 1.6 minutes together, and the 887 tests passed.
-`signoff sim signoff/lovsa.toml logic --corner tt --out build/signoff/logic_tt` then ran the logic
-bench's 62 cases and the reset test in 1.3 minutes and met both of its rows. The whole sign-off was
-not run there, and every figure of this page comes from the release and CI runs named above.
+On a fresh clone of commit be96213, whose design and benches are those of b3fa92b, with an empty HOME
+and only `PATH`, `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE` set, `make all` and `make test` took 1.6
+minutes together, and the 887 tests passed. `signoff sim signoff/lovsa.toml logic --corner tt --out
+build/signoff/logic_tt` then ran the logic bench's 62 cases and the reset test in 1.3 minutes and met
+both of its rows. The whole sign-off was not run there, and the figures on this page come from the
+release and CI runs named above.
 
 `make loop` runs the loop bench alone at tt (`CORNER=ss` for another corner), prints the closed run's
 simulated time as it goes and writes the lock transient to `doc/plots/lock_transient_tt.png`. A
