@@ -1252,7 +1252,7 @@ doubled. That table is in the report *Doubled wire loads* (``doc/wires2x.rst``, 
 this page. The release run's doubled-load pass, ``signoff run signoff/lovsa.toml --release -D
 wires=2x --only spec`` on the same clone of commit b3fa92b, follows its single-load pass and had not
 ended when this page was last revised, so no doubled-load figure is given here. The report's present
-figures come from earlier commits (b3f8184 and adf7a2f) and are not those of the present design, and
+figures come from earlier commits (cf30ace, b3f8184 and adf7a2f) and are not those of the present design, and
 the rows it left open stand on the pending list (the rows whose names begin with wires2x).
 
 Gains and noise
