@@ -1249,11 +1249,11 @@ Every figure of this datasheet is taken with the single wire load, 0.15 fF on ev
 the single-load result of every row. The specification also asks for every row with all wire loads
 doubled. That table is in the report *Doubled wire loads* (``doc/wires2x.rst``, written by
 ``benches/wires2x_report.py`` from the two runs' ``values.csv``), which is generated separately from
-this page. The release run's doubled-load pass, ``signoff run signoff/lovsa.toml --release -D
-wires=2x --only spec`` on the same clone of commit b3fa92b, follows its single-load pass and had not
-ended when this page was last revised, so no doubled-load figure is given here. The report's present
-figures come from earlier commits (cf30ace, b3f8184 and adf7a2f) and are not those of the present design, and
-the rows it left open stand on the pending list (the rows whose names begin with wires2x).
+this page. The release run's doubled-load pass, ``signoff run signoff/lovsa.toml --release -D wires=2x
+--only spec`` on the same clone of commit b3fa92b, follows its single-load pass and had not ended when
+this page was last revised, so no doubled-load figure is given here. The report's present figures come
+from earlier commits (cf30ace, b3f8184 and adf7a2f) and are not those of the present design, and the
+rows it left open stand on the pending list (the rows whose names begin with wires2x).
 
 Gains and noise
 ---------------
