@@ -32,7 +32,7 @@ signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 | Fine span, every band in 6.0 to 8.0 GHz (band steps) | 1.75 (ff) | 1.25 to 2.0 |
 | Output duty at 8 GHz over ten mismatch seeds (%) | 45.9 (ss) | 45 to 55 |
 | K_VCO near 7 GHz (GHz/V) | 0.569 to 0.618 | stretch, no limit |
-| Supply pushing near 7 GHz (MHz/mV) | 0.158 (ss) | stretch, no limit |
+| Supply pushing near 7 GHz (MHz/mV) | −0.086 to 0.158 | stretch, no limit |
 | Cold start to within 2 ps (µs) | 5.78 (ss) | at most 7 |
 | Relock after a one-step N change (µs) | 3.57 (ss, ff) | at most 4 |
 | Relock after a 2 µs reference dropout (µs) | 3.56 (ff) | at most 4 |
@@ -40,6 +40,7 @@ signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 | Closed-loop peaking, every channel (dB) | 0.89 (ff) | at most 1.5 |
 | Random jitter 10 kHz to 100 MHz, estimate (ps rms) | 0.99 (ss) | at most 4 at ss, stretch 3 |
 | Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.47 (ss) | stretch, at most 5 |
+| Settled phase error of the closed transistor loop at tt (ps) | 0.47 (tt) | at most 2 |
 | Settled phase error of the closed transistor loop (ps) | 1.18 (ff) | at most 2 |
 | Prescaler edges against N/16 a reference cycle (counts) | 0 | 0 |
 | Reference spur (dBc) | −59.8 (ss) | at most −32 |
@@ -53,9 +54,11 @@ RELEASE_SENTENCE Every row of the table is met with single wire loads, and the s
 nothing. The rows still open stand on the pending list (`signoff/pending`) with their causes. They
 are rows of the plan (the detector gain's spread over the corners, the fine path's linearity, the
 force DAC, the rail's offset under mismatch), one check of the logic's smoke test, the crossings of
-the specification's ranges, the doubled wire loads and the CPU budget. The [Datasheet](doc/datasheet.rst) gives the figures behind
-each row at each corner and the run that made them, and [Doubled wire loads](doc/wires2x.rst) the
-rows with every wire load doubled.
+the specification's ranges, the doubled wire loads and the CPU budget. The
+[Datasheet](doc/datasheet.rst) gives the figures behind each row at each corner and the run that made
+them. [Doubled wire loads](doc/wires2x.rst) gives the rows with every wire load doubled, so far from
+earlier commits, since the release run's doubled-load pass had not ended when this page was last
+revised.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
