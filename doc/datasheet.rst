@@ -958,9 +958,9 @@ fastest band at the top of the tune range, and the bench prints that frequency a
      - 0.330 to 0.376 V, 3.5%
      - 
    * - vring over the seeds, least to most, and its sigma
-     - 0.503 to 0.583 V, 23 mV
-     - 0.513 to 0.589 V, 22 mV
-     - 0.500 to 0.581 V, 23 mV
+     - 0.503 to 0.583 V, 22.9 mV
+     - 0.513 to 0.589 V, 21.6 mV
+     - 0.500 to 0.581 V, 23.4 mV
      - about 7 mV (plan)
    * - CPU of the bench, of it the band sweep (s)
      - 590.5, 251.9
@@ -974,7 +974,7 @@ but the CPU (668, 607 and 802 s, of it the band sweep 266, 234 and 357 s). The b
 duty rows hold at every corner, the duty with 0.9% to spare at ss, and every seed reaches 8 GHz with
 margin, because the ring runs from the bias block's regulated rail and no offset can starve it. K_push
 is under 0.2 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the first ring, which ran from a
-header (figures entered with commit 3607f60). The rail's offset over the seeds (22 to 23 mV sigma) is
+header (figures entered with commit 3607f60). The rail's offset over the seeds (21.6 to 23.4 mV sigma) is
 larger than planned (pending row repair-rail-offset). At ff the band sweep stopped on its time step at
 4 ps and ran again at 3 ps, which its CPU includes.
 
@@ -1954,7 +1954,7 @@ design. In that run the sampler testbench failed at ff, and the 0.72 V/rad given
 earlier run whose commit is not recorded. The bias figures come from the bias testbench at tt, ss and
 ff on commit 1f61a1f, the quiet rail, where ``vstab``, ``ibias`` and ``vref`` kept the crossing run's
 values. The ring testbench feeds the ring's rail and ``vstab`` from sources, so its K_push is the
-ring's own share. The rail's offset over the ten mismatch seeds of the oscillator bench is 22 to 23 mV
+ring's own share. The rail's offset over the ten mismatch seeds of the oscillator bench is 21.6 to 23.4 mV
 sigma, larger than planned (pending row repair-rail-offset).
 
 Simulation cost
