@@ -534,8 +534,8 @@ that window (9 µs for a cold start, 8.5 µs for a relock).
      - 0
      -
 
-Every column comes from the model bench in the CI run of 38ff3a8. ``signoff sim signoff/lovsa.toml
-model --corner C`` at tt, ss and ff on commit 7a40338 gave the same figures in every row but the
+Every column comes from the model bench in the release run, and the CI run of 38ff3a8 gave the same.
+``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on commit 7a40338 gave the same figures in every row but the
 supply sine's, whose cases then still carried the rail's noise, and the rows of ``lock``, which were
 not read from those runs. Every binding row of the model is met at the three corners with the rail's
 noise in. The handover took one count in every case whose ``lock`` rose after 2.53 or 5.73 µs, and two
@@ -568,7 +568,7 @@ Lock points by channel
 Each cell gives the band that the model's cold start kept, the tune voltage at which it locked and the
 headroom to the nearer end of the usable tune range (0.15 to 0.50 V), from the model bench's
 ``band_cold_nNN``, ``lock_vtune_nNN_v`` and ``lock_headroom_low_nNN_mv`` /
-``lock_headroom_high_nNN_mv`` in the CI run of 38ff3a8.
+``lock_headroom_high_nNN_mv`` in the release run.
 
 .. list-table::
    :header-rows: 1
@@ -645,7 +645,7 @@ The run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on 
 ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults. Its design files are those of b3fa92b, and
 its benches differ only in the model bench, which since runs its simulations side by side in up to
 four processes and counts a case as settled only if the rms of its phase error over the last
-microsecond is also within 2 ps. CI_COMPARE_SENTENCE The wall and CPU time of the whole of ``.ci/run``
+microsecond is also within 2 ps. Every figure of this page that names either run was compared with the release run's bench logs, and the two runs gave the same figures but the CPU times. The wall and CPU time of the whole of ``.ci/run``
 are those of that run and are given under *Simulation cost*.
 
 Results against the specification
@@ -653,7 +653,7 @@ Results against the specification
 
 Every row of the specification's locked limits is listed at each corner it is judged at, from the
 release run, ``signoff run signoff/lovsa.toml --release`` on a clean clone of commit b3fa92b (its
-``values.csv`` and ``report.json``, the benches' command logs beside them). ROWS_SENTENCE The stretch
+``values.csv`` and ``report.json``, the benches' command logs beside them). Its rows passed 22 of 22 with every binding row met at every corner it is judged at. The stretch
 rows are printed and gate nothing. Where a bench measures several cases at one corner, it prints the
 worst, and that is the figure given here. The logic and flow rows have no process corner (the logic bench is event-driven, and the flow
 times its own slow and fast corners in one run), so they are judged once and given under tt.
@@ -968,9 +968,9 @@ fastest band at the top of the tune range, and the bench prints that frequency a
      - 754.5, 341.1
      - 
 
-These figures come from the oscillator bench in the CI run of 38ff3a8. The run of ``.ci/run`` on a
-clean clone of commit d2fab1c, whose oscillator code and netlists are the same, gave the same figures
-but the CPU (668, 607 and 802 s, of it the band sweep 266, 234 and 357 s). The band, overlap, span and
+These figures come from the oscillator bench in the release run, but for the CPU row, which is that
+of the CI run of 38ff3a8. The CI run of 38ff3a8 and the run of ``.ci/run`` on a clean clone of commit
+d2fab1c, whose oscillator code and netlists are the same, gave the same figures, the latter but the CPU (668, 607 and 802 s, of it the band sweep 266, 234 and 357 s). The band, overlap, span and
 duty rows hold at every corner, the duty with 0.9% to spare at ss, and every seed reaches 8 GHz with
 margin, because the ring runs from the bias block's regulated rail and no offset can starve it. K_push
 is under 0.2 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the first ring, which ran from a
@@ -1077,8 +1077,9 @@ counts and the power come from the same 25 edges.
      - 500, 61, 42 + 35, 887
      -
 
-Every column comes from the loop bench in the CI run of 38ff3a8, with the benches side by side (CPU
-figures count each process's own time). The pump code of the closed run is the logic's at every
+Every column comes from the loop bench in the release run, and the CI run of 38ff3a8 gave the same.
+The CPU row is that of the CI run of 38ff3a8, with the benches side by side (CPU figures count each
+process's own time). The pump code of the closed run is the logic's at every
 corner. With the quiet bias block the reduced deck's preset lies 3.4 to 5.7 MHz from the whole deck's
 8 GHz, so the preset is moved on the whole deck's own free runs, at ss twice (failure note *Loop
 preset placed by a single move*). The loop is a noiseless transient, so the lock error is a settling
@@ -1160,10 +1161,10 @@ Control logic
      - Run
    * - Logic bench, failed cases of 62
      - 0
-     - logic bench, CI run of 38ff3a8
+     - logic bench, release run
    * - Reset test, outputs unknown after reset
      - 0
-     - logic bench (Icarus), CI run of 38ff3a8
+     - logic bench (Icarus), release run
    * - Model CPU of the logic bench over its 62 cases (s)
      - 86.7
      - logic bench, CI run of 38ff3a8
@@ -1223,8 +1224,8 @@ clear, which ``DFFASRHQNx1`` has. ASAP7 has no flip-flop with a reset alone, so 
      - 18.8
      -
 
-The figures come from the flow bench in the CI run of 38ff3a8, where the flow ran beside seven other
-benches. The sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to two cores, whose
+The figures come from the flow bench in the release run, and the CI run of 38ff3a8 gave the same. The
+CPU is that of the CI run of 38ff3a8, where the flow ran beside seven other benches. The sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to two cores, whose
 sequencer was older, gave 0.761 ns of setup slack, 0.024 ns of hold slack, 7684 cells on a die of 55.4
 × 55.4 µm and 16.3 CPU-minutes, and ``signoff sim signoff/lovsa.toml flow --corner tt`` on the same
 code gave the same cells, violations and slacks in 19.2 CPU-minutes beside other runs. The global
@@ -1274,12 +1275,12 @@ Supply pushing
      - −0.086
      - +0.158
      - −0.079
-     - CI run of 38ff3a8
+     - release run
    * - Model bench, its own supply-pushing run, as written to the model's parameter file
      - −0.080
      - +0.158
      - −0.080
-     - CI run of 38ff3a8
+     - release run
    * - Ring testbench, rail and ``vstab`` from sources (the ring's own share)
      - 0.02
      - 0.01
@@ -1310,7 +1311,7 @@ speed index with the trim.
      - tt
      - ss
      - ff
-   * - Model bench, whole-deck detector sweep, CI run of 38ff3a8
+   * - Model bench, whole-deck detector sweep, release run
      - 0.637 / 0.579 / 0.508
      - 0.389 / 0.330 / 0.282
      - 0.970 / 0.880 / 0.806
@@ -1390,7 +1391,7 @@ noise budget's ``.noise`` deck of the bias block at every corner.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Rail noise, model bench's rail deck, CI run of 38ff3a8 (nV/√Hz)
+   * - Rail noise, model bench's rail deck, release run (nV/√Hz)
      - tt
      - ss
      - ff
@@ -1529,7 +1530,7 @@ count from the rail's density and the larger rail pushing of N = 24 and 32 (N = 
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Count noise, loop open (model bench, CI run of 38ff3a8)
+   * - Count noise, loop open (model bench, release run)
      - tt
      - ss
      - ff
@@ -1550,7 +1551,7 @@ count from the rail's density and the larger rail pushing of N = 24 and 32 (N = 
      - 2.55 / 1.53
      - 2.52 / 1.44
 
-The model bench of commit 7a40338 gave the same figures at every corner.
+The model bench of commit 7a40338 and the CI run of 38ff3a8 gave the same figures at every corner.
 
 Noise budget
 ~~~~~~~~~~~~
@@ -1574,7 +1575,7 @@ divider, and the rest. Each part is its own source, and the parts must sum to th
 every frequency.
 
 The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 7a40338,
-and the model bench at ss in the CI run of 38ff3a8 gave the same, where the model's cold start ended
+and the model bench at ss in the CI run of 38ff3a8 and in the release run gave the same, where the model's cold start ended
 in band 36 at 0.386 V (pump code 191) for N = 24 and band 53 at 0.301 V (code 144) for N = 32. The row
 is met: ``rj_ps`` is 0.993 ps against 4 (stretch 3), and the rail's four parts together give 0.60 ps
 of it. The last column is the same budget on the bias block before the quiet rail (commit 20dce3b),
@@ -1650,7 +1651,7 @@ where the row missed at 4.79 ps.
      - 18.0
 
 The rail's noise in the budget comes from the budget's own ``.noise`` run on commit 7a40338 (the CI
-run of 38ff3a8 printed the same totals at 100 kHz, 1 MHz and 10 MHz), with the ring's mean current
+run of 38ff3a8 and the release run printed the same totals at 100 kHz, 1 MHz and 10 MHz), with the ring's mean current
 near 7 GHz (0.25 mA) drawn from the rail, and is the same at both channels, since the bias block does
 not see the band.
 
@@ -1704,12 +1705,12 @@ not see the band.
 The ring's source comes from transients of the ring with its real loads (sampler, prescaler, output
 buffer, bias and filter), all started from the operating point. A free run without kicks gives the
 ring's own rising crossings once its period has settled (every 16-period stretch from 3 ns on within
-1e-3 of the mean; the drift was 3.7e-4 and 3.8e-4 at N = 24 and 32). It places 48 small charge kicks,
+1e-3 of the mean; the drift was 7.2e-4 and 8.3e-4 at N = 24 and 32 in the release run). It places 48 small charge kicks,
 16 on each node at successive phases of its cycle, each 0.5% of the node's charge swing q_max, and the
 plan's phases are checked for gaps before the kicked runs. The lasting phase shift of each kick
 against an identical run without kicks gives the impulse sensitivity Γ(x). The kicked run found every
-kick within 0.007 of a cycle of its target, and kicks of twice the charge moved the shifts by 1.6% and
-1.2%. The devices' noise comes from ``.noise`` at 24 points of one cycle, with the ring's nodes and
+kick within 0.007 of a cycle of its target, and kicks of twice the charge moved the shifts by 1.3% and
+1.4% of the largest shift at N = 24 and 32 (release run, 1.6% and 1.2% on commit 7a40338). The devices' noise comes from ``.noise`` at 24 points of one cycle, with the ring's nodes and
 rail held at their voltages there, read as the noise current into each node. The white density is read
 at the ring frequency, because the varactors' feed resistors and the bank switches reach the nodes
 through capacitors and raise the density by about 20% between 60 MHz and 10 GHz. The flicker is the
@@ -1782,8 +1783,8 @@ Loop model parameters
 ~~~~~~~~~~~~~~~~~~~~~
 
 The model bench measures every block in the corner's deck and writes the model's parameters to
-``model_params.txt`` in its run folder. The figures below are read from that file in the CI run of
-38ff3a8.
+``model_params.txt`` in its run folder. The figures below are read from that file in the release run.
+The CI run of 38ff3a8 gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -2145,8 +2146,8 @@ crossings, the doubled wire loads and the CPU budget.
        lost lock at ss in the transistor loop, so it is not in the design.
    * - repair-ring-fine-path
      - Fine path within 4% of its trim secant at 6, 7 and 8 GHz
-     - 4.24% at tt, 6.96% at ss and 2.01% at ff, worst of the three (oscillator bench, CI run of
-       38ff3a8)
+     - 4.24% at tt, 6.96% at ss and 2.01% at ff, worst of the three (oscillator bench, release
+       run)
    * - repair-bias-force-reference
      - Force DAC within 1% of its line
      - 0.12%, 1.28% and 0.39% at tt, ss and ff (bias testbench, commit 1f61a1f)
@@ -2157,7 +2158,7 @@ crossings, the doubled wire loads and the CPU budget.
    * - repair-rail-offset
      - Rail offset near 7 mV sigma
      - 22.9, 21.6 and 23.4 mV sigma over ten seeds at tt, ss and ff, every seed still reaching 8 GHz
-       (oscillator bench, CI run of 38ff3a8)
+       (oscillator bench, release run)
    * - crossing-bias-current
      - ``ibias`` steady over the crossings, force DAC within 1%
      - ``ibias`` 3.94 to 6.47 µA against 4.94 µA at tt (crossing run, commit eaa2a86). Force DAC
