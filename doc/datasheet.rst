@@ -1710,7 +1710,7 @@ ring's own rising crossings once its period has settled (every 16-period stretch
 plan's phases are checked for gaps before the kicked runs. The lasting phase shift of each kick
 against an identical run without kicks gives the impulse sensitivity Γ(x). The kicked run found every
 kick within 0.007 of a cycle of its target, and kicks of twice the charge moved the shifts by 1.3% and
-1.4% of the largest shift at N = 24 and 32 (release run, 1.6% and 1.2% on commit 7a40338). The devices' noise comes from ``.noise`` at 24 points of one cycle, with the ring's nodes and
+1.4% at N = 24 and 32 (release run, 1.6% and 1.2% on commit 7a40338). The devices' noise comes from ``.noise`` at 24 points of one cycle, with the ring's nodes and
 rail held at their voltages there, read as the noise current into each node. The white density is read
 at the ring frequency, because the varactors' feed resistors and the bank switches reach the nodes
 through capacitors and raise the density by about 20% between 60 MHz and 10 GHz. The flicker is the
