@@ -1705,19 +1705,20 @@ not see the band.
 The ring's source comes from transients of the ring with its real loads (sampler, prescaler, output
 buffer, bias and filter), all started from the operating point. A free run without kicks gives the
 ring's own rising crossings once its period has settled (every 16-period stretch from 3 ns on within
-1e-3 of the mean; the drift was 7.2e-4 and 8.3e-4 at N = 24 and 32 in the release run). It places 48 small charge kicks,
-16 on each node at successive phases of its cycle, each 0.5% of the node's charge swing q_max, and the
-plan's phases are checked for gaps before the kicked runs. The lasting phase shift of each kick
-against an identical run without kicks gives the impulse sensitivity Γ(x). The kicked run found every
-kick within 0.007 of a cycle of its target, and kicks of twice the charge moved the shifts by 1.3% and
-1.4% at N = 24 and 32 (release run, 1.6% and 1.2% on commit 7a40338). The devices' noise comes from ``.noise`` at 24 points of one cycle, with the ring's nodes and
-rail held at their voltages there, read as the noise current into each node. The white density is read
-at the ring frequency, because the varactors' feed resistors and the bank switches reach the nodes
-through capacitors and raise the density by about 20% between 60 MHz and 10 GHz. The flicker is the
-excess over the density's lowest point below the ring frequency. Each node's white noise enters
-through the effective Γrms and its flicker through the effective Γdc (the convention of *Jitter and phase noise in ring oscillators*), so
-L = Γrms²·(i²/Δf)/(4·q_max²·Δω²) for the white part. The kit's model cards set no noise parameters, so
-the flicker noise is that of the BSIM-CMG model's defaults, and the 1/f³ corner below is not fitted to
+1e-3 of the mean; the drift was 7.2e-4 and 8.3e-4 at N = 24 and 32 in the release run). It places 48
+small charge kicks, 16 on each node at successive phases of its cycle, each 0.5% of the node's charge
+swing q_max, and the plan's phases are checked for gaps before the kicked runs. The lasting phase shift
+of each kick against an identical run without kicks gives the impulse sensitivity Γ(x). The kicked run
+found every kick within 0.007 of a cycle of its target, and kicks of twice the charge moved the shifts
+by 1.3% and 1.4% at N = 24 and 32 in the release run. The devices' noise comes from ``.noise`` at 24
+points of one cycle, with the ring's nodes and rail held at their voltages there, read as the noise
+current into each node. The white density is read at the ring frequency, because the varactors' feed
+resistors and the bank switches reach the nodes through capacitors and raise the density by about 20%
+between 60 MHz and 10 GHz. The flicker is the excess over the density's lowest point below the ring
+frequency. Each node's white noise enters through the effective Γrms and its flicker through the
+effective Γdc (the convention of *Jitter and phase noise in ring oscillators*), so L =
+Γrms²·(i²/Δf)/(4·q_max²·Δω²) for the white part. The kit's model cards set no noise parameters, so the
+flicker noise is that of the BSIM-CMG model's defaults, and the 1/f³ corner below is not fitted to
 silicon.
 
 .. list-table::
