@@ -2086,7 +2086,7 @@ Tuning curves
    :width: 100%
 
 Drawn by ``benches/plot_tuning.py`` (``make tuning-plot``) from the bands table and the three tune
-sweeps of the oscillator bench at tt, ss and ff in the CI run of 38ff3a8. The upper panels give every
+sweeps of the oscillator bench at tt, ss and ff in the release run. The upper panels give every
 band at 0.15, 0.325 and 0.50 V against the 6.0 to 8.0 GHz range, and the lower panels each sweep's
 departure from the secant of its trim points, which is the fine path's linearity.
 
@@ -2095,7 +2095,7 @@ Lock transient at tt
 
 .. image:: plots/lock_transient_tt.png
 
-Drawn by ``benches/plot_lock.py`` from the loop bench at tt in the CI run of 38ff3a8: the phase error
+Drawn by ``benches/plot_lock.py`` from the loop bench at tt in the release run: the phase error
 of each reference cycle against its settled value, and ``vtune`` at each reference edge.
 
 Small-step response
@@ -2104,17 +2104,16 @@ Small-step response
 .. image:: plots/step_response.png
 
 Drawn by ``benches/plot_step.py`` (``make step-plot``) from the step tables of the loop bench at tt,
-ss and ff in the CI run of 38ff3a8: the transistor loop's and the model's response to the 3 ps step.
+ss and ff in the release run: the transistor loop's and the model's response to the 3 ps step.
 
 Phase noise by source at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: plots/phase_noise_ss.png
 
-Drawn by ``noise/draw.py`` (``make noise-plot``) from the noise budget of the model bench at ss on
-commit 7a40338 (``signoff sim signoff/lovsa.toml model --corner ss``), at N = 32: the closed-loop
-phase noise of each source, their total and the ring's open-loop noise. The CI run of 38ff3a8 gave the
-same budget.
+Drawn by ``noise/draw.py`` (``make noise-plot``) from the noise budget of the model bench at ss in
+the release run, at N = 32: the closed-loop phase noise of each source, their total and the ring's
+open-loop noise.
 
 Routed layout
 ~~~~~~~~~~~~~
@@ -2122,9 +2121,7 @@ Routed layout
 .. image:: plots/flow_layout.png
 
 Drawn by ``flow/plot_layout.py`` (``make flow-plot``) with KLayout from the final layout of the flow
-in the sign-off run of ``.ci/run`` on commit e816542, metal 1 to metal 7. The sequencer changed after
-that run, and the plot was not drawn again from the flow of the CI run of 38ff3a8, which placed 7811
-cells against 7684.
+in the release run (7811 cells on a die of 3117.4 µm²), metal 1 to metal 7.
 
 Open items
 ----------

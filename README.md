@@ -62,8 +62,9 @@ revised.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transient above is the closed transistor loop at tt from the loop bench: the phase error of
-each reference cycle against its value at the end of the run, and `vtune` at each reference edge.
+The lock transient above is the closed transistor loop at tt from the loop bench of the release run:
+the phase error of each reference cycle against its value at the end of the run, and `vtune` at each
+reference edge.
 
 Figures from the loop and oscillator benches come from ngspice on the hand-written transistor
 netlists with estimated wire loads and no layout. Figures from the model bench come from the
