@@ -2034,6 +2034,40 @@ idle cores with up to eight bench runs side by side. The logic bench prints no f
 Verilator build or its reset test. The bank fault's own check simulates codes 14 to 17, 30 to 33 and
 46 to 49 at tt only, and took 97.2 CPU-seconds on the patched copy and 101.7 on the clean one.
 
+The release run's benches printed less CPU than the CI run's, on eight cores shared with other
+simulations. Their figures, summed in the same way, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Bench, CPU a corner in the release run (min)
+     - tt
+     - ss
+     - ff
+   * - Loop
+     - 18.3
+     - 17.3
+     - 17.8
+   * - Model
+     - 11.3
+     - 21.8
+     - 11.7
+   * - Oscillator
+     - 7.9
+     - 7.5
+     - 9.7
+   * - Logic bench (the model's CPU over its 62 cases)
+     - 1.1
+     -
+     -
+   * - Flow
+     - 15.5
+     -
+     -
+
+The faults' CPU of the release run was not read.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
