@@ -642,21 +642,24 @@ commit that holds this page are those of b3fa92b.
 
 The run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on eight idle cores
 (``CI=true bash .ci/run``), called the CI run of 38ff3a8 below, built everything, passed 880 tests and
-ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults. Its design files are those of b3fa92b, and
-its benches differ only in the model bench, which since runs its simulations side by side in up to
-four processes and counts a case as settled only if the rms of its phase error over the last
-microsecond is also within 2 ps. Every figure of this page that names either run was compared with the release run's bench logs, and the two runs gave the same figures but the CPU times. The wall and CPU time of the whole of ``.ci/run``
-are those of that run and are given under *Simulation cost*.
+ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults. Its design files are those of b3fa92b, and its
+benches differ only in the model bench, which since runs its simulations side by side in up to four
+processes and counts a case as settled only if the rms of its phase error over the last microsecond is
+also within 2 ps. The tables of this page at tt, ss and ff, the model's parameters, the noise budget
+and the flow's figures were compared with the release run's bench logs and agree with them but for the
+CPU times, so the two runs gave the same figures. The wall and CPU time of the whole of ``.ci/run`` are
+those of that run and are given under *Simulation cost*.
 
 Results against the specification
 ---------------------------------
 
 Every row of the specification's locked limits is listed at each corner it is judged at, from the
 release run, ``signoff run signoff/lovsa.toml --release`` on a clean clone of commit b3fa92b (its
-``values.csv`` and ``report.json``, the benches' command logs beside them). Its rows passed 22 of 22 with every binding row met at every corner it is judged at. The stretch
-rows are printed and gate nothing. Where a bench measures several cases at one corner, it prints the
-worst, and that is the figure given here. The logic and flow rows have no process corner (the logic bench is event-driven, and the flow
-times its own slow and fast corners in one run), so they are judged once and given under tt.
+``values.csv`` and ``report.json``, the benches' command logs beside them). Its rows passed 22 of 22
+with every binding row met at every corner it is judged at. The stretch rows are printed and gate
+nothing. Where a bench measures several cases at one corner, it prints the worst, and that is the
+figure given here. The logic and flow rows have no process corner (the logic bench is event-driven, and
+the flow times its own slow and fast corners in one run), so they are judged once and given under tt.
 
 .. list-table::
    :header-rows: 1
