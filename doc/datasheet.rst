@@ -645,9 +645,9 @@ The run of ``.ci/run`` on a clean clone of commit 38ff3a8 with an empty HOME on 
 ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults. Its design files are those of b3fa92b, and its
 benches differ only in the model bench, which since runs its simulations side by side in up to four
 processes and counts a case as settled only if the rms of its phase error over the last microsecond is
-also within 2 ps. The tables of this page at tt, ss and ff, the model's parameters, the noise budget
-and the flow's figures were compared with the release run's bench logs and agree with them but for the
-CPU times, so the two runs gave the same figures. The wall and CPU time of the whole of ``.ci/run`` are
+also within 2 ps. The figures that this page takes from the two runs (its tables at tt, ss and ff, the
+model's parameters, the noise budget and the flow's figures) were compared with the release run's bench
+logs and agree with them but for the CPU times. The wall and CPU time of the whole of ``.ci/run`` are
 those of that run and are given under *Simulation cost*.
 
 Results against the specification
