@@ -865,7 +865,21 @@ items*.
 Release run
 -----------
 
-RELEASE_SECTION
+The release run is ``signoff run signoff/lovsa.toml --release`` on a clean clone of commit b3fa92b,
+after ``make all``, on eight cores shared with other simulations. It took 50 minutes of wall time, and
+its last line was:
+
+::
+
+    SIGNOFF PASS lovsa: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The three checks that passed are the comparison with the locked limits (2 of 2 items), the
+specification's rows (22 of 22, in 2057 s) and the planted faults (4 of 4, in 926 s). The checks of
+Liberty and its timing do not apply, because no Liberty is given and the rows judge the transistor
+benches and the model fitted to them, and no rebuilt view or bounded goal is listed. The release bars
+allow no open item. Every row of ``signoff/pending`` has a key of the project's own and names no check
+of the sign-off, so none of them was open in this run, and they stay the project's open items as
+listed under *Open items*. Its doubled-load pass is described under *Wire loads*.
 
 Oscillator
 ----------

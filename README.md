@@ -50,15 +50,15 @@ signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 | Outputs unknown after reset | 0 | 0 |
 | Routed logic: violations / setup slack / hold slack (ns) | 0 / 0.547 / 0.022 | 0 / at least 0 / at least 0 |
 
-RELEASE_SENTENCE Every row of the table is met with single wire loads, and the stretch rows gate
-nothing. The rows still open stand on the pending list (`signoff/pending`) with their causes. They
-are rows of the plan (the detector gain's spread over the corners, the fine path's linearity, the
-force DAC, the rail's offset under mismatch), one check of the logic's smoke test, the crossings of
-the specification's ranges, the doubled wire loads and the CPU budget. The
-[Datasheet](doc/datasheet.rst) gives the figures behind each row at each corner and the run that made
-them. [Doubled wire loads](doc/wires2x.rst) gives the rows with every wire load doubled, so far from
-earlier commits, since the release run's doubled-load pass had not ended when this page was last
-revised.
+The release run ended SIGNOFF PASS, with 22 of 22 rows and 4 of 4 planted faults. Every row of the
+table is met with single wire loads, and the stretch rows gate nothing. The rows still open stand on
+the pending list (`signoff/pending`) with their causes. They are rows of the plan (the detector gain's
+spread over the corners, the fine path's linearity, the force DAC, the rail's offset under mismatch),
+one check of the logic's smoke test, the crossings of the specification's ranges, the doubled wire
+loads and the CPU budget. The [Datasheet](doc/datasheet.rst) gives the figures behind each row at each
+corner and the run that made them. [Doubled wire loads](doc/wires2x.rst) gives the rows with every wire
+load doubled, so far from earlier commits, since the release run's doubled-load pass had not ended when
+this page was last revised.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
