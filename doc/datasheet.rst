@@ -873,13 +873,14 @@ its last line was:
 
     SIGNOFF PASS lovsa: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The three checks that passed are the comparison with the locked limits (2 of 2 items), the
-specification's rows (22 of 22, in 2057 s) and the planted faults (4 of 4, in 926 s). The checks of
-Liberty and its timing do not apply, because no Liberty is given and the rows judge the transistor
-benches and the model fitted to them, and no rebuilt view or bounded goal is listed. The release bars
-allow no open item. Every row of ``signoff/pending`` has a key of the project's own and names no check
-of the sign-off, so none of them was open in this run, and they stay the project's open items as
-listed under *Open items*. Its doubled-load pass is described under *Wire loads*.
+The three checks that passed are the lock check, that the project's copies of the locked files are
+unchanged and the configuration includes the locked limits (2 of 2 items), the specification's rows (22
+of 22, in 2057 s) and the planted faults (4 of 4, in 926 s). The checks of Liberty and its timing do
+not apply, because no Liberty is given and the rows judge the transistor benches and the model fitted
+to them, and no rebuilt view or bounded goal is listed. The release bars allow no open item. Every row
+of ``signoff/pending`` has a key of the project's own and names no check of the sign-off, so none of
+them was open in this run, and they stay the project's open items as listed under *Open items*. Its
+doubled-load pass is described under *Wire loads*.
 
 Oscillator
 ----------
@@ -1255,9 +1256,9 @@ router's own check, and the flow's LVS fails as installed. The plot *Routed layo
 The layout fault ``tests/faults/routing_adjustment_inverted.patch`` writes the global router's layer
 adjustment, the share of each layer's tracks that it withholds, as 0.95, as if it were the share left
 for routing. The global router then stops for congestion, and the flow bench prints the total overflow
-as violations: 10448 in the CI run of 38ff3a8, in 5.4 CPU-minutes, and 10145 in the sign-off run on
-commit e816542, in 3.6 CPU-minutes, where the layout fault of commit 34f7d9d ran the whole flow again
-in 22.
+as violations: 10448 in the release run (in 4.0 CPU-minutes) and in the CI run of 38ff3a8 (in 5.4), and
+10145 in the sign-off run on commit e816542, in 3.6 CPU-minutes, where the layout fault of commit
+34f7d9d ran the whole flow again in 22.
 
 Wire loads
 ----------
