@@ -105,8 +105,10 @@ module lovsa_smoke_tb;
     end
   end
 
-  // Bit k settles k + 1 stage delays after the ring edge. Each bit is a variable of its own, because
-  // delayed assignments to bits of one vector all land at the first of their delays in Verilator.
+  // Bit k settles k + 1 stage delays after the ring edge, after the bit below it as in the ripple.
+  // Each edge forks a process that holds its own count. A delayed nonblocking assignment in an
+  // always block whose event comes again within the delay lands the value of the latest event in
+  // Verilator 5.046, which moved stage 3 a ring period early once four stage delays exceeded it.
   logic stage0 = 1'b0, stage1 = 1'b0, stage2 = 1'b0, stage3 = 1'b0;
   assign stage = {stage3, stage2, stage1, stage0};
 
@@ -117,16 +119,28 @@ module lovsa_smoke_tb;
   // count that the stage bits settle to, for telling stale captures
   int unsigned settled_cycles = 0;
 
-  always @(ring_edge) begin
-    settled_cycles <= #(stage_delay_ps) ring_cycles;
-    stage0 <= #(stage_delay_ps) ring_cycles[0];
-    stage1 <= #(2.0 * stage_delay_ps) ring_cycles[1];
-    stage2 <= #(3.0 * stage_delay_ps) ring_cycles[2];
-    stage3 <= #(4.0 * stage_delay_ps) ring_cycles[3];
-    if (ring_cycles[0]) copy1 <= #(2.0 * stage_delay_ps) !ring_cycles[1];
-    if (ring_cycles[1:0] == 2'b10) copy2 <= #(3.0 * stage_delay_ps) !ring_cycles[2];
-    if (ring_cycles[2:0] == 3'b100) copy3 <= #(4.0 * stage_delay_ps) !ring_cycles[3];
-  end
+  always @(ring_edge)
+    fork
+      automatic int unsigned count = ring_cycles;
+      automatic real delay_ps = stage_delay_ps;
+      begin
+        #(delay_ps);
+        settled_cycles <= count;
+        stage0 <= count[0];
+
+        #(delay_ps);
+        stage1 <= count[1];
+        if (count[0]) copy1 <= !count[1];
+
+        #(delay_ps);
+        stage2 <= count[2];
+        if (count[1:0] == 2'b10) copy2 <= !count[2];
+
+        #(delay_ps);
+        stage3 <= count[3];
+        if (count[2:0] == 3'b100) copy3 <= !count[3];
+      end
+    join_none
 
   // results
   int passed = 0;
