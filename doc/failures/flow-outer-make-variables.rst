@@ -21,3 +21,4 @@ Fix
 ``flow/run.sh`` unsets ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` before it starts the stock flow.
 The release run was started again with ``signoff run`` called directly, on a clone of the same
 commit.
+``make wires2x`` with such a command has not been run again since the fix.
