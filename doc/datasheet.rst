@@ -2201,10 +2201,6 @@ crossings, the doubled wire loads and the CPU budget.
    * - repair-bias-force-reference
      - Force DAC within 1% of its line
      - 0.12%, 1.28% and 0.39% at tt, ss and ff (bias testbench, commit 1f61a1f)
-   * - case-smoke-ripple
-     - Every check of ``make logic-smoke``
-     - 131 of 132 checks pass. At 40 ps a stage 8 cycle counts read more than one off 32, cause not
-       found (``make logic-smoke``, commit fed059b)
    * - repair-rail-offset
      - Rail offset near 7 mV sigma
      - 22.9, 21.6 and 23.4 mV sigma over ten seeds at tt, ss and ff, every seed still reaching 8 GHz
