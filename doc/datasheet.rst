@@ -2239,7 +2239,8 @@ crossings, the doubled wire loads and the CPU budget.
        runs went through but were not read by the sign-off. Not run on the present design.
    * - budget-flow-cpu
      - Flow within 10 CPU-minutes
-     - 18.8 CPU-minutes (flow bench, CI run of 38ff3a8), 16.3 on two cores at commit e816542
+     - 18.8 CPU-minutes (flow bench, CI run of 38ff3a8), 15.5 in the release run, 16.3 on two cores at
+       commit e816542
    * - budget-ci-cpu
      - Whole CI within about 150 CPU-minutes and 75 minutes on two cores
      - Over both on eight and on two cores (the whole of ``.ci/run`` under *Simulation cost*)
