@@ -535,13 +535,13 @@ that window (9 µs for a cold start, 8.5 µs for a relock).
      -
 
 Every column comes from the model bench in the release run, and the CI run of 38ff3a8 gave the same.
-``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on commit 7a40338 gave the same figures in every row but the
-supply sine's, whose cases then still carried the rail's noise, and the rows of ``lock``, which were
-not read from those runs. Every binding row of the model is met at the three corners with the rail's
-noise in. The handover took one count in every case whose ``lock`` rose after 2.53 or 5.73 µs, and two
-in those at 3.68 or 3.69 µs. The rms phase error of the last microsecond is the model's random jitter
-over the band its rail sequence carries (up to 50 MHz), read beside the noise budget and not in its
-place.
+``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on commit 7a40338 gave the same
+figures in every row but the supply sine's, whose cases then still carried the rail's noise, and the
+rows of ``lock``, which were not read from those runs. Every binding row of the model is met at the
+three corners with the rail's noise in. The handover took one count in every case whose ``lock`` rose
+after 2.53 or 5.73 µs, and two in those at 3.68 or 3.69 µs. The rms phase error of the last microsecond
+is the model's random jitter over the band its rail sequence carries (up to 50 MHz), read beside the
+noise budget and not in its place.
 
 The handover's f/16 edge count is taken on the edge of f/16 that lies further from the window's
 opening phase, so a ring count within the handover tolerance of ±4 cycles always gives exactly 16N
@@ -986,13 +986,14 @@ fastest band at the top of the tune range, and the bench prints that frequency a
      - 754.5, 341.1
      - 
 
-These figures come from the oscillator bench in the release run, but for the CPU row, which is that
-of the CI run of 38ff3a8. The CI run of 38ff3a8 and the run of ``.ci/run`` on a clean clone of commit
-d2fab1c, whose oscillator code and netlists are the same, gave the same figures, the latter but the CPU (668, 607 and 802 s, of it the band sweep 266, 234 and 357 s). The band, overlap, span and
-duty rows hold at every corner, the duty with 0.9% to spare at ss, and every seed reaches 8 GHz with
-margin, because the ring runs from the bias block's regulated rail and no offset can starve it. K_push
-is under 0.2 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the first ring, which ran from a
-header (figures entered with commit 3607f60). The rail's offset over the seeds (21.6 to 23.4 mV sigma) is
+These figures come from the oscillator bench in the release run, but for the CPU row, which is that of
+the CI run of 38ff3a8. The CI run of 38ff3a8 and the run of ``.ci/run`` on a clean clone of commit
+d2fab1c, whose oscillator code and netlists are the same, gave the same figures, the latter but the CPU
+(668, 607 and 802 s, of it the band sweep 266, 234 and 357 s). The band, overlap, span and duty rows
+hold at every corner, the duty with 0.9% to spare at ss, and every seed reaches 8 GHz with margin,
+because the ring runs from the bias block's regulated rail and no offset can starve it. K_push is under
+0.2 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the first ring, which ran from a header
+(figures entered with commit 3607f60). The rail's offset over the seeds (21.6 to 23.4 mV sigma) is
 larger than planned (pending row repair-rail-offset). At ff the band sweep stopped on its time step at
 4 ps and ran again at 3 ps, which its CPU includes.
 
@@ -1095,14 +1096,13 @@ counts and the power come from the same 25 edges.
      - 500, 61, 42 + 35, 887
      -
 
-Every column comes from the loop bench in the release run, and the CI run of 38ff3a8 gave the same.
-The CPU row is that of the CI run of 38ff3a8, with the benches side by side (CPU figures count each
-process's own time). The pump code of the closed run is the logic's at every
-corner. With the quiet bias block the reduced deck's preset lies 3.4 to 5.7 MHz from the whole deck's
-8 GHz, so the preset is moved on the whole deck's own free runs, at ss twice (failure note *Loop
-preset placed by a single move*). The loop is a noiseless transient, so the lock error is a settling
-figure and not random jitter. Each run settled within 37 or 38 edges. The plot *Lock transient at tt*
-shows the tt run.
+Every column comes from the loop bench in the release run, and the CI run of 38ff3a8 gave the same. The
+CPU row is that of the CI run of 38ff3a8, with the benches side by side (CPU figures count each
+process's own time). The pump code of the closed run is the logic's at every corner. With the quiet
+bias block the reduced deck's preset lies 3.4 to 5.7 MHz from the whole deck's 8 GHz, so the preset is
+moved on the whole deck's own free runs, at ss twice (failure note *Loop preset placed by a single
+move*). The loop is a noiseless transient, so the lock error is a settling figure and not random
+jitter. Each run settled within 37 or 38 edges. The plot *Lock transient at tt* shows the tt run.
 
 Power at 8 GHz is 3.96 mW at tt, under the 20 mW row. The bias block draws about 3.4 mW of it at tt
 with force low (its testbench's idle power on commit 1f61a1f, 0.68 mW before the quiet rail). The
@@ -1243,15 +1243,16 @@ clear, which ``DFFASRHQNx1`` has. ASAP7 has no flip-flop with a reset alone, so 
      -
 
 The figures come from the flow bench in the release run, and the CI run of 38ff3a8 gave the same. The
-CPU is that of the CI run of 38ff3a8, where the flow ran beside seven other benches. The sign-off run of ``.ci/run`` on a clean clone of commit e816542 pinned to two cores, whose
-sequencer was older, gave 0.761 ns of setup slack, 0.024 ns of hold slack, 7684 cells on a die of 55.4
-× 55.4 µm and 16.3 CPU-minutes, and ``signoff sim signoff/lovsa.toml flow --corner tt`` on the same
-code gave the same cells, violations and slacks in 19.2 CPU-minutes beside other runs. The global
-router runs through ``flow/fastroute.tcl``, which withholds half of each layer's tracks (the
-platform's script holds a quarter whatever the flow's setting) and stops after ten rounds of overflow
-repair. The worst setup path runs from the capture's held count through the count arithmetic into the
-sequencer. The flow's KLayout DRC and its ``make lvs`` are not run. The violations come from the
-router's own check, and the flow's LVS fails as installed. The plot *Routed layout* shows the block.
+CPU is that of the CI run of 38ff3a8, where the flow ran beside seven other benches. The sign-off run
+of ``.ci/run`` on a clean clone of commit e816542 pinned to two cores, whose sequencer was older, gave
+0.761 ns of setup slack, 0.024 ns of hold slack, 7684 cells on a die of 55.4 × 55.4 µm and 16.3
+CPU-minutes, and ``signoff sim signoff/lovsa.toml flow --corner tt`` on the same code gave the same
+cells, violations and slacks in 19.2 CPU-minutes beside other runs. The global router runs through
+``flow/fastroute.tcl``, which withholds half of each layer's tracks (the platform's script holds a
+quarter whatever the flow's setting) and stops after ten rounds of overflow repair. The worst setup
+path runs from the capture's held count through the count arithmetic into the sequencer. The flow's
+KLayout DRC and its ``make lvs`` are not run. The violations come from the router's own check, and the
+flow's LVS fails as installed. The plot *Routed layout* shows the block.
 
 The layout fault ``tests/faults/routing_adjustment_inverted.patch`` writes the global router's layer
 adjustment, the share of each layer's tracks that it withholds, as 0.95, as if it were the share left
@@ -1592,12 +1593,12 @@ start-up), the filter resistor of ``vstab``, the rail regulator's amplifier and 
 divider, and the rest. Each part is its own source, and the parts must sum to the total within 1% at
 every frequency.
 
-The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 7a40338,
-and the model bench at ss in the CI run of 38ff3a8 and in the release run gave the same, where the model's cold start ended
-in band 36 at 0.386 V (pump code 191) for N = 24 and band 53 at 0.301 V (code 144) for N = 32. The row
-is met: ``rj_ps`` is 0.993 ps against 4 (stretch 3), and the rail's four parts together give 0.60 ps
-of it. The last column is the same budget on the bias block before the quiet rail (commit 20dce3b),
-where the row missed at 4.79 ps.
+The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 7a40338, and
+the model bench at ss in the CI run of 38ff3a8 and in the release run gave the same, where the model's
+cold start ended in band 36 at 0.386 V (pump code 191) for N = 24 and band 53 at 0.301 V (code 144) for
+N = 32. The row is met: ``rj_ps`` is 0.993 ps against 4 (stretch 3), and the rail's four parts together
+give 0.60 ps of it. The last column is the same budget on the bias block before the quiet rail (commit
+20dce3b), where the row missed at 4.79 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1668,10 +1669,10 @@ where the row missed at 4.79 ps.
      - 18.5
      - 18.0
 
-The rail's noise in the budget comes from the budget's own ``.noise`` run on commit 7a40338 (the CI
-run of 38ff3a8 and the release run printed the same totals at 100 kHz, 1 MHz and 10 MHz), with the ring's mean current
-near 7 GHz (0.25 mA) drawn from the rail, and is the same at both channels, since the bias block does
-not see the band.
+The rail's noise in the budget comes from the budget's own ``.noise`` run on commit 7a40338 (the CI run
+of 38ff3a8 and the release run printed the same totals at 100 kHz, 1 MHz and 10 MHz), with the ring's
+mean current near 7 GHz (0.25 mA) drawn from the rail, and is the same at both channels, since the bias
+block does not see the band.
 
 .. list-table::
    :header-rows: 1
