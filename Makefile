@@ -21,11 +21,11 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(PY) -m pytest -q tests
 
-# signoff sim exits 1 while a row of the loop bench is still pending, so its verdict is printed and the
-# plot is made from whatever transient the bench left; a bench that ran no loop leaves no lock.csv
+# signoff sim exits 1 when a row of the loop bench is not met, so its verdict is printed and the plot
+# is made from whatever transient the bench left; a bench that ran no loop leaves no lock.csv
 loop: setup cosim model
 	@echo "loop bench at $(CORNER): block measurements and the model's cold start, then the closed transistor loop"
-	@echo "until it settles and a small phase step inside the same run; about 15 minutes on one core"
+	@echo "until it settles and a small phase step inside the same run; 15 to 25 CPU-minutes"
 	@echo "progress and figures: $(LOOP_RUN)/command.log (each run's deck and log lie beside it)"
 	benches/watch.sh $(LOOP_RUN)/command.log signoff sim $(CONFIG) loop --corner $(CORNER) \
 		|| echo "signoff sim: some row of the loop bench is not met or not measured"
