@@ -879,8 +879,8 @@ of 22, in 2057 s) and the planted faults (4 of 4, in 926 s). The checks of Liber
 not apply, because no Liberty is given and the rows judge the transistor benches and the model fitted
 to them, and no rebuilt view or bounded goal is listed. The release bars allow no open item. Every row
 of ``signoff/pending`` has a key of the project's own and names no check of the sign-off, so none of
-them was open in this run, and they stay the project's open items as listed under *Open items*. Its
-doubled-load pass is described under *Wire loads*.
+them was open in this run, and they stay the project's open items as listed under *Open items*. The
+run with doubled wire loads that followed it is described under *Wire loads*.
 
 Oscillator
 ----------
@@ -1266,14 +1266,94 @@ Wire loads
 
 Every figure of this datasheet is taken with the single wire load, 0.15 fF on every local net
 (``analog/wires/1x.sp``, ``wscale`` of 1), and the table under *Results against the specification* is
-the single-load result of every row. The specification also asks for every row with all wire loads
-doubled. That table is in the report *Doubled wire loads* (``doc/wires2x.rst``, written by
-``benches/wires2x_report.py`` from the two runs' ``values.csv``), which is generated separately from
-this page. The release run's doubled-load pass, ``signoff run signoff/lovsa.toml --release -D wires=2x
---only spec`` on the same clone of commit b3fa92b, follows its single-load pass and had not ended when
-this page was last revised, so no doubled-load figure is given here. The report's present figures come
-from earlier commits (cf30ace, b3f8184 and adf7a2f) and are not those of the present design, and the
-rows it left open stand on the pending list (the rows whose names begin with wires2x).
+the single-load result of every row. Every row was also run with all wire loads of the analog blocks
+doubled, by ``signoff run signoff/lovsa.toml -D wires=2x --only spec`` on a second clean clone of commit
+b3fa92b after the release run, and all 22 rows were met (22 of 22 items passed). The table gives the
+figures of that run. The logic bench, the reset test and the flow do not see the analog wire loads
+and read the same as with single loads. The report *Doubled wire loads* (``doc/wires2x.rst``, written
+by ``benches/wires2x_report.py`` from the two runs' ``values.csv``) sets every figure beside its
+single-load value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Row with doubled wire loads
+     - tt
+     - ss
+     - ff
+   * - Lowest reachable frequency (GHz)
+     - 4.1158
+     - 3.8088
+     - 4.3402
+   * - Highest reachable frequency (GHz)
+     - 11.8845
+     - 9.8784
+     - 14.7245
+   * - Band overlap (% of a step)
+     - 69.3
+     - 62.3
+     - 72.26
+   * - Fine-path span (band steps)
+     - 1.758
+     - 1.6689
+     - 1.7987
+   * - Output duty cycle, worst seed (%)
+     - 47.063
+     - 46.017
+     - 47.17
+   * - Cold start (µs)
+     - 5.582
+     - 5.758
+     - 5.638
+   * - Relock after a one-step N change (µs)
+     - 3.478
+     - 3.446
+     - 3.542
+   * - Relock after a 2 µs dropout (µs)
+     - 2.378
+     - 2.52
+     - 3.498
+   * - Closed-loop bandwidth, nearest the limits (MHz)
+     - 21.773
+     - 15.177
+     - 21.98
+   * - Peaking (dB)
+     - 0.618
+     - 0.543
+     - 0.945
+   * - Random jitter, estimate (ps)
+     -
+     - 1.0101
+     -
+   * - Jitter for a 1 mV, 1 MHz supply sine (ps)
+     - 0.193
+     - 0.545
+     - 0.122
+   * - Settled phase error, closed transistor loop (ps)
+     - 0.568
+     - 0.272
+     - 1.245
+   * - Prescaler edges against N/16 (counts)
+     - 0.0
+     - 0.0
+     - 0.0
+   * - Reference spur (dBc)
+     - -64.47
+     - -56.33
+     - -60.96
+   * - Power at 8 GHz (mW)
+     - 3.975
+     -
+     -
+   * - Model against transistors, phase step (%)
+     - 8.4
+     - 7.5
+     - 5.9
+
+The thinnest margin with doubled loads is the bandwidth at ss, 15.18 MHz against at least 15, where
+the single-load run reads 17.68. The split of that change between the sampler's gain and the
+ring's tuning gain was not examined.
 
 Gains and noise
 ---------------
@@ -2180,8 +2260,8 @@ Open items
 ----------
 
 Every row of ``signoff/pending`` is listed here with its best figure. None of them is a row of the
-specification's locked limits at single wire load, which all pass. They are rows of the plan, the
-crossings, the doubled wire loads and the CPU budget.
+specification's locked limits, which all pass with single and with doubled wire loads. They are rows
+of the plan, the crossings and the CPU budget.
 
 .. list-table::
    :header-rows: 1
@@ -2225,23 +2305,11 @@ crossings, the doubled wire loads and the CPU budget.
    * - crossing-refbuf-pulse
      - Pulse share 0.441 to 0.459
      - 0.4406 at ss and ss_passives_low (crossing run, commit eaa2a86)
-   * - wires2x-cold_start
-     - Cold start within 7 µs with doubled wire loads
-     - 16 µs at ss, one case unsettled (``make wires2x`` on commit b3f8184), not run on the present
-       logic
-   * - wires2x-relock_dropout
-     - Dropout relock within 4 µs with doubled wire loads
-     - 6.66 µs at ff, one case of eight (``make wires2x`` on commit b3f8184), not run on the present
-       logic
-   * - wires2x-lock_tt, wires2x-lock, wires2x-lock_count, wires2x-ref_spur, wires2x-power,
-       wires2x-model_agreement
-     - The loop bench's rows with doubled wire loads
-     - At ff 1.02 ps, 0 counts, −60.09 dBc and 4.2% (loop bench on commit adf7a2f). At tt and ss the
-       runs went through but were not read by the sign-off. Not run on the present design.
    * - budget-flow-cpu
      - Flow within 10 CPU-minutes
-     - 18.8 CPU-minutes (flow bench, CI run of 38ff3a8), 15.5 in the release run, 16.3 on two cores at
-       commit e816542
+     - 15.5 CPU-minutes in the release run and 18.8 in the CI run of 38ff3a8. Three recorded
+       attempts at the flow's settings, the best 15.6 against 16.1 for the flow bench alone on
+       commit b3fa92b, not kept (failure note 'Flow over its CPU budget')
    * - budget-ci-cpu
      - Whole CI within about 150 CPU-minutes and 75 minutes on two cores
      - Over both on eight and on two cores (the whole of ``.ci/run`` under *Simulation cost*)

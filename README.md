@@ -54,11 +54,10 @@ The release run ended SIGNOFF PASS, with 22 of 22 rows and 4 of 4 planted faults
 table is met with single wire loads, and the stretch rows gate nothing. The rows still open stand on
 the pending list (`signoff/pending`) with their causes. They are rows of the plan (the detector gain's
 spread over the corners, the fine path's linearity, the force DAC, the rail's offset under mismatch),
-the crossings of the specification's ranges, the doubled wire loads and the CPU budget. The
+the crossings of the specification's ranges and the CPU budget. The
 [Datasheet](doc/datasheet.rst) gives the figures behind each row at each corner and the run that made
-them. [Doubled wire loads](doc/wires2x.rst) gives the rows with every wire load doubled, so far from
-earlier commits, since the release run's doubled-load pass had not ended when this page was last
-revised.
+them. [Doubled wire loads](doc/wires2x.rst) gives every row with all wire loads doubled, run after the
+release run on the same commit, where all 22 rows were met as well.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
