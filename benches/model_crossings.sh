@@ -2,6 +2,7 @@
 # Runs the model bench at the slow-cold and fast-hot crossings, outside the corners the logic's
 # detector-gain table was fitted on, each in build/crossings_model/CROSSING.
 # usage: benches/model_crossings.sh [FOLDER]
+# LOVSA_WORKERS=1 runs the simulations of each crossing one at a time, two at once in all.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-$root/build/crossings_model}

@@ -67,3 +67,23 @@ def test_worker_count_must_be_whole_and_positive():
     for count in (0, -1, 2.5, "4"):
         with pytest.raises(ValueError):
             workers.call_all([(square, (1,))], workers=count)
+
+
+def process_id(_):
+    return os.getpid()
+
+
+def test_worker_count_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LOVSA_WORKERS", raising=False)
+    assert workers.worker_count() == 4
+    monkeypatch.setenv("LOVSA_WORKERS", "2")
+    assert workers.worker_count() == 2
+    monkeypatch.setenv("LOVSA_WORKERS", "1")
+    ids = workers.call_all([(process_id, (n,)) for n in range(3)])
+    assert len(set(ids)) == 1 and os.getpid() not in ids
+    for text in ("0", "-1", "2.5", "", "four"):
+        monkeypatch.setenv("LOVSA_WORKERS", text)
+        with pytest.raises(ValueError, match="LOVSA_WORKERS"):
+            workers.worker_count()
+        with pytest.raises(ValueError, match="LOVSA_WORKERS"):
+            workers.call_all([(square, (1,))])
