@@ -587,8 +587,9 @@ testbench rows come from ``DECKS=sspd benches/crossings.sh 7 build/kpd`` on the 
 detector term is K_PD times the table's scale against 0.525 V/rad, as the model bench prints it
 (``term_kpd_nNN``) with the other terms of the loop-gain budget. The spread of K_PD itself, −41% to
 +49% of tt at 7 GHz, is far outside the ±4% the plan asks of the sampler, and at the slow-cold and
-fast-hot crossings, where the table was not fitted, the detector term reads −24% and −19% and the
-bandwidth 14.8 to 17.8 and 13.1 to 15.3 MHz (crossing runs, ``make model-crossings``). The sampler's
+fast-hot crossings, where the table was not fitted, the detector term reads down to −20.5% at both and
+the bandwidth 15.2 to 18.0 and 13.6 to 15.3 MHz (crossing runs, ``LOVSA_WORKERS=1 make
+model-crossings`` on commit bffd81f). The sampler's
 repair stays open (pending row ``repair-sspd-kpd``, failure note on the detector gain spread).
 
 Noise budget

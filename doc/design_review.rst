@@ -208,8 +208,8 @@ revised plan.
        crossing-model-bandwidth.
      - Model bench ``kpd_6g_v_per_rad`` to ``kpd_8g_v_per_rad`` 0.637 to 0.508, 0.389 to 0.282 and
        0.970 to 0.806 V/rad, −43% and +52% of tt at 7 GHz (CI 38ff3a8). The bandwidth row is met at
-       tt, ss and ff (R4) but not at ss_cold and ff_hot_low (Crossing runs, *Model bench at two
-       crossings*). Failure note 'Detector gain spread over corners'.
+       tt, ss and ff (R4) and at ss_cold, but not at ff_hot_low (Crossing runs, *Model bench at two
+       crossings*, commit bffd81f). Failure note 'Detector gain spread over corners'.
    * - R12
      - The 6-bit trim runs out at ss
      - Serious
@@ -344,8 +344,8 @@ repairs, and R29 to R33 from a review of the plan revised after them.
        repair-sspd-kpd and crossing-model-bandwidth.
      - Model bench K_PD at 6, 7 and 8 GHz (R11) and detector term ``term_kpd_nNN`` −5.5 to −2.8,
        +0.2 to +4.7 and +5.4 to +10.1% with the table (CI 38ff3a8). At ss_cold and ff_hot_low,
-       which the table was not fitted on, the bandwidth falls to 14.84 and 13.10 MHz (Crossing runs,
-       *Model bench at two crossings*). ``tests/test_kpdtable.py``, and ``tests/test_gainterms.py``,
+       which the table was not fitted on, the bandwidth falls to 13.55 MHz at ff_hot_low and holds
+       15.23 MHz at ss_cold (Crossing runs, *Model bench at two crossings*, commit bffd81f). ``tests/test_kpdtable.py``, and ``tests/test_gainterms.py``,
        test_table_is_read_by_speed_bin_and_n.
    * - R26
      - Decks that start from a supply ramp cannot hold the reference

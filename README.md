@@ -70,8 +70,9 @@ the band and pump code that the logic chose in the model's cold start, starts it
 level, settles within 38 reference cycles and takes its 3 ps step inside the same run; its step implies
 a bandwidth within 5% of the model's loop at tt and ss and 6% above it at ff. The detector gain itself
 still spreads from −43% to +52% of tt (the logic's table scales the pump code for it), and at the
-slow-cold and fast-hot crossings, which the table was not fitted on, the bandwidth falls to 14.8 and
-13.1 MHz (Crossing runs, *Model bench at two crossings*). The whole of `.ci/run` took 65.6 minutes
+fast-hot crossing, which the table was not fitted on, the bandwidth falls to 13.6 MHz, while the
+slow-cold crossing keeps 15.2 MHz (`make model-crossings` on commit bffd81f, Crossing runs, *Model
+bench at two crossings*). The whole of `.ci/run` took 65.6 minutes
 and 252 CPU-minutes on eight cores, against the plan's 75 minutes on two cores and about 150
 CPU-minutes (pending row budget-ci-cpu); the noise budget alone adds about 16 CPU-minutes to the
 model bench at ss, and again in the pump fault, which reruns it. The datasheet gives the figures
