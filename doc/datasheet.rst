@@ -1474,9 +1474,10 @@ The table holds the detector's term within −5.5% to +10.1% over the nine chann
 
 The spread of K_PD itself, −41% to +49% of tt at 7 GHz on the sampler testbench and −43% to +52% on
 the whole-deck sweep, is far outside the ±4% that the plan asks of the sampler. At the slow-cold and
-fast-hot crossings, where the table was not fitted, the detector term reads −24% and −19% and the
-bandwidth 14.8 to 17.8 and 13.1 to 15.3 MHz (``make model-crossings`` on commit 8f605a2, *Crossing
-runs*, section *Model bench at two crossings*). The sampler's repair stays open (pending row
+fast-hot crossings, where the table was not fitted, the detector term reads down to −20.5% at both
+and the bandwidth 15.2 to 18.0 and 13.6 to 15.3 MHz (``LOVSA_WORKERS=1 make model-crossings`` on
+commit bffd81f, whose blocks, logic and model are those of b3fa92b; *Crossing runs*, section *Model
+bench at two crossings*). The sampler's repair stays open (pending row
 repair-sspd-kpd, failure note *Detector gain spread over corners*).
 
 Rail noise
@@ -2288,23 +2289,28 @@ of the plan, the crossings and the CPU budget.
        (oscillator bench, release run)
    * - crossing-bias-current
      - ``ibias`` steady over the crossings, force DAC within 1%
-     - ``ibias`` 3.94 to 6.47 µA against 4.94 µA at tt (crossing run, commit eaa2a86). Force DAC
-       1.275% at ss and 1.25% at ff_hot_low (bias testbench, commit 1f61a1f)
+     - ``ibias`` 3.94 to 6.47 µA against 4.94 µA at tt, following the resistor as the pump's
+       degeneration does. Force DAC 1.28% at ss and 1.25% at ff_hot_low (crossing run, commit b3fa92b)
    * - crossing-ring-fine-path
      - Fine path within 4% at the crossings
      - 8.6%, 7.3%, 7.6% and 5.6% at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high
-       (ring testbench on a 0.54 V rail, crossing run, commit eaa2a86)
+       (ring testbench on a 0.54 V rail, crossing run, commit b3fa92b)
    * - crossing-pump-gm
      - g_m·R within 1% of tt
-     - 13.84, 11.88, 11.02 and 14.63 µS at ss_cold, ff_hot_low, ss_passives_low and
-       ff_passives_high against 12.95 µS at tt (crossing run, commit eaa2a86)
+     - +6.8%, −8.2%, −14.9% and +13.0% of tt at ss_cold, ff_hot_low, ss_passives_low and
+       ff_passives_high (crossing run, commit b3fa92b)
    * - crossing-model-bandwidth
      - Bandwidth 15 to 25 MHz at the crossings
-     - 14.84 to 17.85 MHz at ss_cold and 13.10 to 15.34 MHz at ff_hot_low, the acquisition rows met
-       (``make model-crossings``, commit 8f605a2)
+     - 13.55 to 15.30 MHz at ff_hot_low. ss_cold meets it at 15.23 to 17.97 MHz, and the acquisition
+       rows hold at both (``LOVSA_WORKERS=1 make model-crossings``, commit bffd81f)
    * - crossing-refbuf-pulse
      - Pulse share 0.441 to 0.459
-     - 0.4406 at ss and ss_passives_low (crossing run, commit eaa2a86)
+     - 0.4406 at ss and ss_passives_low (crossing run, commit b3fa92b)
+   * - crossing-sspd-kpd
+     - K_PD within 4% of tt at the crossings
+     - −27.7%, +9.9%, −25.3% and +19.7% of tt at 7 GHz at ss_cold, ff_hot_low, ss_passives_low and
+       ff_passives_high. At 8 GHz at ff the testbench found no crossing and K_PD is unread (crossing
+       run, commit b3fa92b)
    * - budget-flow-cpu
      - Flow within 10 CPU-minutes
      - 15.5 CPU-minutes in the release run and 18.8 in the CI run of 38ff3a8. Three recorded
