@@ -647,8 +647,15 @@ benches differ only in the model bench, which since runs its simulations side by
 processes and counts a case as settled only if the rms of its phase error over the last microsecond is
 also within 2 ps. The figures that this page takes from the two runs (its tables at tt, ss and ff, the
 model's parameters, the noise budget and the flow's figures) were compared with the release run's bench
-logs and agree with them but for the CPU times. The wall and CPU time of the whole of ``.ci/run`` are
-those of that run and are given under *Simulation cost*.
+logs and agree with them but for the CPU times.
+
+The run of ``.ci/run`` on a clean clone of commit 7221893 in the same way, called the CI run of
+7221893 below, passed 887 tests and ended SIGNOFF PASS with 22 of 22 rows and 4 of 4 faults. Its
+design files are those of b3fa92b, and its benches differ only in ``flow/run.sh``, which clears the
+variables that an outer make passes down (failure note *Flow stopped by the variables of an outer
+make*). Every figure of its ``values.csv`` equals the release run's but the oscillator bench's K_push
+at tt, −0.0869 against −0.0864 MHz/mV, a difference that was not traced. The wall and CPU time of the
+whole of ``.ci/run`` and the benches' CPU under *Simulation cost* come from that run.
 
 Results against the specification
 ---------------------------------
@@ -2071,39 +2078,39 @@ Simulation cost
      - ss
      - ff
    * - Loop (blocks, model, tune sweep, free runs, closed run with its step)
-     - 24.3
-     - 22.4
-     - 25.4
+     - 16.6
+     - 15.3
+     - 16.6
    * - Model (blocks, rail runs, every model case, and at ss the noise budget)
-     - 13.6
-     - 28.2
-     - 14.0
+     - 9.4
+     - 19.7
+     - 10.0
    * - Oscillator (bands, fine path at 6, 7 and 8 GHz, pushing, top and duty over ten seeds)
-     - 9.8
-     - 9.7
-     - 12.6
+     - 7.0
+     - 6.5
+     - 8.5
    * - Logic bench (the model's CPU over its 62 cases, no corner)
-     - 1.4
+     - 1.1
      -
      -
    * - Flow (synthesis, place, route and reports, one core, no corner)
-     - 18.8
+     - 14.8
      -
      -
    * - Pump fault (the model bench again, in a patched copy)
-     - 14.8
-     - 28.6
-     - 12.8
+     - 9.2
+     - 17.8
+     - 8.8
    * - Logic fault (the logic bench again, the model's CPU)
-     - 1.5
+     - 1.0
      -
      -
    * - Layout fault (the flow again, stopped by its global router)
-     - 5.4
+     - 3.7
      -
      -
    * - Bank fault (its own check of the bank near bit 4, patched and clean copies)
-     - 3.3
+     - 1.9
      -
      -
 
@@ -2116,26 +2123,30 @@ Simulation cost
      - ss
      - ff
    * - Loop: blocks, tune sweep, free runs, closed run
-     - 481, 62, 87, 827
-     - 422, 66, 127, 727
-     - 500, 61, 77, 887
+     - 322, 41, 58, 573
+     - 297, 46, 57, 520
+     - 330, 41, 59, 566
    * - Model: blocks, rail noise and pushing, model cases, noise budget
-     - 604, 148, 65, 0
-     - 560, 125, 53, 957
-     - 626, 142, 72, 0
+     - 436, 94, 36, 0
+     - 390, 91, 42, 661
+     - 463, 98, 36, 0
    * - Oscillator: band sweep, three tune sweeps, pushing, the ten seeds
-     - 252, 153, 66, 120
-     - 252, 149, 54, 129
-     - 341, 197, 72, 144
+     - 174, 112, 45, 87
+     - 163, 106, 41, 78
+     - 242, 129, 50, 91
 
 The figures are those that each bench prints for its own ngspice runs, the model runs and the flow
-(its ``cpu_*`` lines, and the logic bench's model CPU) in the CI run of 38ff3a8, on eight otherwise
-idle cores with up to eight bench runs side by side. The logic bench prints no figure for its
-Verilator build or its reset test. The bank fault's own check simulates codes 14 to 17, 30 to 33 and
-46 to 49 at tt only, and took 97.2 CPU-seconds on the patched copy and 101.7 on the clean one.
+(its ``cpu_*`` lines, and the logic bench's model CPU) in the CI run of commit 7221893, on eight
+otherwise idle cores with up to eight bench runs side by side. The logic bench prints no figure for
+its Verilator build or its reset test. The bank fault's own check simulates codes 14 to 17, 30 to 33
+and 46 to 49 at tt only, and took 56.0 CPU-seconds on the patched copy and 55.1 on the clean one. The
+CI run of commit 38ff3a8, on the same blocks before the benches ran their simulations in four
+side-by-side workers and before the model's settling rule changed, printed 24.3, 22.4 and 25.4
+CPU-minutes for the loop bench and 13.6, 28.2 and 14.0 for the model bench. The difference was not
+traced.
 
-The release run's benches printed less CPU than the CI run's, on eight cores shared with other
-simulations. Their figures, summed in the same way, are these.
+The release run's benches, on eight cores shared with other simulations, printed the figures below,
+summed in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -2176,14 +2187,18 @@ The faults' CPU of the release run was not read.
      - Wall time (min)
      - CPU (min)
      - Run
-   * - Eight cores, present code
+   * - Eight cores
+     - 36.0
+     - 172
+     - commit 7221893
+   * - Eight cores, earlier
      - 65.6
      - 252
      - commit 38ff3a8
    * - Two cores
      - 101
      - 179
-     - commit e816542, not rerun on the present code
+     - commit e816542, older code
    * - Plan
      - 75 on two cores
      - about 150
@@ -2191,16 +2206,16 @@ The faults' CPU of the release run was not read.
 
 The table covers the whole of ``.ci/run``, with the build, the tests, every bench and every fault, and
 its CPU is the user and system time of every process that ``.ci/run`` waited for, as it prints it. Of
-the eight-core run's wall time the sign-off's rows took 35 minutes and its faults 29 (``report.json``).
-No two-core run of the present code was made. The CPU budget is unmet on eight and on two cores, and
+the eight-core run's wall time on commit 7221893 the sign-off's rows took 23.6 minutes and its faults
+11.3. The two-core figures are of the older commit e816542. The CPU budget is unmet on eight and on two cores, and
 the flow misses its 10 planned CPU-minutes (pending rows budget-ci-cpu and budget-flow-cpu). The
-noise budget adds about 16 CPU-minutes to the model bench at ss (the ring source's free run, run
+noise budget adds about 11 CPU-minutes to the model bench at ss (the ring source's free run, run
 without kicks, kicked run and doubled kicks at N = 24 and 32 make most of it), and the pump fault pays
 it again. The model bench's blocks grew by about 2 minutes a corner when the ring table moved to 14.5
 ns after the ring's start. The flow's detailed router takes most of its minutes.
 
-The closed transistor run took 13.8, 12.1 and 14.8 minutes of CPU at tt, ss and ff with its step
-inside it, under the 30 minutes above which the specification allows a settling run on a behavioural
+The closed transistor run took 9.6, 8.7 and 9.4 minutes of CPU at tt, ss and ff with its step inside
+it in the CI run of commit 7221893 (13.8, 12.1 and 14.8 in that of 38ff3a8), under the 30 minutes above which the specification allows a settling run on a behavioural
 ring and prescaler with ten cycles on transistors in its place, so that split run is not built.
 Against the 60.4, 70.2 and 58.4 CPU-minutes of the loop bench at commit 34f7d9d, the rail's start at
 its running level took the closed run from 61 to 100 edges to 37 or 38, the step inside the same run
