@@ -889,6 +889,11 @@ of ``signoff/pending`` has a key of the project's own and names no check of the 
 them was open in this run, and they stay the project's open items as listed under *Open items*. The
 run with doubled wire loads that followed it is described under *Wire loads*.
 
+An earlier start of the same run, from ``make wires2x`` with its commands set on make's command line,
+gave no value for the three flow rows, because make passed those commands down to the stock flow
+(failure note *Flow stopped by the variables of an outer make*). It was stopped during its faults, and
+the run above was started again with ``signoff run`` called directly.
+
 Oscillator
 ----------
 
