@@ -2200,10 +2200,14 @@ The faults' CPU of the release run was not read.
      - 65.6
      - 252
      - commit 38ff3a8
-   * - Two cores
+   * - Two cores (``taskset -c 0,1``)
+     - 98.5
+     - 185
+     - commit 617ddf3
+   * - Two cores, earlier
      - 101
      - 179
-     - commit e816542, older code
+     - commit e816542
    * - Plan
      - 75 on two cores
      - about 150
@@ -2212,12 +2216,15 @@ The faults' CPU of the release run was not read.
 The table covers the whole of ``.ci/run``, with the build, the tests, every bench and every fault, and
 its CPU is the user and system time of every process that ``.ci/run`` waited for, as it prints it. Of
 the eight-core run's wall time on commit 7221893 the sign-off's rows took 23.6 minutes and its faults
-11.3. The two-core figures are of the older commit e816542. The CPU budget is unmet on eight and on two cores, and
-the flow misses its 10 planned CPU-minutes (pending rows budget-ci-cpu and budget-flow-cpu). The
-noise budget adds about 11 CPU-minutes to the model bench at ss (the ring source's free run, run
-without kicks, kicked run and doubled kicks at N = 24 and 32 make most of it), and the pump fault pays
-it again. The model bench's blocks grew by about 2 minutes a corner when the ring table moved to 14.5
-ns after the ring's start. The flow's detailed router takes most of its minutes.
+11.3. The two-core run was the same ``.ci/run`` on a clean clone of commit 617ddf3, pinned to cores 0
+and 1 on an otherwise idle machine, and it also ended SIGNOFF PASS, with 67.4 minutes for the rows
+and 29.9 for the faults. The CPU budget is unmet on eight
+and on two cores, and the flow misses its 10 planned CPU-minutes (pending rows budget-ci-cpu and
+budget-flow-cpu). The noise budget adds about 11 CPU-minutes to the model bench at ss (the ring
+source's free run, run without kicks, kicked run and doubled kicks at N = 24 and 32 make most of it),
+and the pump fault pays it again. The model bench's blocks grew by about 2 minutes a corner when the
+ring table moved to 14.5 ns after the ring's start. The flow's detailed router takes most of its
+minutes.
 
 The closed transistor run took 9.6, 8.7 and 9.4 minutes of CPU at tt, ss and ff with its step inside
 it in the CI run of commit 7221893 (13.8, 12.1 and 14.8 in that of 38ff3a8), under the 30 minutes above which the specification allows a settling run on a behavioural

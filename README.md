@@ -93,8 +93,8 @@ and builds the model. `signoff run` then runs the loop, model and oscillator ben
 the logic bench, the flow and the four planted faults, and ends with its verdict. It writes its logs
 and figures to `build/signoff/lovsa`, which each run empties first. `.ci/run` checks the system
 packages, does the same three steps and prints the time of the whole. With the whole sign-off in it,
-`.ci/run` took 36.0 minutes and 172 CPU-minutes on eight idle cores on commit 7221893. On two cores
-the older commit e816542 took 101 minutes and 179 CPU-minutes.
+`.ci/run` took 36.0 minutes and 172 CPU-minutes on eight idle cores on commit 7221893. Pinned to two
+cores (`taskset -c 0,1`), commit 617ddf3 took 98.5 minutes and 185 CPU-minutes.
 
 On a fresh clone of commit be96213, whose design and benches are those of b3fa92b, with an empty HOME
 and only `PATH`, `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE` set, `make all` and `make test` took 1.6
