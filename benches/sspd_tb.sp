@@ -123,6 +123,7 @@ let targets[4] = 8
 let kpds = vector(5)
 let rings = vector(5)
 let gains = vector(5)
+let locks = vector(5)
 let i = 0
 while i < 5
   let code = codes[i]
@@ -241,6 +242,9 @@ while i < 5
     let kpd = -slope_lock / omega
     let kpd_other = slope_other / omega
     let switch_gain = slope_lock / $slope_fall
+    if k_lock < 0
+      echo "error: band $code: the phase walk found no falling crossing, so K_PD is unread"
+    end
     let ring_ghz = $ring_ghz
     let edge_fall_v_per_rad = $edge_fall
     let edge_rise_v_per_rad = $edge_rise
@@ -253,6 +257,7 @@ while i < 5
     let kpds[i] = $kpd
     let rings[i] = $ring_ghz
     let gains[i] = $gain
+    let locks[i] = $k_lock
   end
   let i = i + 1
 end
@@ -313,6 +318,20 @@ let step_track_fs = step_track * 1e15
 let omega = 2 * pi / $ring_period
 let phase_step = omega * (abs(step_hold) + abs(step_track) + abs(abs(step_hold) - abs(step_track))) / 2
 let spur_dbc = 20 * log10(phase_step / pi + 1e-12)
+
+* without a lock crossing on the 8 GHz band the hold edge above is not at the lock phase
+if $k_lock < 0
+  echo "error: no lock crossing on the 8 GHz band, so the figures at the lock phase are unread"
+  let unread = 1e308 * 1e308
+  let unread = unread - unread
+  let droop_mv = unread
+  let lock_error_mv = unread
+  let q_hold_fc = unread
+  let q_track_fc = unread
+  let step_hold_fs = unread
+  let step_track_fs = unread
+  let spur_dbc = unread
+end
 print droop_mv lock_error_mv q_hold_fc q_track_fc step_hold_fs step_track_fs spur_dbc
 
 destroy all
@@ -328,6 +347,22 @@ let kpd_8g_v_per_rad = kpds[4]
 let switch_gain_6g = gains[2]
 let switch_gain_7g = gains[3]
 let switch_gain_8g = gains[4]
+
+* a walk that found no falling crossing has no gain, so it prints nan, never a zero
+let unread = 1e308 * 1e308
+let unread = unread - unread
+if locks[2] < 0
+  let kpd_6g_v_per_rad = unread
+  let switch_gain_6g = unread
+end
+if locks[3] < 0
+  let kpd_7g_v_per_rad = unread
+  let switch_gain_7g = unread
+end
+if locks[4] < 0
+  let kpd_8g_v_per_rad = unread
+  let switch_gain_8g = unread
+end
 print speed_index_ghz vref_v vring_v ring_6g_ghz ring_7g_ghz ring_8g_ghz
 print kpd_6g_v_per_rad kpd_7g_v_per_rad kpd_8g_v_per_rad
 print switch_gain_6g switch_gain_7g switch_gain_8g

@@ -346,6 +346,7 @@ def test_detector_gains_are_read_per_channel_and_judged_against_tt(tmp_path):
 @pytest.mark.parametrize("old, new, unread", [
     ("vheld               =  2.661234e-01\n", "Error: measure  vheld failed:\n", 4),
     ("kpd_8g_v_per_rad = 4.876543e-01", "kpd_8g_v_per_rad = nan", 1),
+    ("kpd_8g_v_per_rad = 4.876543e-01", "kpd_8g_v_per_rad = -nan", 1),
     ("kpd_8g_v_per_rad = 4.876543e-01", "kpd_8g_v_per_rad = 4.87x", 1),
 ])
 def test_detector_gain_after_a_failed_or_garbled_measure_is_unread(tmp_path, old, new, unread):
