@@ -25,7 +25,7 @@ test: setup
 # is made from whatever transient the bench left; a bench that ran no loop leaves no lock.csv
 loop: setup cosim model
 	@echo "loop bench at $(CORNER): block measurements and the model's cold start, then the closed transistor loop"
-	@echo "until it settles and a small phase step inside the same run; 22 to 26 CPU-minutes"
+	@echo "until it settles and a small phase step inside the same run; 15 to 26 CPU-minutes"
 	@echo "progress and figures: $(LOOP_RUN)/command.log (each run's deck and log lie beside it)"
 	benches/watch.sh $(LOOP_RUN)/command.log signoff sim $(CONFIG) loop --corner $(CORNER) \
 		|| echo "signoff sim: some row of the loop bench is not met or not measured"

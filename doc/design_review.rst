@@ -298,8 +298,8 @@ revised plan.
      - Model bench, one or two handover counts in every case, and cold start 5.31 to 5.64, 5.39 to
        5.78 and 5.38 to 5.55 µs over the nine channels (CI 38ff3a8). Logic bench cases
        handover_residual and handover_range_end and handover_range_bottom at eight phases each,
-       passed. ``make logic-smoke`` runs a concave stand-in ring outside CI and passes its 132
-       checks. Failure notes 'Handover stalled on the concave fine path' and 'Smoke test's stand-in
+       passed. ``make logic-smoke`` runs a concave stand-in ring outside CI and passed its 132
+       checks on commit faa043b. Failure notes 'Handover stalled on the concave fine path' and 'Smoke test's stand-in
        prescaler one ring period ahead'.
 
 Review after the logic and the model

@@ -22,6 +22,6 @@ Fix
 ---
 
 Each ring edge now forks a process that keeps its own copy of the count and sets the stage and copy
-bits in turn, one stage delay apart. ``make logic-smoke`` passes all 132 checks, with 0 cycle counts
+bits in turn, one stage delay apart. ``make logic-smoke`` on commit faa043b passed all 132 checks, with 0 cycle counts
 off 32 by more than one at every stage delay from 0 to 40 ps (27.5% of captures stale at 40 ps). The
 same run without the fix, on the same commit, failed the 40 ps check with 8 counts off.
