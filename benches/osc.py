@@ -472,6 +472,10 @@ def main():
     kpush = bench.supply_pushing(band, vtune)
     print(f"kpush_vtune_v = {vtune:.4f}")
     print(f"kpush_mhz_per_mv = {kpush / 1e9:.4f}")
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        levels = blocks.push_levels(vdd)
+        settled = blocks.slope_at(levels, bench.supply_sweep(band, vtune, levels), vdd)
+        print(f"kpush_settled_mhz_per_mv = {settled / 1e9:.4f}")
 
     # duty at 8 GHz, without mismatch and over the seeds
     try:

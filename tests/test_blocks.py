@@ -664,3 +664,73 @@ def test_supply_pushing_reads_a_lagging_ring_near_its_settled_slope(tmp_path, mo
                         + "\nwrdata waves.txt " + " ".join(deck.SAVED) + f"\nVsupply vdd 0 {VDD}\n")
     measured = blocks.Blocks(tmp_path, "header", "netlist", VDD).supply_pushing(20, 0.3)
     assert measured == pytest.approx(slope, rel=0.1)
+
+
+@pytest.mark.parametrize("vdd, expected", [(0.70, (0.69, 0.70, 0.71)), (0.665, (0.665, 0.675, 0.685)),
+                                           (0.735, (0.715, 0.725, 0.735)), (0.67, (0.665, 0.675, 0.685))])
+def test_push_levels_hold_the_supply_inside_its_range(vdd, expected):
+    assert blocks.push_levels(vdd) == pytest.approx(expected, rel=0, abs=1e-12)
+
+
+@pytest.mark.parametrize("vdd, supply_range", [(0.655, (0.665, 0.735)), (0.745, (0.665, 0.735)),
+                                               (0.70, (0.695, 0.705))])
+def test_push_levels_refuse_a_supply_outside_or_a_narrow_range(vdd, supply_range):
+    with pytest.raises(BlockError):
+        blocks.push_levels(vdd, supply_range=supply_range)
+
+
+def test_slope_at_reads_a_parabola_exactly_in_any_order():
+    def curve(v):
+        return 7e9 + 0.5e9 * (v - 0.7) - 20e9 * (v - 0.7) ** 2
+
+    levels = [0.665, 0.675, 0.685]
+    for order in ([0, 1, 2], [2, 0, 1]):
+        at_levels = [levels[i] for i in order]
+        values = [curve(v) for v in at_levels]
+        assert blocks.slope_at(at_levels, values, 0.665) == pytest.approx(0.5e9 + 40e9 * 0.035, rel=1e-9)
+        assert blocks.slope_at(at_levels, values, 0.685) == pytest.approx(0.5e9 + 40e9 * 0.015, rel=1e-9)
+    # a line reads its own slope, with its sign
+    assert blocks.slope_at([0.69, 0.70, 0.71], [7.002e9, 7.0e9, 6.998e9], 0.70) == pytest.approx(-0.2e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, values, at", [([0.69, 0.69, 0.71], [1.0, 2.0, 3.0], 0.70),
+                                                ([0.69, 0.70], [1.0, 2.0], 0.70),
+                                                ([0.69, 0.70, 0.71], [1.0, float("nan"), 3.0], 0.70),
+                                                ([0.69, 0.70, 0.71], [1.0, 2.0, 3.0], 0.72)])
+def test_slope_at_refuses_garbled_points(levels, values, at):
+    with pytest.raises(BlockError):
+        blocks.slope_at(levels, values, at)
+
+
+def settling_ring(supply_text, slope, start_ppm=2000, start_tau=4.5e-9):
+    """Time and v(n1) of a 7 GHz ring at slope from 0.7 V of the deck's constant supply, with a start tail of
+    start_ppm falling at start_tau."""
+    level = float(supply_text.split()[-1])
+    time = np.arange(0, blocks.SETTLED_PUSH_S[1], 0.5e-12)
+    frequency = (7e9 + slope * (level - 0.7)) * (1 + start_ppm * 1e-6 * np.exp(-time / start_tau))
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    return time, 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("slope", [0.18e9, -0.7e9])
+def test_supply_sweep_runs_each_level_and_reads_its_settled_frequency(tmp_path, monkeypatch, slope):
+    ran = []
+
+    def run(self, name, text, waves):
+        supply = next(line for line in text.splitlines() if line.startswith("Vsupply"))
+        ran.append((name, supply))
+        time, ring = settling_ring(supply, slope)
+        return [(time, {"v(n1)": ring})]
+
+    monkeypatch.setattr(blocks.Blocks, "run", run)
+    monkeypatch.setattr(blocks.deck, "loop_deck", lambda *args, **kwargs: "save " + " ".join(deck.SAVED)
+                        + "\nwrdata waves.txt " + " ".join(deck.SAVED) + "\nVsupply vdd 0 0.665\n")
+    levels = (0.665, 0.675, 0.685)
+    measured = blocks.Blocks(tmp_path, "header", "netlist", 0.665).supply_sweep(20, 0.3, levels)
+    assert [name for name, _ in ran] == ["supply_665mv", "supply_675mv", "supply_685mv"]
+    expected = [7e9 + slope * (level - 0.7) for level in levels]
+    # about 100 ppm of the start's tail is left in the read window, the same at every level, so the slope holds
+    assert measured == pytest.approx(expected, rel=2e-4, abs=0)
+    assert blocks.slope_at(levels, measured, 0.665) == pytest.approx(slope, rel=0.03)
+    with pytest.raises(BlockError, match="repeat"):
+        blocks.Blocks(tmp_path, "header", "netlist", 0.665).supply_sweep(20, 0.3, (0.6650, 0.6651, 0.675))

@@ -64,6 +64,12 @@ PUSH_START_S = 8e-9
 PUSH_SETTLE_S = 5e-9
 PUSH_SEGMENT_S = PUSH_SETTLE_S + 0.7e-9
 
+# The rail follows a supply step through the reference's low-pass and takes about 1 us to settle, so each supply
+# level of the settled sweep is a run of its own from its operating point. Its ring is read from 12 ns, once the
+# rail has settled after the start and the ring is within about 90 ppm of its settled frequency at ss.
+SUPPLY_RANGE_V = (0.665, 0.735)
+SETTLED_PUSH_S = (12e-9, 15e-9)
+
 # The detector runs on a 1 ns reference to save CPU, and at tt and 8 GHz its held voltage came within a few
 # mV of the 4 ns reference. A shorter one is not used: the held voltage droops at ss, so at 0.75 ns the shorter
 # pump pulse moved the held curve by up to 130 mV there.
@@ -231,6 +237,38 @@ def pushing(edges, windows, supplies):
         raise BlockError("supply pushing needs one window for each of two or more supply levels")
     frequencies = window_frequencies(edges, windows)
     return float(np.polyfit(supplies, frequencies, 1)[0]), frequencies
+
+
+def push_levels(vdd, step=PUSH_STEP_V, supply_range=SUPPLY_RANGE_V):
+    """Three supply levels a step apart that hold vdd and lie inside the supply range: vdd and a step either side,
+    or, at an end of the range, vdd and two steps towards its inside."""
+    low, high = supply_range
+    if not high - low >= 2 * step > 0:
+        raise BlockError(f"a supply range of {low} to {high} V holds no three levels {step} V apart")
+    if not low - 1e-9 <= vdd <= high + 1e-9:
+        raise BlockError(f"a supply of {vdd} V lies outside the range {low} to {high} V")
+    centre = min(max(vdd, low + step), high - step)
+    return tuple(round(centre + k * step, 9) for k in (-1, 0, 1))
+
+
+def slope_at(levels, values, at):
+    """Slope at `at` of the parabola through three points (level, value), in any order; `at` must lie between
+    the outer levels."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != (3,) or values.shape != (3,):
+        raise BlockError(f"a local slope needs three levels and three values, not {levels.size} and {values.size}")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values)) and np.isfinite(at)):
+        raise BlockError("a local slope needs finite levels and values")
+    if np.min(np.abs(np.diff(np.sort(levels)))) <= 0:
+        raise BlockError(f"the levels {levels} repeat")
+    if not levels.min() <= at <= levels.max():
+        raise BlockError(f"{at} lies outside the levels {levels.min()} to {levels.max()}")
+    slope = 0.0
+    for i in range(3):
+        j, k = (m for m in range(3) if m != i)
+        slope += values[i] * (2 * at - levels[j] - levels[k]) / ((levels[i] - levels[j]) * (levels[i] - levels[k]))
+    return float(slope)
 
 
 def window_mean(time, value, start, stop):
@@ -658,6 +696,23 @@ class Blocks:
         edges = measure.mid_edges(time, columns["v(n1)"], "rise")
         slope, _ = pushing(edges, windows, supplies)
         return slope
+
+    @named("settled supply pushing")
+    def supply_sweep(self, band, vtune, levels):
+        """Ring frequency at each supply level, each level a run of its own from its operating point."""
+        names = [f"supply_{round(level * 1e3)}mv" for level in levels]
+        if len(set(names)) != len(names):
+            raise BlockError(f"the supply levels {list(levels)} repeat to the millivolt")
+        start, stop = SETTLED_PUSH_S
+        frequencies = []
+        for name, level in zip(names, levels):
+            text = self.loop_text(["v(n1)"], supply=f"Vsupply vdd 0 {level:.6f}", band=band, vtune=vtune,
+                                  ref_delay=stop, stop=stop, pump_enable=False,
+                                  tune_source=f"Vtune vtune 0 {vtune}", reduced=True)
+            (time, columns), = self.run(name, text, {"waves.txt": ["v(n1)"]})
+            edges = measure.mid_edges(time, columns["v(n1)"], "rise")
+            frequencies.append(window_frequencies(edges, [(start, stop - EDGE_GUARD_S)])[0])
+        return np.array(frequencies)
 
     @named("rail pushing")
     def rail_pushing(self, band, vtune):
