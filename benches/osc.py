@@ -27,6 +27,9 @@ TOP_SETTLE_S = 0.8e-9
 TOP_CYCLES = 4
 DUTY_HZ = 8e9
 BIG_STEP = 31
+# the supply stepped inside one run and read 5 ns after each step, before the rail follows, beside the settled
+# kpush at this corner
+STEP_PUSH_CORNERS = ("tt",)
 
 # Runs take 4 ps steps where the time step holds, which it did at tt and ss. At ff the fastest internal edges
 # collapse most runs at 4 ps, so a collapsed run moves the rest of the bench to 3 ps, then 2 ps. The whole bench
@@ -464,18 +467,23 @@ def main():
     print(f"kvco_local_high_ghz_per_v = {slopes[-1] / 1e9:.4f}")
     print(f"kvco_linearity_pct = {linearity:.2f}")
 
-    # supply pushing at 7 GHz
+    # supply pushing at 7 GHz, each supply level a run of its own, and the ring's move over the supply range
     if frequencies[0] <= KVCO_HZ <= frequencies[-1] and np.all(np.diff(frequencies) > 0):
         vtune = float(np.interp(KVCO_HZ, frequencies, SWEEP_VTUNE))
     else:
         vtune = MID_VTUNE
-    kpush = bench.supply_pushing(band, vtune)
     print(f"kpush_vtune_v = {vtune:.4f}")
+    levels = blocks.push_levels(vdd)
+    swept = sorted({round(level * 1e3) for level in levels + blocks.SUPPLY_RANGE_V})
+    pushed = dict(zip(swept, bench.supply_sweep(band, vtune, [millivolts / 1e3 for millivolts in swept])))
+    for millivolts, frequency in pushed.items():
+        print(f"push_f_{millivolts}mv_ghz = {frequency / 1e9:.6f}")
+    kpush = blocks.slope_at(levels, [pushed[round(level * 1e3)] for level in levels], vdd)
     print(f"kpush_mhz_per_mv = {kpush / 1e9:.4f}")
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
-        levels = blocks.push_levels(vdd)
-        settled = blocks.slope_at(levels, bench.supply_sweep(band, vtune, levels), vdd)
-        print(f"kpush_settled_mhz_per_mv = {settled / 1e9:.4f}")
+    low, high = (round(level * 1e3) for level in blocks.SUPPLY_RANGE_V)
+    print(f"push_range_mhz = {(pushed[high] - pushed[low]) / 1e6:.3f}")
+    if os.environ.get("SIGNOFF_CORNER") in STEP_PUSH_CORNERS:
+        print(f"kpush_step_5ns_mhz_per_mv = {bench.supply_step_pushing(band, vtune) / 1e9:.4f}")
 
     # duty at 8 GHz, without mismatch and over the seeds
     try:

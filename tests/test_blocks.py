@@ -653,7 +653,7 @@ def lagging_ring(supply_text, slope, start_ppm=2000, start_tau=4.5e-9, step_shar
 
 
 @pytest.mark.parametrize("slope", [0.17e9 * 1e3, -0.12e9 * 1e3])
-def test_supply_pushing_reads_a_lagging_ring_near_its_settled_slope(tmp_path, monkeypatch, slope):
+def test_stepped_pushing_reads_a_ring_that_lags_by_nanoseconds_near_its_settled_slope(tmp_path, monkeypatch, slope):
     def run(self, name, text, waves):
         supply = next(line for line in text.splitlines() if line.startswith("Vsupply"))
         time, ring = lagging_ring(supply, slope)
@@ -662,7 +662,7 @@ def test_supply_pushing_reads_a_lagging_ring_near_its_settled_slope(tmp_path, mo
     monkeypatch.setattr(blocks.Blocks, "run", run)
     monkeypatch.setattr(blocks.deck, "loop_deck", lambda *args, **kwargs: "save " + " ".join(deck.SAVED)
                         + "\nwrdata waves.txt " + " ".join(deck.SAVED) + f"\nVsupply vdd 0 {VDD}\n")
-    measured = blocks.Blocks(tmp_path, "header", "netlist", VDD).supply_pushing(20, 0.3)
+    measured = blocks.Blocks(tmp_path, "header", "netlist", VDD).supply_step_pushing(20, 0.3)
     assert measured == pytest.approx(slope, rel=0.1)
 
 
@@ -734,3 +734,17 @@ def test_supply_sweep_runs_each_level_and_reads_its_settled_frequency(tmp_path, 
     assert blocks.slope_at(levels, measured, 0.665) == pytest.approx(slope, rel=0.03)
     with pytest.raises(BlockError, match="repeat"):
         blocks.Blocks(tmp_path, "header", "netlist", 0.665).supply_sweep(20, 0.3, (0.6650, 0.6651, 0.675))
+
+
+@pytest.mark.parametrize("vdd, levels", [(0.665, (0.665, 0.675, 0.685)), (0.735, (0.715, 0.725, 0.735))])
+def test_supply_pushing_is_the_local_slope_at_the_corners_supply(tmp_path, monkeypatch, vdd, levels):
+    swept = []
+
+    def sweep(self, band, vtune, at):
+        swept.append(tuple(at))
+        return np.array([7e9 + 0.5e9 * (v - 0.7) - 20e9 * (v - 0.7) ** 2 for v in at])
+
+    monkeypatch.setattr(blocks.Blocks, "supply_sweep", sweep)
+    measured = blocks.Blocks(tmp_path, "header", "netlist", vdd).supply_pushing(20, 0.3)
+    assert swept == [pytest.approx(levels, rel=0, abs=1e-12)]
+    assert measured == pytest.approx(0.5e9 - 40e9 * (vdd - 0.7), rel=1e-9)

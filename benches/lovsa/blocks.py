@@ -57,18 +57,20 @@ SWEEP_START_S = 14.5e-9
 # a 0.8 ns tune settle by up to 0.1%. Either is enough to change a count decision in the model's cold start
 # or relock, so the timing above is kept whole.
 
-# A supply step moves the ring for about 5 ns at ss, on a tail of the rail and the fine path. The nominal
-# segment carries no weight in the fitted slope, so it also lets the start settle.
+# The rail follows a supply step through the reference's low-pass and takes about 1 us to settle, so each supply
+# level of the pushing sweep is a run of its own from its operating point. Its ring is read from 12 ns, once the
+# rail has settled after the start and the ring is within about 90 ppm of its settled frequency at ss.
+SUPPLY_RANGE_V = (0.665, 0.735)
 PUSH_STEP_V = 0.01
+SETTLED_PUSH_S = (12e-9, 15e-9)
+
+# The stepped reading moves the supply 10 mV each way inside one run and reads each level 5 ns after its step,
+# before the reference has followed, so it gives the regulator's fast response alone. The rail pushing run steps
+# a source between the bias block and the ring on the same timing. The nominal segment carries no weight in the
+# fitted slope, so it also lets the start settle.
 PUSH_START_S = 8e-9
 PUSH_SETTLE_S = 5e-9
 PUSH_SEGMENT_S = PUSH_SETTLE_S + 0.7e-9
-
-# The rail follows a supply step through the reference's low-pass and takes about 1 us to settle, so each supply
-# level of the settled sweep is a run of its own from its operating point. Its ring is read from 12 ns, once the
-# rail has settled after the start and the ring is within about 90 ppm of its settled frequency at ss.
-SUPPLY_RANGE_V = (0.665, 0.735)
-SETTLED_PUSH_S = (12e-9, 15e-9)
 
 # The detector runs on a 1 ns reference to save CPU, and at tt and 8 GHz its held voltage came within a few
 # mV of the 4 ns reference. A shorter one is not used: the held voltage droops at ss, so at 0.75 ns the shorter
@@ -682,6 +684,12 @@ class Blocks:
 
     @named("supply pushing")
     def supply_pushing(self, band, vtune):
+        """Slope of the ring frequency against the supply at the corner's supply, from three settled levels."""
+        levels = push_levels(self.vdd)
+        return slope_at(levels, self.supply_sweep(band, vtune, levels), self.vdd)
+
+    @named("stepped supply pushing")
+    def supply_step_pushing(self, band, vtune):
         vdd, step = self.vdd, PUSH_STEP_V
         supplies = (vdd, vdd - step, vdd + step)
         start = PUSH_START_S
@@ -692,12 +700,12 @@ class Blocks:
         text = self.loop_text(["v(n1)"], supply="Vsupply vdd 0 " + pwl(points), band=band, vtune=vtune,
                               ref_delay=stop, stop=stop, pump_enable=False, tune_source=f"Vtune vtune 0 {vtune}",
                               reduced=True)
-        (time, columns), = self.run("supply_pushing", text, {"waves.txt": ["v(n1)"]})
+        (time, columns), = self.run("supply_step_pushing", text, {"waves.txt": ["v(n1)"]})
         edges = measure.mid_edges(time, columns["v(n1)"], "rise")
         slope, _ = pushing(edges, windows, supplies)
         return slope
 
-    @named("settled supply pushing")
+    @named("supply sweep")
     def supply_sweep(self, band, vtune, levels):
         """Ring frequency at each supply level, each level a run of its own from its operating point."""
         names = [f"supply_{round(level * 1e3)}mv" for level in levels]
