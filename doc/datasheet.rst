@@ -258,8 +258,8 @@ writes.
    * - lol
      - Lock was lost since the last read, and a relock was started without the host.
    * - ref_lost
-     - The reference was missing since the last read. The pump was gated off and ``lock`` cleared at
-       once.
+     - The reference was missing since the last read, or the ring ran above 12 GHz. The pump was
+       gated off and ``lock`` cleared at once.
    * - unreachable
      - The target cannot be reached in any band, or its trim code falls outside 33 to 255. The filter
        is forced to mid-range with the pump off until a new N or a relock request.
@@ -274,8 +274,8 @@ writes.
 
 lol, ref_lost, unreachable and bad_n are sticky. A new event in the cycle of the read wins over the
 clear. Manual mode holds ``band`` and ``trim`` at the register values, keeps the filter unforced with
-``fcode`` at mid-range and drives ``pump_en`` from the enable bit. Leaving manual mode with enable
-high starts a cold start.
+``fcode`` at mid-range and drives ``pump_en`` from the enable bit while the ring runs below 12 GHz.
+Leaving manual mode with enable high starts a cold start.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +404,13 @@ if the search ends on the window's edge), hands over and settles, which takes 63
 with one handover count. The same relock follows a loss of lock, a relock request and a returned
 reference. While ``trim_valid`` is low each of these restarts the cold start, and the sequence holds
 while ``ref_lost`` is high.
+
+The band and the pump code are set at the temperature of the cold start, and a relock keeps the pump
+code. With the band held, the fine path does not cover the temperature range. A temperature change
+after lock can therefore take the ring past its fine span, which clears ``lock`` and starts a relock
+(``lol``). Over a large temperature change the held pump code can leave the bandwidth outside 15 to 25
+MHz. The bandwidth and peaking rows hold at the temperature of the last cold start, and a cold start
+(enable cleared and set) measures the pump code again.
 
 Times
 ~~~~~
@@ -2288,8 +2295,9 @@ Open items
 ----------
 
 Every row of ``signoff/pending`` is listed here with its best figure. None of them is a row of the
-specification's locked limits, which all pass with single and with doubled wire loads. They are rows
-of the plan, the crossings and the CPU budget.
+specification's locked limits, except the bandwidth, which is missed at ff_hot_low
+(crossing-model-bandwidth). The locked limits all pass at tt, ss and ff with single and with doubled
+wire loads. The other rows are rows of the plan, the crossings and the CPU budget.
 
 .. list-table::
    :header-rows: 1

@@ -532,3 +532,24 @@ count noise by the model bench.
        budget-flow-cpu).
      - CI 38ff3a8 took 252 CPU-minutes and 65.6 minutes on eight cores, and the flow 18.8
        CPU-minutes against the 10 planned. No run of the present code was pinned to two cores.
+
+Findings after the release
+--------------------------
+
+These came after the release run, and the plan's review has no entry for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 8 32 38
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - A2
+     - Documents overstated the watchdog above 12 GHz, temperature after calibration and ff_hot_low's
+       bandwidth
+     - Minor
+     - None; the documents state each limit.
+     - Datasheet, logic reference, README; pending row crossing-model-bandwidth.

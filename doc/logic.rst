@@ -100,8 +100,8 @@ The state field reads 0 idle, 1 start, 2 search, 3 trim, 4 handover, 5 settle, 6
    * - lol
      - Lock was lost since the last read and a relock was started without the host.
    * - ref_lost
-     - The reference was missing for about two periods since the last read. The pump was gated
-       off and ``lock`` cleared at once.
+     - The reference was missing for about two periods since the last read, or the ring ran above
+       12 GHz. The pump was gated off and ``lock`` cleared at once.
    * - unreachable
      - The target cannot be reached in any band, or its trim code falls outside 33 to 255. The
        filter is forced to mid-range with the pump off until a new N or a relock request.
@@ -112,9 +112,9 @@ The state field reads 0 idle, 1 start, 2 search, 3 trim, 4 handover, 5 settle, 6
        cold start.
 
 Manual mode holds ``band`` and ``trim`` at the register values, keeps ``tune_force`` low and
-``fcode`` at mid-range, and drives ``pump_en`` from the enable bit. Reset and the idle state leave
-the filter unforced, so a host can set manual mode from reset without the filter being pulled to
-mid-range first.
+``fcode`` at mid-range, and drives ``pump_en`` from the enable bit while the ring runs below 12 GHz.
+Reset and the idle state leave the filter unforced, so a host can set manual mode from reset without
+the filter being pulled to mid-range first.
 
 Calibration sequence
 --------------------
@@ -334,6 +334,11 @@ edges pass without a change. Either copy clears ``lock``, sets ``ref_lost`` and 
 once, whatever level the reference stopped at. A copy starts counting only after it has seen a
 toggle, because the reference domain leaves reset later. The logic bench stops the reference at
 either level and sees ``lock`` low within three periods of the first missing edge.
+
+The toggle changes once per reference period, so the watchdog also flags with the reference running
+whenever the ring runs above 12 GHz (three f/16 edges within 4 ns). Calibration and relock stay below
+that. Manual mode can reach it at the highest band codes, and there it sets ``ref_lost`` and holds
+``pump_en`` low.
 
 Testbenches
 -----------

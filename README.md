@@ -50,6 +50,8 @@ signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 | Outputs unknown after reset | 0 | 0 |
 | Routed logic: violations / setup slack / hold slack (ns) | 0 / 0.547 / 0.022 | 0 / at least 0 / at least 0 |
 
+The bandwidth row is missed at ff_hot_low, 13.55 MHz, and stays on the pending list.
+
 The release run ended SIGNOFF PASS, with 22 of 22 rows and 4 of 4 planted faults. Every row of the
 table is met with single wire loads, and the stretch rows gate nothing. The rows still open stand on
 the pending list (`signoff/pending`) with their causes. They are rows of the plan (the detector gain's
