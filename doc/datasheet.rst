@@ -526,9 +526,9 @@ that window (9 µs for a cold start, 8.5 µs for a relock).
      - 0.89
      - at most 1.5
    * - Jitter for a 1 mV, 1 MHz supply sine, peak to peak, without the rail's noise (ps)
-     - 0.21
      - 0.47
-     - 0.13
+     - 2.19
+     - 0.27
      - stretch, at most 5
    * - Pump code after cold start (trim times the table's scale), N = 24 / 32
      - 105 / 76
@@ -541,7 +541,11 @@ that window (9 µs for a cold start, 8.5 µs for a relock).
      - 0
      -
 
-Every column comes from the model bench in the release run, and the CI run of 38ff3a8 gave the same.
+Every column comes from the model bench in the release run, and the CI run of 38ff3a8 gave the same,
+but for the supply sine's row. That row comes from ``signoff sim signoff/lovsa.toml model --corner C``
+at tt, ss and ff on commit de9b54b, whose K_push is read on settled supply levels (0.18, 0.74 and
+0.17 MHz/mV in the model's parameter file), and whose other rows here equal the release run's. The
+release run's K_push, read before the rail settled, gave 0.21, 0.47 and 0.13 ps.
 ``signoff sim signoff/lovsa.toml model --corner C`` at tt, ss and ff on commit 7a40338 gave the same
 figures in every row but the supply sine's, whose cases then still carried the rail's noise, and the
 rows of ``lock``, which were not read from those runs. Every binding row of the model is met at the
@@ -664,6 +668,15 @@ make*). Every figure of its ``values.csv`` equals the release run's but the osci
 at tt, −0.0869 against −0.0864 MHz/mV, a difference that was not traced. The wall and CPU time of the
 whole of ``.ci/run`` and the benches' CPU under *Simulation cost* come from that run.
 
+The supply pushing is read on settled supply levels since commit de9b54b, whose design files are
+those of b3fa92b (failure note *Supply pushing read before the rail settled*). The figures that follow
+from it (K_push, the ring's move over the supply range, the model's K_push, the noise budget at ss and
+the supply sine) come from ``signoff sim signoff/lovsa.toml osc --corner C`` and ``signoff sim
+signoff/lovsa.toml model --corner C`` at tt, ss and ff on that commit, and each names it. Their
+other rows, and the figures of this page that were compared with them (band table ends, span, duty,
+K_VCO, calibration times, bandwidth, peaking, lock headroom, pump codes and the budget's other lines),
+equal the release run's.
+
 Results against the specification
 ---------------------------------
 
@@ -731,11 +744,11 @@ the flow times its own slow and fast corners in one run), so they are judged onc
      - schematic, oscillator bench
    * - ``kpush``: Supply pushing near 7 GHz (MHz/mV)
      - none
-     - −0.086
-     - 0.158
-     - −0.079
+     - 0.180
+     - 0.738
+     - 0.120
      - measured, stretch
-     - schematic, oscillator bench
+     - schematic, oscillator bench, commit de9b54b
    * - ``cold_start``: Cold start to within 2 ps, worst case (µs)
      - at most 7
      - 5.64
@@ -787,11 +800,11 @@ the flow times its own slow and fast corners in one run), so they are judged onc
      - model, model bench
    * - ``supply_jitter``: Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak)
      - at most 5
-     - 0.21
      - 0.47
-     - 0.13
+     - 2.19
+     - 0.27
      - met, stretch
-     - model, model bench
+     - model, model bench, commit de9b54b
    * - ``lock_tt``: Settled phase error of the closed transistor loop, typical corner (ps)
      - at most 2
      - 0.47
@@ -918,8 +931,15 @@ transients sweep ``vtune`` over seven points in the bands nearest 6, 7 and 8 GHz
 ring starts, with 1.2 ns for each step to settle, because the fine path lags ``vtune`` by about 0.3
 ns. K_VCO is the secant between the trim points (0.175 and 0.475 V) near 7 GHz, and the linearity is
 the largest deviation of the local slope from that secant, worst of the three bands. K_push is the
-frequency change for supply steps of 10 mV each way at 7 GHz, each read 5 ns after its step, with the
-bias block and its regulated rail in the deck. The duty of ``clk_p`` against ``clk_n`` is measured at
+slope of the ring's frequency near 7 GHz against the supply at the corner's supply, from the parabola
+through three supply levels 10 mV apart that hold the corner's supply and lie inside 0.665 to 0.735 V
+(0.69 to 0.71 V at tt, 0.665 to 0.685 V at ss and 0.715 to 0.735 V at ff), with the bias block and its
+regulated rail in the deck. Each level is a run of its own from its operating point, read from 12 to
+15 ns, because the rail follows a supply step through the reference's 1 kΩ, 100 pF low-pass and
+settles only about 1 µs after it. The bench also runs both ends of the supply range and prints the
+ring's move between them. At tt it prints beside K_push the reading of 10 mV supply steps inside one
+run, each level read 5 ns after its step, when the rail has not yet followed (failure note *Supply
+pushing read before the rail settled*). The duty of ``clk_p`` against ``clk_n`` is measured at
 8 GHz without mismatch and over ten seeds (1 to 10) with a threshold offset of 15 mV sigma on every
 transistor of the deck, the bias block's included, each seed retuned to 8 GHz. Each seed also runs the
 fastest band at the top of the tune range, and the bench prints that frequency and the seed's
@@ -970,10 +990,20 @@ fastest band at the top of the tune range, and the bench prints that frequency a
      - 1.05 / 1.16 / 2.01
      - ±4 (plan)
    * - K_push at 7 GHz (MHz/mV)
-     - −0.09
-     - 0.16
-     - −0.08
+     - 0.180
+     - 0.738
+     - 0.120
      - 2 or less (plan)
+   * - Ring's move from 0.665 to 0.735 V at 7 GHz (MHz)
+     - 14.0
+     - 23.0
+     - 14.0
+     - 
+   * - K_push read 5 ns after supply steps inside one run (MHz/mV)
+     - −0.086
+     - 
+     - 
+     - 
    * - Duty at 8 GHz without mismatch (%)
      - 49.1
      - 48.2
@@ -1006,13 +1036,16 @@ fastest band at the top of the tune range, and the bench prints that frequency a
      - 
 
 These figures come from the oscillator bench in the release run, but for the CPU row, which is that of
-the CI run of 38ff3a8. The CI run of 38ff3a8 and the run of ``.ci/run`` on a clean clone of commit
+the CI run of 38ff3a8, and the three supply rows. Those come from ``signoff sim signoff/lovsa.toml osc
+--corner C`` at tt, ss and ff on commit de9b54b, whose other figures in this table but the CPU equal
+the release run's. The CI run of 38ff3a8 and the run of ``.ci/run`` on a clean clone of commit
 d2fab1c, whose oscillator code and netlists are the same, gave the same figures, the latter but the CPU
 (668, 607 and 802 s, of it the band sweep 266, 234 and 357 s). The band, overlap, span and duty rows
 hold at every corner, the duty with 0.9% to spare at ss, and every seed reaches 8 GHz with margin,
-because the ring runs from the bias block's regulated rail and no offset can starve it. K_push is under
-0.2 MHz/mV at every corner, against 6.6 to 12.1 MHz/mV on the first ring, which ran from a header
-(figures entered with commit 3607f60). The rail's offset over the seeds (21.6 to 23.4 mV sigma) is
+because the ring runs from the bias block's regulated rail and no offset can starve it. K_push is 0.12
+to 0.74 MHz/mV, largest at ss, where the supply sits at the low end of its range and the slope falls as
+the supply rises, against 6.6 to 12.1 MHz/mV on the first ring, which ran from a header (figures
+entered with commit 3607f60). The rail's offset over the seeds (21.6 to 23.4 mV sigma) is
 larger than planned (pending row repair-rail-offset). At ff the band sweep stopped on its time step at
 4 ps and ran again at 3 ps, which its CPU includes.
 
@@ -1389,26 +1422,45 @@ Supply pushing
      - ss
      - ff
      - Run
-   * - Oscillator bench near 7 GHz, supply stepped 10 mV each way with the bias block in the deck
-     - −0.086
-     - +0.158
-     - −0.079
-     - release run
+   * - Oscillator bench near 7 GHz, three settled supply levels with the bias block in the deck
+     - 0.180
+     - 0.738
+     - 0.120
+     - commit de9b54b
    * - Model bench, its own supply-pushing run, as written to the model's parameter file
-     - −0.080
-     - +0.158
-     - −0.080
-     - release run
+     - 0.181
+     - 0.737
+     - 0.169
+     - commit de9b54b
+   * - Oscillator bench near 7 GHz, supply stepped 10 mV each way inside one run and each level read
+       5 ns after its step
+     - −0.086
+     -
+     -
+     - commit de9b54b
    * - Ring testbench, rail and ``vstab`` from sources (the ring's own share)
      - 0.02
      - 0.01
      - 0.03
      - crossing run, commit eaa2a86
 
-The regulated rail keeps the supply pushing under 0.2 MHz/mV at every corner, so a slow drift over the
-whole ±5% supply range (70 mV) moves the ring by less than 12 MHz, far inside its fine span. The
-ring's own sensitivity to its rail is much larger (K_rail, 14 to 27 MHz/mV, below), and it is the
-rail's noise that reaches the ring through it.
+The bench figures come from ``signoff sim signoff/lovsa.toml osc --corner C`` and ``signoff sim
+signoff/lovsa.toml model --corner C`` at tt, ss and ff on commit de9b54b. Each K_push is the slope at
+the corner's supply of the parabola through three supply levels 10 mV apart inside 0.665 to 0.735 V,
+each level a run of its own read once the rail has settled (see *Oscillator*). The two benches read
+it at their own points near 7 GHz. At ff the oscillator bench's point (band 34 at 0.236 V) bends
+most: its slope is 0.18 MHz/mV from 0.715 to 0.725 V and 0.14 from 0.725 to 0.735 V, so its K_push at
+0.735 V lies below the model bench's. The reading of supply steps inside one run catches only the regulator's fast response, because the rail
+follows the supply mostly through the reference's low-pass and settles about 1 µs after a step
+(failure note *Supply pushing read before the rail settled*).
+
+The regulated rail holds the supply pushing to 0.12 to 0.74 MHz/mV. It is largest at ss, where the
+corner's supply lies at the low end of the range, and it falls as the supply rises. A slow drift over
+the whole ±5% supply range (0.665 to 0.735 V) moves the ring near 7 GHz by 14.0, 23.0 and 14.0 MHz at
+tt, ss and ff (oscillator bench). At the K_VCO near 7 GHz the loop takes that up in 24, 40 and 23 mV
+of ``vtune``, inside the least headroom of 84.4, 83.1 and 72.6 mV that the lock points leave (*Lock
+points by channel*). The ring's own sensitivity to its rail is much larger (K_rail, 14 to 27 MHz/mV,
+below), and it is the rail's noise that reaches the ring through it.
 
 Detector gain
 ~~~~~~~~~~~~~
@@ -1693,12 +1745,14 @@ start-up), the filter resistor of ``vstab``, the rail regulator's amplifier and 
 divider, and the rest. Each part is its own source, and the parts must sum to the total within 1% at
 every frequency.
 
-The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit 7a40338, and
-the model bench at ss in the CI run of 38ff3a8 and in the release run gave the same, where the model's
-cold start ended in band 36 at 0.386 V (pump code 191) for N = 24 and band 53 at 0.301 V (code 144) for
-N = 32. The row is met: ``rj_ps`` is 0.993 ps against 4 (stretch 3), and the rail's four parts together
-give 0.60 ps of it. The last column is the same budget on the bias block before the quiet rail (commit
-20dce3b), where the row missed at 4.79 ps.
+The figures below come from ``signoff sim signoff/lovsa.toml model --corner ss`` on commit de9b54b,
+where the model's cold start ended in band 36 at 0.386 V (pump code 191) for N = 24 and band 53 at
+0.301 V (code 144) for N = 32. The row is met: ``rj_ps`` is 1.006 ps against 4 (stretch 3), and the
+rail's four parts together give 0.60 ps of it. The model bench at ss on commit 7a40338, in the CI run
+of 38ff3a8 and in the release run gave the same figures for every source but the supply, whose line
+took K_push from a reading made before the rail settled (0.046 and 0.036 ps, total 0.940 and
+0.993 ps). The last column is the same budget on the bias block before the quiet rail (commit 20dce3b),
+where the row missed at 4.79 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1709,32 +1763,32 @@ give 0.60 ps of it. The last column is the same budget on the bias block before 
      - N = 32, 8.0 GHz
      - N = 32, commit 20dce3b
    * - Ring, thermal and flicker noise of its devices
-     - 0.758 (64.9%)
-     - 0.770 (60.1%)
+     - 0.758 (61.8%)
+     - 0.770 (58.5%)
      - 0.774
    * - Rail: reference
-     - 0.185 (3.9%)
-     - 0.213 (4.6%)
+     - 0.185 (3.7%)
+     - 0.213 (4.5%)
      - 4.318
    * - Rail: filter resistor of ``vstab``
-     - 0.177 (3.6%)
-     - 0.205 (4.3%)
+     - 0.177 (3.4%)
+     - 0.205 (4.1%)
      - 1.540
    * - Rail: amplifier and pass device
-     - 0.336 (12.8%)
-     - 0.376 (14.4%)
+     - 0.336 (12.2%)
+     - 0.376 (14.0%)
      - 1.101
    * - Rail: divider
-     - 0.308 (10.8%)
-     - 0.355 (12.8%)
+     - 0.308 (10.2%)
+     - 0.355 (12.4%)
      - 0.274
    * - Rail: other devices
      - 0.0001
      - 0.0001
      - 0.018
    * - Supply, K_push on 30 nV/√Hz
-     - 0.046
-     - 0.036
+     - 0.215 (5.0%)
+     - 0.165 (2.7%)
      - 0.052
    * - Filter resistor on the tune line
      - 0.065
@@ -1753,8 +1807,8 @@ give 0.60 ps of it. The last column is the same budget on the bias block before 
      - 0.137
      - 0.135
    * - Total
-     - 0.940
-     - 0.993
+     - 0.963
+     - 1.006
      - 4.790
    * - Rail's four parts together
      - 0.52
@@ -1879,8 +1933,10 @@ Both reach the ring through S_φ = K_VCO²·S_v/Δf² with the local K_VCO. The 
 of the 3.99 fF that the open switch leaves on the held node (1.17 mV rms), sampled once a reference
 period and divided by K_PD². The reference buffer's source is the noise of each of its five stages on
 the sampling edge, each over its own slope, as timing noise (300 fs rms an edge), which the loop
-multiplies by the ring's frequency. The supply's source is the measured K_push (0.16 MHz/mV at ss) on
-an assumed regulated supply of 30 nV/√Hz, which the user must provide.
+multiplies by the ring's frequency. The supply's source is the measured K_push (0.74 MHz/mV at ss,
+read on settled supply levels) on an assumed regulated supply of 30 nV/√Hz, which the user must
+provide. It is applied at every offset, although the rail follows the supply through the reference's
+low-pass and reaches that pushing only below about 1 MHz.
 
 Not covered: the bias block's current noise into the pump, the ring's own current pulses on the rail
 (the rail's noise run draws their mean from a noiseless source), the sampler's isolation inverter and
@@ -2279,8 +2335,8 @@ Phase noise by source at ss
 
 .. image:: plots/phase_noise_ss.png
 
-Drawn by ``noise/draw.py`` (``make noise-plot``) from the noise budget of the model bench at ss in
-the release run, at N = 32: the closed-loop phase noise of each source, their total and the ring's
+Drawn by ``noise/draw.py`` (``make noise-plot``) from the noise budget of the model bench at ss
+(``signoff sim signoff/lovsa.toml model --corner ss`` on commit de9b54b), at N = 32: the closed-loop phase noise of each source, their total and the ring's
 open-loop noise.
 
 Routed layout

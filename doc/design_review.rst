@@ -106,9 +106,9 @@ First review
      - The supply line of the jitter budget was low
      - Minor
      - K_push far under 2 MHz/mV, from the ring's regulated rail (R14).
-     - Oscillator bench ``kpush_mhz_per_mv`` −0.09, 0.16 and −0.08 (CI 38ff3a8, stretch row
+     - Oscillator bench ``kpush_mhz_per_mv`` 0.180, 0.738 and 0.120 (commit de9b54b, stretch row
        ``kpush``). Noise budget's supply line at ss on 30 nV/√Hz, ``rj_n24_supply_ps`` and
-       ``rj_n32_supply_ps`` 0.046 and 0.036 ps (model bench at ss, CI 38ff3a8).
+       ``rj_n32_supply_ps`` 0.215 and 0.165 ps (model bench at ss, commit de9b54b).
    * - R10
      - Force settling at the slow corner
      - Minor
@@ -236,9 +236,9 @@ revised plan.
      - Serious
      - The ring runs from the bias block's regulated rail ``vring``, and loss of lock relocks by
        itself (S4).
-     - Oscillator bench ``kpush_mhz_per_mv`` −0.09, 0.16 and −0.08 with the bias block in the deck.
-       Model bench ``supply_pp_ps`` 0.21, 0.47 and 0.13 ps for a 1 mV, 1 MHz supply sine, and the
-       budget's supply line at ss (R9). All from CI 38ff3a8.
+     - Oscillator bench ``kpush_mhz_per_mv`` 0.180, 0.738 and 0.120 with the bias block in the deck.
+       Model bench ``supply_pp_ps`` 0.47, 2.19 and 0.27 ps for a 1 mV, 1 MHz supply sine, and the
+       budget's supply line at ss (R9). All from the oscillator and model benches on commit de9b54b.
    * - R15
      - The loop bench's CPU grows past the split threshold
      - Minor
@@ -547,6 +547,12 @@ These came after the release run, and the plan's review has no entry for them.
      - Severity
      - Fix in the design
      - Covered by
+   * - A1
+     - K_push was read 5 ns after supply steps, before the rail settled
+     - Minor
+     - Each supply level runs on its own from its operating point.
+     - Oscillator bench rows ``kpush`` and ``kpush_step_5ns``; failure note 'Supply pushing read before
+       the rail settled'.
    * - A2
      - Documents overstated the watchdog above 12 GHz, temperature after calibration and ff_hot_low's
        bandwidth

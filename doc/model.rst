@@ -92,7 +92,11 @@ through the sign-off header and netlist, with the code in ``benches/lovsa/blocks
        band codes 0 to 63 in steps of 8 at tune voltages 0.15 to 0.50 V in steps of 0.07 V, stepped
        inside one transient a tune voltage.
    * - K_push
-     - The same deck at the band and tune voltage nearest 7 GHz, supply stepped by ±10 mV.
+     - The same deck at the band and tune voltage nearest 7 GHz, at three supply levels 10 mV apart
+       that hold the corner's supply and lie inside 0.665 to 0.735 V. Each level is a run of its own
+       from its operating point, read from 12 to 15 ns, because the rail follows a supply step
+       through the reference's low-pass for about 1 µs. K_push is the slope at the corner's supply of
+       the parabola through the three levels.
    * - Held voltage
      - The whole loop deck with the pump disabled and ``vtune`` held, the reference period
        stretched so that the samples walk over a ring cycle, at 6, 7 and 8 GHz. The held voltage is

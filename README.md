@@ -22,7 +22,10 @@ over −40 to 125 °C, and N runs from 24 to 32 in 250 MHz channels.
 
 Each row of the specification is given with its worst figure over the corners tt, ss and ff (the
 corner in parentheses) and its limit. The figures come from the release run, `signoff run
-signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
+signoff/lovsa.toml --release` on a clean clone of commit b3fa92b, but for the supply pushing, the random
+jitter and the supply sine. Those come from the oscillator and model benches (`signoff sim`) at tt, ss
+and ff on commit de9b54b, whose design is that of b3fa92b and which reads the supply pushing once the
+rail has settled.
 
 | Row | Worst | Limit |
 |---|---|---|
@@ -32,14 +35,14 @@ signoff/lovsa.toml --release` on a clean clone of commit b3fa92b.
 | Fine span, every band in 6.0 to 8.0 GHz (band steps) | 1.75 (ff) | 1.25 to 2.0 |
 | Output duty at 8 GHz over ten mismatch seeds (%) | 45.9 (ss) | 45 to 55 |
 | K_VCO near 7 GHz (GHz/V) | 0.569 to 0.618 | stretch, no limit |
-| Supply pushing near 7 GHz (MHz/mV) | −0.086 to 0.158 | stretch, no limit |
+| Supply pushing near 7 GHz (MHz/mV) | 0.120 to 0.738 | stretch, no limit |
 | Cold start to within 2 ps (µs) | 5.78 (ss) | at most 7 |
 | Relock after a one-step N change (µs) | 3.57 (ss, ff) | at most 4 |
 | Relock after a 2 µs reference dropout (µs) | 3.56 (ff) | at most 4 |
 | Closed-loop bandwidth, every channel (MHz) | 17.3 (tt) | 15 to 25 |
 | Closed-loop peaking, every channel (dB) | 0.89 (ff) | at most 1.5 |
-| Random jitter 10 kHz to 100 MHz, estimate (ps rms) | 0.99 (ss) | at most 4 at ss, stretch 3 |
-| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 0.47 (ss) | stretch, at most 5 |
+| Random jitter 10 kHz to 100 MHz, estimate (ps rms) | 1.01 (ss) | at most 4 at ss, stretch 3 |
+| Jitter for a 1 mV, 1 MHz supply sine (ps peak to peak) | 2.19 (ss) | stretch, at most 5 |
 | Settled phase error of the closed transistor loop at tt (ps) | 0.47 (tt) | at most 2 |
 | Settled phase error of the closed transistor loop (ps) | 1.18 (ff) | at most 2 |
 | Prescaler edges against N/16 a reference cycle (counts) | 0 | 0 |
