@@ -1319,9 +1319,14 @@ Wire loads
 Every figure of this datasheet is taken with the single wire load, 0.15 fF on every local net
 (``analog/wires/1x.sp``, ``wscale`` of 1), and the table under *Results against the specification* is
 the single-load result of every row. Every row was also run with all wire loads of the analog blocks
-doubled, by ``signoff run signoff/lovsa.toml -D wires=2x --only spec`` on a second clean clone of commit
-b3fa92b after the release run, and all 22 rows were met (22 of 22 items passed). The table gives the
-figures of that run. The logic bench, the reset test and the flow do not see the analog wire loads
+doubled, by ``signoff run signoff/lovsa.toml -D wires=2x --only spec`` on a clean clone of commit
+24f3dc9, whose design and benches are those of de9b54b, and all 22 rows were met (22 of 22 items
+passed). ``signoff run signoff/lovsa.toml --only spec`` on the same clone with single loads, just
+before it, also passed 22 of 22 and gave every figure of the release run but the supply pushing, the
+random jitter and the supply sine, which it gave as on commit de9b54b. The table gives the figures of
+the doubled-load run. The same run on commit b3fa92b, before the supply pushing was read on settled
+levels, gave the same figures in this table but for the random jitter and the supply sine. The logic
+bench, the reset test and the flow do not see the analog wire loads
 and read the same as with single loads. The report *Doubled wire loads* (``doc/wires2x.rst``, written
 by ``benches/wires2x_report.py`` from the two runs' ``values.csv``) sets every figure beside its
 single-load value.
@@ -1376,12 +1381,12 @@ single-load value.
      - 0.945
    * - Random jitter, estimate (ps)
      -
-     - 1.0101
+     - 1.0227
      -
    * - Jitter for a 1 mV, 1 MHz supply sine (ps)
-     - 0.193
-     - 0.545
-     - 0.122
+     - 0.436
+     - 2.435
+     - 0.270
    * - Settled phase error, closed transistor loop (ps)
      - 0.568
      - 0.272

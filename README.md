@@ -61,8 +61,9 @@ the pending list (`signoff/pending`) with their causes. They are rows of the pla
 spread over the corners, the fine path's linearity, the force DAC, the rail's offset under mismatch),
 the crossings of the specification's ranges and the CPU budget. The
 [Datasheet](doc/datasheet.rst) gives the figures behind each row at each corner and the run that made
-them. [Doubled wire loads](doc/wires2x.rst) gives every row with all wire loads doubled, run after the
-release run on the same commit, where all 22 rows were met as well.
+them. [Doubled wire loads](doc/wires2x.rst) gives every row with single and with all wire loads
+doubled, from two runs on a clean clone of commit 24f3dc9, whose design is that of the release run,
+where all 22 rows were met with both loads.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
