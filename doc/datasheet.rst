@@ -665,8 +665,9 @@ The run of ``.ci/run`` on a clean clone of commit 7221893 in the same way, calle
 design files are those of b3fa92b, and its benches differ only in ``flow/run.sh``, which clears the
 variables that an outer make passes down (failure note *Flow stopped by the variables of an outer
 make*). Every figure of its ``values.csv`` equals the release run's but the oscillator bench's K_push
-at tt, −0.0869 against −0.0864 MHz/mV, a difference that was not traced. The wall and CPU time of the
-whole of ``.ci/run`` and the benches' CPU under *Simulation cost* come from that run.
+at tt, −0.0869 against −0.0864 MHz/mV, a difference that was not traced. The benches' CPU under
+*Simulation cost* comes from that run, and the wall and CPU time of the whole of ``.ci/run`` from that
+run and from the run of commit 27c4b01 described there.
 
 The supply pushing is read on settled supply levels since commit de9b54b, whose design files are
 those of b3fa92b (failure note *Supply pushing read before the rail settled*). The figures that follow
@@ -2261,6 +2262,10 @@ The faults' CPU of the release run was not read.
      - CPU (min)
      - Run
    * - Eight cores
+     - 74.3
+     - 352
+     - commit 27c4b01
+   * - Eight cores, on a faster machine
      - 36.0
      - 172
      - commit 7221893
@@ -2282,7 +2287,16 @@ The faults' CPU of the release run was not read.
      -
 
 The table covers the whole of ``.ci/run``, with the build, the tests, every bench and every fault, and
-its CPU is the user and system time of every process that ``.ci/run`` waited for, as it prints it. Of
+its CPU is the user and system time of every process that ``.ci/run`` waited for, as it prints it.
+The run of commit 27c4b01 (a clean clone, empty HOME, ``CI=true``, eight cores) ended SIGNOFF PASS with
+22 of 22 rows and 4 of 4 faults and passed 905 tests. Its ``values.csv`` equals that of the
+single-load run on commit 24f3dc9 (*Wire loads*). Its rows took 45.9 minutes of the wall time and
+its faults 26.2. The machine ran the same work about twice as slowly as the one of commit 7221893: the
+closed transistor run, which did not change, took 1005 to 1139 CPU-seconds a corner against 520 to 573,
+and the flow 23.9 CPU-minutes against 14.8. The settled supply sweep took 42 to 60 CPU-seconds a level
+there, and it adds about 15 of the 352 CPU-minutes: three runs in place of one in each of the nine block
+measurements (model and loop benches and the pump fault), and five, four and four runs in the
+oscillator bench at tt, ss and ff, which keeps the stepped run at tt alone. Of
 the eight-core run's wall time on commit 7221893 the sign-off's rows took 23.6 minutes and its faults
 11.3. The two-core run was the same ``.ci/run`` on a clean clone of commit 617ddf3, pinned to cores 0
 and 1 on an otherwise idle machine, and it also ended SIGNOFF PASS, with 67.4 minutes for the rows

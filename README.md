@@ -100,7 +100,9 @@ the logic bench, the flow and the four planted faults, and ends with its verdict
 and figures to `build/signoff/lovsa`, which each run empties first. `.ci/run` checks the system
 packages, does the same three steps and prints the time of the whole. With the whole sign-off in it,
 `.ci/run` took 36.0 minutes and 172 CPU-minutes on eight idle cores on commit 7221893. Pinned to two
-cores (`taskset -c 0,1`), commit 617ddf3 took 98.5 minutes and 185 CPU-minutes.
+cores (`taskset -c 0,1`), commit 617ddf3 took 98.5 minutes and 185 CPU-minutes. On commit 27c4b01 it
+took 74.3 minutes and 352 CPU-minutes on eight cores of a machine that ran the same unchanged work
+about twice as slowly, of which the supply pushing's settled levels add about 15.
 
 On a fresh clone of commit be96213, whose design and benches are those of b3fa92b, with an empty HOME
 and only `PATH`, `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE` set, `make all` and `make test` took 1.6
