@@ -1456,9 +1456,10 @@ the corner's supply of the parabola through three supply levels 10 mV apart insi
 each level a run of its own read once the rail has settled (see *Oscillator*). The two benches read
 it at their own points near 7 GHz. At ff the oscillator bench's point (band 34 at 0.236 V) bends
 most: its slope is 0.18 MHz/mV from 0.715 to 0.725 V and 0.14 from 0.725 to 0.735 V, so its K_push at
-0.735 V lies below the model bench's. The reading of supply steps inside one run catches only the regulator's fast response, because the rail
-follows the supply mostly through the reference's low-pass and settles about 1 µs after a step
-(failure note *Supply pushing read before the rail settled*).
+0.735 V lies below the model bench's. The reading of supply steps inside one run catches only the
+regulator's fast response, because the rail follows the supply mostly through the reference's
+low-pass and settles about 1 µs after a step (failure note *Supply pushing read before the rail
+settled*).
 
 The regulated rail holds the supply pushing to 0.12 to 0.74 MHz/mV. It is largest at ss, where the
 corner's supply lies at the low end of the range, and it falls as the supply rises. A slow drift over
@@ -1942,7 +1943,8 @@ the sampling edge, each over its own slope, as timing noise (300 fs rms an edge)
 multiplies by the ring's frequency. The supply's source is the measured K_push (0.74 MHz/mV at ss,
 read on settled supply levels) on an assumed regulated supply of 30 nV/√Hz, which the user must
 provide. It is applied at every offset, although the rail follows the supply through the reference's
-low-pass and reaches that pushing only below about 1 MHz.
+low-pass, which settles about 1 µs after a supply step, so above about 1 MHz the rail follows the
+supply only in part.
 
 Not covered: the bias block's current noise into the pump, the ring's own current pulses on the rail
 (the rail's noise run draws their mean from a noiseless source), the sampler's isolation inverter and
@@ -2355,8 +2357,8 @@ Phase noise by source at ss
 .. image:: plots/phase_noise_ss.png
 
 Drawn by ``noise/draw.py`` (``make noise-plot``) from the noise budget of the model bench at ss
-(``signoff sim signoff/lovsa.toml model --corner ss`` on commit de9b54b), at N = 32: the closed-loop phase noise of each source, their total and the ring's
-open-loop noise.
+(``signoff sim signoff/lovsa.toml model --corner ss`` on commit de9b54b), at N = 32: the closed-loop
+phase noise of each source, their total and the ring's open-loop noise.
 
 Routed layout
 ~~~~~~~~~~~~~
